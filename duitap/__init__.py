@@ -1,0 +1,1 @@
+"""duitap power amplifier"""
