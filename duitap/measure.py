@@ -353,3 +353,33 @@ def s_db_at(network, i, j, f):
             f"{f:.6g} Hz is outside {network.f[0]:.6g} to {network.f[-1]:.6g} Hz")
     magnitude_db = 20 * np.log10(np.abs(network.s[:, i - 1, j - 1]))
     return float(np.interp(f, network.f, magnitude_db))
+
+
+# Mode stability
+
+def resonance_margin(f, z_real, z_imag):
+    """Least resistance of a one-port at its parallel resonances, and where it occurs.
+
+    A parallel resonance is where the reactance falls through zero as the
+    frequency rises. A negative resistance there means the mode oscillates with
+    the port open. With no parallel resonance in the band, the least resistance
+    over the band stands in, which is the stricter test.
+    """
+    f = _vector(f, "frequency")
+    z_real = _vector(z_real, "resistance")
+    z_imag = _vector(z_imag, "reactance")
+    if not len(f) == len(z_real) == len(z_imag) or len(f) < 3:
+        raise MeasureError("frequency, resistance and reactance need the same length of at least 3")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency is not increasing")
+
+    # Interpolate the resistance where the reactance falls through zero
+    falls = np.nonzero((z_imag[:-1] > 0) & (z_imag[1:] <= 0))[0]
+    if len(falls) == 0:
+        worst = int(np.argmin(z_real))
+        return float(z_real[worst]), float(f[worst])
+    share = z_imag[falls] / (z_imag[falls] - z_imag[falls + 1])
+    resistance = z_real[falls] + share * (z_real[falls + 1] - z_real[falls])
+    frequency = f[falls] + share * (f[falls + 1] - f[falls])
+    worst = int(np.argmin(resistance))
+    return float(resistance[worst]), float(frequency[worst])

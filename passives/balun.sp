@@ -3,8 +3,8 @@
 .include xfmr.sp
 
 * windings
-.param bal_l1 = 0.43n     $ one-turn primary, sets 50 ohm at rfin
-.param bal_l2 = 20n       $ center-tapped secondary across the driver gates
+.param bal_l1 = 3.4n
+.param bal_l2 = 8.6n
 .param bal_k = 0.7
 .param bal_kh = 0.7
 .param bal_q = 10
@@ -18,10 +18,10 @@
 .param bal_csub = 10f
 
 * tuning capacitors
-.param bal_ci_w = 56.4u   $ 4.78 pF each, two in parallel at rfin
-.param bal_ci_l = 56.4u
-.param bal_co_w = 11.2u   $ 0.19 pF, tunes the secondary with the gates
-.param bal_co_l = 11.2u
+.param bal_ci_w = 26.6u
+.param bal_ci_l = 26.6u
+.param bal_co_w = 8.1u
+.param bal_co_l = 8.1u
 
 .subckt balun rfin out_p out_n vbias vss
 

@@ -389,3 +389,44 @@ def test_read_touchstone_rejects_broken_files(cases):
 
     with pytest.raises(MeasureError, match="does not exist"):
         measure.read_touchstone(cases / "twoport_missing.s2p")
+
+
+# Mode stability at parallel resonances
+
+def parallel_rlc(f, r, l, c):
+    w = 2 * np.pi * f
+    return 1 / (1 / r + 1 / (1j * w * l) + 1j * w * c)
+
+
+def test_resonance_margin_reads_the_tank_resistance():
+    f = np.linspace(0.5e9, 4e9, 701)
+    for r in (120.0, -35.0):
+        z = parallel_rlc(f, r, 2e-9, 4e-12)
+        margin, f_res = measure.resonance_margin(f, z.real, z.imag)
+        print(f"tank of {r} ohm: margin {margin:.3f} ohm at {f_res / 1e9:.4f} GHz")
+        assert margin == pytest.approx(r, rel=2e-3)
+        assert f_res == pytest.approx(1 / (2 * np.pi * np.sqrt(2e-9 * 4e-12)), rel=2e-3)
+
+
+def test_resonance_margin_picks_the_worse_of_two_tanks_in_both_orders():
+    f = np.linspace(0.5e9, 8e9, 3001)
+    for first, second, expected in ((40.0, 300.0, 40.0), (300.0, 40.0, 40.0)):
+        z = parallel_rlc(f, first, 2e-9, 4e-12) + parallel_rlc(f, second, 0.5e-9, 2e-12)
+        margin, f_res = measure.resonance_margin(f, z.real, z.imag)
+        print(f"tanks of {first} and {second} ohm: margin {margin:.2f} ohm at {f_res / 1e9:.3f} GHz")
+        assert margin == pytest.approx(expected, rel=0.1)
+
+
+def test_resonance_margin_without_resonance_takes_the_least_resistance():
+    f = np.linspace(1e9, 2e9, 11)
+    z_real = np.array([5, 4, 3, 2, 1, 0.5, 1, 2, 3, 4, 5], float)
+    margin, f_worst = measure.resonance_margin(f, z_real, np.full(11, 10.0))
+    assert margin == 0.5 and f_worst == pytest.approx(1.5e9)
+    margin, f_worst = measure.resonance_margin(f, z_real[::-1], np.full(11, 10.0))
+    assert margin == 0.5 and f_worst == pytest.approx(1.5e9)
+
+
+def test_resonance_margin_rejects_a_reversed_sweep():
+    f = np.linspace(1e9, 2e9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.resonance_margin(f[::-1], np.ones(11), np.ones(11))

@@ -1,0 +1,91 @@
+"""Shared parts of the command benches: the circuit, the trim search and ngspice runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+RUN_DIR = Path(os.environ.get("SIGNOFF_DIR", "."))
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+VDD_PA = float(os.environ.get("SIGNOFF_VDD_PA", "1.8"))
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
+
+
+def circuit(code_sources=True):
+    """The top without its logic, fed as the benches feed it; the code comes from DC sources through kit buffers."""
+    lines = [
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{ROOT}/spice/duitap.sp"',
+        f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
+        "Xdut rfin rfout vdd_pa vdd 0 iref code0 code1 code2 code3 code4 strobe cmp duitap_analog",
+        f"Vpa vdd_pa 0 {VDD_PA}",
+        f"Vdd vdd 0 {VDD}",
+        "Iref 0 iref 20u",
+        "Riref iref 0 5meg",
+        "Xbstrobe strobe strobe_in vdd 0 sg13g2_buf_1",
+        "Vstrobe strobe_in 0 0",
+    ]
+    for bit in range(5):
+        lines += [f"Xbcode{bit} code{bit} code_in{bit} vdd 0 sg13g2_buf_1",
+                  f"Vcode{bit} code_in{bit} 0 0"]
+    return lines
+
+
+def set_code(value):
+    """Control lines that put a code on the buffers' inputs."""
+    return [f"alter Vcode{bit} dc = {VDD if value >> bit & 1 else 0}" for bit in range(5)]
+
+
+def trim_control():
+    """The SAR in DC: each trial bit is kept while the compare node stays above its reference."""
+    lines = ["let code = 0", "let weight = 16", "while weight >= 1", "let trial = code + weight"]
+    for bit in range(5):
+        lines.append(f"alter Vcode{bit} dc = {VDD} * (floor(trial / {2**bit}) % 2)")
+    lines += ["op", "if v(xdut.sense) > v(xdut.sense_ref)", "let code = trial", "end",
+              "let weight = weight / 2", "end", 'echo "trim_code = $&code"']
+    return lines
+
+
+def run(name, body):
+    """Run a deck in the run folder; any ngspice error ends the bench with a non-zero exit."""
+    deck = RUN_DIR / f"{name}.sp"
+    log = RUN_DIR / f"{name}.log"
+    deck.write_text(f"* {name} at {CORNER}\n" + "\n".join(body) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN_DIR, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    found = ERROR.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        sys.exit(f"ngspice failed in {name}: {found[0] if found else f'exit {done.returncode}'}; see {log}")
+    return done.stdout
+
+
+def value(text, name):
+    """The last 'name = number' that ngspice printed."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        sys.exit(f"ngspice printed no {name}")
+    return float(found[-1])
+
+
+def trim():
+    """Run the trim search and return the code."""
+    text = run("trim", [*circuit(), ".control", *trim_control(), ".endc"])
+    code = int(round(value(text, "trim_code")))
+    print(f"trim: code {code} at {CORNER}", file=sys.stderr)
+    return code
+
+
+def analog_body():
+    """The body of duitap_analog at the bench's top level, so that probes can reach its inner nets."""
+    text = (ROOT / "spice" / "duitap.sp").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+duitap_analog\b[^\n]*\n(.*?)^\.ends", text)[1]
+    lines = [line for line in body.split("\n") if line.strip() and not line.lstrip().startswith("*")]
+    return [re.sub(r"(?i)(?<=\s)vss(?=\s|$)", "0", line) for line in lines]

@@ -1,0 +1,71 @@
+duitap calibration at reset
+
+.include ../spice/duitap.sp
+
+.param tclk=38.4615n
+.param trel=100n
+.param iref_bench=20u
+.param tdone={trel + 44*tclk}
+.param tstop={tdone + 100n}
+
+* device under test
+Xdut rfin rfout vdd_pa vdd 0 iref clk rst_n done code0 code1 code2 code3 code4 duitap
+
+* supplies
+Vpa vdd_pa 0 {vdd_pa}
+Vdd vdd 0 {vdd}
+
+* reference current with a finite output resistance
+Iref 0 iref {iref_bench}
+Riref iref 0 5meg
+
+* clock and reset through 50 ohm with real edges
+Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+Rrst rst_src rst_n 50
+
+* RF port present, source off
+Vrf rf_src 0 0
+Rsrc rf_src rfin 50
+Rload rfout 0 50
+
+.tran 0.2n {tstop}
+.save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.sense)
++ i(vpa) i(vdd) v(xdut.xanalog.xcore.rep_m) v(xdut.xanalog.xcore.xa.m_p)
++ i(l.xdut.xanalog.xroute_ap.lroute) i(l.xdut.xanalog.xroute_an.lroute)
++ i(l.xdut.xanalog.xroute_bp.lroute) i(l.xdut.xanalog.xroute_bn.lroute)
+
+* calibration time
+.meas tran t_release when v(rst_n)={vdd/2} rise=1
+.meas tran t_done when v(done)={vdd/2} rise=1
+.meas tran cycles param='(t_done - t_release)/tclk'
+
+* code held after done
+.meas tran bit0 find v(code0) at={tstop}
+.meas tran bit1 find v(code1) at={tstop}
+.meas tran bit2 find v(code2) at={tstop}
+.meas tran bit3 find v(code3) at={tstop}
+.meas tran bit4 find v(code4) at={tstop}
+.meas tran code param='(bit0 > vdd/2) + 2*(bit1 > vdd/2) + 4*(bit2 > vdd/2) + 8*(bit3 > vdd/2) + 16*(bit4 > vdd/2)'
+
+* cell currents against 700 x IREF
+.meas tran ia_p avg i(l.xdut.xanalog.xroute_ap.lroute) from={tstop - 50n} to={tstop}
+.meas tran ia_n avg i(l.xdut.xanalog.xroute_an.lroute) from={tstop - 50n} to={tstop}
+.meas tran ib_p avg i(l.xdut.xanalog.xroute_bp.lroute) from={tstop - 50n} to={tstop}
+.meas tran ib_n avg i(l.xdut.xanalog.xroute_bn.lroute) from={tstop - 50n} to={tstop}
+.meas tran cell_a_ma param='-(ia_p + ia_n)*1000'
+.meas tran cell_b_ma param='-(ib_p + ib_n)*1000'
+.meas tran iq_err_pct param='100*max(abs(cell_a_ma/(700*iref_bench*1000) - 1), abs(cell_b_ma/(700*iref_bench*1000) - 1))'
+
+* quiescent power after done
+.meas tran ipa avg i(vpa) from={tstop - 50n} to={tstop}
+.meas tran idd avg i(vdd) from={tstop - 50n} to={tstop}
+.meas tran pq_mw param='-1000*(ipa*vdd_pa + idd*vdd)'
+
+* replica and cell lv drains, compare node
+.meas tran rep_lv_drain_v avg v(xdut.xanalog.xcore.rep_m) from={tstop - 50n} to={tstop}
+.meas tran cell_lv_drain_v avg v(xdut.xanalog.xcore.xa.m_p) from={tstop - 50n} to={tstop}
+.meas tran sense_peak_v max v(xdut.xanalog.sense) from=0 to={tstop}
+
+.end

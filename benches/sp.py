@@ -1,0 +1,68 @@
+"""Small-signal stability at the quiescent point: Rollett K and mu, S11, and the cells' own modes."""
+
+import sys
+
+import benchkit
+from duitap import measure
+
+F_LO, F_HI = 0.1e9, 6e9
+SWEEP = f"lin 237 {F_LO:g} {F_HI:g}"
+
+# probe modes: signs of the unit currents injected at the four cell drains or gates
+MODES = {
+    "odd": {"da_p": 1, "da_n": -1, "db_p": -1, "db_n": 1},
+    "inphase_drain": {"da_p": 1, "da_n": 1, "db_p": 1, "db_n": 1},
+    "inphase_gate": {"ga_p": 1, "ga_n": 1, "gb_p": 1, "gb_n": 1},
+}
+
+
+def probe_control(mode, signs):
+    """One ac run with the mode's unit currents on; its driving-point impedance goes to a file."""
+    lines = [f"alter Iprobe_{net} acmag = {signs.get(net, 0)}" for net in PROBED]
+    lines.append(f"ac {SWEEP}")
+    total = " + ".join(f"({sign}) * v({net})" for net, sign in signs.items())
+    lines += [f"let z_{mode} = ({total}) / {len(signs) ** 2}",
+              f"let r_{mode} = real(z_{mode})", f"let x_{mode} = imag(z_{mode})",
+              f"wrdata mode_{mode}.txt r_{mode} x_{mode}"]
+    return lines
+
+
+PROBED = sorted({net for signs in MODES.values() for net in signs})
+
+
+def main():
+    code = benchkit.trim()
+    circuit = [line for line in benchkit.circuit() if not line.startswith("Xdut ")]
+    body = [*circuit, *benchkit.analog_body(),
+            "Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+            "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+            *(f"Iprobe_{net} 0 {net} dc 0 ac 0" for net in PROBED),
+            ".csparam Rbase=50",
+            ".control",
+            *benchkit.set_code(code),
+            f"sp {SWEEP}",
+            "wrs2p duitap.s2p",
+            "alter Vport1 acmag = 0",
+            "set wr_singlescale", "set wr_vecnames"]
+    for mode, signs in MODES.items():
+        body += probe_control(mode, signs)
+    body.append(".endc")
+    benchkit.run("sp", body)
+
+    network = measure.read_touchstone(benchkit.RUN_DIR / "duitap.s2p")
+    k_min, mu_min, f_worst = measure.stability_minimum(network, F_LO, F_HI)
+    print(f"k_min = {k_min:.4f}")
+    print(f"mu_min = {mu_min:.4f}")
+    print(f"k_min_ghz = {f_worst / 1e9:.4f}")
+    print(f"s11_db = {measure.s_db_at(network, 1, 1, 1.732e9):.4f}")
+    print(f"s21_db = {measure.s_db_at(network, 2, 1, 1.732e9):.4f}")
+    for mode in MODES:
+        record = measure.read_wrdata(benchkit.RUN_DIR / f"mode_{mode}.txt", [f"r_{mode}", f"x_{mode}"])
+        margin, f_worst = measure.resonance_margin(record["frequency"], record[f"r_{mode}"], record[f"x_{mode}"])
+        print(f"{mode}_margin_ohm = {margin:.4f}")
+        print(f"{mode}: least resistance at a parallel resonance {margin:.3f} ohm at {f_worst / 1e9:.3f} GHz", file=sys.stderr)
+    print(f"code = {code}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+* duitap top
+
+.include ../passives/balun.sp
+.include ../passives/interstage.sp
+.include ../passives/combiner.sp
+.include ../passives/droute.sp
+.include drv.sp
+.include pa_core.sp
+.include dac.sp
+.include sensor.sp
+.include comp.sp
+.include cal_logic.sp
+
+* analog part: RF chain, bias, replica sensor and comparator
+.subckt duitap_analog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 strobe cmp
+Xbalun rfin gin_p gin_n vg_drv vss balun
+Xdrv gin_p gin_n dout_p dout_n vg_drv iref vdd vss drv
+Xinter dout_p dout_n vdd ga_p ga_n vg_a gb_p gb_n vg_b vss interstage
+Xcore ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n idac rep vdd_pa vss pa_core
+
+* wide drain routes: inductance that RC extraction omits
+Xroute_ap da_p pa_p droute
+Xroute_an da_n pa_n droute
+Xroute_bp db_p pb_p droute
+Xroute_bn db_n pb_n droute
+Xcombiner pa_p pa_n pb_p pb_n vdd_pa rfout vss combiner
+
+Xdac code0 code1 code2 code3 code4 iref idac vdd vss dac
+Xsensor rep iref sense sense_ref vdd_pa vdd vss sensor
+Xcomp sense sense_ref strobe cmp vdd vss comp
+.ends duitap_analog
+
+* the IP: analog part and calibration logic
+.subckt duitap rfin rfout vdd_pa vdd vss iref clk rst_n done code0 code1 code2 code3 code4
+Xanalog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 strobe cmp duitap_analog
+Xlogic clk rst_n cmp code0 code1 code2 code3 code4 strobe done vdd vss cal_logic
+.ends duitap
