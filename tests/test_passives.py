@@ -26,21 +26,20 @@ INTER_K = 0.7
 INTER_KAB = 0.5
 BALUN_K = 0.7
 
-# gate loads of the test decks
+# gate loads of the test decks, from ac runs of the driver and a cell at their bias
 INTER_GATE_C = 0.45e-12
 INTER_GATE_R = 8.0
-DRV_GATE_C = 0.15e-12
-DRV_GATE_R = 4.0
+INTER_TERMINATION = 200.0
+DRV_INPUT_R = 51.5
+DRV_INPUT_C = 0.78e-12
+
+# the driver's own differential output admittance at 1.732 GHz
+DRV_OUTPUT_Y = 13.6e-3 + 2.4e-3j
 
 
 def pair_bound(k, q1=Q_WINDING, q2=Q_WINDING):
     x = k * k * q1 * q2
     return x / (1 + math.sqrt(1 + x)) ** 2
-
-
-def lone_gate_limit(c_gate, r_gate):
-    q_gate = 1 / (OMEGA * c_gate * r_gate)
-    return Q_WINDING / (Q_WINDING + q_gate)
 
 
 def eqn_4_19(r_a, a1, a3=0.5):
@@ -164,33 +163,32 @@ def test_interstage(run_folder, capsys):
     # K 0.81 to the primary, and that pair sets the bound.
     k_joint = INTER_K * math.sqrt(2 / (1 + INTER_KAB))
     bound = pair_bound(k_joint, Q_WINDING, Q_WINDING * (1 + INTER_KAB))
-    lone = lone_gate_limit(INTER_GATE_C, INTER_GATE_R)
-    report(capsys, f"interstage  efficiency {eta:.2%} into the gate resistance (A {figures['inter_eta_a']:.2%}, B {figures['inter_eta_b']:.2%}), bound {bound:.2%} (single pair at K {INTER_K} {pair_bound(INTER_K):.2%})")
-    report(capsys, "interstage  driver sees {inter_zd_re:.1f} {inter_zd_im:+.1f}j ohm, gate to drain voltage gain {inter_gain_v:.2f}".format(**figures))
+    passive = complex(figures["inter_zd_re"], figures["inter_zd_im"])
+    load = 1 / (1 / passive + DRV_OUTPUT_Y)
+    report(capsys, f"interstage  efficiency {eta:.2%} into the cell gates and terminations (A {figures['inter_eta_a']:.2%}, B {figures['inter_eta_b']:.2%}), bound {bound:.2%} (single pair at K {INTER_K} {pair_bound(INTER_K):.2%})")
+    report(capsys, f"interstage  presents {passive.real:.1f} {passive.imag:+.1f}j ohm, so the driver's drains see {load.real:.1f} {load.imag:+.1f}j ohm with its own output admittance")
 
-    # A gate of Q 25 on a Q 10 winding takes at most Q/(Q + Qg) of the power
-    # (28%), so the floor sits 3 points under that limit.
+    # The floor leaves 15 points for the tank loss of the resistive gate loads.
     assert eta < bound
-    assert eta > lone - 0.03
+    assert eta > bound - 0.15
     assert figures["inter_eta_a"] == pytest.approx(figures["inter_eta_b"], rel=0.05)
-    assert abs(figures["inter_zd_re"] - 39) < 3.9
-    assert abs(figures["inter_zd_im"]) < 3.9
+
+    # The driver reaches 6 mW at its 1 dB point with about 40 ohm across its drains.
+    assert abs(load.real - 40) < 6
+    assert abs(load.imag) < 6
 
 
 def test_balun(run_folder, capsys):
     figures, _ = simulate("balun.sp", run_folder)
     eta = figures["bal_eta"]
     bound = pair_bound(BALUN_K)
-    lone = lone_gate_limit(DRV_GATE_C, DRV_GATE_R)
     report(capsys, f"balun  S11 {figures['bal_s11']:.1f} dB, input {figures['bal_zin_re']:.1f} {figures['bal_zin_im']:+.1f}j ohm")
-    report(capsys, f"balun  efficiency {eta:.2%} into the gate resistance, bound {bound:.2%}, lone-gate limit {lone:.2%}")
+    report(capsys, f"balun  efficiency {eta:.2%} into the driver's input, bound {bound:.2%}")
     report(capsys, "balun  gate voltage gain {bal_gain_v:.2f} over the incident wave, imbalance {bal_amp_err:+.3f} dB {bal_phase_err:+.2f} deg".format(**figures))
 
-    # The gates hold about a quarter of the secondary's capacitance and can take
-    # about a quarter of the lone-gate limit of 6%. The floor of 1% leaves room
-    # for the coupling loss.
+    # The floor leaves 15 points for the tank loss at the driver's input.
     assert eta < bound
-    assert eta > 0.01
+    assert eta > bound - 0.15
     assert figures["bal_s11"] < -10
     assert abs(figures["bal_amp_err"]) < 0.5
     assert abs(figures["bal_phase_err"]) < 3
