@@ -18,7 +18,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
 
 
-def circuit(code_sources=True):
+def circuit(rf_off=True):
     """The top without its logic, fed as the benches feed it; the code comes from DC sources through kit buffers."""
     lines = [
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -36,6 +36,8 @@ def circuit(code_sources=True):
     for bit in range(5):
         lines += [f"Xbcode{bit} code{bit} code_in{bit} vdd 0 sg13g2_buf_1",
                   f"Vcode{bit} code_in{bit} 0 0"]
+    if rf_off:
+        lines += ["Vrf rf_src 0 0", "Rsrc rf_src rfin 50", "Rload rfout 0 50"]
     return lines
 
 

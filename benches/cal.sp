@@ -30,7 +30,7 @@ Vrf rf_src 0 0
 Rsrc rf_src rfin 50
 Rload rfout 0 50
 
-.tran 0.2n {tstop}
+.tran 2n {tstop}
 .save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.sense)
 + i(vpa) i(vdd) v(xdut.xanalog.xcore.rep_m) v(xdut.xanalog.xcore.xa.m_p)
 + i(l.xdut.xanalog.xroute_ap.lroute) i(l.xdut.xanalog.xroute_an.lroute)
@@ -42,11 +42,11 @@ Rload rfout 0 50
 .meas tran cycles param='(t_done - t_release)/tclk'
 
 * code held after done
-.meas tran bit0 find v(code0) at={tstop}
-.meas tran bit1 find v(code1) at={tstop}
-.meas tran bit2 find v(code2) at={tstop}
-.meas tran bit3 find v(code3) at={tstop}
-.meas tran bit4 find v(code4) at={tstop}
+.meas tran bit0 find v(code0) at={tstop - 1n}
+.meas tran bit1 find v(code1) at={tstop - 1n}
+.meas tran bit2 find v(code2) at={tstop - 1n}
+.meas tran bit3 find v(code3) at={tstop - 1n}
+.meas tran bit4 find v(code4) at={tstop - 1n}
 .meas tran code param='(bit0 > vdd/2) + 2*(bit1 > vdd/2) + 4*(bit2 > vdd/2) + 8*(bit3 > vdd/2) + 16*(bit4 > vdd/2)'
 
 * cell currents against 700 x IREF

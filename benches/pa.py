@@ -47,13 +47,14 @@ def main():
     pwl, stop = envelope()
     nodes = sorted({name for pairs in (*LV_PAIRS.values(), HV_PAIRS) for pair in pairs for name in pair} - {"0"})
     vectors = ["v(rfout)", "i(vpa)", "i(vdd)", *(node(name) for name in nodes)]
-    body = [*benchkit.circuit(),
+    body = [*benchkit.circuit(rf_off=False),
             f"Venv env 0 pwl({pwl})",
             f"Brf rf_src 0 v = v(env) * sin(6.283185307 * {F0} * time)",
             "Rsrc rf_src rfin 50",
             "Rload rfout 0 50",
             ".control",
             *benchkit.set_code(code),
+            f"save {' '.join(vectors)}",
             f"tran 5p {stop:.4e} 0 30p",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata pa_sweep.txt {' '.join(vectors)}",

@@ -8,18 +8,23 @@ from duitap import measure
 F_LO, F_HI = 0.1e9, 6e9
 SWEEP = f"lin 237 {F_LO:g} {F_HI:g}"
 
+# the modes are probed well above the band, where a driver or cell loop can ring
+MODE_SWEEP = "lin 400 0.05g 20g"
+
 # probe modes: signs of the unit currents injected at the four cell drains or gates
 MODES = {
     "odd": {"da_p": 1, "da_n": -1, "db_p": -1, "db_n": 1},
     "inphase_drain": {"da_p": 1, "da_n": 1, "db_p": 1, "db_n": 1},
     "inphase_gate": {"ga_p": 1, "ga_n": 1, "gb_p": 1, "gb_n": 1},
+    "driver_inphase_gate": {"gin_p": 1, "gin_n": 1},
+    "driver_inphase_drain": {"dout_p": 1, "dout_n": 1},
 }
 
 
 def probe_control(mode, signs):
     """One ac run with the mode's unit currents on; its driving-point impedance goes to a file."""
     lines = [f"alter Iprobe_{net} acmag = {signs.get(net, 0)}" for net in PROBED]
-    lines.append(f"ac {SWEEP}")
+    lines.append(f"ac {MODE_SWEEP}")
     total = " + ".join(f"({sign}) * v({net})" for net, sign in signs.items())
     lines += [f"let z_{mode} = ({total}) / {len(signs) ** 2}",
               f"let r_{mode} = real(z_{mode})", f"let x_{mode} = imag(z_{mode})",
@@ -32,7 +37,7 @@ PROBED = sorted({net for signs in MODES.values() for net in signs})
 
 def main():
     code = benchkit.trim()
-    circuit = [line for line in benchkit.circuit() if not line.startswith("Xdut ")]
+    circuit = [line for line in benchkit.circuit(rf_off=False) if not line.startswith("Xdut ")]
     body = [*circuit, *benchkit.analog_body(),
             "Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
             "Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50",

@@ -48,7 +48,10 @@ Rload rfout 0 50
 
 .control
 run
+set wr_singlescale
+set wr_vecnames
 wrdata top_rf.txt v(rfout)
+quit
 .endc
 
 .end

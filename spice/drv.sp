@@ -2,11 +2,17 @@
 
 .subckt drv gin_p gin_n dout_p dout_n vg_drv iref vdd vss
 * common-source pair: 120 fingers of 2 um a side, 14 mA each at the mirrored bias
-XM1 dout_p gin_p vss vss sg13_lv_nmos w=240u l=0.13u ng=120
-XM2 dout_n gin_n vss vss sg13_lv_nmos w=240u l=0.13u ng=120
+XM1 dout_p gate_p vss vss sg13_lv_nmos w=240u l=0.13u ng=120
+XM2 dout_n gate_n vss vss sg13_lv_nmos w=240u l=0.13u ng=120
 
-* input termination: 100 ohm across the gates, the balun's load
-XRIN gin_p gin_n vss rppd w=4u l=1.3u b=0
+* series gate resistors, about 18 ohm: with the split termination they damp the common mode
+XRGP gin_p gate_p vss rppd w=8u l=0.3u b=0
+XRGN gin_n gate_n vss rppd w=8u l=0.3u b=0
+
+* input termination: 50 ohm from each gate to the bypassed bias, 100 ohm for the balun
+* Split to the bias node so that it also damps the common mode, which rang at 12 GHz.
+XRINP gin_p vg_drv vss rppd w=4u l=0.6u b=0
+XRINN gin_n vg_drv vss rppd w=4u l=0.6u b=0
 
 * bias diode: one finger of the pair, 1/120 of a side
 XMD vg_drv vg_drv vss vss sg13_lv_nmos w=2u l=0.13u ng=1
