@@ -18,10 +18,10 @@
 .param bal_csub = 10f
 
 * tuning capacitors
-.param bal_ci_w = 26.6u
-.param bal_ci_l = 26.6u
-.param bal_co_w = 8.1u
-.param bal_co_l = 8.1u
+.param bal_ci_w = 27.7u
+.param bal_ci_l = 27.7u
+.param bal_co_w = 7u
+.param bal_co_l = 7u
 
 .subckt balun rfin out_p out_n vbias vss
 

@@ -19,8 +19,8 @@
 .param comb_csub = 10f
 
 * tuning capacitors
-.param comb_cd_w = 34.6u  $ 1.80 pF, parallel-tunes each pair of drains
-.param comb_cd_l = 34.6u
+.param comb_cd_w = 33.5u
+.param comb_cd_l = 33.5u
 .param comb_cs_w = 31.6u  $ 1.50 pF, series-tunes the secondary loop to 25 ohm per secondary
 .param comb_cs_l = 31.6u
 

@@ -3,8 +3,8 @@
 .include xfmr.sp
 
 * windings
-.param inter_l1 = 3.0n
-.param inter_l2 = 5.0n
+.param inter_l1 = 2.87n
+.param inter_l2 = 4.56n
 .param inter_k = 0.7
 .param inter_kab = 0.5    $ both secondaries wound around the primary
 .param inter_kh = 0.7
@@ -20,8 +20,8 @@
 .param inter_csub = 10f
 
 * tuning capacitor
-.param inter_cd_w = 37.4u
-.param inter_cd_l = 37.4u
+.param inter_cd_w = 36.4u
+.param inter_cd_l = 36.4u
 
 * The gate side has no tuning capacitor because any added capacitance there
 * stores energy that the gates never take, so it only costs efficiency.

@@ -2,12 +2,12 @@
 
 * one differential cascode cell
 .subckt pcell g_p g_n d_p d_n vcas vss
-* 140 fingers of 2 um a side: 7 mA at the class-AB bias, about 80 mA peak at P1dB
-XMCS_P m_p g_p vss vss sg13_lv_nmos w=280u l=0.13u ng=140
-XMCS_N m_n g_n vss vss sg13_lv_nmos w=280u l=0.13u ng=140
+* 140 fingers of 3 um a side: 7 mA at the class-AB bias, about 80 mA peak at P1dB
+XMCS_P m_p g_p vss vss sg13_lv_nmos w=420u l=0.13u ng=140
+XMCS_N m_n g_n vss vss sg13_lv_nmos w=420u l=0.13u ng=140
 * hv fingers twice as wide, so the lv drain stays above 0.3 V at the current peak
-XMCG_P d_p vcas m_p vss sg13_hv_nmos w=560u l=0.45u ng=140
-XMCG_N d_n vcas m_n vss sg13_hv_nmos w=560u l=0.45u ng=140
+XMCG_P d_p vcas m_p vss sg13_hv_nmos w=840u l=0.45u ng=140
+XMCG_N d_n vcas m_n vss sg13_hv_nmos w=840u l=0.45u ng=140
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution
@@ -20,11 +20,11 @@ XRGA ga_p ga_n vss rppd w=4u l=2.8u b=0
 XRGB gb_p gb_n vss rppd w=4u l=2.8u b=0
 
 * replica: 35 fingers, a quarter of one side, 1:8 of a cell
-XMRCS rep_m idac vss vss sg13_lv_nmos w=70u l=0.13u ng=35
-XMRCG rep vcas rep_m vss sg13_hv_nmos w=140u l=0.45u ng=35
+XMRCS rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMRCG rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 
 * bias diode: 4 fingers, 1/35 of one side
-XMD idac idac vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMD idac idac vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 
 * VG bypass and gate feeds
 XCVG idac vss cap_cmim w=40u l=40u

@@ -27,8 +27,8 @@ INTER_KAB = 0.5
 BALUN_K = 0.7
 
 # gate loads of the test decks, from ac runs of the driver and a cell at their bias
-INTER_GATE_C = 0.45e-12
-INTER_GATE_R = 8.0
+INTER_GATE_C = 0.675e-12
+INTER_GATE_R = 5.3
 INTER_TERMINATION = 200.0
 DRV_INPUT_R = 51.5
 DRV_INPUT_C = 0.78e-12

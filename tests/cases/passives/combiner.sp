@@ -4,15 +4,15 @@ Combiner under two in-phase cells
 .include ../../../passives/combiner.sp
 .include ../../../passives/droute.sp
 
-* cell A as a 65 ohm differential source with its own drain capacitance
+* cell A as a 65 ohm differential source with its own drain capacitance (0.35 pF a side from the hv cascode)
 VAP sa_p 0 dc 0 ac 1 0
 VAN sa_n 0 dc 0 ac 1 180
 RAP sa_p ia_p 32.5
 RAN sa_n ia_n 32.5
 VIAP ia_p da_p 0
 VIAN ia_n da_n 0
-CAP da_p 0 0.2p
-CAN da_n 0 0.2p
+CAP da_p 0 0.35p
+CAN da_n 0 0.35p
 XRAP da_p ra_p droute
 XRAN da_n ra_n droute
 VPAP ra_p pa_p 0
@@ -25,8 +25,8 @@ RBP sb_p ib_p 32.5
 RBN sb_n ib_n 32.5
 VIBP ib_p db_p 0
 VIBN ib_n db_n 0
-CBP db_p 0 0.2p
-CBN db_n 0 0.2p
+CBP db_p 0 0.35p
+CBN db_n 0 0.35p
 XRBP db_p rb_p droute
 XRBN db_n rb_n droute
 VPBP rb_p pb_p 0

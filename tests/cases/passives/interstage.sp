@@ -21,17 +21,17 @@ VDD vdd 0 dc 1.2
 VGA vg_a 0 dc 0.5
 VGB vg_b 0 dc 0.5
 
-* cell gates, 0.45 pF behind 8 ohm on every side, and the 200 ohm terminations
+* cell gates, 0.675 pF behind 5.3 ohm on every side, and the 200 ohm terminations
 RTA ga_p ga_n 200
 RTB gb_p gb_n 200
-RGAP ga_p xa_p 8
-CGAP xa_p 0 0.45p
-RGAN ga_n xa_n 8
-CGAN xa_n 0 0.45p
-RGBP gb_p xb_p 8
-CGBP xb_p 0 0.45p
-RGBN gb_n xb_n 8
-CGBN xb_n 0 0.45p
+RGAP ga_p xa_p 5.3
+CGAP xa_p 0 0.675p
+RGAN ga_n xa_n 5.3
+CGAN xa_n 0 0.675p
+RGBP gb_p xb_p 5.3
+CGBP xb_p 0 0.675p
+RGBN gb_n xb_n 5.3
+CGBN xb_n 0 0.675p
 
 .control
 set noaskquit
@@ -42,8 +42,8 @@ define pwr(vn, in) 0.5*(real(vn)*real(in) + imag(vn)*imag(in))
 ac lin 1 1.732g 1.732g
 let zd = (v(d_p) - v(d_n))/((i(vip) - i(vin))/2)
 let pin = pwr(v(p_p), i(vpp)) + pwr(v(p_n), i(vpn))
-let pga = 0.5*(mag(v(ga_p) - v(xa_p))^2 + mag(v(ga_n) - v(xa_n))^2)/8 + 0.5*mag(v(ga_p) - v(ga_n))^2/200
-let pgb = 0.5*(mag(v(gb_p) - v(xb_p))^2 + mag(v(gb_n) - v(xb_n))^2)/8 + 0.5*mag(v(gb_p) - v(gb_n))^2/200
+let pga = 0.5*(mag(v(ga_p) - v(xa_p))^2 + mag(v(ga_n) - v(xa_n))^2)/5.3 + 0.5*mag(v(ga_p) - v(ga_n))^2/200
+let pgb = 0.5*(mag(v(gb_p) - v(xb_p))^2 + mag(v(gb_n) - v(xb_n))^2)/5.3 + 0.5*mag(v(gb_p) - v(gb_n))^2/200
 let eta = (pga + pgb)/pin
 let eta_a = pga/pin
 let eta_b = pgb/pin
