@@ -1,9 +1,9 @@
 * duitap replica current sensor
 
 .subckt sensor rep iref sense sense_ref vdd_pa vdd vss
-* replica mirror input: 71 fingers, gate level-shifted so rep sits about 0.25 V under VDD_PA
-XMP1 rep pg vdd_pa vdd_pa sg13_hv_pmos w=710u l=1u ng=71
-* output: 4 fingers, 1/17.75 of the replica, so the compare trips half an LSB above 700 x IREF
+* replica mirror input: 72 fingers, gate level-shifted so rep sits about 0.25 V under VDD_PA
+XMP1 rep pg vdd_pa vdd_pa sg13_hv_pmos w=720u l=1u ng=72
+* output: 4 fingers, 1/18 of the replica against 5 x IREF, so the compare trips half an LSB above 700 x IREF
 XMP2 mirror pg vdd_pa vdd_pa sg13_hv_pmos w=40u l=1u ng=4
 * wide cascode on the gate line holds the output drain near rep, so both mirror halves see one VSD
 XMC2 fold pg mirror vdd_pa sg13_hv_pmos w=160u l=0.45u ng=4

@@ -1,0 +1,30 @@
+duitap sensor trip point against the cell target
+
+.include ../spice/dac.sp
+.include ../spice/sensor.sp
+
+.param iref_bench=20u
+.param itarget={700*iref_bench/8}
+
+* IREF diode in the DAC, code 16
+Xdac 0 0 0 0 code4 iref idac vdd 0 dac
+Vcode code4 0 {vdd}
+Vidac idac 0 0.6
+
+* sensor, with the replica current swept into rep
+Xsensor rep iref sense sense_ref vdd_pa vdd 0 sensor
+Vmeter rep rep_in 0
+Ireplica rep_in 0 {itarget}
+
+* supplies and reference
+Vpa vdd_pa 0 {vdd_pa}
+Vdd vdd 0 {vdd}
+Iref 0 iref {iref_bench}
+Riref iref 0 5meg
+
+.dc Ireplica {0.9*itarget} {1.1*itarget} {0.0005*itarget}
+.meas dc itrip find i(vmeter) when v(sense)=v(sense_ref)
+.meas dc trip_offset_pct param='100*(itrip/itarget - 1)'
+.meas dc rep_at_trip find v(rep) when v(sense)=v(sense_ref)
+.meas dc rep_headroom_v param='vdd_pa - rep_at_trip'
+.end
