@@ -1,0 +1,82 @@
+# Design failures
+
+Each failure met while building duitap, with its cause and its fix. Figures come
+from the schematic at the corner named.
+
+## Sensor trip point drifted 13% over the corners
+
+The first sensor tripped at 1.69 mA of replica current at tt, 1.59 mA at
+ss_hot and 1.81 mA at ff_cold, against 1.775 mA. The IREF mirrors used L = 1 um,
+and DIBL moved the 5 x IREF copy by up to 14% at ff_cold, because its drain sat
+0.35 V above the diode's. The replica mirror's input device also ran at 0.24 V
+VSD, at the edge of saturation, while its output device had 1.3 V. The IREF
+mirrors now use L = 4 um, the reference PMOS is three times wider, and a wide
+cascode on the output holds its drain near the replica's. The trip now stays
+within -0.8% and +2% of target at the four corners before the half-LSB offset.
+
+## Gain of 38 dB and K below 1
+
+With the first passives, the balun and interstage stepped the voltage up into
+almost purely reactive gates, so S21 reached 37.9 dB and K fell to -1.1. The
+driver now has 100 ohm across its gates and each cell 200 ohm across its own,
+and the balun and interstage were retuned against the real stages for S21 at
+1.732 GHz with the driver loaded by about 40 ohm. S21 is 21 dB and K is above 40
+at every corner.
+
+## Driver rang at 12 GHz under drive
+
+The first power sweep slowed to 0.6 ps steps from -8 dBm of drive. Both driver
+drains and gates swung together at 12.2 GHz, a common-mode loop through Cgd
+between the balun's and the interstage's tapped windings, which the differential
+termination did not load. The termination is now split into 50 ohm from each
+gate to the bypassed gate bias, and about 18 ohm of rppd sits in series with
+each gate. The sp bench probes the driver's in-phase modes up to 20 GHz, where
+the first circuit showed -46 ohm at 11.4 GHz.
+
+## P1dB of 15.0 dBm at tt from cells that ran out of current
+
+The cells compressed first (their gain fell 0.8 dB at -3 dBm of drive while the
+driver's fell 0.4 dB). At a full gate swing a 280 um side gave only about 40 mA,
+half of the class-AB peak. The cells now have 140 fingers of 3 um (lv) under
+6 um (hv) a side, with the replica and diode scaled with them, and the
+interstage, combiner drain capacitors and balun were retuned. P1dB is 17.5 dBm
+at tt.
+
+## Trim search could not find an operating point
+
+The DC trim search left RFOUT open, so the combiner's secondary loop had no DC
+path and the matrix was singular at its inner node. Every bench now loads RFOUT
+and RFIN with 50 ohm, as the IP is used.
+
+## Power sweep took over 10 minutes
+
+ngspice kept every node of the whole circuit, about 1 GB for 220 ns. The pa
+bench now saves only the vectors it measures.
+
+## Comparator kickback moved the threshold by 100 mV
+
+The compare node is high impedance and the reference is not, so the input pair's
+kickback landed on one side only. Each comparator input now sits behind 49 kohm
+and 14 fF, with dummy devices that cancel most of the kick.
+
+## SAR double-clocked on slow clock edges
+
+Between its two thresholds an adc_bridge reports an unknown level, and Verilog
+counts 0 to x and x to 1 as two rising edges, so DONE came at cycle 22. The cosim
+wrapper holds the last known level of each input.
+
+## Top bench ran its transient twice
+
+With `run` in the control block, batch mode ran the netlist's transient again,
+and Icarus refused the second run. The control block now ends with `quit`.
+
+## Open
+
+- The driver's drain swing at P1dB is 0.63 V a side at tt against the 0.34 V
+  target, and its lv peak voltage is 1.78 V at tt and 1.92 V at ff_cold against
+  the 1.6 V limit. The driver's output conductance (13.6 mS, mostly Cgd feeding
+  back into the gate terminations) takes half of its power, so it swings more
+  than the plan assumed.
+- P1dB is 13.2 dBm and PAE at P1dB 13.5% at ss_hot, against 15 dBm and 15%.
+- The sensor trips 3.4% above target at ss_cold, more than one LSB (3% at the tt
+  code), because its mirrors drift 2.8% between ss_hot and ss_cold.
