@@ -12,7 +12,7 @@ PERIOD = 1 / F0
 SETTLE = 6e-9
 WINDOW = 4e-9
 STEP = SETTLE + WINDOW
-LEVELS_DBM = [-24, -21, -18, -15, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 8]
+LEVELS_DBM = [-24, -21, -18, -15, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4]
 
 LV_PAIRS = {  # lv devices: cell common-source sides and driver sides, any two terminals
     "cell": [("ga_p", "0"), ("xcore.xa.m_p", "0"), ("ga_p", "xcore.xa.m_p"),

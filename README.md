@@ -31,10 +31,10 @@ their reasons in signoff/pending.
 | Output P1dB | 17.5 dBm | 13.2 dBm (ss_hot), open | at least 15 dBm | pa |
 | PAE at P1dB | 23.9% | 13.5% (ss_hot), open | at least 15% | pa |
 | Transducer gain, 10 dB back-off | 21.1 dB | 19.1 dB (ss_hot) | at least 15 dB | pa |
-| Cell current error after calibration, 84 runs | 0.5% | 6.9% (ss_cold, one sample) | within 10% | cal |
+| Cell current error after calibration, 84 runs | 0.5% | 6.9% (ss_cold, sample 10) | within 10% | cal |
 | Calibration time | 42.9 cycles | 42.9 cycles | at most 64 | cal |
-| Calibrated code | 16 | 9 to 28 over 84 runs | away from 0 and 31 | cal |
-| Least Rollett K, 0.1 to 6 GHz | 59 | 44 (ff_cold) | above 1 | sp |
+| Calibrated code | 16 | 10 to 28 over 84 runs | away from 0 and 31 | cal |
+| Least Rollett K, 0.1 to 6 GHz | 59 | 42 (ff_cold) | above 1 | sp |
 | Quiescent power | 93.1 mW | | at most 100 mW at tt | cal |
 | Gain at -15 dBm, whole circuit with its logic | 21.1 dB | 19.3 dB (ss_hot) | at least 15 dB | top |
 | S11 at 1.732 GHz (stretch) | -16.2 dB | -14.5 dB (ss_hot) | below -10 dB | sp |
@@ -45,11 +45,11 @@ The project's own rows guard the fixes of its design review.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Odd mode (A against B), least resistance at a resonance | 47 ohm | 43 ohm | above 0 | sp |
-| All four drains in phase | 14.4 ohm | 13.8 ohm | above 0 | sp |
+| Odd mode (A against B), least resistance at a resonance | 47 ohm | 43 ohm (ss_hot) | above 0 | sp |
+| All four drains in phase | 14.4 ohm | 13.7 ohm (ff_cold) | above 0 | sp |
 | All four gates in phase | 0.74 ohm | 0.35 ohm (ss_cold) | above 0 | sp |
-| Driver gates in phase | 2.4 ohm | | above 0 | sp |
-| Driver drains in phase | 1.0 ohm | | above 0 | sp |
+| Driver gates in phase | 2.4 ohm | 2.3 ohm (ff_cold) | above 0 | sp |
+| Driver drains in phase | 1.0 ohm | 1.0 ohm | above 0 | sp |
 | Compare trip over target | +1.1% | +3.4% (ss_cold), open | 0 to 3% | trip |
 | VDD_PA less the replica's hv drain at the trip | 0.25 V | 0.27 V | at most 0.3 V | trip |
 
