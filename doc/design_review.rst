@@ -54,8 +54,8 @@ README.
      - A source follower level-shifts the mirror gate, so the replica's hv
        drain sits 0.23 to 0.27 V under VDD_PA. The output mirror has a
        cascode on the gate line, so both mirror halves see one VSD.
-     - cal bench: ``rep_lv_drain_v`` and ``cell_lv_drain_v`` (5.5 mV apart
-       at every corner); trip bench: row replica_headroom
+     - cal bench: ``rep_lv_drain_v`` and ``cell_lv_drain_v`` (5 to 6 mV
+       apart at every corner); trip bench: row replica_headroom
    * - 5
      - The ideal-transformer ratio of 1.6 presents about 180 ohm to each cell
        and gives 13 dBm at tt.
@@ -80,8 +80,9 @@ README.
      - 84 cal runs at 1 min, the pa and top runs and fault reruns make about
        154 CPU-minutes, beyond the CI limit on two cores.
      - serious
-     - The cal deck stops 100 ns after DONE and runs in about 9 s; pa takes
-       about 2 min and top 30 s a corner; no fault reruns iq_cal.
+     - The cal deck stops 100 ns after DONE and runs in about 9 s, pa in
+       106 s and top in 30 s a corner, each at tt on one thread. No fault
+       reruns iq_cal.
      - CI log: the whole sign-off time, recorded in the README
    * - 9
      - Cells A and B in antiphase carry no current in the series loop, so K at

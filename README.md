@@ -54,7 +54,7 @@ The project's own rows guard the fixes of its design review.
 | VDD_PA less the replica's hv drain at the trip | 0.25 V | 0.27 V | at most 0.3 V | trip |
 
 The cal bench also prints the lv drain voltages of the replica and of a cell (0.797 V
-and 0.802 V at tt, 5.5 mV apart at every corner) and the peak of the compare node
+and 0.802 V at tt, 5 to 6 mV apart at every corner) and the peak of the compare node
 (1.08 V at tt, 1.14 V at ff_cold, below VDD).
 
 ## Setting up
