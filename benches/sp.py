@@ -6,12 +6,13 @@ import benchkit
 from duitap import measure
 
 F_LO, F_HI = 0.1e9, 6e9
-SWEEP = f"lin 237 {F_LO:g} {F_HI:g}"
+POINTS = 237
+SWEEP = f"lin {POINTS} {F_LO:g} {F_HI:g}"
 
 # the modes are probed well above the band, where a driver or cell loop can ring
 MODE_SWEEP = "lin 400 0.05g 20g"
 
-# probe modes: signs of the unit currents injected at the four cell drains or gates
+# probe modes: signs of the unit currents injected at the cell or driver nets
 MODES = {
     "odd": {"da_p": 1, "da_n": -1, "db_p": -1, "db_n": 1},
     "inphase_drain": {"da_p": 1, "da_n": 1, "db_p": 1, "db_n": 1},
@@ -54,7 +55,7 @@ def main():
     body.append(".endc")
     benchkit.run("sp", body)
 
-    network = measure.read_touchstone(benchkit.RUN_DIR / "duitap.s2p")
+    network = measure.read_touchstone(benchkit.RUN_DIR / "duitap.s2p", points=POINTS)
     k_min, mu_min, f_worst = measure.stability_minimum(network, F_LO, F_HI)
     print(f"k_min = {k_min:.4f}")
     print(f"mu_min = {mu_min:.4f}")
