@@ -8,7 +8,6 @@ import benchkit
 from duitap import measure
 
 F0 = 1.732e9
-PERIOD = 1 / F0
 SETTLE = 6e-9
 WINDOW = 4e-9
 STEP = SETTLE + WINDOW
@@ -64,13 +63,13 @@ def main():
     time = record["time"]
 
     # measure each step over its last whole cycles
+    supply = -(record["i(vpa)"] * benchkit.VDD_PA + record["i(vdd)"] * benchkit.VDD)
     pin, pout, pdc = [], [], []
     for index, level in enumerate(LEVELS_DBM):
         stop_step = 2e-9 + (index + 1) * STEP - 0.2e-9
         start = stop_step - WINDOW
         phasor = measure.fundamental(time, record["v(rfout)"], F0, start, stop_step)
         inside = (time >= start) & (time <= stop_step)
-        supply = -(record["i(vpa)"] * benchkit.VDD_PA + record["i(vdd)"] * benchkit.VDD)
         pdc.append(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
         pin.append(level)
         pout.append(measure.power_dbm(phasor, 50.0))

@@ -1,6 +1,5 @@
 """Transducer gain of the top bench's RF record."""
 
-import math
 import os
 import sys
 from pathlib import Path
