@@ -49,14 +49,14 @@ Rload rfout 0 50
 .meas tran bit4 find v(code4) at={tstop - 1n}
 .meas tran code param='(bit0 > vdd/2) + 2*(bit1 > vdd/2) + 4*(bit2 > vdd/2) + 8*(bit3 > vdd/2) + 16*(bit4 > vdd/2)'
 
-* cell currents against 700 x IREF
+* cell currents against 490 x IREF
 .meas tran ia_p avg i(l.xdut.xanalog.xroute_ap.lroute) from={tstop - 50n} to={tstop}
 .meas tran ia_n avg i(l.xdut.xanalog.xroute_an.lroute) from={tstop - 50n} to={tstop}
 .meas tran ib_p avg i(l.xdut.xanalog.xroute_bp.lroute) from={tstop - 50n} to={tstop}
 .meas tran ib_n avg i(l.xdut.xanalog.xroute_bn.lroute) from={tstop - 50n} to={tstop}
 .meas tran cell_a_ma param='-(ia_p + ia_n)*1000'
 .meas tran cell_b_ma param='-(ib_p + ib_n)*1000'
-.meas tran iq_err_pct param='100*max(abs(cell_a_ma/(700*iref_bench*1000) - 1), abs(cell_b_ma/(700*iref_bench*1000) - 1))'
+.meas tran iq_err_pct param='100*max(abs(cell_a_ma/(490*iref_bench*1000) - 1), abs(cell_b_ma/(490*iref_bench*1000) - 1))'
 
 * quiescent power after done
 .meas tran ipa avg i(vpa) from={tstop - 50n} to={tstop}
