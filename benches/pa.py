@@ -16,15 +16,18 @@ SMALL_SIGNAL_POINTS = 3
 OVERDRIVE_DB = 3
 
 
-def side_pairs(gate, middle, drain):
+def side_pairs(gate, middle, drain, cascode_gate):
     """Terminal pairs of one side's lv and hv device; sources and bulks are at ground, except the hv source."""
     lv = [(gate, "0"), (middle, "0"), (gate, middle)]
-    hv = [(drain, middle), (drain, "xcore.vcas"), ("xcore.vcas", middle), (drain, "0"), ("xcore.vcas", "0")]
+    hv = [(drain, middle), (drain, cascode_gate), (cascode_gate, middle), (drain, "0"), (cascode_gate, "0")]
     return lv, hv
 
 
-SIDES = [side_pairs("ga_p", "xcore.xa.m_p", "da_p"), side_pairs("ga_n", "xcore.xa.m_n", "da_n"),
-         side_pairs("gb_p", "xcore.xb.m_p", "db_p"), side_pairs("gb_n", "xcore.xb.m_n", "db_n")]
+# each cascode's gate has its own node, driven from its side's gate
+SIDES = [side_pairs("ga_p", "xcore.xa.m_p", "da_p", "xcore.xa.cg_p"),
+         side_pairs("ga_n", "xcore.xa.m_n", "da_n", "xcore.xa.cg_n"),
+         side_pairs("gb_p", "xcore.xb.m_p", "db_p", "xcore.xb.cg_p"),
+         side_pairs("gb_n", "xcore.xb.m_n", "db_n", "xcore.xb.cg_n")]
 PAIRS = {
     "lv_cell": [pair for lv, _ in SIDES for pair in lv],
     "lv_driver": [("dout_p", "0"), ("xdrv.gate_p", "0"), ("dout_p", "xdrv.gate_p"),

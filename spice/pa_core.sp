@@ -5,9 +5,25 @@
 * 140 fingers of 3 um a side: 4.9 mA at the class-AB bias
 XMCS_P m_p g_p vss vss sg13_lv_nmos w=420u l=0.13u ng=140
 XMCS_N m_n g_n vss vss sg13_lv_nmos w=420u l=0.13u ng=140
-* hv fingers twice as wide, so the lv drain stays above 0.3 V at the current peak
-XMCG_P d_p vcas m_p vss sg13_hv_nmos w=840u l=0.45u ng=140
-XMCG_N d_n vcas m_n vss sg13_hv_nmos w=840u l=0.45u ng=140
+
+* hv fingers twice as wide, each gate on its own node
+XMCG_P d_p cg_p m_p vss sg13_hv_nmos w=840u l=0.45u ng=140
+XMCG_N d_n cg_n m_n vss sg13_hv_nmos w=840u l=0.45u ng=140
+
+* driven cascode gates
+* Each hv gate follows its own side's lv gate at about 0.6 of its swing, so it
+* rises at the current peak, where the drain is lowest, and falls while the lv
+* device is off, which keeps the lv drain low at ff_cold.
+XCC_P g_p cg_p cap_cmim w=45u l=45u
+XCC_N g_n cg_n cap_cmim w=45u l=45u
+XRC_P vcas cg_p vss rppd w=1u l=20u b=0
+XRC_N vcas cg_n vss rppd w=1u l=20u b=0
+
+* neutralization
+* Each cap cancels the small-signal hv gate-drain capacitance (0.26 pF) from the other
+* side's drain. Without it the drains show negative resistance near 1.55 GHz (K = -14).
+XCN_P d_n cg_p cap_cmim w=13u l=13u
+XCN_N d_p cg_n cap_cmim w=13u l=13u
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution
@@ -15,10 +31,8 @@ XMCG_N d_n vcas m_n vss sg13_hv_nmos w=840u l=0.45u ng=140
 XA ga_p ga_n da_p da_n vcas vss pcell
 XB gb_p gb_n db_p db_n vcas vss pcell
 
-* gate terminations: 400 ohm across each cell's gates damps the gate tank. A lower value
-* takes drive power that the driver can only give by swinging its drains past the lv rating.
-XRGA ga_p ga_n vss rppd w=4u l=5.9u b=0
-XRGB gb_p gb_n vss rppd w=4u l=5.9u b=0
+* The driven cascodes load each gate with about 4 mS, as the 400 ohm terminations
+* did, so the gates carry no termination of their own.
 
 * replica: 50 fingers, 1:5.6 of a cell
 * At the sensor's fixed 1.75 mA trip this sets each cell to 490 x IREF.
