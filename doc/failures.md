@@ -201,6 +201,47 @@ Wider cascodes load the cascode node and ripple the cascode gate harder, and
 a lower bias moves P1dB deeper into saturation at ff_cold through the class-AB
 gain expansion, so the lv drain overshoots there. P1dB at ss_hot is open.
 
+## Driven cascodes for P1dB at ss_hot (study, not built)
+
+At the P1dB step at ss_hot the committed cell's lv drain falls to 0.12 V and its
+drain to 0.77 V, so both devices are in triode at the current peak. With ideal gate
+drive, cascodes twice as wide (and the combiner's drain capacitor retuned) left the
+fundamental drain current unchanged at 24 mA a side for the same gate swing, so the
+cascode's own current is not what limits the cell. Raising the cascode gate at the
+current peak does help. Each hv gate now has its own node, fed from the shared
+cascode-gate node through 5.2 kohm of rppd and driven from its own side's lv gate
+through a 3 pF MIM, so it swings at about 0.6 of the lv gate. The same 0.25 V
+swing lowers the hv gate while the lv device is off, which keeps the lv drain well
+below its rating at ff_cold.
+
+Driven this way the cascode couples its drain back to the lv gate through its
+gate-drain capacitance, and the drains show negative resistance near 1.55 GHz
+(K = -14 at tt). A 0.25 pF MIM from each drain to the other side's hv gate cancels
+the 0.26 pF of small-signal gate-drain capacitance. K is then above 9 with that MIM
+15% smaller or larger, but it falls below 1 near 9 um a side (-40%). The driven
+gates load each lv gate with about 4 mS, as the 400 ohm termination did, so the
+terminations are removed. The gate capacitance rises from 0.7 to 2.1 pF a side,
+and the interstage is retuned (primary 0.85 nH, secondaries 4.0 nH, drain MIM 45 um).
+
+Under drive the driven gates' conductance grows (from 4.3 to 7.2 mS a side at
+ff_cold with ideal drive), the driver's load falls with it, and the drive chain
+compresses 1.2 to 2.7 dB at P1dB while the cells expand. At the 700 x IREF bias
+this left P1dB at 15.6 dBm at ss_hot and 15.3 dBm at ff_cold. Moving the bias to
+490 x IREF (a 50-finger replica at the sensor's unchanged 1.75 mA trip, and a
+6-finger bias diode to keep the code near 16) gives the cells enough expansion to
+carry every corner above 16 dBm. The bias change alone, on the committed cell,
+gives 14.8 dBm at ss_hot and takes the driver to 1.67 V at ff_cold.
+
+| Change | P1dB at ss_hot | PAE at ss_hot | Peaks at ff_cold (lv cell, driver, hv) | P1dB at tt |
+|---|---|---|---|---|
+| committed cell | 14.2 dBm | 17.8% | 1.542, 1.560, 3.527 V | 17.2 dBm |
+| driven cascodes, 700 x IREF | 15.6 dBm | 21.2% | 1.220, 1.441, 3.152 V | 16.3 dBm |
+| 490 x IREF alone | 14.8 dBm | 19.9% | 1.558, 1.667, 3.584 V | not run |
+| driven cascodes, 490 x IREF | 16.6 dBm | 24.2% | 1.398, 1.554, 3.470 V | 17.5 dBm |
+
+The pa bench now drives up to +4 dBm, because P1dB at ss_hot needs about -0.6 dBm
+of drive, and its hv rows read each cascode's own gate node.
+
 ## lv drain overshoot at ff_cold
 
 With the drain tank tuned to resonance the lv drain (the cascode's source)
