@@ -218,7 +218,7 @@ Driven this way the cascode couples its drain back to the lv gate through its
 gate-drain capacitance, and the drains show negative resistance near 1.55 GHz
 (K = -14 at tt). A 0.25 pF MIM from each drain to the other side's hv gate cancels
 the 0.26 pF of small-signal gate-drain capacitance. K is then above 9 with that MIM
-15% smaller or larger, but it falls below 1 near 9 um a side (-40%). The driven
+15% smaller or larger, and it fell below 1 with half the area (9 um a side). The driven
 gates load each lv gate with about 4 mS, as the 400 ohm termination did, so the
 terminations are removed. The gate capacitance rises from 0.7 to 2.1 pF a side,
 and the interstage is retuned (primary 0.85 nH, secondaries 4.0 nH, drain MIM 45 um).
