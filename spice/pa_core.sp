@@ -34,10 +34,9 @@ XB gb_p gb_n db_p db_n vcas vss pcell
 * The driven cascodes load each gate with about 4 mS, as the 400 ohm terminations
 * did, so the gates carry no termination of their own.
 
-* replica: 50 fingers, 1:5.6 of a cell
-* At the sensor's fixed 1.75 mA trip this sets each cell to 490 x IREF.
-XMRCS rep_m idac vss vss sg13_lv_nmos w=150u l=0.13u ng=50
-XMRCG rep vcas rep_m vss sg13_hv_nmos w=300u l=0.45u ng=50
+* replica: 35 fingers, one layout unit, 1:8 of a cell
+XMRCS rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMRCG rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 
 * bias diode: 6 fingers, so the calibrated code stays near the middle of the DAC
 XMD idac idac vss vss sg13_lv_nmos w=18u l=0.13u ng=6
