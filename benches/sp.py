@@ -15,7 +15,10 @@ MODE_SWEEP = "lin 400 0.05g 20g"
 # probe modes: signs of the unit currents injected at the cell or driver nets
 MODES = {
     "odd": {"da_p": 1, "da_n": -1, "db_p": -1, "db_n": 1},
+    "common_odd_drain": {"da_p": 1, "da_n": 1, "db_p": -1, "db_n": -1},
     "inphase_drain": {"da_p": 1, "da_n": 1, "db_p": 1, "db_n": 1},
+    "odd_gate": {"ga_p": 1, "ga_n": -1, "gb_p": -1, "gb_n": 1},
+    "common_odd_gate": {"ga_p": 1, "ga_n": 1, "gb_p": -1, "gb_n": -1},
     "inphase_gate": {"ga_p": 1, "ga_n": 1, "gb_p": 1, "gb_n": 1},
     "driver_inphase_gate": {"gin_p": 1, "gin_n": 1},
     "driver_inphase_drain": {"dout_p": 1, "dout_n": 1},

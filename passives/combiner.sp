@@ -19,9 +19,10 @@
 .param comb_csub = 10f
 
 * tuning capacitors. The drain capacitor leaves each load about 10 ohm capacitive, since at
-* resonance the lv drain overshoots its rating at ff_cold as the cascode leaves triode.
-.param comb_cd_w = 29.5u
-.param comb_cd_l = 29.5u
+* resonance the lv drain overshoots its rating at ff_cold as the cascode leaves triode. It
+* allows for the cells' own 0.61 pF a side, which includes the neutralization caps.
+.param comb_cd_w = 28.5u
+.param comb_cd_l = 28.5u
 .param comb_cs_w = 31.6u  $ 1.50 pF, series-tunes the secondary loop to 25 ohm per secondary
 .param comb_cs_l = 31.6u
 

@@ -34,8 +34,9 @@ CELL_LOAD = 85 - 12j
 # whole circuit at tt (differential current over differential voltage)
 DRV_OUTPUT_Y = 1.77e-3 + 3.27e-3j
 
-# load the driver wants across its drains, so that it swings within the lv rating
-DRV_LOAD = 55.0
+# load the driver wants across its drains: at P1dB it gives the gates about 3.4 mW at
+# 0.26 V a side, which keeps its drains within the lv rating
+DRV_LOAD = 40.0
 
 
 def pair_bound(k, q1=Q_WINDING, q2=Q_WINDING):
@@ -166,18 +167,19 @@ def test_interstage(run_folder, capsys):
     bound = pair_bound(k_joint, Q_WINDING, Q_WINDING * (1 + INTER_KAB))
     passive = complex(figures["inter_zd_re"], figures["inter_zd_im"])
     load = 1 / (1 / passive + DRV_OUTPUT_Y)
-    report(capsys, f"interstage  efficiency {eta:.2%} into the cell gates and terminations (A {figures['inter_eta_a']:.2%}, B {figures['inter_eta_b']:.2%}), bound {bound:.2%} (single pair at K {INTER_K} {pair_bound(INTER_K):.2%})")
+    report(capsys, f"interstage  efficiency {eta:.2%} into the cell gates (A {figures['inter_eta_a']:.2%}, B {figures['inter_eta_b']:.2%}), bound {bound:.2%} (single pair at K {INTER_K} {pair_bound(INTER_K):.2%})")
     report(capsys, f"interstage  presents {passive.real:.1f} {passive.imag:+.1f}j ohm, so the driver's drains see {load.real:.1f} {load.imag:+.1f}j ohm with its own output admittance")
 
-    # The gates' 460 ohm lies well above the secondaries' best load, which costs about
-    # 20 points against the bound, but the gates then take half the power for their swing.
+    # The gates' 484 ohm lies above the secondaries' best load, which costs about 12 points
+    # against the bound.
     assert eta < bound
-    assert eta > bound - 0.22
+    assert eta > bound - 0.14
     assert figures["inter_eta_a"] == pytest.approx(figures["inter_eta_b"], rel=0.05)
 
-    # The driver gives about 5 mW at 0.3 V a side into this load, still in class A.
+    # The secondaries resonate the gates a little below f0, so at small signal the driver's
+    # load is a little inductive. It comes into tune as the gate capacitance falls under drive.
     assert abs(load.real - DRV_LOAD) < 0.1 * DRV_LOAD
-    assert abs(load.imag) < 0.1 * DRV_LOAD
+    assert 0 < load.imag < 0.25 * DRV_LOAD
 
 
 def test_balun(run_folder, capsys):

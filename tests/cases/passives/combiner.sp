@@ -4,7 +4,7 @@ Combiner under two in-phase cells
 .include ../../../passives/combiner.sp
 .include ../../../passives/droute.sp
 
-* cell A as an 86 ohm differential source with its own drain capacitance, 0.43 pF a side
+* cell A as an 86 ohm differential source with its own drain capacitance, 0.61 pF a side
 * from an ac run of the whole circuit at tt, and the route's wire estimate
 VAP sa_p 0 dc 0 ac 1 0
 VAN sa_n 0 dc 0 ac 1 180
@@ -12,8 +12,8 @@ RAP sa_p ia_p 43
 RAN sa_n ia_n 43
 VIAP ia_p da_p 0
 VIAN ia_n da_n 0
-CAP da_p 0 0.43p
-CAN da_n 0 0.43p
+CAP da_p 0 0.61p
+CAN da_n 0 0.61p
 XRAP da_p ra_p droute
 XRAN da_n ra_n droute
 CWAP ra_p 0 15f
@@ -28,8 +28,8 @@ RBP sb_p ib_p 43
 RBN sb_n ib_n 43
 VIBP ib_p db_p 0
 VIBN ib_n db_n 0
-CBP db_p 0 0.43p
-CBN db_n 0 0.43p
+CBP db_p 0 0.61p
+CBN db_n 0 0.61p
 XRBP db_p rb_p droute
 XRBN db_n rb_n droute
 CWBP rb_p 0 15f

@@ -15,14 +15,14 @@ VDD vdd 0 dc 1.2
 VGA vg_a 0 dc 0.5
 VGB vg_b 0 dc 0.5
 
-* cell gates at their bias with the 400 ohm terminations and the feed wires, from an
-* ac run of the whole circuit at tt: 462 ohm across the gates and 0.75 pF from each
-RTA ga_p ga_n 462
-RTB gb_p gb_n 462
-CGAP ga_p 0 0.75p
-CGAN ga_n 0 0.75p
-CGBP gb_p 0 0.75p
-CGBN gb_n 0 0.75p
+* cell gates at their bias with the driven cascode gates and the feed wires, from an
+* ac run of the whole circuit at tt: 484 ohm across the gates and 2.03 pF from each
+RTA ga_p ga_n 484
+RTB gb_p gb_n 484
+CGAP ga_p 0 2.03p
+CGAN ga_n 0 2.03p
+CGBP gb_p 0 2.03p
+CGBN gb_n 0 2.03p
 
 .control
 set noaskquit
@@ -33,8 +33,8 @@ define pwr(vn, in) 0.5*(real(vn)*real(in) + imag(vn)*imag(in))
 ac lin 1 1.732g 1.732g
 let zd = (v(d_p) - v(d_n))/((i(vpp) - i(vpn))/2)
 let pin = pwr(v(p_p), i(vpp)) + pwr(v(p_n), i(vpn))
-let pga = 0.5*mag(v(ga_p) - v(ga_n))^2/462
-let pgb = 0.5*mag(v(gb_p) - v(gb_n))^2/462
+let pga = 0.5*mag(v(ga_p) - v(ga_n))^2/484
+let pgb = 0.5*mag(v(gb_p) - v(gb_n))^2/484
 let eta = (pga + pgb)/pin
 let eta_a = pga/pin
 let eta_b = pgb/pin
