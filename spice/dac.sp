@@ -8,10 +8,10 @@ XMNM pref iref vss vss sg13_lv_nmos w=8u l=4u ng=4
 * PMOS reference: 8 fingers carry IREF, 2.5 uA a finger
 XMPR pref pref vdd vdd sg13_lv_pmos w=16u l=1u ng=8
 
-* base: 38 fingers, 95 uA
-* This puts the 6-finger bias diode at code 14 at tt, 22 at ss_cold and 10 at
-* ff_cold, which leaves about 4 codes at each end for its mismatch.
-XMPB idac pref vdd vdd sg13_lv_pmos w=76u l=1u ng=38
+* base: 40 fingers, 100 uA
+* This puts the 6-finger bias diode at code 13 at tt, 21 at ss_cold and 9 at
+* ff_cold. Its mismatch against the replica moves the code by up to 6 either way.
+XMPB idac pref vdd vdd sg13_lv_pmos w=80u l=1u ng=40
 
 * binary sources: 2, 4, 8, 16 and 32 fingers, 5 uA LSB
 XMP0 s0 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2
