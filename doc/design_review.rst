@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, from the specification and the plan
-alone, and again by a second reading of the plan. Each finding below is a
-concrete failing case. The last column names the bench figure, row or test of
+alone, and again by a second reading of the plan. The change of the cells to
+driven, neutralized cascodes at 490 x IREF was reviewed in the same way
+(findings 12 and 13). Each finding below is a concrete failing case. The last column names the bench figure, row or test of
 this project that shows the fix, and every figure comes from the schematic
 (nothing is drawn yet). The runs are those of the sign-off run recorded in the
 README.
@@ -114,3 +115,22 @@ README.
        the idle swing of the cell and driver drains during calibration.
      - rows inphase_drain, inphase_gate, driver_inphase_gate and
        driver_inphase_drain; top bench ``idle_drain_pp_mv``
+   * - 12
+     - With the 6-finger bias diode and the first DAC base (85 uA) the code
+       is 16 at tt and 24 at ss_cold. A diode-to-replica mismatch of 3 sigma
+       (about 10.8% of current at ss_cold) needs about 4 more codes there,
+       so the SAR would run out of codes.
+     - serious
+     - The DAC base is 95 uA, so the code is 14 at tt, 22 at ss_cold and 10
+       at ff_cold. A diode threshold 8 mV off either way gives 18 to 27 at
+       ss_cold and 6 to 13 at ff_cold.
+     - row cal_code (1 to 30 over 84 runs); row iq_cal
+   * - 13
+     - The driven cascode gates and the neutralization caps couple each
+       cell's drains to its own gates, so modes that the odd and in-phase
+       probes leave out (A's common mode against B's at the drains, A
+       against B at the gates, and the gates' common modes against each
+       other) can ring unseen.
+     - serious
+     - The sp bench probes those three modes up to 20 GHz.
+     - rows common_odd_drain, odd_mode_gate and common_odd_gate
