@@ -25,12 +25,12 @@ Vmeter_bn vdd_pa db_n 0
 * replica drain held where the sensor's level shifter holds it
 Vrep rep 0 {vdd_pa - 0.25}
 
-* Find the bias that puts the replica on the SAR's target (700 x IREF / 8)
+* Find the bias that puts the replica on the SAR's target (490 x IREF / 8)
 * by a few operating points.
 * The replica follows the diode almost linearly, so each round rescales the bias.
 * A DC sweep of the extracted core was 40 times slower at ss_hot.
 .control
-let target = 1.75m
+let target = 1.225m
 let bias = 200u
 let round = 0
 while round < 4

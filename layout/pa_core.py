@@ -10,23 +10,30 @@ LV_FINGER_W = 3.0
 LV_L = 0.13
 HV_FINGER_W = 6.0
 HV_L = 0.45
-DIODE_FINGERS = 4
-RG_W, RG_L = 4.0, 5.9
+DIODE_FINGERS = 6
 RISO_W, RISO_L = 1.0, 8.0
 RCAS_W, RCAS_L = 1.0, 8.0
 CVG_W, CVG_L = 40.0, 40.0
 CCAS_W, CCAS_L, CCAS_COUNT = 65.0, 65.0, 4
+CC_W = 45.0
+CN_W = 13.75
+RC_W, RC_L = 1.0, 20.0
 
 # unit order along the row, centre at 0: A+ and A- mirror B+ and B-, and every group centres on the replica
 ORDER = ["dummy", "B-", "B+", "A+", "A-", "A-", "A+", "B+", "B-", "replica",
          "A-", "A+", "B+", "B-", "B-", "B+", "A+", "A-", "dummy"]
 PITCH = 31.0
 
-# nets of each unit: lv gate, lv drain under the hv source, hv drain
-UNIT_NETS = {"A+": ("ga_p", "m_ap", "da_p"), "A-": ("ga_n", "m_an", "da_n"),
-             "B+": ("gb_p", "m_bp", "db_p"), "B-": ("gb_n", "m_bn", "db_n")}
+# nets of each unit: lv gate, lv drain under the hv source, hv drain, hv gate
+UNIT_NETS = {"A+": ("ga_p", "m_ap", "da_p", "cg_ap"), "A-": ("ga_n", "m_an", "da_n", "cg_an"),
+             "B+": ("gb_p", "m_bp", "db_p", "cg_bp"), "B-": ("gb_n", "m_bn", "db_n", "cg_bn")}
 
-# tracks: gate buses on Metal3 under the row, drain buses on TopMetal2 above it, lv drains on Metal3;
+# nets of each cell at its own end of the row: lv gates, drains, hv gates
+CELLS = {"A": (-1, ("ga_p", "ga_n"), ("da_p", "da_n"), ("cg_ap", "cg_an")),
+         "B": (1, ("gb_p", "gb_n"), ("db_p", "db_n"), ("cg_bp", "cg_bn"))}
+
+# tracks: gate buses on Metal3 under the row, drain buses on TopMetal2 above it, lv drains on Metal3,
+# hv gate buses on Metal4 above the drain buses;
 # no cell has its own two sides on neighbouring tracks, and A and B take one inner and one outer track each
 GATE_TRACKS = {"ga_p": -5.5, "gb_p": -8.5, "ga_n": -11.5, "gb_n": -14.5}
 GATE_TRACK_W = 1.5
@@ -34,6 +41,8 @@ DRAIN_TRACKS = {"da_p": 13.6, "db_p": 22.6, "da_n": 31.6, "db_n": 40.6}
 DRAIN_TRACK_W = 5.0
 M_TRACKS = {"m_ap": 2.4, "m_an": 3.2, "m_bp": 4.0, "m_bn": 4.8}
 M_TRACK_W = 0.4
+CG_TRACKS = {"cg_ap": 44.5, "cg_bp": 47.5, "cg_an": 50.5, "cg_bn": 53.5}
+CG_TRACK_W = 1.5
 PORT_X = 312.0
 
 OUT = os.environ.get("PA_CORE_GDS", "build/layout/pa_core.gds")
@@ -150,6 +159,17 @@ def gate_strap(gates, y_poly1, y_poly2, y_metal1, y_metal2):
     box("Metal1", left, y_metal1, right, y_metal2)
 
 
+def mirrored(side, u1, y1, u2, y2):
+    """A box given by its distances from the centre line, on the side of the row that side points to."""
+    return side * u1, y1, side * u2, y2
+
+
+def cmim(side, u, y, size):
+    """A square MIM whose inner edge lies u from the centre line."""
+    x1 = min(side * u, side * (u + size))
+    pcell("cmim", x1, y, w=f"{size:g}u", l=f"{size:g}u")
+
+
 # vertical plan of the row, from the lv active at y = 0
 LV_Y = 0.0
 HV_Y = LV_FINGER_W + 1.2
@@ -157,14 +177,29 @@ HV_TOP = HV_Y + HV_FINGER_W
 VSS_BAR = (LV_Y + 0.25, LV_Y + 1.12)
 M_PLATE = (LV_FINGER_W - 1.12, HV_Y + 1.15)
 DRAIN_STRAP = (HV_TOP - 1.6, HV_TOP - 0.6)
-VCAS_BAR = (HV_TOP + 0.2, HV_TOP + 2.7)
+CG_PLATE = (HV_TOP + 0.2, HV_TOP + 1.7)
 LV_GATE = (-0.80, -0.18, -0.78, -0.22)
 HV_GATE = (HV_TOP + 0.18, HV_TOP + 0.80, HV_TOP + 0.22, HV_TOP + 0.78)
-RING_TOP = (VCAS_BAR[1] + 0.8, VCAS_BAR[1] + 2.6)
+RING_TOP = (HV_TOP + 3.5, HV_TOP + 5.3)
 RING_BOTTOM = (-18.6, -16.8)
 UNIT_HALF = 14.9
 ROW_HALF = (len(ORDER) // 2) * PITCH + UNIT_HALF
 RING_SIDE = ROW_HALF + 2.5
+
+# plan above the hv gate buses: MIM plates and DC feeds from PLATE_Y, the lv gate's way to the inner plate,
+# and the vcas bar across the tops of the feeds
+PLATE_Y = max(CG_TRACKS.values()) + 5.0
+GATE_LINK = (PLATE_Y - 3.5, PLATE_Y - 2.0)
+FEED_BAR = (PLATE_Y + rppd_contacts(RC_W, RC_L)[1].top, PLATE_Y + rppd_contacts(RC_W, RC_L)[1].top + 1.0)
+
+# distances from the centre line: coupling plates, neutralization plates on the gaps between drain risers,
+# lv gate risers outside the ring, DC feeds beside the centre
+CC_U = {"p": 247.0, "n": 195.0}
+CN_U = {"p": 170.5, "n": 139.5}
+GATE_RISER_U = {"p": 303.5, "n": 299.5}
+RC_U = {"p": 26.0, "n": 21.0}
+STUB_U = 12.5
+connections = {net: [] for net in CG_TRACKS}
 
 
 def unit(kind, xc):
@@ -187,15 +222,17 @@ def unit(kind, xc):
         cuts("Via1", xc - 8, HV_TOP + 0.405, xc + 8, HV_TOP + 0.595, 0.19, 0.29)
         return
 
+    # lv drain plate, hv drain strap and the unit's own hv gate plate
     box("Metal2", left, M_PLATE[0], right, M_PLATE[1])
     box("Metal2", left, DRAIN_STRAP[0], right, DRAIN_STRAP[1])
+    box("Metal2", left + 0.4, CG_PLATE[0], right - 0.4, CG_PLATE[1])
     cuts("Via1", xc - 12, HV_TOP + 0.405, xc + 12, HV_TOP + 0.595, 0.19, 0.29)
     stack("Metal2", "Metal4", xc - 13, DRAIN_STRAP[0], xc + 13, DRAIN_STRAP[1])
 
     if kind == "replica":
         return
 
-    gate, lv_drain, drain = UNIT_NETS[kind]
+    gate, lv_drain, drain, cascode_gate = UNIT_NETS[kind]
 
     # lv gate down to its bus
     track = GATE_TRACKS[gate]
@@ -208,6 +245,14 @@ def unit(kind, xc):
     y = M_TRACKS[lv_drain]
     cuts("Via2", xc - 10, y - M_TRACK_W + 0.05, xc + 10, y - 0.05, 0.19, 0.29)
 
+    # hv gate up beside the drain riser to its bus
+    y = CG_TRACKS[cascode_gate]
+    for stub in (xc - STUB_U, xc + STUB_U):
+        box("Metal3", stub - 0.5, CG_PLATE[0], stub + 0.5, y)
+        cuts("Via2", stub - 0.4, CG_PLATE[0] + 0.1, stub + 0.4, CG_PLATE[1] - 0.1, 0.19, 0.29)
+        cuts("Via3", stub - 0.4, y - CG_TRACK_W + 0.1, stub + 0.4, y - 0.1, 0.19, 0.29)
+        connections[cascode_gate].append(stub)
+
     # hv drain up to TopMetal1 and onto its TopMetal2 bus
     stack("Metal4", "TopMetal1", xc - 10, DRAIN_STRAP[0], xc + 10, DRAIN_STRAP[1])
     y = DRAIN_TRACKS[drain]
@@ -215,7 +260,59 @@ def unit(kind, xc):
     cuts("TopVia2", xc - 9.5, y - DRAIN_TRACK_W + 0.5, xc + 9.5, y - 0.5, 0.9, 1.06)
 
 
-# units and their buses
+def drop(net, x1, x2, y_from):
+    """Metal5 from a plate or pad down to an hv gate bus, over the buses above it."""
+    y = CG_TRACKS[net]
+    box("Metal5", x1, y - CG_TRACK_W, x2, y_from)
+    cuts("Via4", x1 + 0.1, y - CG_TRACK_W + 0.1, x2 - 0.1, y - 0.1, 0.19, 0.29)
+    connections[net] += [x1, x2]
+
+
+def cell_end(side, gates, drains, cascode_gates):
+    """Coupling and neutralization plates of one cell at its end of the row, mirrored for A and B."""
+    for sign, gate, cascode_gate, other_drain in (("p", gates[0], cascode_gates[0], drains[1]),
+                                                   ("n", gates[1], cascode_gates[1], drains[0])):
+        # coupling plate: lv gate on the top plate, hv gate on the bottom plate
+        u = CC_U[sign]
+        cmim(side, u, PLATE_Y, CC_W)
+        drop(cascode_gate, *sorted((side * (u + 19.0), side * (u + 23.0))), PLATE_Y)
+
+        # lv gate from the end of its bus, up outside the ring
+        riser = GATE_RISER_U[sign]
+        y = GATE_TRACKS[gate]
+        box("Metal4", *mirrored(side, riser - 0.75, y - GATE_TRACK_W, riser + 0.75, PLATE_Y + 4.5))
+        x1, x2 = sorted((side * (riser - 0.65), side * (riser + 0.65)))
+        cuts("Via3", x1, y - GATE_TRACK_W + 0.1, x2, y - 0.1, 0.19, 0.29)
+        if sign == "p":
+            stack("Metal4", "TopMetal1", *mirrored(side, riser - 1.5, PLATE_Y + 0.5, riser + 1.5, PLATE_Y + 4.5))
+            box("TopMetal1", *mirrored(side, u + 1.0, PLATE_Y + 0.5, riser + 1.5, PLATE_Y + 4.5))
+        else:
+            # the inner plate is reached under the outer one, on Metal4 between the hv gate buses and the plates
+            box("Metal4", *mirrored(side, u + CC_W + 2.0, GATE_LINK[0], riser + 0.75, GATE_LINK[1]))
+            pad = (u + CC_W + 2.0, u + CC_W + 5.0)
+            stack("Metal4", "TopMetal1", *mirrored(side, pad[0], GATE_LINK[0], pad[1], PLATE_Y + 2.5))
+            box("TopMetal1", *mirrored(side, u + CC_W - 1.0, PLATE_Y + 0.5, pad[1], PLATE_Y + 2.5))
+
+        # neutralization plate: the other side's drain on the top plate, down a gap between drain risers
+        u = CN_U[sign] - CN_W / 2
+        cmim(side, u, PLATE_Y, CN_W)
+        middle = CN_U[sign]
+        y = DRAIN_TRACKS[other_drain]
+        box("TopMetal1", *mirrored(side, middle - 1.5, y - DRAIN_TRACK_W + 0.3, middle + 1.5, PLATE_Y + 1.0))
+        x1, x2 = sorted((side * (middle - 1.0), side * (middle + 1.0)))
+        cuts("TopVia2", x1, y - DRAIN_TRACK_W + 0.5, x2, y - 0.5, 0.9, 1.06)
+        drop(cascode_gate, *sorted((side * (u + CN_W - 1.4), side * (u + CN_W + 0.6))), PLATE_Y)
+
+        # DC feed from vcas beside the centre
+        low, high = rppd(side * RC_U[sign], PLATE_Y, RC_W, RC_L)
+        box("Metal1", low.left, PLATE_Y - 2.4, low.right, low.top)
+        stack("Metal1", "Metal5", low.left, PLATE_Y - 2.4, low.right, PLATE_Y - 1.4)
+        drop(cascode_gate, low.left, low.right, PLATE_Y - 1.4)
+        box("Metal1", high.left, high.bottom, high.right, FEED_BAR[1])
+        stack("Metal1", "Metal2", high.left, FEED_BAR[0], high.right, FEED_BAR[1])
+
+
+# units
 centres = {}
 for index, kind in enumerate(ORDER):
     xc = (index - len(ORDER) // 2) * PITCH
@@ -225,10 +322,9 @@ for index, kind in enumerate(ORDER):
 box("ThickGateOx", -ROW_HALF, HV_Y - 0.52, ROW_HALF, HV_GATE[1] + 0.3)
 box("Metal2", -RING_SIDE + 0.2, VSS_BAR[0], RING_SIDE - 0.2, VSS_BAR[1])
 stack("Metal2", "Metal5", -ROW_HALF, VSS_BAR[0], ROW_HALF, VSS_BAR[1])
-inner = ROW_HALF - PITCH
-stack("Metal2", "Metal3", -inner, VCAS_BAR[0], inner, VCAS_BAR[1])
 
-for kind, (gate, lv_drain, drain) in UNIT_NETS.items():
+# lv gate, lv drain and drain buses, those of A ending at the left and those of B at the right
+for kind, (gate, lv_drain, drain, _) in UNIT_NETS.items():
     xs = centres[kind]
     y = M_TRACKS[lv_drain]
     box("Metal3", min(xs) - 10, y - M_TRACK_W, max(xs) + 10, y)
@@ -240,6 +336,12 @@ for kind, (gate, lv_drain, drain) in UNIT_NETS.items():
     y = DRAIN_TRACKS[drain]
     box("TopMetal2", end, y - DRAIN_TRACK_W, max(xs) + 10 if a_side else min(xs) - 10, y)
     label("TopMetal2", end, y - DRAIN_TRACK_W, end + (4 if a_side else -4), y, drain)
+
+# coupling, neutralization and DC feed of each cell, then the hv gate buses that join them
+for side, gates, drains, cascode_gates in CELLS.values():
+    cell_end(side, gates, drains, cascode_gates)
+for net, y in CG_TRACKS.items():
+    box("Metal4", min(connections[net]) - 0.5, y - CG_TRACK_W, max(connections[net]) + 0.5, y)
 
 # bias diode under the replica, its gates joined to the replica's gate strap
 diode = mos("nmos", DIODE_FINGERS, LV_FINGER_W, LV_L, 0.0, -4.6)
@@ -264,18 +366,31 @@ for x in (-RING_SIDE, RING_SIDE - 1.8):
 
 # ground plane on Metal5 under the gate buses, tied to the sources and the ring
 box("Metal5", -RING_SIDE, RING_BOTTOM[0], RING_SIDE, VSS_BAR[1])
+
+# Double the plane on both top metals. A plane of Metal5 alone left the cells' sources up to 0.7 mV below the
+# replica's in an rc extraction, because the drop along the row is not linear and the common centroid
+# cancels only a linear one.
+stack("Metal5", "TopMetal2", -RING_SIDE, RING_BOTTOM[0] + 0.2, RING_SIDE, VSS_BAR[1])
 for index in range(len(ORDER)):
     xc = (index - len(ORDER) // 2) * PITCH
     if xc != 0:
         stack("Metal1", "Metal5", xc - 8.0, RING_BOTTOM[0] + 0.2, xc + 8.0, RING_BOTTOM[1] - 0.2)
 label("Metal5", -RING_SIDE, RING_BOTTOM[0], -RING_SIDE + 4.0, RING_BOTTOM[1], "vss")
 
-# idac down from the diode to VG bypass and R_iso
+# idac into the diode's drain
 box("Metal2", -1.2, -2.6, 1.2, -1.0)
 stack("Metal2", "Metal4", -1.2, -2.6, 1.2, -1.0)
-IDAC_Y = RING_BOTTOM[0] - 2.4
-box("Metal4", -1.2, IDAC_Y - 1.0, 1.2, -1.0)
+box("Metal4", -1.2, -12.0, 1.2, -1.0)
 label("Metal4", -1.2, -12.0, 1.2, -10.0, "idac")
+
+# VG to the bypass and R_iso from the replica's gate strap, apart from the path of the DAC current
+# The DAC current drops about 0.3 mV on its way into the diode, which the cells' gates would otherwise see
+# and the replica's would not.
+IDAC_Y = RING_BOTTOM[0] - 2.4
+SENSE_X = (4.5, 5.5)
+box("Metal2", SENSE_X[0], IDAC_Y - 1.0, SENSE_X[1], LV_GATE[3])
+cuts("Via1", SENSE_X[0] + 0.1, -0.59, SENSE_X[1] - 0.1, -0.40, 0.19, 0.29)
+stack("Metal2", "Metal4", SENSE_X[0], IDAC_Y - 1.0, SENSE_X[1], IDAC_Y)
 
 cvg_top = IDAC_Y - 3.0
 pcell("cmim", -CVG_W / 2, cvg_top - CVG_L, w=f"{CVG_W:g}u", l=f"{CVG_L:g}u")
@@ -292,23 +407,21 @@ for x, net in ((-riso_x, "vg_a"), (riso_x, "vg_b")):
     label("Metal2", low.left, low.bottom, low.right, low.top, net)
 box("Metal4", -riso_x, IDAC_Y - 1.0, riso_x, IDAC_Y)
 
-# gate terminations at the ends of the gate buses
-for side, first, second in ((-1, "ga_p", "ga_n"), (1, "gb_p", "gb_n")):
-    x = side * (RING_SIDE + 4.0)
-    high = rppd_contacts(RG_W, RG_L)[1]
-    low, high = rppd(x, GATE_TRACKS[first] - GATE_TRACK_W / 2 - high.center().y, RG_W, RG_L)
-    for terminal, net in ((high, first), (low, second)):
-        stack("Metal1", "Metal3", terminal.left, terminal.bottom, terminal.right, terminal.top)
-        y = GATE_TRACKS[net]
-        box("Metal3", terminal.left, min(y - GATE_TRACK_W, terminal.bottom), terminal.right, max(y, terminal.top))
-
 # replica drain out on Metal4
 box("Metal4", 3.0, DRAIN_STRAP[0], 6.0, RING_TOP[1] + 4.0)
 label("Metal4", 3.0, RING_TOP[1] + 2.0, 6.0, RING_TOP[1] + 4.0, "rep")
 
-# cascode gate bypass above the drain buses, its plates strapped down to the vcas bar and the source bar
+# vcas: the replica's hv gate plate, the DC feeds' tops and the bypass, on one riser left of the centre
+VCAS_RISER = (-14.0, -8.0)
+stack("Metal2", "Metal5", VCAS_RISER[0], CG_PLATE[0], VCAS_RISER[1], CG_PLATE[1])
+box("Metal5", VCAS_RISER[0], CG_PLATE[0], VCAS_RISER[1], RING_TOP[1] + 3.5)
+stack("Metal5", "TopMetal1", VCAS_RISER[0], RING_TOP[1] + 1.0, VCAS_RISER[1], RING_TOP[1] + 3.5)
+box("Metal2", -RC_U["p"] - 0.5, FEED_BAR[0], RC_U["p"] + 0.5, FEED_BAR[1])
+stack("Metal2", "TopMetal1", VCAS_RISER[0], FEED_BAR[0], VCAS_RISER[1], FEED_BAR[1] + 1.5)
+
+# cascode gate bypass above the feeds, its plates strapped down to vcas and to the source bar
 # The kit caps one MIM at 5625 um2 (MIM.g), so the bypass is a row of plates joined on both metals.
-ccas_y = max(DRAIN_TRACKS.values()) + 3.0
+ccas_y = FEED_BAR[1] + 3.0
 ccas_pitch = CCAS_W + 2.0
 for index in range(CCAS_COUNT):
     x = (index - (CCAS_COUNT - 1) / 2) * ccas_pitch - CCAS_W / 2
@@ -316,17 +429,14 @@ for index in range(CCAS_COUNT):
     if index:
         box("Metal5", x - 2.6, ccas_y, x + 0.6, ccas_y + CCAS_L)
         box("TopMetal1", x - 2.8, ccas_y + 2.0, x + 0.8, ccas_y + CCAS_L - 2.0)
-box("TopMetal1", -14.0, ccas_y + 2.0, -8.0, RING_TOP[1] + 1.0)
-stack("Metal5", "TopMetal1", -14.0, RING_TOP[1] + 1.0, -8.0, RING_TOP[1] + 3.5)
-box("Metal5", -14.0, VCAS_BAR[0], -8.0, RING_TOP[1] + 3.5)
-stack("Metal3", "Metal5", -14.0, VCAS_BAR[0], -8.0, VCAS_BAR[1])
+box("TopMetal1", VCAS_RISER[0], ccas_y + 2.0, VCAS_RISER[1], RING_TOP[1] + 1.0)
 box("Metal5", 8.0, VSS_BAR[0], 14.0, ccas_y)
 stack("Metal1", "Metal5", 8.0, RING_TOP[0] + 0.2, 14.0, RING_TOP[1] - 0.2)
 
-# cascode gate resistor from VDD_PA
-low, high = rppd(-18.0, RING_TOP[1] + 2.0, RCAS_W, RCAS_L)
+# cascode gate resistor from VDD_PA, beside the vcas riser
+low, high = rppd(-5.0, RING_TOP[1] + 2.0, RCAS_W, RCAS_L)
 stack("Metal1", "Metal2", low.left, low.bottom, low.right, low.top)
-box("Metal2", low.left, VCAS_BAR[0], low.right, low.top)
+box("Metal2", low.left, CG_PLATE[1] - 0.5, low.right, low.top)
 stack("Metal1", "Metal2", high.left, high.bottom, high.right, high.top)
 label("Metal2", high.left, high.bottom, high.right, high.top, "vdd_pa")
 

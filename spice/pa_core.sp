@@ -19,11 +19,13 @@ XCC_N g_n cg_n cap_cmim w=45u l=45u
 XRC_P vcas cg_p vss rppd w=1u l=20u b=0
 XRC_N vcas cg_n vss rppd w=1u l=20u b=0
 
-* neutralization
-* Each cap cancels the small-signal hv gate-drain capacitance (0.26 pF) from the other
-* side's drain. Without it the drains show negative resistance near 1.55 GHz (K = -14).
-XCN_P d_n cg_p cap_cmim w=13u l=13u
-XCN_N d_p cg_n cap_cmim w=13u l=13u
+* neutralization from the other side's drain
+* The area is set on the extracted core, whose drains each have about 40 fF of wiring to
+* their own hv gate. It lies midway between the smallest area that keeps K above 1 at
+* ff_cold and the largest at tt. Without it the drains show negative resistance near
+* 1.55 GHz (K = -14).
+XCN_P d_n cg_p cap_cmim w=13.75u l=13.75u
+XCN_N d_p cg_n cap_cmim w=13.75u l=13.75u
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution
