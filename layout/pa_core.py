@@ -16,7 +16,7 @@ RCAS_W, RCAS_L = 1.0, 8.0
 CVG_W, CVG_L = 40.0, 40.0
 CCAS_W, CCAS_L, CCAS_COUNT = 65.0, 65.0, 4
 CC_W = 45.0
-CN_W = 13.75
+CN_W = 12.8
 RC_W, RC_L = 1.0, 20.0
 
 # unit order along the row, centre at 0: A+ and A- mirror B+ and B-, and every group centres on the replica

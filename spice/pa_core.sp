@@ -20,12 +20,12 @@ XRC_P vcas cg_p vss rppd w=1u l=20u b=0
 XRC_N vcas cg_n vss rppd w=1u l=20u b=0
 
 * neutralization from the other side's drain
-* The area is set on the extracted core, whose drains each have about 40 fF of wiring to
-* their own hv gate. It lies midway between the smallest area that keeps K above 1 at
-* ff_cold and the largest at tt. Without it the drains show negative resistance near
-* 1.55 GHz (K = -14).
-XCN_P d_n cg_p cap_cmim w=13.75u l=13.75u
-XCN_N d_p cg_n cap_cmim w=13.75u l=13.75u
+* Sized on the extracted core at 490 x IREF, whose drains each have about 40 fF of
+* wiring to their own hv gate. 15% less area leaves K at 1.7 at ff_cold, 15% more
+* leaves 11.7 at ss_cold; 10% more than the first 13.75 um plate drives K negative
+* at ss_cold. Without it the drains show negative resistance near 1.55 GHz (K = -14).
+XCN_P d_n cg_p cap_cmim w=12.8u l=12.8u
+XCN_N d_p cg_n cap_cmim w=12.8u l=12.8u
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution
