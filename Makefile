@@ -3,6 +3,7 @@
 PYTHON  ?= .venv/bin/python
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
+JOBS    ?= 2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -51,7 +52,7 @@ signoff: cosim venv netlist
 
 # shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: cosim venv netlist
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py -j $(JOBS)
 
 # everything that CI runs
 test: pytest signoff
