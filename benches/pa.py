@@ -8,10 +8,11 @@ import benchkit
 from duitap import measure
 
 F0 = 1.732e9
-SETTLE = 6e-9
-WINDOW = 4e-9
+# 3 ns settles the matching networks; the window holds four whole cycles
+SETTLE = 3e-9
+WINDOW = 2.31e-9
 STEP = SETTLE + WINDOW
-LEVELS_DBM = [-27, -24, -21, -18, -15, -13, -11, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4]
+LEVELS_DBM = [-27, -24, -21, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4]
 SMALL_SIGNAL_POINTS = 3
 OVERDRIVE_DB = 3
 

@@ -2,12 +2,19 @@ Design review
 =============
 
 The plan was reviewed before design work, from the specification and the plan
-alone, and again by a second reading of the plan. The change of the cells to
-driven, neutralized cascodes at 490 x IREF was reviewed in the same way
-(findings 12 and 13). Each finding below is a concrete failing case. The last column names the bench figure, row or test of
-this project that shows the fix, and every figure comes from the schematic
-(nothing is drawn yet). The runs are those of the sign-off run recorded in the
-README.
+alone, and again by a second reading of the plan. The first landing was then
+reviewed from its netlists and runs, and the change of the cells to driven,
+neutralized cascodes at 490 x IREF was given, with the specification alone, to
+one more independent reading before it was built. Each finding below is a
+concrete failing case, and the last column names the bench figure, row or test
+of this project that shows the fix.
+
+Figures come from the extracted power core (the schematic of every other block)
+in the sign-off run recorded in the README, unless a figure is marked as a
+schematic or scratch run.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +31,10 @@ README.
        at tt, 14.5 dBm at ss_hot), and 1.26 V plus the swing exceeds the lv
        rating.
      - serious
-     - Driver at 28 mA with split gate terminations. Still open: at P1dB the
-       driver swings 0.63 V a side at tt against the 0.34 V target, and its lv
-       peak is 1.78 V (1.92 V at ff_cold) against 1.6 V. Listed in
-       signoff/pending.
-     - pa bench: ``p1db_dbm`` at every corner, ``driver_swing_v`` and
-       ``vpk_lv_driver_v``
+     - Driver at 28 mA. Its load was later retuned to about 40 ohm from a
+       probe of its own output admittance, and the cells' driven cascode
+       gates replaced their gate terminations (findings L1 and L2).
+     - pa bench: ``p1db_dbm`` at every corner, row driver_peak
    * - 2
      - An hv PMOS from VDD_PA against a 100 uA sink charges the compare node
        to about VDD_PA - 0.15 V on any trial above target, which puts 1.75 V on
@@ -55,16 +60,16 @@ README.
      - A source follower level-shifts the mirror gate, so the replica's hv
        drain sits 0.23 to 0.27 V under VDD_PA. The output mirror has a
        cascode on the gate line, so both mirror halves see one VSD.
-     - cal bench: ``rep_lv_drain_v`` and ``cell_lv_drain_v`` (5 to 6 mV
-       apart at every corner); trip bench: row replica_headroom
+     - cal bench: ``rep_lv_drain_v`` and ``cell_lv_drain_v`` (0.830 and
+       0.835 V at tt); trip bench: row replica_headroom
    * - 5
      - The ideal-transformer ratio of 1.6 presents about 180 ohm to each cell
        and gives 13 dBm at tt.
      - fatal
      - Tuned windings: L1 2.95 nH, L2 3.0 nH, K 0.75, a series MIM in the
        secondary loop and a parallel MIM across each cell's drains.
-     - tests/test_passives.py: combiner efficiency 74.7% (bound 76.7%), cell
-       loads 63.6 and 67.0 ohm; pa bench ``p1db_dbm``
+     - tests/test_passives.py: combiner efficiency 74.2% (bound 76.7%), cell
+       loads 84.4 - 10.3j and 87.5 - 15.2j ohm; pa bench ``p1db_dbm``
    * - 6
      - The passive losses were booked above the bound x/(1 + sqrt(1 + x))^2.
      - minor
@@ -97,40 +102,208 @@ README.
        LSB below target the error runs from -1.5 to -0.5 LSB, and the 5 x IREF
        reference carried no offset.
      - serious
-     - The sensor adds the offset. Its output mirror divides the replica
-       current by 18 rather than 17.5 before the 5 x IREF reference, which
-       with the mirrors' own errors puts the trip 1.1% above target at tt
-       (half an LSB is 1.5% there). The logic adds none, and iq_err_pct is
-       still taken against 700 x IREF.
-     - trip bench: row trip_offset (1.1% at tt); row iq_cal
-   * - 11
-     - The shared cascode gate is a virtual ground in the differential and
-       odd modes, so only the mode with all four sides in phase sees its
-       bypass. K, the odd-mode margin and the idle output cannot show an
-       oscillation there.
+     - The sensor adds the offset. Its input mirror has 104 fingers against
+       the output's 8, so with the mirrors' own errors the trip lies 1.5 to
+       1.9% above 490 x IREF / 8 (half an LSB is about 1.5% at the tt code).
+       The logic adds none.
+     - trip bench: row trip_offset (1.56% at tt); row iq_cal
+
+Review of the first landing
+---------------------------
+
+The first landing met its rows at tt only. These findings were read from its
+netlists and runs, and findings L7 to L10 were met while the repairs were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - P1dB and PAE collapse when hot: 13.2 dBm and 13.5% at ss_hot, with a
+       soft knee that begins about 5 dB below the P1dB drive.
+     - fatal
+     - The pa bench splits the compression at the P1dB step between the drive
+       chain and the cells. At ss_hot the cells took 0.74 dB of the 1 dB,
+       with both their devices in triode at the current peak. A higher load,
+       the interstage tap bypass and a larger cascode-gate bypass gave
+       14.2 dBm, and three changes of the cascode and bias gave at most
+       15.4 dBm (doc/failures.md). The cells now have driven, neutralized hv
+       cascodes and a bias of 490 x IREF (third table). P1dB is 17.16 dBm and
+       PAE 26.6% at ss_hot, and at least 16.88 dBm and 25.3% at every corner.
+     - rows p1db and pae at every corner; pa bench ``drive_compression_db``
+       and ``cell_compression_db``
+   * - L2
+     - The driver's lv devices see 1.78 V at tt and 1.92 V at ff_cold at the
+       P1dB step, against a 2.0 V breakdown.
      - serious
-     - The sp bench probes all four drains and all four gates in phase,
-       through the cascode gate, the gate feeds, R_iso and VG, and the
-       driver's own in-phase modes, up to 20 GHz. The top bench also prints
-       the idle swing of the cell and driver drains during calibration.
-     - rows inphase_drain, inphase_gate, driver_inphase_gate and
-       driver_inphase_drain; top bench ``idle_drain_pp_mv``
-   * - 12
-     - With the 6-finger bias diode and the first DAC base (85 uA) the code
-       is 16 at tt and 24 at ss_cold. A diode-to-replica mismatch of 3 sigma
-       (about 10.8% of current at ss_cold) needs about 4 more codes there,
-       so the SAR would run out of codes.
+     - The interstage was retuned from a probe of the driver's own output
+       admittance, so the driver sees about 40 ohm. At the P1dB step the
+       worst peaks are 1.545 V on the driver (ss_hot), 1.332 V on a cell's
+       lv device and 3.366 V on an hv cascode (ff_cold). With 3 dB more
+       drive they reach 1.677, 1.550 and 3.551 V (README).
+     - rows driver_peak and cell_lv_peak (at most 1.6 V) and cell_hv_peak
+       (at most 3.6 V) at every corner
+   * - L3
+     - Pq is 93.1 mW of the 100 mW limit at tt, so a repair that spends
+       power has no room.
      - serious
-     - The DAC base is 95 uA, so the code is 14 at tt, 22 at ss_cold and 10
-       at ff_cold. A diode threshold 8 mV off either way gives 18 to 27 at
+     - The bias target fell from 700 to 490 x IREF with the driven cascodes,
+       after the independent reading of the third table. Pq is 78.3 mW at tt.
+     - row pq
+   * - L4
+     - The trip follows NMOS/PMOS skew, because an NMOS fold of the replica's
+       share is compared with a PMOS copy of IREF. At the skewed crossings
+       the trip lay from -10% to +5.9%, and the calibrated cells were up to
+       20% low (sf_hot_high).
+     - fatal
+     - The output mirror's cascode takes its gate from an hv PMOS diode hung
+       from the replica's drain, the comparator's reference is the reference
+       PMOS diode itself, and the fold runs at the IREF diode's density, so
+       each mirror output sits at its partner's drain voltage at the trip.
+       The trip is 1.52 to 1.85% over target at the four corners.
+     - row trip_offset at every corner; signoff/crossings.toml keeps trip
+       at the eight sf and fs crossings and cal at the three that failed
+   * - L5
+     - The RF nets outside the core carry no wire load.
+     - minor
+     - Each long net of drv and duitap_analog has a capacitor commented as an
+       estimate (driver gates and drains, the interstage-to-gate feeds, the
+       cascode-gate line). The drawn core carries its own extracted wiring
+       (2.65 pF in all) in place of estimates.
+     - every bench; spice/drv.sp and spice/duitap.sp
+   * - L6
+     - The source follower and the hv PMOS mirror close a loop around the
+       replica's drain, and its stability is not shown.
+     - serious
+     - The loop bench copies the sensor with a 0 V source ahead of the
+       follower's gate and reads the loop gain. The margin is 93.7 degrees
+       or more at every corner.
+     - row sensor_loop at every corner
+   * - L7
+     - The first extraction of the drawn core gave the odd mode -422 ohm at
+       17.3 GHz at tt, from 78 fF a side of wiring between each hv drain and
+       its lv drain node.
+     - fatal
+     - The Metal2 straps cover only the finger ends and the drain buses run
+       above the row, so the coupling is 58 to 59 fF a side.
+     - row odd_mode on the extracted core (15.9 ohm or more)
+   * - L8
+     - The first loop bench injected through a 0 V source placed in the
+       product's sensor.
+     - minor
+     - The bench instantiates a renamed copy of the simulated sensor with the
+       source, and the product's sensor has none.
+     - loop bench
+   * - L9
+     - A single 25 pF cascode-gate bypass exceeds the kit's largest MIM plate
+       (MIM.g).
+     - minor
+     - Four plates of 65 um by 65 um.
+     - drc of signoff/pa_core.toml
+   * - L10
+     - The neutralization plates, first sized at 700 x IREF (13.75 um), drive
+       K negative at ss_cold on the extracted core at 490 x IREF with 10%
+       more area.
+     - serious
+     - The plates are 12.8 um. On the extracted core 15% less area leaves K
+       at 1.67 (ff_cold) and 15% more leaves 11.7 (ss_cold), each a scratch
+       run at the four corners.
+     - row kfactor; fault core_neutralization_own_drain
+
+Review of the driven, neutralized cells
+---------------------------------------
+
+The changed plan (driven and neutralized hv cascodes, bias at 490 x IREF, a
+6-finger bias diode) was read by one reviewer given only the specification and
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The driven gates and the neutralization couple each cell's drains to
+       its own gates, so modes that the odd and in-phase probes leave out can
+       ring unseen: A's common mode against B's at the drains, A against B at
+       the gates, and the gates' common modes against each other. The
+       neutralization must also hold with its plates 15% off, on the
+       extracted core.
+     - serious
+     - The sp bench probes the three modes up to 20 GHz (least margin
+       4.55 ohm, common mode of the gates at ss_cold). The plates were sized
+       on the extracted core (finding L10).
+     - rows common_odd_drain, odd_mode_gate and common_odd_gate; row kfactor
+   * - V2
+     - With a 6-finger diode the code sits near 24 at ss_cold, and a 3 sigma
+       diode-to-replica mismatch (about 10.8% of current) would run the SAR
+       out of codes.
+     - serious
+     - The DAC base is 100 uA, so the code is 13 at tt, 18 at ss_hot, 21 at
+       ss_cold and 9 at ff_cold. In a schematic scratch run with a 95 uA base
+       the diode's threshold 8 mV off either way gave codes 18 to 27 at
        ss_cold and 6 to 13 at ff_cold.
-     - row cal_code (1 to 30 over 84 runs); row iq_cal
-   * - 13
-     - The driven cascode gates and the neutralization caps couple each
-       cell's drains to its own gates, so modes that the odd and in-phase
-       probes leave out (A's common mode against B's at the drains, A
-       against B at the gates, and the gates' common modes against each
-       other) can ring unseen.
+     - row cal_code (1 to 30 in all 84 runs); row iq_cal
+   * - V3
+     - The calibration's error budget leaves little room for the
+       comparator's offset, and a trip window of 0 to 2% was suggested.
+     - minor
+     - The trip row stays at 0 to 3%, because the trip sits 1.52 to 1.85%
+       over target at every corner and 1.3 to 1.9% at the crossings, and the
+       calibrated current itself is judged by iq_cal in all 84 runs.
+     - rows trip_offset and iq_cal
+   * - V4
+     - The plan's power table did not add up (74.3 mW against 79.2 mW).
+     - minor
+     - Pq is taken from the cal bench's transient at tt, 78.3 mW.
+     - row pq
+   * - V5
+     - A 50-finger replica is no whole layout unit, and a capacitance-only
+       extraction cannot see a drop between the replica's and the cells'
+       sources (1 mV moves the current about 1.2%).
+     - minor
+     - The replica stays at one 35-finger unit and its target moves to
+       490 x IREF / 8 through the sensor's ratio. A one-off resistance
+       extraction at tt put the cells' lv sources 0.26 to 0.67 mV below the
+       replica's, so the cells ran 0.71% (A) and 1.06% (B) above eight times
+       the replica, against 0.34% with capacitance only.
+     - row core_match (capacitance only); the resistance check is a scratch
+       run, recorded in doc/failures.md
+   * - V6
+     - The sensor's loop changes with the new trip current.
+     - minor
+     - The loop bench was run again at every corner.
+     - row sensor_loop
+   * - V7
+     - Each cascode gate settles through 5.2 kohm and its 3 pF coupling plate,
+       so the gates lag a change of the shared cascode-gate line.
+     - minor
+     - The time constant is about 16 ns, far inside the 100 ns that the cal
+       bench waits after DONE. Reset must be released after both supplies
+       have settled (README).
+     - cal bench (iq_cal after DONE); long-transient spectrum of V9
+   * - V8
+     - The calibrated code can land a few LSB off the code the RF chain was
+       tuned at.
+     - minor
+     - The pa bench was run at ss_hot and ff_cold with the code 2 LSB low and
+       2 LSB high (schematic scratch runs): P1dB 16.48 to 17.62 dBm, peaks at
+       most 1.564 V lv and 3.462 V hv.
+     - doc/failures.md
+   * - V9
+     - The driven cascodes could oscillate under drive, where the small-signal
+       probes do not look.
      - serious
-     - The sp bench probes those three modes up to 20 GHz.
-     - rows common_odd_drain, odd_mode_gate and common_odd_gate
+     - A 100 ns transient at the P1dB step at ss_hot and ff_cold (schematic
+       scratch runs) shows no line off the harmonics above -80 dBc. The
+       neutralization was sized against the extracted capacitance (L10).
+     - doc/failures.md

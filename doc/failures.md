@@ -53,6 +53,18 @@ and RFIN with 50 ohm, as the IP is used.
 ngspice kept every node of the whole circuit, about 1 GB for 220 ns. The pa
 bench now saves only the vectors it measures.
 
+## Power sweep too long for the CI budget
+
+With the extracted core and the sweep to +4 dBm, one pa run took about 4.4
+CPU-minutes, and the four corners with the pa cases of the crossings would have
+taken most of the CI's 45 CPU-minutes. Each drive step now settles for 3 ns
+(about three times the matching networks' time constant) and is measured over
+four whole cycles, and the sweep has 18 levels instead of 20, so a run takes
+about 2.2 CPU-minutes. Against the longer sweep (6 ns and 4 ns steps) on the
+extracted core, P1dB moved by -0.08 dB at ss_hot and +0.13 dB at ff_cold, PAE by
+-0.2 and +0.7 points, gain at back-off by -0.22 and -0.13 dB, and the peak
+voltages by at most 7 mV (scratch runs of the same netlists).
+
 ## Comparator kickback moved the threshold by 100 mV
 
 The compare node is high impedance and the reference is not, so the input pair's
@@ -275,6 +287,18 @@ schematic. None of them failed.
 | trim code 2 LSB low, pa at ss_hot (code 17) and ff_cold (code 8) | P1dB 16.72 and 17.62 dBm, peaks at ff_cold 1.426, 1.564, 3.462 V |
 | trim code 2 LSB high, pa at ss_hot (code 21) and ff_cold (code 12) | P1dB 16.48 and 17.05 dBm, peaks at ff_cold 1.377, 1.529, 3.398 V |
 | bias diode's threshold 8 mV high and low, cal at ss_cold and ff_cold | code 18 and 27 at ss_cold, 6 and 13 at ff_cold (nominal 22 and 10) |
+
+## Neutralization too large on the extracted core
+
+The neutralization plates were first sized on the extracted core at the 700 x
+IREF bias (13.75 um a side). At 490 x IREF the extracted core's K fell to -2.1 at
+ss_cold with 10% more plate area and to 4.6 at ss_hot, because the cascodes'
+gate-drain capacitance is smaller at the lower current, so the window moved
+down. Sweeps of the plate area at the four corners (scratch copies of the
+extracted netlist, sp bench) put K above 1 from below 0.74 to about 1.05 of the
+first area. The plates are now 12.8 um, near the middle of that window on a
+log scale. With 15% less area K is 1.67 at ff_cold, and with 15% more it is 11.7
+at ss_cold.
 
 ## Bias code near the top of the DAC at ss_cold
 
