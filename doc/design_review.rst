@@ -307,3 +307,84 @@ the plan.
        scratch runs) shows no line off the harmonics above -80 dBc. The
        neutralization was sized against the extracted capacitance (L10).
      - doc/failures.md
+
+Review of the two-unit replica
+------------------------------
+
+The replica was made two units (1:4 of a cell) after two of the 84 calibration
+runs on the extracted core missed 10% (doc/failures.md). The change was read by
+one reviewer given only the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The cells' own length offsets still count: with each cell side one
+       device, a cell carries 1.73% sigma of its own, so the replica pair
+       alone leaves about 2.9% sigma in all.
+     - serious
+     - Each cell side is written as its four drawn units, in the schematic
+       and in the extraction that the benches simulate, because each unit is
+       a PCell of its own in the layout.
+     - row iq_cal (84 runs on the extracted core)
+   * - R2
+     - The schematic figures at tt say nothing of the extracted core at the
+       corners where the misses were, and new fixed-seed draws hide the old
+       failing sample.
+     - serious
+     - The 84 runs are judged on the extracted core in every sign-off run. The
+       length offset is also checked as a forced case: 2 nm more on the
+       replica moves both cells 2.45% (core bench, scratch copy).
+     - row iq_cal; doc/failures.md
+   * - R3
+     - The schematic and the layout might divide the devices differently, and
+       the kit draws the offset per device.
+     - serious
+     - make netlist splits each side's lv fingers into its 35-finger units and
+       the replica's into two, as the schematic has them. The hv cascodes stay
+       one device a side (2 nm of theirs moves a cell 0.05%).
+     - lvs of signoff/pa_core.toml; layout/pa_core_netlist.py
+   * - R4
+     - 204 input fingers against 208 for the same density would move the trip
+       near target and make the quantization one-sided.
+     - none
+     - The trip bench gives 1.52 to 1.82% above 490 x IREF / 4 at the four
+       corners with 204 fingers, because the cascode reference takes 2.5 x
+       IREF from the replica's drain ahead of the mirror.
+     - row trip_offset
+   * - R5
+     - A doubled mirror input lowers the follower's pole, and a margin above
+       90 degrees may hide a weak loop or a failed measure.
+     - minor
+     - The loop bench prints the DC loop gain and the crossover frequency:
+       about 5 dB and 6.9 MHz at tt, the same loop gain as before with half
+       the crossover. The replica's drain stays within 0.3 V of VDD_PA (row
+       replica_headroom).
+     - rows sensor_loop and replica_headroom
+   * - R6
+     - The core row and the documents still assumed 1:8.
+     - serious
+     - The core bench compares each cell with four times the replica, and the
+       README and the benches' texts say 1:4.
+     - row core_match
+   * - R7
+     - A trip a fixed 1.5 to 1.8% over target is not half an LSB at every
+       code (1.22% at code 21, 1.72% at code 9).
+     - minor
+     - No change: the skew is a fraction of a percent, and iq_cal judges the
+       result at every corner.
+     - row iq_cal
+   * - R8
+     - The row is 31 um longer, so the drain routes and the estimates around
+       the core grow.
+     - minor
+     - The core is extracted as drawn, and K and every mode row are rerun on
+       it. The 0.15 nH drain-route estimates are kept; 31 um of TopMetal2 adds
+       about 0.03 nH.
+     - rows kfactor and the mode rows

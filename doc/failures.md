@@ -300,6 +300,25 @@ first area. The plates are now 12.8 um, near the middle of that window on a
 log scale. With 15% less area K is 1.67 at ff_cold, and with 15% more it is 11.7
 at ss_cold.
 
+## Calibrated current missed 10% in two mismatch runs
+
+The first sign-off run with the extracted core gave iq_err_pct up to 10.45% at
+ss_hot and 10.24% at ss_cold, both in sample 7, where both cells sat about 10%
+high. The errors over the 84 runs had a sigma of about 3.2%. The sensor's own
+trip spread is only 0.7% sigma (trip bench with 20 samples), so the rest came
+from the devices that the calibration compares. The kit draws one length offset
+of 2 nm sigma for each lv device, whatever its size, and at L = 0.13 um a 2 nm
+longer replica set both cells 2.45% low (core bench, scratch copy, tt; 2.2% at
+700 x IREF). With the replica and each cell side drawn as single devices that
+term alone was about 3% sigma. The replica is now two 35-finger units (1:4 of a
+cell, 2.45 mA), and the sensor's input mirror has 204 fingers so that the trip
+stays 1.5 to 1.8% above target. Each cell side is written as its four drawn
+units in the schematic, and make netlist splits the extracted lv fingers into
+the same units, because each unit is a PCell of its own in the layout. A
+cascode's length offset moves its cell by only 0.05% for 2 nm, so the hv
+devices stay one a side. One mismatch sample at ss_cold then found no operating
+point, and the cal deck now puts a 1 Tohm shunt on every node.
+
 ## Bias code near the top of the DAC at ss_cold
 
 With the 6-finger bias diode and the 85 uA DAC base the SAR settled at code 16
