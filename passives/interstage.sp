@@ -3,7 +3,7 @@
 .include xfmr.sp
 
 * windings
-.param inter_l1 = 0.85n    $ steps the gate swing up by about 1.9, so the driver swings less
+.param inter_l1 = 0.5n     $ steps the gate swing up by about 2.5, so the driver swings less
 .param inter_l2 = 4.0n     $ resonates the gates a little below f0, where they come into tune as their capacitance falls under drive
 .param inter_k = 0.7
 .param inter_kab = 0.5    $ both secondaries wound around the primary
@@ -20,8 +20,8 @@
 .param inter_csub = 10f
 
 * tuning capacitor
-.param inter_cd_w = 45u
-.param inter_cd_l = 45u
+.param inter_cd_w = 58u
+.param inter_cd_l = 58u
 
 * The gate side has no tuning capacitor because any added capacitance there
 * stores energy that the gates never take, so it only costs efficiency.

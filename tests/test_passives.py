@@ -32,11 +32,11 @@ CELL_LOAD = 85 - 12j
 
 # the driver's own differential output admittance at 1.732 GHz, from an ac run of the
 # whole circuit at tt (differential current over differential voltage)
-DRV_OUTPUT_Y = 1.77e-3 + 3.27e-3j
+DRV_OUTPUT_Y = 2.06e-3 + 3.67e-3j
 
-# load the driver wants across its drains: at P1dB it gives the gates about 3.4 mW at
-# 0.26 V a side, which keeps its drains within the lv rating
-DRV_LOAD = 40.0
+# Load the driver wants across its drains. It is low, so that the drains swing less
+# for the gate swing at P1dB and stay within the lv rating with both supplies high.
+DRV_LOAD = 23.0
 
 
 def pair_bound(k, q1=Q_WINDING, q2=Q_WINDING):

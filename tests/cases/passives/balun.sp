@@ -12,14 +12,14 @@ VI in rfin 0
 XDUT rfin out_p out_n vg_drv 0 balun
 VG vg_drv 0 dc 0.55
 
-* driver input at its bias, from an ac run of the whole circuit at tt: 109 ohm across
+* driver input at its bias, from an ac run of the whole circuit at tt: 112 ohm across
 * the gates (its 100 ohm termination and the devices' own input conductance) and
-* 0.585 pF from each gate, with the feed wires
+* 0.455 pF from each gate, with the feed wires
 RGP out_p xg_p 0.001
 RGN out_n xg_n 0.001
-RIN xg_p xg_n 109
-CGP xg_p 0 0.585p
-CGN xg_n 0 0.585p
+RIN xg_p xg_n 112
+CGP xg_p 0 0.455p
+CGN xg_n 0 0.455p
 
 .control
 set noaskquit
