@@ -12,7 +12,7 @@ F0 = 1.732e9
 SETTLE = 3e-9
 WINDOW = 2.31e-9
 STEP = SETTLE + WINDOW
-LEVELS_DBM = [-27, -24, -21, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4]
+LEVELS_DBM = [-27, -24, -21, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5]
 SMALL_SIGNAL_POINTS = 3
 OVERDRIVE_DB = 3
 

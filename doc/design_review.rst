@@ -31,9 +31,10 @@ Review of the plan
        at tt, 14.5 dBm at ss_hot), and 1.26 V plus the swing exceeds the lv
        rating.
      - serious
-     - Driver at 28 mA. Its load was later retuned to about 40 ohm from a
-       probe of its own output admittance, and the cells' driven cascode
-       gates replaced their gate terminations (findings L1 and L2).
+     - Driver at 8 x IREF (about 21 mA a side) into 23 ohm through a 0.5 nH
+       interstage primary, so the gate swing is about 2.5 times the drain
+       swing, and the cells' driven cascode gates replaced their gate
+       terminations (findings L1 and L2).
      - pa bench: ``p1db_dbm`` at every corner, row driver_peak
    * - 2
      - An hv PMOS from VDD_PA against a 100 uA sink charges the compare node
@@ -142,7 +143,9 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        P1dB step, against a 2.0 V breakdown.
      - serious
      - The interstage was retuned from a probe of the driver's own output
-       admittance, so the driver sees about 40 ohm. At the P1dB step the
+       admittance, so the driver saw about 40 ohm, and then to 23 ohm with
+       the driver at 8 x IREF, because with both supplies high its drain
+       still reached 1.645 V (doc/failures.md). At the P1dB step the
        worst peaks are 1.545 V on the driver (ss_hot), 1.332 V on a cell's
        lv device and 3.366 V on an hv cascode (ff_cold). With 3 dB more
        drive they reach 1.677, 1.550 and 3.551 V (README).

@@ -5,7 +5,7 @@ ranges that the locked corners leave out. Each run is nominal (no mismatch sampl
 simulates the netlists that signoff/duitap.toml names, so the power core is extracted
 where it has a layout.
 
-Run by `make crossings` on 2026-12-20 20:25 UTC, commit edebc58.
+Run by `make crossings` on 2026-12-21 01:59 UTC, commit b130e08 with uncommitted changes.
 `signoff sim` exited with status 1; a figure outside its row's limit is marked MISS,
 and a run that printed nothing is marked FAILED.
 
@@ -28,41 +28,72 @@ and a run that printed nothing is marked FAILED.
 
 | Crossing | iq_err_pct | code | cycles | rep_lv_drain_v | cell_lv_drain_v | sense_peak_v |
 |---|---|---|---|---|---|---|
-| sf_cold_low | 4.507 | 19 | 42.91 | none | none | none |
-| sf_cold_high | 11.97 MISS | 12 | 42.91 | none | none | none |
-| sf_hot_low | 11.52 MISS | 14 | 42.91 | none | none | none |
-| sf_hot_high | 19.85 MISS | 7 | 42.91 | none | none | none |
-| fs_cold_low | 3.778 | 20 | 42.91 | none | none | none |
-| fs_cold_high | 4.455 | 16 | 42.91 | none | none | none |
-| fs_hot_low | 5.092 | 18 | 42.91 | none | none | none |
-| fs_hot_high | 2.978 | 13 | 42.91 | none | none | none |
-| ff_hot_low | 0.5737 | 14 | 42.91 | none | none | none |
-| ss_cold_high | 0.8276 | 19 | 42.91 | none | none | none |
-| ss_hot_bcs | 0.5563 | 21 | 42.91 | none | none | none |
-| ff_cold_wcs | 1.718 | 13 | 42.91 | none | none | none |
+| sf_cold_low | 0.07917 | 18 | 42.91 | 0.7087 | 0.7123 | 1.022 |
+| sf_cold_high | 0.819 | 13 | 42.91 | 0.8827 | 0.8861 | 1.121 |
+| sf_hot_low | 0.263 | 15 | 42.91 | 0.721 | 0.7253 | 0.9795 |
+| sf_hot_high | 1.491 | 11 | 42.91 | 0.8912 | 0.8953 | 1.073 |
+| fs_cold_low | 2.156 | 16 | 42.91 | 0.768 | 0.7745 | 1.035 |
+| fs_cold_high | 0.9571 | 11 | 42.91 | 0.9436 | 0.9496 | 1.133 |
+| fs_hot_low | 0.7331 | 12 | 42.91 | 0.7809 | 0.7874 | 0.9832 |
+| fs_hot_high | 1.64 | 8 | 42.91 | 0.9532 | 0.9592 | 1.07 |
+| ff_hot_low | 1.439 | 10 | 42.91 | 0.8133 | 0.8187 | 0.9653 |
+| ss_cold_high | 1.071 | 16 | 42.91 | 0.848 | 0.8522 | 1.139 |
+| ss_hot_bcs | 0.5537 | 18 | 42.91 | 0.6877 | 0.6929 | 0.9951 |
+| ff_cold_wcs | 1.226 | 9 | 42.91 | 0.9774 | 0.982 | 1.113 |
+
+## trip
+
+| Crossing | trip_offset_pct | rep_headroom_v |
+|---|---|---|
+| sf_cold_low | 1.617 | 0.1802 |
+| sf_cold_high | 1.421 | 0.1617 |
+| sf_hot_low | 1.561 | 0.2073 |
+| sf_hot_high | 1.313 | 0.1876 |
+| fs_cold_low | 1.688 | 0.2938 |
+| fs_cold_high | 1.595 | 0.2617 |
+| fs_hot_low | 1.683 | 0.2962 |
+| fs_hot_high | 1.537 | 0.2664 |
+| ff_hot_low | 1.556 | 0.2413 |
+| ss_cold_high | 1.55 | 0.2039 |
+| ss_hot_bcs | 1.849 | 0.254 |
+| ff_cold_wcs | 1.519 | 0.2042 |
+
+## loop
+
+| Crossing | pm_deg | ugf_mhz |
+|---|---|---|
+| sf_cold_low | 141.3 | 6.72 |
+| sf_cold_high | 180 | none |
+| sf_hot_low | 180 | none |
+| sf_hot_high | 180 | none |
+| fs_cold_low | 56.31 | 96.3 |
+| fs_cold_high | 72.82 | 64.18 |
+| fs_hot_low | 91.87 | 27.18 |
+| fs_hot_high | 107.6 | 16.5 |
+| ff_hot_low | 122.9 | 9.907 |
+| ss_cold_high | 114.8 | 15.62 |
+| ss_hot_bcs | 121.6 | 9.618 |
+| ff_cold_wcs | 107.7 | 19.32 |
 
 ## pa
 
 | Crossing | p1db_dbm | pae_p1db_pct | gain_bo10_db | vpk_lv_cell_v | vpk_lv_driver_v | vpk_hv_v |
 |---|---|---|---|---|---|---|
-| sf_cold_low | 16.78 | 23.67 | 21.95 | 1.025 | 1.624 | 2.67 |
-| sf_cold_high | 19.29 | 29.09 | 21.96 | 1.372 | 1.96 | 3.222 |
-| sf_hot_low | 14.53 MISS | 16.74 | 18.39 | 1.01 | 1.653 | 2.483 |
-| sf_hot_high | 17.51 | 22.47 | 18.22 | 1.404 | 1.99 | 2.973 |
-| fs_cold_low | 17.64 | 26.32 | 22.68 | 1.166 | 1.695 | 2.817 |
-| fs_cold_high | 19.58 | 29.83 | 23.21 | 1.469 | 1.911 | 3.292 |
-| fs_hot_low | 15.29 | 18.58 | 19.82 | 1.09 | 1.615 | 2.544 |
-| fs_hot_high | 17.79 | 23.34 | 20.13 | 1.415 | 1.879 | 3.008 |
-| ff_hot_low | 15.89 | 20.58 | 19.22 | 1.157 | 1.624 | 2.646 |
-| ss_cold_high | 18.63 | 26.11 | 22.73 | 1.239 | 1.857 | 3.044 |
-| ss_hot_bcs | 13.29 MISS | 14.39 MISS | 18.19 | 0.9598 | 1.529 | 2.434 |
-| ff_cold_wcs | 19.96 | 30.17 | 23.49 | 1.54 | 1.965 | 3.276 |
+| sf_cold_low | 17.32 | 29.16 | 22.82 | 1.134 | 1.448 | 3.085 |
+| sf_cold_high | 18.23 | 29.58 | 23.29 | 1.315 | 1.599 | 3.497 |
+| sf_hot_low | 16.84 | 26.29 | 19.09 | 1.216 | 1.519 | 2.994 |
+| sf_hot_high | 18.01 | 27.65 | 19.71 | 1.287 | 1.645 MISS | 3.37 |
+| fs_cold_low | 16.96 | 27.65 | 22.99 | 1.133 | 1.43 | 3.089 |
+| fs_cold_high | 17.65 | 27.23 | 23.43 | 1.315 | 1.542 | 3.444 |
+| fs_hot_low | 16.87 | 26.17 | 19.35 | 1.149 | 1.514 | 3.019 |
+| fs_hot_high | 17.89 | 26.98 | 19.92 | 1.356 | 1.633 MISS | 3.386 |
+| ff_hot_low | 16.35 | 25.16 | 19.25 | 1.165 | 1.452 | 3.006 |
+| ss_cold_high | 18.72 | 30.54 | 23.54 | 1.28 | 1.62 MISS | 3.47 |
+| ss_hot_bcs | 16.27 | 25.58 | 18.51 | 1.115 | 1.448 | 2.947 |
+| ff_cold_wcs | 17.64 | 26.11 | 23.73 | 1.337 | 1.538 | 3.431 |
 
 ## Misses
 
-- cal.iq_err_pct = 11.97 at sf_cold_high (iq_cal: at most 10)
-- cal.iq_err_pct = 11.52 at sf_hot_low (iq_cal: at most 10)
-- cal.iq_err_pct = 19.85 at sf_hot_high (iq_cal: at most 10)
-- pa.p1db_dbm = 14.53 at sf_hot_low (p1db: at least 15)
-- pa.p1db_dbm = 13.29 at ss_hot_bcs (p1db: at least 15)
-- pa.pae_p1db_pct = 14.39 at ss_hot_bcs (pae: at least 15)
+- pa.vpk_lv_driver_v = 1.645 at sf_hot_high (driver_peak: at most 1.6)
+- pa.vpk_lv_driver_v = 1.633 at fs_hot_high (driver_peak: at most 1.6)
+- pa.vpk_lv_driver_v = 1.62 at ss_cold_high (driver_peak: at most 1.6)

@@ -59,8 +59,9 @@ With the extracted core and the sweep to +4 dBm, one pa run took about 4.4
 CPU-minutes, and the four corners with the pa cases of the crossings would have
 taken most of the CI's 45 CPU-minutes. Each drive step now settles for 3 ns
 (about three times the matching networks' time constant) and is measured over
-four whole cycles, and the sweep has 18 levels instead of 20, so a run takes
-about 2.2 CPU-minutes. Against the longer sweep (6 ns and 4 ns steps) on the
+four whole cycles, and the sweep has 18 levels instead of 20, so a run took
+about 2.2 CPU-minutes. (A 19th level at +5 dBm came later with the driver's
+lower load.) Against the longer sweep (6 ns and 4 ns steps) on the
 extracted core, P1dB moved by -0.08 dB at ss_hot and +0.13 dB at ff_cold, PAE by
 -0.2 and +0.7 points, gain at back-off by -0.22 and -0.13 dB, and the peak
 voltages by at most 7 mV (scratch runs of the same netlists).
@@ -287,6 +288,33 @@ schematic. None of them failed.
 | trim code 2 LSB low, pa at ss_hot (code 17) and ff_cold (code 8) | P1dB 16.72 and 17.62 dBm, peaks at ff_cold 1.426, 1.564, 3.462 V |
 | trim code 2 LSB high, pa at ss_hot (code 21) and ff_cold (code 12) | P1dB 16.48 and 17.05 dBm, peaks at ff_cold 1.377, 1.529, 3.398 V |
 | bias diode's threshold 8 mV high and low, cal at ss_cold and ff_cold | code 18 and 27 at ss_cold, 6 and 13 at ff_cold (nominal 22 and 10) |
+
+## Driver drain overshoot with both supplies high
+
+With VDD at 1.26 V and VDD_PA at 1.9 V the driver's lv drain reached 1.645 V at
+sf_hot_high, 1.633 V at fs_hot_high and 1.620 V at ss_cold_high at the P1dB step
+(extracted core, `make crossings`). The drains sit at VDD through the
+interstage's primary, P1dB is higher there (17.9 to 18.7 dBm) and the drive
+chain took most of the compression, so the drains swung 0.40 V a side. The
+interstage primary is now 0.5 nH rather than 0.85 nH, with a 58 um drain MIM
+rather than 45 um, so the gate swing is about 2.5 times the drain swing and the
+driver sees 23 ohm rather than 40 ohm. The driver's bias is 8 x IREF rather than
+6 x IREF (20.8 mA a side at tt), which adds about 11 mW of quiescent power. Each
+figure below is from the pa bench on the extracted core (scratch runs).
+
+| Change | Driver peak at sf_hot_high | P1dB at sf_hot_high | P1dB at ff_cold |
+|---|---|---|---|
+| before | 1.645 V | 18.01 dBm | 16.88 dBm |
+| primary 0.6 nH, 7 x IREF | 1.580 V | 17.90 dBm | 16.87 dBm |
+| primary 0.5 nH, 7 x IREF | 1.556 V, the sweep ended short of the overdrive step | 17.86 dBm | not run |
+| primary 0.5 nH, 8 x IREF (built) | 1.541 V | 17.88 dBm | 16.86 dBm |
+| the same, 140 fingers a side at 7 x IREF | 1.566 V | 17.94 dBm | not run |
+
+The lower load costs about 0.8 dB of gain, so P1dB needs up to +0.8 dBm of
+drive at sf_hot_high, and the pa bench's sweep now ends at +5 dBm to reach the
+step 3 dB beyond it. About 45 mV of the remaining peak is the cells' fourth
+harmonic, which sits on the cell gates in common mode and reaches the driver's
+drains through the halves of the interstage's windings.
 
 ## Neutralization too large on the extracted core
 
