@@ -1,4 +1,4 @@
-duitap power core: cell quiescent current against eight times the replica's
+duitap power core: cell quiescent current against four times the replica's
 
 .include ../spice/pa_core.sp
 
@@ -25,12 +25,12 @@ Vmeter_bn vdd_pa db_n 0
 * replica drain held where the sensor's level shifter holds it
 Vrep rep 0 {vdd_pa - 0.25}
 
-* Find the bias that puts the replica on the SAR's target (490 x IREF / 8)
+* Find the bias that puts the replica on the SAR's target (490 x IREF / 4)
 * by a few operating points.
 * The replica follows the diode almost linearly, so each round rescales the bias.
 * A DC sweep of the extracted core was 40 times slower at ss_hot.
 .control
-let target = 1.225m
+let target = 2.45m
 let bias = 200u
 let round = 0
 while round < 4
@@ -40,12 +40,12 @@ while round < 4
   let round = round + 1
 end
 
-* cell currents against eight times the replica's
+* cell currents against four times the replica's
 let replica = -i(vrep)
 let cell_a = i(vmeter_ap) + i(vmeter_an)
 let cell_b = i(vmeter_bp) + i(vmeter_bn)
-let match_a = 100 * (cell_a / (8 * replica) - 1)
-let match_b = 100 * (cell_b / (8 * replica) - 1)
+let match_a = 100 * (cell_a / (4 * replica) - 1)
+let match_b = 100 * (cell_b / (4 * replica) - 1)
 let worst = abs(match_a)
 if abs(match_b) > worst
   let worst = abs(match_b)

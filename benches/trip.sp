@@ -4,7 +4,7 @@ duitap sensor trip point against the cell target
 .include ../spice/sensor.sp
 
 .param iref_bench=20u
-.param itarget={490*iref_bench/8}
+.param itarget={490*iref_bench/4}
 
 * IREF diode in the DAC, code 16
 Xdac 0 0 0 0 code4 iref idac vdd 0 dac

@@ -19,9 +19,9 @@ CC_W = 45.0
 CN_W = 12.8
 RC_W, RC_L = 1.0, 20.0
 
-# unit order along the row, centre at 0: A+ and A- mirror B+ and B-, and every group centres on the replica
+# unit order along the row, centre at 0: A+ and A- mirror B+ and B-, and every group centres on the replica pair
 ORDER = ["dummy", "B-", "B+", "A+", "A-", "A-", "A+", "B+", "B-", "replica",
-         "A-", "A+", "B+", "B-", "B-", "B+", "A+", "A-", "dummy"]
+         "replica", "A-", "A+", "B+", "B-", "B-", "B+", "A+", "A-", "dummy"]
 PITCH = 31.0
 
 # nets of each unit: lv gate, lv drain under the hv source, hv drain, hv gate
@@ -43,7 +43,7 @@ M_TRACKS = {"m_ap": 2.4, "m_an": 3.2, "m_bp": 4.0, "m_bn": 4.8}
 M_TRACK_W = 0.4
 CG_TRACKS = {"cg_ap": 44.5, "cg_bp": 47.5, "cg_an": 50.5, "cg_bn": 53.5}
 CG_TRACK_W = 1.5
-PORT_X = 312.0
+PORT_X = 327.5
 
 OUT = os.environ.get("PA_CORE_GDS", "build/layout/pa_core.gds")
 
@@ -183,7 +183,7 @@ HV_GATE = (HV_TOP + 0.18, HV_TOP + 0.80, HV_TOP + 0.22, HV_TOP + 0.78)
 RING_TOP = (HV_TOP + 3.5, HV_TOP + 5.3)
 RING_BOTTOM = (-18.6, -16.8)
 UNIT_HALF = 14.9
-ROW_HALF = (len(ORDER) // 2) * PITCH + UNIT_HALF
+ROW_HALF = (len(ORDER) - 1) / 2 * PITCH + UNIT_HALF
 RING_SIDE = ROW_HALF + 2.5
 
 # plan above the hv gate buses: MIM plates and DC feeds from PLATE_Y, the lv gate's way to the inner plate,
@@ -194,9 +194,9 @@ FEED_BAR = (PLATE_Y + rppd_contacts(RC_W, RC_L)[1].top, PLATE_Y + rppd_contacts(
 
 # distances from the centre line: coupling plates, neutralization plates on the gaps between drain risers,
 # lv gate risers outside the ring, DC feeds beside the centre
-CC_U = {"p": 247.0, "n": 195.0}
-CN_U = {"p": 170.5, "n": 139.5}
-GATE_RISER_U = {"p": 303.5, "n": 299.5}
+CC_U = {"p": 262.5, "n": 210.5}
+CN_U = {"p": 186.0, "n": 155.0}
+GATE_RISER_U = {"p": 319.0, "n": 315.0}
 RC_U = {"p": 26.0, "n": 21.0}
 STUB_U = 12.5
 connections = {net: [] for net in CG_TRACKS}
@@ -315,7 +315,7 @@ def cell_end(side, gates, drains, cascode_gates):
 # units
 centres = {}
 for index, kind in enumerate(ORDER):
-    xc = (index - len(ORDER) // 2) * PITCH
+    xc = (index - (len(ORDER) - 1) / 2) * PITCH
     centres.setdefault(kind, []).append(xc)
     unit(kind, xc)
 
@@ -343,7 +343,18 @@ for side, gates, drains, cascode_gates in CELLS.values():
 for net, y in CG_TRACKS.items():
     box("Metal4", min(connections[net]) - 0.5, y - CG_TRACK_W, max(connections[net]) + 0.5, y)
 
-# bias diode under the replica, its gates joined to the replica's gate strap
+# the two replica units joined across the gap at the centre: gate straps, lv drain plate, drain strap and
+# hv gate plate
+strap, gap = PITCH / 2 - 2.0, PITCH / 2 - UNIT_HALF + 1.0
+box("GatPoly", -strap, LV_GATE[0], strap, LV_GATE[1])
+box("Metal1", -strap, LV_GATE[2], strap, LV_GATE[3])
+box("GatPoly", -strap, HV_GATE[0], strap, HV_GATE[1])
+box("Metal1", -strap, HV_GATE[2], strap, HV_GATE[3])
+box("Metal2", -gap, M_PLATE[0], gap, M_PLATE[1])
+box("Metal2", -gap, DRAIN_STRAP[0], gap, DRAIN_STRAP[1])
+box("Metal2", -gap, CG_PLATE[0], gap, CG_PLATE[1])
+
+# bias diode under the replica pair, its gates joined to the replica's gate strap
 diode = mos("nmos", DIODE_FINGERS, LV_FINGER_W, LV_L, 0.0, -4.6)
 for gate_left, gate_right in diode["gates"]:
     box("GatPoly", gate_left, -4.6 + LV_FINGER_W, gate_right, -0.70)
@@ -371,9 +382,9 @@ box("Metal5", -RING_SIDE, RING_BOTTOM[0], RING_SIDE, VSS_BAR[1])
 # replica's in an rc extraction, because the drop along the row is not linear and the common centroid
 # cancels only a linear one.
 stack("Metal5", "TopMetal2", -RING_SIDE, RING_BOTTOM[0] + 0.2, RING_SIDE, VSS_BAR[1])
-for index in range(len(ORDER)):
-    xc = (index - len(ORDER) // 2) * PITCH
-    if xc != 0:
+for index, kind in enumerate(ORDER):
+    xc = (index - (len(ORDER) - 1) / 2) * PITCH
+    if kind != "replica":
         stack("Metal1", "Metal5", xc - 8.0, RING_BOTTOM[0] + 0.2, xc + 8.0, RING_BOTTOM[1] - 0.2)
 label("Metal5", -RING_SIDE, RING_BOTTOM[0], -RING_SIDE + 4.0, RING_BOTTOM[1], "vss")
 

@@ -36,9 +36,13 @@ XB gb_p gb_n db_p db_n vcas vss pcell
 * The driven cascodes load each gate with about 4 mS, as the 400 ohm terminations
 * did, so the gates carry no termination of their own.
 
-* replica: 35 fingers, one layout unit, 1:8 of a cell
-XMRCS rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
-XMRCG rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
+* replica: two 35-finger units, 1:4 of a cell
+* The kit draws one length offset (2 nm sigma) per device, which moves the cells
+* 1.2% a nanometre against the replica, so the replica is two units, not one.
+XMRCS1 rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMRCS2 rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMRCG1 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMRCG2 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 
 * bias diode: 6 fingers, so the calibrated code stays near the middle of the DAC
 XMD idac idac vss vss sg13_lv_nmos w=18u l=0.13u ng=6
