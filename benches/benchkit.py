@@ -19,7 +19,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 
 
 def circuit(rf_off=True):
-    """The top without its logic, fed as the benches feed it; the code comes from DC sources through kit buffers."""
+    """The top without its logic, fed as the benches feed it; the code and strobe are held by DC sources."""
     lines = [
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
@@ -30,19 +30,16 @@ def circuit(rf_off=True):
         f"Vdd vdd 0 {VDD}",
         "Iref 0 iref 20u",
         "Riref iref 0 5meg",
-        "Xbstrobe strobe strobe_in vdd 0 sg13g2_buf_1",
-        "Vstrobe strobe_in 0 0",
+        "Vstrobe strobe 0 0",
     ]
-    for bit in range(5):
-        lines += [f"Xbcode{bit} code{bit} code_in{bit} vdd 0 sg13g2_buf_1",
-                  f"Vcode{bit} code_in{bit} 0 0"]
+    lines += [f"Vcode{bit} code{bit} 0 0" for bit in range(5)]
     if rf_off:
         lines += ["Vrf rf_src 0 0", "Rsrc rf_src rfin 50", "Rload rfout 0 50"]
     return lines
 
 
 def set_code(value):
-    """Control lines that put a code on the buffers' inputs."""
+    """Control lines that put a code on the code pins."""
     return [f"alter Vcode{bit} dc = {VDD if value >> bit & 1 else 0}" for bit in range(5)]
 
 

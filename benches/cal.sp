@@ -30,7 +30,12 @@ Vrf rf_src 0 0
 Rsrc rf_src rfin 50
 Rload rfout 0 50
 
-.tran 2n {tstop}
+* A 1 Tohm shunt on every node lets the operating point converge in every
+* mismatch sample; one sample at ss_cold found none without it.
+.option rshunt=1e12
+
+* steps of up to 10 ns between the clock edges, which are breakpoints
+.tran 2n {tstop} 0 10n
 .save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.sense)
 + i(vpa) i(vdd) v(xdut.xanalog.xcore.rep_m) v(xdut.xanalog.xcore.xa.m_p)
 + i(l.xdut.xanalog.xroute_ap.lroute) i(l.xdut.xanalog.xroute_an.lroute)

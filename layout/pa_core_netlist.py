@@ -11,6 +11,9 @@ TARGET = sys.argv[2] if len(sys.argv) > 2 else "build/layout/pa_core.spice"
 INSTANCES = ("xa", "xb")
 MOS = ("sg13_lv_nmos", "sg13_hv_nmos")
 
+# The kit draws one length offset per lv device, so each drawn unit of lv fingers stays a device of its own.
+UNIT_FINGERS = 35
+
 
 def number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -68,12 +71,20 @@ for line in lines:
 
 # write the folded devices, the passives and the wiring capacitance
 out = [f"* pa_core, extracted by Magic, fingers folded into multi-finger devices", header]
-for index, ((model, gate, bulk, length, _), device) in enumerate(devices.items()):
+written = 0
+for (model, gate, bulk, length, _), device in devices.items():
     drain, source = device["order"]
     share = 2 if drain == source else 1
-    out.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={device['w'] * 1e6:.6g}u l={length} "
-               f"ng={device['ng']} ad={device['area'][drain] / share:.6g} as={device['area'][source] / share:.6g} "
-               f"pd={device['perimeter'][drain] / share:.6g} ps={device['perimeter'][source] / share:.6g} pre_layout=0")
+    units = 1
+    if model == "sg13_lv_nmos" and gate != "vss" and device["ng"] % UNIT_FINGERS == 0:
+        units = device["ng"] // UNIT_FINGERS
+    share *= units
+    for _ in range(units):
+        out.append(f"XM{written} {drain} {gate} {source} {bulk} {model} w={device['w'] / units * 1e6:.6g}u l={length} "
+                   f"ng={device['ng'] // units} ad={device['area'][drain] / share:.6g} "
+                   f"as={device['area'][source] / share:.6g} pd={device['perimeter'][drain] / share:.6g} "
+                   f"ps={device['perimeter'][source] / share:.6g} pre_layout=0")
+        written += 1
 out += others
 for index, ((first, second), value) in enumerate(capacitance.items()):
     out.append(f"Cw{index} {first} {second} {value:.6g}")
@@ -81,5 +92,5 @@ out.append(".ends pa_core")
 with open(TARGET, "w") as handle:
     handle.write("\n".join(out) + "\n")
 fingers = sum(device["ng"] for device in devices.values())
-print(f"pa_core netlist: {fingers} fingers in {len(devices)} devices, {len(capacitance)} capacitors, "
+print(f"pa_core netlist: {fingers} fingers in {written} devices, {len(capacitance)} capacitors, "
       f"{sum(capacitance.values()) * 1e15:.0f} fF, written to {TARGET}")

@@ -3,8 +3,17 @@
 * one differential cascode cell
 .subckt pcell g_p g_n d_p d_n vcas vss
 * 140 fingers of 3 um a side: 4.9 mA at the class-AB bias
-XMCS_P m_p g_p vss vss sg13_lv_nmos w=420u l=0.13u ng=140
-XMCS_N m_n g_n vss vss sg13_lv_nmos w=420u l=0.13u ng=140
+* One device for each drawn 35-finger unit, because the kit draws one length
+* offset (2 nm sigma) per device and 2 nm moves a unit's current 2.4%. The hv
+* cascodes stay one device a side; 2 nm of theirs moves the cell 0.05%.
+XMCS_P1 m_p g_p vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMCS_P2 m_p g_p vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMCS_P3 m_p g_p vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMCS_P4 m_p g_p vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMCS_N1 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMCS_N2 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMCS_N3 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMCS_N4 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 
 * hv fingers twice as wide, each gate on its own node
 XMCG_P d_p cg_p m_p vss sg13_hv_nmos w=840u l=0.45u ng=140
@@ -37,8 +46,8 @@ XB gb_p gb_n db_p db_n vcas vss pcell
 * did, so the gates carry no termination of their own.
 
 * replica: two 35-finger units, 1:4 of a cell
-* The kit draws one length offset (2 nm sigma) per device, which moves the cells
-* 1.2% a nanometre against the replica, so the replica is two units, not one.
+* With one unit its length offset alone set the calibrated cells 2.5% off at
+* 1 sigma; two units average it.
 XMRCS1 rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMRCS2 rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMRCG1 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
