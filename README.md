@@ -3,59 +3,55 @@
 duitap is a differential class-AB CMOS power amplifier IP for the transmitter of a
 1.732 GHz cellular IoT radio on IHP SG13G2. A lumped balun splits the 50 ohm input
 into an inductively loaded sg13_lv driver. A lumped interstage transformer feeds two
-cascode power cells (sg13_lv common source under sg13_hv cascode), and a lumped
-series-combining transformer adds their outputs into the 50 ohm load. At reset, with
-the RF off, a 5-bit SAR sets one gate-bias code for both cells so that a 1:8 cascode
-replica of a cell draws its share of 700 x IREF. Because the replica is a slice of the
-cell stack, the calibrated code tracks process, supply, temperature and the cascode's
-drain-voltage effects.
+cascode power cells, and a lumped series-combining transformer adds their outputs into
+the 50 ohm load. Each cell side is an sg13_lv common-source device under an sg13_hv
+cascode whose gate follows the lv gate through a coupling capacitor and is neutralized
+from the other side's drain. At reset, with the RF off, a 5-bit SAR sets one gate-bias
+code for both cells so that a 1:4 cascode replica of a cell draws its share of
+490 x IREF. Because the replica is a slice of the cell stack, the calibrated code
+tracks process, supply, temperature and the cascode's drain-voltage effects.
 
 ```
            balun        driver        interstage         pa_core                 combiner
 RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascode ] --> P_A --+ S_A + S_B
                |     VDD 1.2 V          tap VDD  +--> [ cell B: lv CS + hv cascode ] --> P_B --+ in series --> RFOUT
                vg_drv                    vg_a, vg_b <-- R_iso <-- VG <-- bias diode <-- I_DAC <-- dac <-- CODE[4:0]
-                                             replica (1:8) --> sensor --> comp --> CMP --> cal logic (SAR)
+                                             replica (1:4) --> sensor --> comp --> CMP --> cal logic (SAR)
                                                                                <-- STROBE <--+    CLK, RST_N, DONE
 ```
 
-## Results at tt
+## Results
 
-Every figure below comes from the schematic (nothing is drawn yet) at tt (1.8 V and
-1.2 V, 27 C), from `signoff run signoff/duitap.toml` as `make test` and CI run it on
-this commit. The limits are the specification's; rows marked open are listed with
-their reasons in signoff/pending.
+Every figure below comes from `signoff run signoff/duitap.toml` as `make test` and CI
+run it on commit @COMMIT@. Every bench simulates the drawn power core as extracted
+(capacitance only, see Layout) together with the schematics of the other blocks and
+the passives. The corners are tt (1.8 V and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V,
+85 C), ss_cold (1.7 V and 1.14 V, -40 C) and ff_cold (1.9 V and 1.26 V, -40 C). The
+limits are the specification's, and rows marked open are listed with their reasons in
+signoff/pending.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Output P1dB | 17.5 dBm | 13.2 dBm (ss_hot), open | at least 15 dBm | pa |
-| PAE at P1dB | 23.9% | 13.5% (ss_hot), open | at least 15% | pa |
-| Transducer gain, 10 dB back-off | 21.1 dB | 19.1 dB (ss_hot) | at least 15 dB | pa |
-| Cell current error after calibration, 84 runs | 0.5% | 6.9% (ss_cold, sample 10) | within 10% | cal |
-| Calibration time | 42.9 cycles | 42.9 cycles | at most 64 | cal |
-| Calibrated code | 16 | 10 to 28 over 84 runs | away from 0 and 31 | cal |
-| Least Rollett K, 0.1 to 6 GHz | 59 | 42 (ff_cold) | above 1 | sp |
-| Quiescent power | 93.1 mW | | at most 100 mW at tt | cal |
-| Gain at -15 dBm, whole circuit with its logic | 21.1 dB | 19.3 dB (ss_hot) | at least 15 dB | top |
-| S11 at 1.732 GHz (stretch) | -16.2 dB | -14.5 dB (ss_hot) | below -10 dB | sp |
-| IM3 at 10 dB back-off (stretch) | not built | | below -30 dBc | model |
-| Model against transistors on P1dB | not built | | within 0.5 dB | model |
+@SPEC@
 
 The project's own rows guard the fixes of its design review.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Odd mode (A against B), least resistance at a resonance | 47 ohm | 43 ohm (ss_hot) | above 0 | sp |
-| All four drains in phase | 14.4 ohm | 13.7 ohm (ff_cold) | above 0 | sp |
-| All four gates in phase | 0.74 ohm | 0.35 ohm (ss_cold) | above 0 | sp |
-| Driver gates in phase | 2.4 ohm | 2.3 ohm (ff_cold) | above 0 | sp |
-| Driver drains in phase | 1.0 ohm | 1.0 ohm | above 0 | sp |
-| Compare trip over target | +1.1% | +3.4% (ss_cold), open | 0 to 3% | trip |
-| VDD_PA less the replica's hv drain at the trip | 0.25 V | 0.27 V | at most 0.3 V | trip |
+@PROJECT@
 
-The cal bench also prints the lv drain voltages of the replica and of a cell (0.797 V
-and 0.802 V at tt, 5 to 6 mV apart at every corner) and the peak of the compare node
-(1.08 V at tt, 1.14 V at ff_cold, below VDD).
+The pa bench also prints the largest voltage across any two terminals of each kind of
+device at the drive step at or above P1dB, and at the step 3 dB above it. The second
+set is not judged; it shows the margin when the IP is overdriven.
+
+| Corner | Driver lv, P1dB | Cell lv, P1dB | Cell hv, P1dB | Driver lv, +3 dB | Cell lv, +3 dB | Cell hv, +3 dB |
+|---|---|---|---|---|---|---|
+@PEAKS@
+
+The cal bench also prints the lv drain voltages of the replica and of a cell (@REPLV@ V
+and @CELLLV@ V at tt) and the peak of the compare node (@SENSE@ V at tt, below VDD). Over
+the 84 calibration runs the cells' current error has a sigma of about 2.5% at each
+corner.
 
 ## Setting up
 
@@ -65,6 +61,8 @@ You need the tools below on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list.
 - ngspice 45 with XSPICE and its `ivlng` d_cosim library, and Icarus Verilog.
+- KLayout with the kit's technology (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`), for the
+  power core's layout.
 - Python 3 with venv. The Makefile installs numpy, scipy, scikit-rf, matplotlib and
   pytest into `.venv`.
 
@@ -75,8 +73,9 @@ make top     # the whole circuit at tt: calibration by the logic, then RF; print
 make test    # everything that CI runs: the pytest suite and signoff run on every configuration
 ```
 
-`make cal`, `make pa` and `make sp` run one bench at tt. The sign-off run of this commit
-took about 4 minutes on 8 cores and 23 CPU-minutes in all.
+`make cal`, `make pa` and `make sp` run one bench at tt, `make layout` draws the power
+core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
+benches at the crossings of the ranges (outside CI). @CITIME@
 
 ## Pins
 
@@ -93,24 +92,53 @@ took about 4 minutes on 8 cores and 23 CPU-minutes in all.
 | DONE | out | 1.2 V CMOS | high once the code is set |
 | CODE[4:0] | out | 1.2 V CMOS | calibrated code, for test |
 
+Release RST_N only after both supplies and IREF have settled. The cascode gates settle
+through 5.2 kohm and 3 pF (about 16 ns), well inside the seven clock cycles that each
+trial bit waits.
+
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
-| drv | spice/drv.sp | lv CS pair at 14 mA a side, 100 ohm gate termination split to the bias, gate bias from 6 x IREF |
-| pa_core | spice/pa_core.sp | cells A and B (140 fingers a side), 1:8 replica, 1/35 bias diode, R_iso, gate terminations, bypasses |
-| dac | spice/dac.sp | IREF diode, 85 uA base and 5 uA LSB in PMOS fingers, code switches |
-| sensor | spice/sensor.sp | level-shifted hv PMOS mirror (1:18) of the replica, fold into VDD, 5 x IREF reference |
+| drv | spice/drv.sp | lv CS pair at about 21 mA a side, 100 ohm gate termination split to the bias, gate bias from 8 x IREF |
+| pa_core | spice/pa_core.sp | cells A and B (140 fingers a side, as four 35-finger units), driven and neutralized hv cascodes, 1:4 replica (two units), 6-finger bias diode, R_iso, bypasses |
+| dac | spice/dac.sp | IREF diode, 100 uA base and 5 uA LSB in PMOS fingers, code switches |
+| sensor | spice/sensor.sp | level-shifted hv PMOS mirror of the replica (204:8), fold into VDD, 5 x IREF reference |
 | comp | spice/comp.sp | PMOS-input StrongARM with input isolation, SR latch |
 | cal logic | rtl/duitap_cal.sv | SAR, DONE at cycle 43; spice/cal_logic.sp runs it under d_cosim |
-| top | spice/duitap.sp | duitap_analog (blocks and passives) and duitap (with the logic) |
+| top | spice/duitap.sp | duitap_analog (blocks, passives and wire-load estimates) and duitap (with the logic) |
 | passives | passives/*.sp | pi-network balun, interstage and combiner, drain-route estimate |
 
 The code is found bit by bit from the MSB. Each trial bit waits 7 clock cycles and the
-comparator is strobed in the eighth. The sensor divides the replica current by 18
-against 5 x IREF, so the compare trips half an LSB above the target and the final
-current lies within half an LSB of 700 x IREF (each cell is 14 mA at 20 uA). The
-replica stays on after DONE, because it shares the cells' cascode gate.
+comparator is strobed in the eighth. The sensor's mirror ratio puts the compare trip
+half an LSB above 490 x IREF / 4 in the replica, so the final current lies within half
+an LSB of 490 x IREF (each cell is 9.8 mA at 20 uA). The replica stays on after DONE,
+because it shares the cells' cascode gate line.
+
+## Layout of the power core
+
+layout/pa_core.py draws pa_core with KLayout from the kit's PCells (`make layout` writes
+build/layout/pa_core.gds, 655 um by 213 um). The cell devices sit in one row of
+35-finger units, each an lv PCell under an hv PCell, in the order
+B- B+ A+ A- A- A+ B+ B- R R A- A+ B+ B- B- B+ A+ A- between two dummies, so A+, A-,
+B+ and B- each have their centroid on the replica pair (R) at the centre. The bias
+diode sits under the replica pair. The lv gate buses run on Metal3 under the row, the
+drains leave on TopMetal2 above it, and each cascode gate has its own Metal4 bus. The
+coupling and neutralization plates of cell A sit at the left end and those of cell B
+at the right end, mirrored, and the four cascode-gate bypass plates sit above the
+centre.
+
+![pa_core](doc/pa_core_layout.png)
+
+signoff/pa_core.toml runs DRC, LVS and Magic's extraction of the core, and its own row:
+the core bench sets the replica to 490 x IREF / 4 and reports each cell's quiescent
+current against four times the replica's (@CORE@ at most, against 1%). Magic writes
+every finger as a device of its own, so `make netlist` (layout/pa_core_netlist.py)
+folds the fingers of each drawn unit into one multi-finger device, keeps every wiring
+capacitance and names the inner nets as the schematic does. The kit draws one length
+offset per device, so this keeps the mismatch of each drawn unit. Note that the
+extraction holds no wire resistance; a one-off resistance extraction is recorded in
+doc/failures.md.
 
 ## Benches
 
@@ -118,19 +146,41 @@ replica stays on after DONE, because it shares the cells' cascode gate.
 |---|---|---|
 | cal | deck: whole circuit with the SAR under d_cosim, RF off, stopped 100 ns after DONE | iq_err_pct, cycles, pq_mw, code, lv drain voltages, compare-node peak |
 | top | deck: reset, calibration, then RF at -15 dBm available | gain_db, idle output power and drain swing during calibration |
-| pa | command: DC trim search as the SAR decides, then one transient with stepped drive | p1db_dbm, pae_p1db_pct, gain_bo10_db, peak device voltages, driver swing |
-| sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd and in-phase margins |
+| pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 to +5 dBm | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above |
+| sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
+| loop | command: trim search, then the level shifter's loop gain by double injection at the follower's gate of a renamed copy of the sensor | pm_deg, ugf_mhz, dc_gain_db |
+| core | deck (signoff/pa_core.toml): bias found by operating points, replica drain held where the sensor holds it | match_err_pct |
 
-duitap/measure.py turns the records into figures (fundamental over whole cycles, P1dB
-against the sweep's own small-signal gain, PAE with the available source power,
-Rollett K and mu with scikit-rf, mode margins). Its tests are in tests/.
+The command benches hold the code and strobe pins with DC sources, since the code does
+not change during their runs. duitap/measure.py turns the records into figures
+(fundamental over whole cycles, P1dB against the sweep's own small-signal gain, PAE
+with the available source power, Rollett K and mu with scikit-rf, mode margins). Its
+tests are in tests/.
+
+## Configurations
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/duitap.toml | models | every locked row at the four corners, the project's rows and the planted circuit fault |
+| signoff/pa_core.toml | analog | DRC, LVS and extraction of the drawn core, its own row at the four corners and the planted layout fault |
+| signoff/crossings.toml | models | the crossings of the ranges where a block once failed, each kept as a row |
+
+`make crossings` runs cal, trip, loop and pa once at each of twelve crossings (skewed
+process at both temperature and supply ends, ff hot with low supplies, ss cold with
+high supplies, and slow and fast passives against the transistors) and writes
+doc/crossings.md. Each case that once failed there is a row of signoff/crossings.toml.
+
+Two faults are planted by patches in tests/faults/, and the faults check must find
+both: the neutralization plates wired to their own side's drain (Rollett K falls to
+about -45) and one A+ unit of the layout typed as B+ (LVS fails).
 
 ## Documents
 
-- doc/design_review.rst: the findings of the plan's review, their fixes and the runs
+- doc/design_review.rst: the findings of each review, their fixes and the rows or runs
   that cover them.
 - doc/failures.md: the design failures met so far, their causes and fixes.
+- doc/crossings.md: the figures at every crossing, from `make crossings`.
 - signoff/pending: every row not met and every part not yet built, with its reason.
 
 References are cited by title and section: the MEng thesis on a one-watt CMOS RF power
