@@ -351,8 +351,15 @@ strip_vias(diode["strips"][1::2], -2.52, -1.85)
 strip_vias(diode["strips"][0::2], -4.25, -3.58)
 box("Metal2", diode["left"] - 0.3, -2.62, diode["right"] + 0.3, LV_GATE[3])
 cuts("Via1", diode["left"], -0.59, diode["right"], -0.40, 0.19, 0.29)
-box("Metal2", diode["left"] - 0.3, RING_BOTTOM[0] + 0.2, diode["right"] + 0.3, -3.48)
-cuts("Via1", diode["left"] - 0.2, RING_BOTTOM[0] + 0.5, diode["right"] + 0.2, RING_BOTTOM[1] - 0.3, 0.19, 0.29)
+
+# diode source up to the replica's source bar on Metal3, either side of the idac riser
+# The diode must return through the bar that the replica and the cells share. Its own way down to the ring
+# left it 0.9 mV below the replica in an rc extraction.
+DIODE_SOURCE = (-5.25, -3.48)
+box("Metal2", -4.2, DIODE_SOURCE[0], 4.2, DIODE_SOURCE[1])
+for x1, x2 in ((-4.2, -1.45), (1.45, 4.2)):
+    box("Metal3", x1, DIODE_SOURCE[0], x2, VSS_BAR[1])
+    cuts("Via2", x1 + 0.05, DIODE_SOURCE[0] + 0.05, x2 - 0.05, DIODE_SOURCE[1] - 0.05, 0.19, 0.29)
 
 # substrate ring
 ring_w = RING_SIDE * 2
@@ -370,12 +377,34 @@ box("Metal5", -RING_SIDE, RING_BOTTOM[0], RING_SIDE, VSS_BAR[1])
 # Double the plane on both top metals. A plane of Metal5 alone left the cells' sources up to 0.7 mV below the
 # replica's in an rc extraction, because the drop along the row is not linear and the common centroid
 # cancels only a linear one.
-stack("Metal5", "TopMetal2", -RING_SIDE, RING_BOTTOM[0] + 0.2, RING_SIDE, VSS_BAR[1])
+PLANE = (RING_BOTTOM[0] + 0.2, VSS_BAR[1])
+for metal in ("Metal5", "TopMetal1", "TopMetal2"):
+    box(metal, -RING_SIDE, PLANE[0], RING_SIDE, PLANE[1])
+cuts("TopVia2", -RING_SIDE + 0.5, PLANE[0] + 0.5, RING_SIDE - 0.5, PLANE[1] - 0.5, 0.9, 1.06)
+
+# Place TopVia1 in blocks 1.2 um apart. Magic merges an array at the minimum space into one contact, which
+# joins Metal5 to the top metals at a single point of an rc extraction.
+BLOCK = 3.78
+for row in range(4):
+    y = round(PLANE[0] + 0.45 + row * (PLANE[1] - PLANE[0] - 0.9 - BLOCK) / 3, 2)
+    columns = int((2 * RING_SIDE - 2.0) / 5.0)
+    for column in range(columns):
+        x = round((column - (columns - 1) / 2) * 5.0 - BLOCK / 2, 2)
+        cuts("TopVia1", x, y, x + BLOCK, y + BLOCK, 0.42, 0.42)
+
 for index in range(len(ORDER)):
     xc = (index - len(ORDER) // 2) * PITCH
     if xc != 0:
         stack("Metal1", "Metal5", xc - 8.0, RING_BOTTOM[0] + 0.2, xc + 8.0, RING_BOTTOM[1] - 0.2)
-label("Metal5", -RING_SIDE, RING_BOTTOM[0], -RING_SIDE + 4.0, RING_BOTTOM[1], "vss")
+
+# vss return on TopMetal2 below the ring, joined to the plane at its two ends only
+# A port on the plane itself feeds the row from one point, and the drop along the row then sets the cells
+# against the replica at its centre. Fed from both ends alike, A and B stay mirror images.
+RETURN = (RING_BOTTOM[0] - 20.0, RING_BOTTOM[0] - 4.0)
+box("TopMetal2", -RING_SIDE, RETURN[0], RING_SIDE, RETURN[1])
+for x in (-RING_SIDE, RING_SIDE - 6.0):
+    box("TopMetal2", x, RETURN[0], x + 6.0, PLANE[1])
+label("TopMetal2", -2.0, RETURN[0], 2.0, RETURN[0] + 2.0, "vss")
 
 # idac into the diode's drain
 box("Metal2", -1.2, -2.6, 1.2, -1.0)
