@@ -275,10 +275,12 @@ the plan.
        sources (1 mV moves the current about 1.2%).
      - minor
      - The replica stays at one 35-finger unit and its target moves to
-       490 x IREF / 8 through the sensor's ratio. A one-off resistance
-       extraction at tt put the cells' lv sources 0.26 to 0.67 mV below the
-       replica's, so the cells ran 0.71% (A) and 1.06% (B) above eight times
-       the replica, against 0.34% with capacitance only.
+       490 x IREF / 8 through the sensor's ratio (later two units, see the
+       last table). A one-off resistance extraction at tt put the cells' lv
+       sources 0.26 to 0.67 mV below the replica's, so the cells ran 0.71% (A)
+       and 1.06% (B) above eight times the replica, against 0.34% with
+       capacitance only. The ground now returns from both ends of the row, and
+       the same check gave 0.18 to 0.20 mV and 0.59%.
      - row core_match (capacitance only); the resistance check is a scratch
        run, recorded in doc/failures.md
    * - V6

@@ -328,6 +328,27 @@ first area. The plates are now 12.8 um, near the middle of that window on a
 log scale. With 15% less area K is 1.67 at ff_cold, and with 15% more it is 11.7
 at ss_cold.
 
+## Cells ran 1% above the replica's share on an rc extraction
+
+A resistance extraction of the drawn core at tt (Magic, parasitics "rc", a
+scratch configuration) put every lv source 5 to 6.5 mV above the vss port. The
+replica's fingers sat at 6.43 mV and the cells' groups 0.26 to 0.67 mV below
+them, so the cells ran 0.71% (A) and 1.06% (B) above 8 x the one-unit replica,
+against 0.34% on the capacitance-only extraction that core_match judges. The
+port was on the ring's left corner, so the row was fed from one end. Magic also
+merged the plane's TopVia1 array into one contact, which joined the top metals
+to Metal5 at a single point, and the bias diode returned through the ring rather
+than the source bar (0.87 mV below the replica). A port at the centre of the
+plane fed the row from its middle and put the cells 1.9 to 2.0 mV above the
+replica (2.2%). The port is now on a TopMetal2 return below the ring that joins
+the plane only at both ends, the plane's TopVia1 is placed in blocks 1.2 um
+apart, and the diode returns through the source bar on Metal3. On the rc
+extraction every group then sat 0.18 to 0.20 mV below the replica, A and B
+alike, the diode 0.19 mV below it, and the cells 0.59% above 8 x the replica.
+Note that this check was run on the one-unit replica before its last two DRC
+edits, and that it was not repeated on the two-unit replica, because one rc
+extraction of the core takes about 26 minutes.
+
 ## Calibrated current missed 10% in two mismatch runs
 
 The first sign-off run with the extracted core gave iq_err_pct up to 10.45% at
