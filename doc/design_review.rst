@@ -87,9 +87,11 @@ Review of the plan
      - 84 cal runs at 1 min, the pa and top runs and fault reruns make about
        154 CPU-minutes, beyond the CI limit on two cores.
      - serious
-     - The cal deck stops 100 ns after DONE and runs in about 9 s, pa in
-       106 s and top in 30 s a corner, each at tt on one thread. No fault
-       reruns iq_cal.
+     - The cal deck stops 100 ns after DONE, and no fault reruns iq_cal.
+       With the extracted core a cal run takes about 15 CPU-seconds, a pa
+       sweep about 1.9 CPU-minutes and a top run about 1.2 CPU-minutes. The
+       whole CI took 53.4 CPU-minutes, over the 45 of its budget; it stays
+       open (doc/failures.md).
      - CI log: the whole sign-off time, recorded in the README
    * - 9
      - Cells A and B in antiphase carry no current in the series loop, so K at
@@ -134,8 +136,9 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        the interstage tap bypass and a larger cascode-gate bypass gave
        14.2 dBm, and three changes of the cascode and bias gave at most
        15.4 dBm (doc/failures.md). The cells now have driven, neutralized hv
-       cascodes and a bias of 490 x IREF (third table). P1dB is 17.16 dBm and
-       PAE 26.6% at ss_hot, and at least 16.88 dBm and 25.3% at every corner.
+       cascodes and a bias of 490 x IREF (third table). P1dB is 16.93 dBm and
+       PAE 24.2% at ss_hot, and at least 16.93 dBm and 23.9% at every corner.
+       At the crossings P1dB is at least 16.06 dBm (ss_hot_bcs).
      - rows p1db and pae at every corner; pa bench ``drive_compression_db``
        and ``cell_compression_db``
    * - L2
@@ -146,9 +149,10 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        admittance, so the driver saw about 40 ohm, and then to 23 ohm with
        the driver at 8 x IREF, because with both supplies high its drain
        still reached 1.645 V (doc/failures.md). At the P1dB step the
-       worst peaks are 1.545 V on the driver (ss_hot), 1.332 V on a cell's
-       lv device and 3.366 V on an hv cascode (ff_cold). With 3 dB more
-       drive they reach 1.677, 1.550 and 3.551 V (README).
+       worst peaks are 1.455 V on the driver (tt), 1.329 V on a cell's
+       lv device and 3.380 V on an hv cascode (ff_cold), and the driver's
+       peak is at most 1.543 V at the crossings. With 3 dB more drive they
+       reach 1.542, 1.490 and 3.558 V (README).
      - rows driver_peak and cell_lv_peak (at most 1.6 V) and cell_hv_peak
        (at most 3.6 V) at every corner
    * - L3
@@ -156,7 +160,9 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        power has no room.
      - serious
      - The bias target fell from 700 to 490 x IREF with the driven cascodes,
-       after the independent reading of the third table. Pq is 78.3 mW at tt.
+       after the independent reading of the third table (78.3 mW at tt). The
+       driver's retune for L2 and the two-unit replica then added 13 mW, and
+       Pq is 91.4 mW at tt.
      - row pq
    * - L4
      - The trip follows NMOS/PMOS skew, because an NMOS fold of the replica's
@@ -168,7 +174,8 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        from the replica's drain, the comparator's reference is the reference
        PMOS diode itself, and the fold runs at the IREF diode's density, so
        each mirror output sits at its partner's drain voltage at the trip.
-       The trip is 1.52 to 1.85% over target at the four corners.
+       The trip is 1.52 to 1.82% over target at the four corners and 1.32 to
+       1.82% at the twelve crossings.
      - row trip_offset at every corner; signoff/crossings.toml keeps trip
        at the eight sf and fs crossings and cal at the three that failed
    * - L5
@@ -184,8 +191,8 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        replica's drain, and its stability is not shown.
      - serious
      - The loop bench copies the sensor with a 0 V source ahead of the
-       follower's gate and reads the loop gain. The margin is 93.7 degrees
-       or more at every corner.
+       follower's gate and reads the loop gain. The margin is 98.5 degrees
+       or more at every corner and 69.7 degrees or more at the crossings.
      - row sensor_loop at every corner
    * - L7
      - The first extraction of the drawn core gave the odd mode -422 ohm at
@@ -213,9 +220,9 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        K negative at ss_cold on the extracted core at 490 x IREF with 10%
        more area.
      - serious
-     - The plates are 12.8 um. On the extracted core 15% less area leaves K
-       at 1.67 (ff_cold) and 15% more leaves 11.7 (ss_cold), each a scratch
-       run at the four corners.
+     - The plates are 12.8 um. On the extracted core of the final design 15%
+       less area leaves K at 1.82 (ff_cold) and 15% more leaves 17.0
+       (ss_cold), with every mode row above 1.8 ohm (scratch sp runs).
      - row kfactor; fault core_neutralization_own_drain
 
 Review of the driven, neutralized cells
@@ -267,7 +274,8 @@ the plan.
    * - V4
      - The plan's power table did not add up (74.3 mW against 79.2 mW).
      - minor
-     - Pq is taken from the cal bench's transient at tt, 78.3 mW.
+     - Pq is taken from the cal bench's transient at tt: 78.3 mW with these
+       cells, 91.4 mW after the driver's retune and the two-unit replica.
      - row pq
    * - V5
      - A 50-finger replica is no whole layout unit, and a capacitance-only

@@ -23,7 +23,7 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 ## Results
 
 Every figure below comes from `signoff run signoff/duitap.toml` as `make test` and CI
-run it on commit @COMMIT@. Every bench simulates the drawn power core as extracted
+run it on commit 2509398. Every bench simulates the drawn power core as extracted
 (capacitance only, see Layout) together with the schematics of the other blocks and
 the passives. The corners are tt (1.8 V and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V,
 85 C), ss_cold (1.7 V and 1.14 V, -40 C) and ff_cold (1.9 V and 1.26 V, -40 C). The
@@ -32,13 +32,37 @@ signoff/pending.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-@SPEC@
+| Output P1dB, extracted core | 17.48 dBm | 16.93 dBm (ss_hot) | at least 15 dBm | pa |
+| PAE at P1dB, extracted core | 25.8% | 23.9% (ff_cold) | at least 15% | pa |
+| Transducer gain, 10 dB back-off | 20.24 dB | 17.77 dB (ss_hot) | at least 15 dB | pa |
+| Cell current error after calibration, 84 runs | 1.50% | 6.70% (ff_cold sample 10) | within 10% | cal |
+| Calibration time | 42.9 cycles | 42.9 cycles (every corner) | at most 64 | cal |
+| Least Rollett K, 0.1 to 6 GHz | 51.6 | 13.3 (ff_cold) | above 1 | sp |
+| Quiescent power | 91.4 mW | | at most 100 mW at tt | cal |
+| Gain at -15 dBm, whole circuit with its logic | 20.36 dB | 17.73 dB (ss_hot) | at least 15 dB | top |
+| Phase margin of the sensor's level-shifter loop | 120.5 deg | 98.5 deg (ss_cold) | at least 45 deg | loop |
+| S11 at 1.732 GHz (stretch) | -14.53 dB | -13.38 dB (ss_hot) | below -10 dB | sp |
+| IM3 at 10 dB back-off (stretch) | not built | | below -30 dBc | model |
+| Model against transistors on P1dB | not built | | within 0.5 dB | model |
 
 The project's own rows guard the fixes of its design review.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-@PROJECT@
+| Calibrated code | 13 | 6 to 27 over the samples | 1 to 30 | cal |
+| Odd mode (A against B) at the drains, least resistance at a resonance | 16.35 ohm | 16.03 ohm (ss_cold) | above 0 | sp |
+| A's common mode against B's at the drains | 19.95 ohm | 19.27 ohm (ss_cold) | above 0 | sp |
+| All four drains in phase | 10.84 ohm | 10.14 ohm (ss_cold) | above 0 | sp |
+| A against B at the gates | 13.07 ohm | 12.53 ohm (ss_hot) | above 0 | sp |
+| A's gate common mode against B's | 4.87 ohm | 4.55 ohm (ss_cold) | above 0 | sp |
+| All four gates in phase | 3.78 ohm | 3.47 ohm (ff_cold) | above 0 | sp |
+| Driver gates in phase | 3.10 ohm | 3.04 ohm (ss_hot) | above 0 | sp |
+| Driver drains in phase | 1.95 ohm | 1.77 ohm (ss_hot) | above 0 | sp |
+| Driver lv peak at the P1dB step | 1.455 V | 1.455 V (tt) | at most 1.6 V | pa |
+| Cell lv peak at the P1dB step | 1.210 V | 1.329 V (ff_cold) | at most 1.6 V | pa |
+| Cell hv peak at the P1dB step | 3.233 V | 3.380 V (ff_cold) | at most 3.6 V | pa |
+| Compare trip over target | 1.56% | 1.82% (ss_hot) | 0 to 3% | trip |
+| VDD_PA less the replica's hv drain at the trip | 0.225 V | 0.254 V (ss_hot) | at most 0.3 V | trip |
 
 The pa bench also prints the largest voltage across any two terminals of each kind of
 device at the drive step at or above P1dB, and at the step 3 dB above it. The second
@@ -46,11 +70,14 @@ set is not judged; it shows the margin when the IP is overdriven.
 
 | Corner | Driver lv, P1dB | Cell lv, P1dB | Cell hv, P1dB | Driver lv, +3 dB | Cell lv, +3 dB | Cell hv, +3 dB |
 |---|---|---|---|---|---|---|
-@PEAKS@
+| tt | 1.455 V | 1.210 V | 3.233 V | 1.542 V | 1.339 V | 3.343 V |
+| ss_hot | 1.434 V | 1.263 V | 2.944 V | 1.527 V | 1.490 V | 3.041 V |
+| ss_cold | 1.411 V | 1.250 V | 3.082 V | 1.501 V | 1.466 V | 3.174 V |
+| ff_cold | 1.445 V | 1.329 V | 3.380 V | 1.513 V | 1.461 V | 3.558 V |
 
-The cal bench also prints the lv drain voltages of the replica and of a cell (@REPLV@ V
-and @CELLLV@ V at tt) and the peak of the compare node (@SENSE@ V at tt, below VDD). Over
-the 84 calibration runs the cells' current error has a sigma of about 2.5% at each
+The cal bench also prints the lv drain voltages of the replica and of a cell (0.830 V
+and 0.835 V at tt) and the peak of the compare node (1.05 V at tt, below VDD). Over
+the 84 calibration runs the cells' current error has a sigma of 2.3 to 2.7% at each
 corner.
 
 ## Setting up
@@ -75,7 +102,7 @@ make test    # everything that CI runs: the pytest suite and signoff run on ever
 
 `make cal`, `make pa` and `make sp` run one bench at tt, `make layout` draws the power
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
-benches at the crossings of the ranges (outside CI). @CITIME@
+benches at the crossings of the ranges (outside CI). The CI run of commit 2509398 (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 750 s of wall time and 53.4 CPU-minutes, over the budget of 45 CPU-minutes (see doc/failures.md).
 
 ## Pins
 
@@ -132,11 +159,13 @@ centre.
 
 signoff/pa_core.toml runs DRC, LVS and Magic's extraction of the core, and its own row:
 the core bench sets the replica to 490 x IREF / 4 and reports each cell's quiescent
-current against four times the replica's (@CORE@ at most, against 1%). Magic writes
+current against four times the replica's (0.37% at most, against 1%). Magic writes
 every finger as a device of its own, so `make netlist` (layout/pa_core_netlist.py)
-folds the fingers of each drawn unit into one multi-finger device, keeps every wiring
-capacitance and names the inner nets as the schematic does. The kit draws one length
-offset per device, so this keeps the mismatch of each drawn unit. Note that the
+folds the lv fingers of each drawn unit into one multi-finger device and the hv fingers
+of each side into one, keeps every wiring capacitance and names the inner nets as the
+schematic does. The schematic divides the devices in the same way. The kit draws one
+length offset per device, so the lv units keep their own mismatch; a cascode's offset
+moves its cell by only 0.05% for 2 nm. Note that the
 extraction holds no wire resistance; a one-off resistance extraction is recorded in
 doc/failures.md.
 
@@ -170,6 +199,9 @@ tests are in tests/.
 process at both temperature and supply ends, ff hot with low supplies, ss cold with
 high supplies, and slow and fast passives against the transistors) and writes
 doc/crossings.md. Each case that once failed there is a row of signoff/crossings.toml.
+In the run recorded there every crossing met every row. The closest figures were the
+replica headroom at fs_hot_low (0.296 V against 0.3 V), P1dB at ss_hot_bcs (16.06 dBm)
+and the loop's phase margin at fs_cold_low (69.7 degrees).
 
 Two faults are planted by patches in tests/faults/, and the faults check must find
 both: the neutralization plates wired to their own side's drain (Rollett K falls to

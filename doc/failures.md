@@ -325,8 +325,9 @@ gate-drain capacitance is smaller at the lower current, so the window moved
 down. Sweeps of the plate area at the four corners (scratch copies of the
 extracted netlist, sp bench) put K above 1 from below 0.74 to about 1.05 of the
 first area. The plates are now 12.8 um, near the middle of that window on a
-log scale. With 15% less area K is 1.67 at ff_cold, and with 15% more it is 11.7
-at ss_cold.
+log scale. With 15% less area K was 1.67 at ff_cold, and with 15% more it was
+11.7 at ss_cold. After the driver's retune and the two-unit replica the same
+checks gave 1.82 at ff_cold and 17.0 at ss_cold.
 
 ## Cells ran 1% above the replica's share on an rc extraction
 
@@ -394,12 +395,17 @@ overshoot near 1.54 V.
 
 ## Open
 
-- The whole CI takes @CICPU@ CPU-minutes against a budget of 45. The 84
-  calibration runs on the extracted core take about 20 CPU-seconds each, because
-  the steps fall to about 0.1 ns in every clock cycle in which the code or the
-  strobe changes, and the ten power sweeps (four corners and six crossings) take about
-  2 CPU-minutes each. The sweep's steps were shortened and the command benches
-  hold their code pins by sources, but the runs that the rows ask for remain.
+- The whole CI took 53.4 CPU-minutes (750 s on 8 cores, commit 2509398) against
+  a budget of 45. The 84 calibration runs on the extracted core take about 15
+  CPU-seconds each (21.7 minutes in all), because the steps fall to about 0.1 ns
+  in every clock cycle in which the code or the strobe changes. The ten power
+  sweeps (four corners and six crossings) take about 1.9 CPU-minutes each, and
+  the four top runs 4.8 minutes in all. The sweep's steps were shortened, the
+  cal deck takes steps of up to 10 ns between clock edges, and the command
+  benches hold their code pins by sources, but the runs that the rows ask for
+  remain. Ending each sweep 3 dB past its own P1dB (a stop and resume in the
+  deck) would save about a quarter of the sweeps' time at the cold corners; it
+  is not built.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
