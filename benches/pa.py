@@ -16,6 +16,9 @@ LEVELS_DBM = [-27, -24, -21, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 
 SMALL_SIGNAL_POINTS = 3
 OVERDRIVE_DB = 3
 
+# the sweep stops this far above the first step whose peak-to-peak gain is 1 dB down
+STOP_MARGIN_DB = OVERDRIVE_DB + 1
+
 
 def side_pairs(gate, middle, drain, cascode_gate):
     """Terminal pairs of one side's lv and hv device; sources and bulks are at ground, except the hv source."""
@@ -56,6 +59,31 @@ def step_window(index):
     return stop - WINDOW, stop
 
 
+def sweep_control(stop):
+    """The transient, paused after each step, ended once the drive is STOP_MARGIN_DB past compression.
+
+    The output's peak-to-peak swing is a coarse stand-in for its fundamental here; the figures come from
+    the fundamental afterwards, and a sweep that ends too early fails there.
+    """
+    lines = ["let running = 1", "let reference = 0", "let compressed = 99"]
+    for index, level in enumerate(LEVELS_DBM):
+        start, stop_step = step_window(index)
+        last = index == len(LEVELS_DBM) - 1
+        lines += ["if running", "delete all"]
+        if not last:
+            lines.append(f"stop when time > {stop_step:.6e}")
+        lines.append(f"tran 5p {stop:.4e} 0 30p" if index == 0 else "resume")
+        lines += [f"meas tran swing pp v(rfout) from={start:.6e} to={stop_step:.6e}",
+                  f"let gain = db(swing) - ({level})"]
+        if index < SMALL_SIGNAL_POINTS:
+            lines.append(f"let reference = reference + gain / {SMALL_SIGNAL_POINTS}")
+        else:
+            lines += ["if compressed > 50", "if gain < reference - 1", f"let compressed = {level}", "end", "end",
+                      f"if {level} >= compressed + {STOP_MARGIN_DB}", "let running = 0", "end"]
+        lines.append("end")
+    return lines
+
+
 def main():
     code = benchkit.trim()
     pwl, stop = envelope()
@@ -69,7 +97,7 @@ def main():
             ".control",
             *benchkit.set_code(code),
             f"save {' '.join(vectors)}",
-            f"tran 5p {stop:.4e} 0 30p",
+            *sweep_control(stop),
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata pa_sweep.txt {' '.join(vectors)}",
             ".endc"]
@@ -83,6 +111,8 @@ def main():
     pin, pout, pdc, gate_swing = [], [], [], []
     for index, level in enumerate(LEVELS_DBM):
         start, stop_step = step_window(index)
+        if stop_step > time[-1]:
+            break
         phasor = measure.fundamental(time, record["v(rfout)"], F0, start, stop_step)
         inside = (time >= start) & (time <= stop_step)
         pdc.append(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

@@ -102,7 +102,7 @@ make test    # everything that CI runs: the pytest suite and signoff run on ever
 
 `make cal`, `make pa` and `make sp` run one bench at tt, `make layout` draws the power
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
-benches at the crossings of the ranges (outside CI). The CI run of commit 2509398 (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 750 s of wall time and 53.4 CPU-minutes, over the budget of 45 CPU-minutes (see doc/failures.md).
+benches at the crossings of the ranges (outside CI). The CI run of commit d84bb0b (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 797 s of wall time and 55.0 CPU-minutes, over the budget of 45 CPU-minutes (see doc/failures.md). Since then each power sweep ends 4 dB past the step where its output swing first compresses by 1 dB, which leaves every figure unchanged (pa at tt, ss_hot and ff_cold) and drops up to five of its 19 steps.
 
 ## Pins
 
@@ -175,7 +175,7 @@ doc/failures.md.
 |---|---|---|
 | cal | deck: whole circuit with the SAR under d_cosim, RF off, stopped 100 ns after DONE | iq_err_pct, cycles, pq_mw, code, lv drain voltages, compare-node peak |
 | top | deck: reset, calibration, then RF at -15 dBm available | gain_db, idle output power and drain swing during calibration |
-| pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 to +5 dBm | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above |
+| pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above |
 | sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
 | loop | command: trim search, then the level shifter's loop gain by double injection at the follower's gate of a renamed copy of the sensor | pm_deg, ugf_mhz, dc_gain_db |

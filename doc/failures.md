@@ -395,17 +395,17 @@ overshoot near 1.54 V.
 
 ## Open
 
-- The whole CI took 53.4 CPU-minutes (750 s on 8 cores, commit 2509398) against
-  a budget of 45. The 84 calibration runs on the extracted core take about 15
+- The whole CI took 55.0 CPU-minutes (797 s on 8 cores, commit d84bb0b; 53.4 in
+  the run of commit 2509398) against a budget of 45. The 84 calibration runs on the extracted core take about 15
   CPU-seconds each (21.7 minutes in all), because the steps fall to about 0.1 ns
   in every clock cycle in which the code or the strobe changes. The ten power
   sweeps (four corners and six crossings) take about 1.9 CPU-minutes each, and
   the four top runs 4.8 minutes in all. The sweep's steps were shortened, the
   cal deck takes steps of up to 10 ns between clock edges, and the command
   benches hold their code pins by sources, but the runs that the rows ask for
-  remain. Ending each sweep 3 dB past its own P1dB (a stop and resume in the
-  deck) would save about a quarter of the sweeps' time at the cold corners; it
-  is not built.
+  remain. Each sweep now pauses after every step and ends 4 dB past the first
+  step whose output swing is 1 dB compressed, which drops five of the 19 steps
+  at ff_cold, two at tt and none at ss_hot, with every figure unchanged.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
