@@ -89,9 +89,10 @@ Review of the plan
      - serious
      - The cal deck stops 100 ns after DONE, and no fault reruns iq_cal.
        With the extracted core a cal run takes about 15 CPU-seconds, a pa
-       sweep about 1.9 CPU-minutes and a top run about 1.2 CPU-minutes. The
-       whole CI took 53.4 CPU-minutes, over the 45 of its budget; it stays
-       open (doc/failures.md).
+       sweep up to about 1.9 CPU-minutes (each ends 4 dB past compression)
+       and a top run about 1.2 CPU-minutes. The whole CI took 45.8
+       CPU-minutes, just over the 45 of its budget; it stays open
+       (doc/failures.md).
      - CI log: the whole sign-off time, recorded in the README
    * - 9
      - Cells A and B in antiphase carry no current in the series loop, so K at

@@ -23,7 +23,7 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 ## Results
 
 Every figure below comes from `signoff run signoff/duitap.toml` as `make test` and CI
-run it on commit 2509398. Every bench simulates the drawn power core as extracted
+run it on commit 7c054e4. Every bench simulates the drawn power core as extracted
 (capacitance only, see Layout) together with the schematics of the other blocks and
 the passives. The corners are tt (1.8 V and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V,
 85 C), ss_cold (1.7 V and 1.14 V, -40 C) and ff_cold (1.9 V and 1.26 V, -40 C). The
@@ -102,7 +102,7 @@ make test    # everything that CI runs: the pytest suite and signoff run on ever
 
 `make cal`, `make pa` and `make sp` run one bench at tt, `make layout` draws the power
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
-benches at the crossings of the ranges (outside CI). The CI run of commit d84bb0b (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 797 s of wall time and 55.0 CPU-minutes, over the budget of 45 CPU-minutes (see doc/failures.md). Since then each power sweep ends 4 dB past the step where its output swing first compresses by 1 dB, which leaves every figure unchanged (pa at tt, ss_hot and ff_cold) and drops up to five of its 19 steps.
+benches at the crossings of the ranges (outside CI). The CI run of commit 7c054e4 (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 684 s of wall time and 45.8 CPU-minutes, just over the budget of 45 CPU-minutes (see doc/failures.md). Its figures are those of the tables above.
 
 ## Pins
 

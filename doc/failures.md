@@ -395,8 +395,8 @@ overshoot near 1.54 V.
 
 ## Open
 
-- The whole CI took 55.0 CPU-minutes (797 s on 8 cores, commit d84bb0b; 53.4 in
-  the run of commit 2509398) against a budget of 45. The 84 calibration runs on the extracted core take about 15
+- The whole CI took 45.8 CPU-minutes (684 s on 8 cores, commit 7c054e4; 55.0
+  before the sweeps ended early, commit d84bb0b) against a budget of 45. The 84 calibration runs on the extracted core take about 15
   CPU-seconds each (21.7 minutes in all), because the steps fall to about 0.1 ns
   in every clock cycle in which the code or the strobe changes. The ten power
   sweeps (four corners and six crossings) take about 1.9 CPU-minutes each, and
@@ -405,7 +405,11 @@ overshoot near 1.54 V.
   benches hold their code pins by sources, but the runs that the rows ask for
   remain. Each sweep now pauses after every step and ends 4 dB past the first
   step whose output swing is 1 dB compressed, which drops five of the 19 steps
-  at ff_cold, two at tt and none at ss_hot, with every figure unchanged.
+  at ff_cold, two at tt and none at ss_hot, with every figure unchanged. The
+  top bench's 0.2 ns step limit over the whole calibration is the next
+  candidate (0.5 ns gave the same figures at tt and saved 16% of its time in a
+  scratch run), and it is not changed, because the idle check during the
+  calibration relies on it.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
