@@ -90,9 +90,9 @@ Review of the plan
      - The cal deck stops 100 ns after DONE, and no fault reruns iq_cal.
        With the extracted core a cal run takes about 15 CPU-seconds, a pa
        sweep up to about 1.9 CPU-minutes (each ends 4 dB past compression)
-       and a top run about 1.2 CPU-minutes. The whole CI took 45.8
-       CPU-minutes, just over the 45 of its budget; it stays open
-       (doc/failures.md).
+       and a top run about 1.2 CPU-minutes. The whole CI took 45.8 and 52.0
+       CPU-minutes in two runs of the same netlists, over the 45 of its
+       budget; it stays open (doc/failures.md).
      - CI log: the whole sign-off time, recorded in the README
    * - 9
      - Cells A and B in antiphase carry no current in the series loop, so K at

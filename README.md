@@ -102,7 +102,7 @@ make test    # everything that CI runs: the pytest suite and signoff run on ever
 
 `make cal`, `make pa` and `make sp` run one bench at tt, `make layout` draws the power
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
-benches at the crossings of the ranges (outside CI). The CI run of commit 7c054e4 (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 684 s of wall time and 45.8 CPU-minutes, just over the budget of 45 CPU-minutes (see doc/failures.md). Its figures are those of the tables above.
+benches at the crossings of the ranges (outside CI). The CI run of commit 7c054e4 (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 684 s of wall time and 45.8 CPU-minutes, and the run of commit d276df2, which changed only this line, took 699 s and 52.0 CPU-minutes, so the CI is over its budget of 45 CPU-minutes (see doc/failures.md). Both gave the figures of the tables above.
 
 ## Pins
 

@@ -395,8 +395,9 @@ overshoot near 1.54 V.
 
 ## Open
 
-- The whole CI took 45.8 CPU-minutes (684 s on 8 cores, commit 7c054e4; 55.0
-  before the sweeps ended early, commit d84bb0b) against a budget of 45. The 84 calibration runs on the extracted core take about 15
+- The whole CI took 45.8 and 52.0 CPU-minutes in two runs of the same netlists
+  (commits 7c054e4 and d276df2, about 700 s each on 8 cores; 55.0 before the
+  sweeps ended early, commit d84bb0b) against a budget of 45. The 84 calibration runs on the extracted core take about 15
   CPU-seconds each (21.7 minutes in all), because the steps fall to about 0.1 ns
   in every clock cycle in which the code or the strobe changes. The ten power
   sweeps (four corners and six crossings) take about 1.9 CPU-minutes each, and
