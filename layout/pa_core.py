@@ -183,14 +183,16 @@ HV_GATE = (HV_TOP + 0.18, HV_TOP + 0.80, HV_TOP + 0.22, HV_TOP + 0.78)
 RING_TOP = (HV_TOP + 3.5, HV_TOP + 5.3)
 RING_BOTTOM = (-18.6, -16.8)
 UNIT_HALF = 14.9
-ROW_HALF = (len(ORDER) - 1) / 2 * PITCH + UNIT_HALF
+UNIT_CENTRES = [(index - (len(ORDER) - 1) / 2) * PITCH for index in range(len(ORDER))]
+ROW_HALF = UNIT_CENTRES[-1] + UNIT_HALF
 RING_SIDE = ROW_HALF + 2.5
 
 # plan above the hv gate buses: MIM plates and DC feeds from PLATE_Y, the lv gate's way to the inner plate,
 # and the vcas bar across the tops of the feeds
 PLATE_Y = max(CG_TRACKS.values()) + 5.0
 GATE_LINK = (PLATE_Y - 3.5, PLATE_Y - 2.0)
-FEED_BAR = (PLATE_Y + rppd_contacts(RC_W, RC_L)[1].top, PLATE_Y + rppd_contacts(RC_W, RC_L)[1].top + 1.0)
+FEED_TOP = PLATE_Y + rppd_contacts(RC_W, RC_L)[1].top
+FEED_BAR = (FEED_TOP, FEED_TOP + 1.0)
 
 # distances from the centre line: coupling plates, neutralization plates on the gaps between drain risers,
 # lv gate risers outside the ring, DC feeds beside the centre
@@ -314,8 +316,7 @@ def cell_end(side, gates, drains, cascode_gates):
 
 # units
 centres = {}
-for index, kind in enumerate(ORDER):
-    xc = (index - (len(ORDER) - 1) / 2) * PITCH
+for kind, xc in zip(ORDER, UNIT_CENTRES):
     centres.setdefault(kind, []).append(xc)
     unit(kind, xc)
 
@@ -403,8 +404,7 @@ for row in range(4):
         x = round((column - (columns - 1) / 2) * 5.0 - BLOCK / 2, 2)
         cuts("TopVia1", x, y, x + BLOCK, y + BLOCK, 0.42, 0.42)
 
-for index, kind in enumerate(ORDER):
-    xc = (index - (len(ORDER) - 1) / 2) * PITCH
+for kind, xc in zip(ORDER, UNIT_CENTRES):
     if kind != "replica":
         stack("Metal1", "Metal5", xc - 8.0, RING_BOTTOM[0] + 0.2, xc + 8.0, RING_BOTTOM[1] - 0.2)
 
