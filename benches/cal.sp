@@ -34,6 +34,14 @@ Rload rfout 0 50
 * mismatch sample; one sample at ss_cold found none without it.
 .option rshunt=1e12
 
+* keep trtol at 7
+* With any XSPICE device (the logic's bridges) ngspice cuts trtol from 7 to 1
+* for the whole circuit. Codes and currents come out the same to 0.0002% at
+* ff_cold with 20 samples, in 30% fewer iterations. The RF benches keep 1.
+.control
+set xtrtol=7
+.endc
+
 * steps of up to 10 ns between the clock edges, which are breakpoints
 .tran 2n {tstop} 0 10n
 .save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.sense)
