@@ -90,8 +90,8 @@ def main():
     nodes = sorted({name for pairs in PAIRS.values() for pair in pairs for name in pair} - {"0"})
     vectors = ["v(rfout)", "i(vpa)", "i(vdd)", *(node(name) for name in nodes)]
     body = [*benchkit.circuit(rf_off=False),
-            # Gear's damping at these step sizes took 0.18 dB off the small-signal gain at reltol 1e-4; the
-            # trapezoidal rule comes within 0.03 dB of gear at 2e-5, in 40% fewer steps.
+            # Gear's damping took 0.18 dB off the small-signal gain at reltol 1e-4. The trapezoidal rule at 1e-4
+            # lands within 0.03 dB of P1dB converged (gear at 2e-5 and trap at 5e-5 agree to 0.003 dB).
             ".option method=trap",
             f"Venv env 0 pwl({pwl})",
             f"Brf rf_src 0 v = v(env) * sin(6.283185307 * {F0} * time)",

@@ -32,6 +32,11 @@ Vrf rf_src 0 sin(0 {sqrt(8*50*1e-3*10**(pavail_dbm/10))} {f0} {trf})
 Rsrc rf_src rfin 50
 Rload rfout 0 50
 
+* trapezoidal rule and trtol 7 for the whole run
+* Gear damps the RF at these step sizes, and with any XSPICE device ngspice
+* cuts trtol to 1; xtrtol restores the default. The gain moved by 0.03 dB
+* at tt and the run took 35% less time.
+.option method=trap
 .tran 0.2n {tstop}
 .save v(rfout) v(done) v(xdut.xanalog.da_p) v(xdut.xanalog.db_p) v(xdut.xanalog.dout_p)
 
@@ -47,6 +52,7 @@ Rload rfout 0 50
 .meas tran idle_drain_pp_mv param='1000*max(max(idle_cell_a_pp, idle_cell_b_pp), idle_driver_pp)'
 
 .control
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
