@@ -4,6 +4,9 @@ PYTHON  ?= .venv/bin/python
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 JOBS    ?= 2
+# Eight ngspice runs at once took 23% more CPU time each than one alone on an
+# 8-core virtual machine, four 7% more
+SIGNOFF_JOBS ?= 4
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -47,7 +50,7 @@ pytest: venv
 signoff: cosim venv netlist
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md

@@ -137,9 +137,10 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        the interstage tap bypass and a larger cascode-gate bypass gave
        14.2 dBm, and three changes of the cascode and bias gave at most
        15.4 dBm (doc/failures.md). The cells now have driven, neutralized hv
-       cascodes and a bias of 490 x IREF (third table). P1dB is 16.93 dBm and
-       PAE 24.2% at ss_hot, and at least 16.93 dBm and 23.9% at every corner.
-       At the crossings P1dB is at least 16.06 dBm (ss_hot_bcs).
+       cascodes and a bias of 490 x IREF (third table). In the CI of commit
+       21f85d1 (trapezoidal rule) P1dB is 16.81 dBm and PAE 23.9% at ss_hot,
+       and at least 16.81 dBm and 23.4% at every corner. At the crossings
+       P1dB is at least 15.94 dBm (ss_hot_bcs).
      - rows p1db and pae at every corner; pa bench ``drive_compression_db``
        and ``cell_compression_db``
    * - L2

@@ -23,7 +23,7 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 ## Results
 
 Every figure below comes from `signoff run signoff/duitap.toml` as `make test` and CI
-run it on commit 7c054e4. Every bench simulates the drawn power core as extracted
+run it on commit 21f85d1. Every bench simulates the drawn power core as extracted
 (capacitance only, see Layout) together with the schematics of the other blocks and
 the passives. The corners are tt (1.8 V and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V,
 85 C), ss_cold (1.7 V and 1.14 V, -40 C) and ff_cold (1.9 V and 1.26 V, -40 C). The
@@ -32,14 +32,14 @@ signoff/pending.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Output P1dB, extracted core | 17.48 dBm | 16.93 dBm (ss_hot) | at least 15 dBm | pa |
-| PAE at P1dB, extracted core | 25.8% | 23.9% (ff_cold) | at least 15% | pa |
-| Transducer gain, 10 dB back-off | 20.24 dB | 17.77 dB (ss_hot) | at least 15 dB | pa |
+| Output P1dB, extracted core | 17.37 dBm | 16.81 dBm (ss_hot) | at least 15 dBm | pa |
+| PAE at P1dB, extracted core | 25.5% | 23.4% (ff_cold) | at least 15% | pa |
+| Transducer gain, 10 dB back-off | 20.31 dB | 17.83 dB (ss_hot) | at least 15 dB | pa |
 | Cell current error after calibration, 84 runs | 1.50% | 6.70% (ff_cold sample 10) | within 10% | cal |
 | Calibration time | 42.9 cycles | 42.9 cycles (every corner) | at most 64 | cal |
 | Least Rollett K, 0.1 to 6 GHz | 51.6 | 13.3 (ff_cold) | above 1 | sp |
 | Quiescent power | 91.4 mW | | at most 100 mW at tt | cal |
-| Gain at -15 dBm, whole circuit with its logic | 20.36 dB | 17.73 dB (ss_hot) | at least 15 dB | top |
+| Gain at -15 dBm, whole circuit with its logic | 20.32 dB | 17.68 dB (ss_hot) | at least 15 dB | top |
 | Phase margin of the sensor's level-shifter loop | 120.5 deg | 98.5 deg (ss_cold) | at least 45 deg | loop |
 | S11 at 1.732 GHz (stretch) | -14.53 dB | -13.38 dB (ss_hot) | below -10 dB | sp |
 | IM3 at 10 dB back-off (stretch) | not built | | below -30 dBc | model |
@@ -58,9 +58,9 @@ The project's own rows guard the fixes of its design review.
 | All four gates in phase | 3.78 ohm | 3.47 ohm (ff_cold) | above 0 | sp |
 | Driver gates in phase | 3.10 ohm | 3.04 ohm (ss_hot) | above 0 | sp |
 | Driver drains in phase | 1.95 ohm | 1.77 ohm (ss_hot) | above 0 | sp |
-| Driver lv peak at the P1dB step | 1.455 V | 1.455 V (tt) | at most 1.6 V | pa |
-| Cell lv peak at the P1dB step | 1.210 V | 1.329 V (ff_cold) | at most 1.6 V | pa |
-| Cell hv peak at the P1dB step | 3.233 V | 3.380 V (ff_cold) | at most 3.6 V | pa |
+| Driver lv peak at the P1dB step | 1.456 V | 1.456 V (tt) | at most 1.6 V | pa |
+| Cell lv peak at the P1dB step | 1.214 V | 1.330 V (ff_cold) | at most 1.6 V | pa |
+| Cell hv peak at the P1dB step | 3.235 V | 3.385 V (ff_cold) | at most 3.6 V | pa |
 | Compare trip over target | 1.56% | 1.82% (ss_hot) | 0 to 3% | trip |
 | VDD_PA less the replica's hv drain at the trip | 0.225 V | 0.254 V (ss_hot) | at most 0.3 V | trip |
 
@@ -70,10 +70,10 @@ set is not judged; it shows the margin when the IP is overdriven.
 
 | Corner | Driver lv, P1dB | Cell lv, P1dB | Cell hv, P1dB | Driver lv, +3 dB | Cell lv, +3 dB | Cell hv, +3 dB |
 |---|---|---|---|---|---|---|
-| tt | 1.455 V | 1.210 V | 3.233 V | 1.542 V | 1.339 V | 3.343 V |
-| ss_hot | 1.434 V | 1.263 V | 2.944 V | 1.527 V | 1.490 V | 3.041 V |
-| ss_cold | 1.411 V | 1.250 V | 3.082 V | 1.501 V | 1.466 V | 3.174 V |
-| ff_cold | 1.445 V | 1.329 V | 3.380 V | 1.513 V | 1.461 V | 3.558 V |
+| tt | 1.456 V | 1.214 V | 3.235 V | 1.542 V | 1.339 V | 3.344 V |
+| ss_hot | 1.434 V | 1.261 V | 2.943 V | 1.526 V | 1.488 V | 3.037 V |
+| ss_cold | 1.386 V | 1.192 V | 3.057 V | 1.469 V | 1.386 V | 3.138 V |
+| ff_cold | 1.447 V | 1.330 V | 3.385 V | 1.514 V | 1.464 V | 3.561 V |
 
 The cal bench also prints the lv drain voltages of the replica and of a cell (0.830 V
 and 0.835 V at tt) and the peak of the compare node (1.05 V at tt, below VDD). Over
@@ -102,7 +102,13 @@ make test    # everything that CI runs: the pytest suite and signoff run on ever
 
 `make cal`, `make pa` and `make sp` run one bench at tt, `make layout` draws the power
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
-benches at the crossings of the ranges (outside CI). The CI run of commit 7c054e4 (`bash .ci/run` from a fresh clone with ../shared beside it, on 8 cores) took 684 s of wall time and 45.8 CPU-minutes, and the run of commit d276df2, which changed only this line, took 699 s and 52.0 CPU-minutes, so the CI is over its budget of 45 CPU-minutes (see doc/failures.md). Both gave the figures of the tables above.
+benches at the crossings of the ranges (outside CI). CI runs signoff with four jobs
+(`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
+23% more CPU time each than one alone. With eight jobs the CI of commit 21f85d1
+(`bash .ci/run` from a fresh clone with ../shared beside it) took 641 s of wall time
+and 43.0 CPU-minutes against its budget of 45, and gave the figures of the tables
+above. The CI of the commit before it, with the top bench still on Gear's rule, took
+650 s and 42.8 CPU-minutes.
 
 ## Pins
 
@@ -201,7 +207,10 @@ high supplies, and slow and fast passives against the transistors) and writes
 doc/crossings.md. Each case that once failed there is a row of signoff/crossings.toml.
 In the run recorded there every crossing met every row. The closest figures were the
 replica headroom at fs_hot_low (0.296 V against 0.3 V), P1dB at ss_hot_bcs (16.06 dBm)
-and the loop's phase margin at fs_cold_low (69.7 degrees).
+and the loop's phase margin at fs_cold_low (69.7 degrees). That run integrated the
+power sweep with Gear's rule. Since the sweep uses the trapezoidal rule (see
+doc/failures.md), the CI run of commit 21f85d1 gives P1dB 15.94 dBm and PAE 22.8%
+at ss_hot_bcs in signoff/crossings.toml.
 
 Two faults are planted by patches in tests/faults/, and the faults check must find
 both: the neutralization plates wired to their own side's drain (Rollett K falls to

@@ -393,24 +393,32 @@ The cascode-gate bypass is now 25 pF rather than 5.4 pF and the drain
 capacitor leaves each cell's load about 10 ohm capacitive, which keeps the
 overshoot near 1.54 V.
 
+## Gear's damping in the RF transients
+
+The pa and top benches integrated with Gear's second-order rule at reltol
+1e-4, and its numerical damping at the step sizes that the truncation-error
+control chose took 0.18 dB off the small-signal gain at tt. P1dB then read
+0.13 dB high, because the knee was taken against a low small-signal gain.
+Against runs converged in the step size (Gear at reltol 2e-5 and the
+trapezoidal rule at 5e-5 agree within 0.003 dB in P1dB), the trapezoidal rule
+at 1e-4 lands within 0.03 dB and takes 40% fewer steps than Gear at 1e-4
+(scratch runs of the pa deck at tt). Both RF benches now use the trapezoidal
+rule. The cal and top decks also set xtrtol to 7, because ngspice lowers trtol
+to 1 for the whole circuit when an XSPICE device is present. At ff_cold, the
+21 cal runs gave the same codes and currents within 0.0002% with it, in 30%
+fewer iterations; reltol 1e-3 was tried as well, moved two of those codes by
+one, and was dropped.
+
 ## Open
 
-- The whole CI took 45.8 and 52.0 CPU-minutes in two runs of the same netlists
-  (commits 7c054e4 and d276df2, about 700 s each on 8 cores; 55.0 before the
-  sweeps ended early, commit d84bb0b) against a budget of 45. The 84 calibration runs on the extracted core take about 15
-  CPU-seconds each (21.7 minutes in all), because the steps fall to about 0.1 ns
-  in every clock cycle in which the code or the strobe changes. The ten power
-  sweeps (four corners and six crossings) take about 1.9 CPU-minutes each, and
-  the four top runs 4.8 minutes in all. The sweep's steps were shortened, the
-  cal deck takes steps of up to 10 ns between clock edges, and the command
-  benches hold their code pins by sources, but the runs that the rows ask for
-  remain. Each sweep now pauses after every step and ends 4 dB past the first
-  step whose output swing is 1 dB compressed, which drops five of the 19 steps
-  at ff_cold, two at tt and none at ss_hot, with every figure unchanged. The
-  top bench's 0.2 ns step limit over the whole calibration is the next
-  candidate (0.5 ns gave the same figures at tt and saved 16% of its time in a
-  scratch run), and it is not changed, because the idle check during the
-  calibration relies on it.
+- The whole CI took 45.8, 52.0, 38.9 and 52.8 CPU-minutes in four runs of the
+  same netlists (commits 7c054e4 to f370399, eight jobs) against a budget of 45.
+  The calibration's 84 runs then took about 15 CPU-seconds each and the ten
+  power sweeps about 1.5 CPU-minutes each. The trapezoidal rule in the sweeps,
+  trtol 7 in the cal and top decks (see Gear's damping above) and four jobs
+  instead of eight bring it down. The CI of commit 21f85d1 took 43.0
+  CPU-minutes with eight jobs. The remaining spread from run to run is about
+  15%, so the budget is met by a margin that a slow run could use up.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
