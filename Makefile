@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include Makefile.cosim
 
-.PHONY: all venv layout netlist layout-picture top cal pa sp pytest signoff test crossings clean
+.PHONY: all venv layout netlist layout-picture top cal pa sp pytest signoff test crossings uncal ra-sweep datasheet clean
 
 all: cosim netlist
 
@@ -56,6 +56,18 @@ signoff: cosim venv netlist
 # shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: cosim venv netlist
 	$(PYTHON) tools/crossings.py -j $(JOBS)
+
+# datasheet runs outside CI: the cells' current with the code held, and PAE against the tap resistance
+uncal: cosim venv netlist
+	$(PYTHON) tools/datasheet.py uncal -j $(JOBS)
+
+ra-sweep: venv netlist
+	$(PYTHON) tools/ra_sweep.py -j $(JOBS)
+
+# figures and tables of doc/datasheet.md from the sign-off run in SIGNOFF_RUN
+SIGNOFF_RUN ?= build/signoff
+datasheet: venv
+	$(PYTHON) tools/datasheet.py sheet $(SIGNOFF_RUN) --write
 
 # everything that CI runs
 test: pytest signoff

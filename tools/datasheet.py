@@ -1,0 +1,577 @@
+"""duitap datasheet"""
+
+import argparse
+import csv
+import hashlib
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from duitap import measure  # noqa: E402
+
+DOC = ROOT / "doc"
+SHEET = DOC / "datasheet.md"
+RUNS = DOC / "datasheet_runs.csv"
+UNCAL = DOC / "datasheet_uncal.csv"
+RA = DOC / "datasheet_ra.csv"
+UNCAL_OUT = ROOT / "build" / "sheet"
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+SAMPLES = 20
+TT_CODE = 13
+F0 = 1.732e9
+K_BAND = (0.1e9, 6e9)
+
+TITLES = {
+    "p1db": "Output P1dB",
+    "pae": "PAE at P1dB",
+    "gain": "Transducer gain at 10 dB back-off",
+    "iq_cal": "Cell current error after calibration",
+    "cal_cycles": "Calibration time after reset release",
+    "kfactor": "Least Rollett K, 0.1 to 6 GHz",
+    "sensor_loop": "Phase margin of the sensor's level-shifter loop",
+    "pq": "Quiescent power",
+    "function_tt": "Gain of the whole circuit after calibration, tt",
+    "function": "Gain of the whole circuit after calibration",
+    "model": "Model against transistors on P1dB",
+    "logic_bench": "Failures of the logic's self-checking bench",
+    "logic_reset": "Unknown outputs in the reset test",
+    "flow_setup": "Setup slack of the routed logic",
+    "flow_hold": "Hold slack of the routed logic",
+    "flow_route": "Route violations of the logic",
+    "im3": "IM3 at 10 dB back-off",
+    "s11": "S11 at 1.732 GHz",
+    "cal_code": "Calibrated code",
+    "odd_mode": "Cells A and B in antiphase at the drains",
+    "common_odd_drain": "A's drain common mode against B's",
+    "inphase_drain": "All four drains in phase",
+    "odd_mode_gate": "Cells A and B in antiphase at the gates",
+    "common_odd_gate": "A's gate common mode against B's",
+    "inphase_gate": "All four gates in phase",
+    "driver_inphase_gate": "Driver gates in phase",
+    "driver_inphase_drain": "Driver drains in phase",
+    "driver_peak": "Driver lv peak at the P1dB step",
+    "cell_lv_peak": "Cell lv peak at the P1dB step",
+    "cell_hv_peak": "Cell hv peak at the P1dB step",
+    "trip_offset": "Compare trip over target",
+    "replica_headroom": "VDD_PA less the replica's hv drain at the trip",
+}
+
+
+class SheetError(Exception):
+    """An input that the datasheet needs is missing or unreadable."""
+
+
+# Run logs and records
+
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SheetError(f"{path} does not exist")
+    return path.read_text()
+
+
+def printed(text, name, where):
+    """The last 'name = number' in a log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise SheetError(f"{where} prints no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SheetError(f"{where}: {name} = {found[-1]} is not a number") from None
+
+
+def commit_of(path):
+    """Short commit of the checkout that holds path, marked when its design files have changed."""
+    def git(*arguments):
+        done = subprocess.run(["git", "-C", str(path), *arguments], capture_output=True, text=True)
+        if done.returncode:
+            raise SheetError(f"git {' '.join(arguments)} failed in {path}: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--", "benches", "spice", "passives", "layout", "rtl",
+                  "signoff", "tools/datasheet.toml", "tools/ra_sweep.py", "duitap")
+    return f"{commit} with local changes" if changed else commit
+
+
+def record_run(what, command, cpu_s, wall_s):
+    """Keep one row per run in the runs table, replacing an older run of the same name."""
+    fields = ["run", "command", "commit", "cpu_min", "wall_min"]
+    rows = []
+    if RUNS.is_file():
+        with RUNS.open() as stream:
+            rows = [row for row in csv.DictReader(stream) if row["run"] != what]
+    rows.append({"run": what, "command": command, "commit": commit_of(ROOT),
+                 "cpu_min": f"{cpu_s / 60:.1f}", "wall_min": f"{wall_s / 60:.1f}"})
+    with RUNS.open("w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def run_signoff(what, command):
+    """Run signoff sim from the project's root and record its CPU time, children included."""
+    text = " ".join(command)
+    print(f"running {text}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode:
+        sys.exit(f"{text} failed with exit {done.returncode}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    wall = time.monotonic() - start
+    print(f"{what}: {cpu / 60:.1f} CPU-minutes, {wall / 60:.1f} minutes", flush=True)
+    record_run(what, text, cpu, wall)
+
+
+# Uncalibrated spread
+
+UNCAL_FIGURES = ["code", "cell_a_ma", "cell_b_ma", "cell_a_err_pct", "cell_b_err_pct", "iq_uncal_pct", "drift_pct"]
+
+
+def uncal(jobs):
+    """Run the uncal deck at the four corners and over the samples, and write its table."""
+    runs = {"nominal": ("0", UNCAL_OUT / "uncal_nominal"), "samples": (str(SAMPLES), UNCAL_OUT / "uncal_samples")}
+    for what, (samples, out) in runs.items():
+        command = ["signoff", "sim", "tools/datasheet.toml", "uncal", "--samples", samples,
+                   "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+        run_signoff(f"uncal, {what}", command)
+
+    # Collect every run
+    rows = []
+    for corner in CORNERS:
+        cases = [(0, runs["nominal"][1] / "spec" / "uncal" / corner)]
+        cases += [(sample, runs["samples"][1] / "spec" / "uncal" / f"{corner}_sample_{sample}")
+                  for sample in range(1, SAMPLES + 1)]
+        for sample, folder in cases:
+            text = read_log(folder / "run.log")
+            row = {"corner": corner, "sample": sample}
+            row.update({name: printed(text, name, folder / "run.log") for name in UNCAL_FIGURES})
+            if round(row["code"]) != TT_CODE:
+                raise SheetError(f"{folder} held code {row['code']:g}, not {TT_CODE}")
+            rows.append(row)
+    with UNCAL.open("w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=["corner", "sample", *UNCAL_FIGURES])
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"wrote {UNCAL.relative_to(ROOT)} with {len(rows)} runs")
+
+
+# Inputs of the datasheet
+
+def read_csv(path, what):
+    if not path.is_file():
+        raise SheetError(f"{path} does not exist; {what}")
+    with path.open() as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows:
+        raise SheetError(f"{path} has no rows")
+    return rows
+
+
+def read_values(path):
+    """values.csv of a signoff run: {row: {where: value}}."""
+    values = {}
+    for row in read_csv(path, "run signoff first"):
+        try:
+            values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
+        except (KeyError, ValueError):
+            raise SheetError(f"{path} has an unreadable line: {row}") from None
+    return values
+
+
+def read_rows(config):
+    """The rows of a configuration and of the file it includes, with their source."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows = []
+    if "include" in data:
+        rows += [dict(row, locked=True) for row in tomllib.loads((ROOT / data["include"]).read_text())["spec"]]
+    rows += [dict(row, locked=False) for row in data.get("spec", [])]
+    return rows
+
+
+def read_pending():
+    pending = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+def pa_steps(folder):
+    """Available input, output and DC power of each drive step of one pa run."""
+    steps = folder / "pa_steps.csv"
+    if steps.is_file():
+        rows = read_csv(steps, "")
+        try:
+            return (np.array([float(row["pin_dbm"]) for row in rows]),
+                    np.array([float(row["pout_dbm"]) for row in rows]),
+                    np.array([float(row["pdc_w"]) for row in rows]))
+        except (KeyError, ValueError):
+            raise SheetError(f"{steps} lacks pin_dbm, pout_dbm or pdc_w") from None
+
+    # Read the steps that the bench printed
+    text = read_log(folder / "command.log")
+    found = re.findall(r"(?m)^step\s+([+-]?[\d.]+)\s+dBm:\s+pout\s+(\S+)\s+dBm,\s+pdc\s+(\S+)\s+mW", text)
+    if len(found) < 5:
+        raise SheetError(f"{folder / 'command.log'} holds {len(found)} drive steps")
+    pin, pout, pdc = (np.array([float(step[i]) for step in found]) for i in range(3))
+    return pin, pout, pdc * 1e-3
+
+
+def extracted_core(folder):
+    """True when a run simulated the project's extraction of pa_core."""
+    return "* pa_core, extracted by the project" in read_log(folder / "cells.spice")
+
+
+def run_inputs(report):
+    """Inputs of a signoff run whose hash differs from this checkout's file."""
+    import json
+    inputs = json.loads(read_log(report)).get("inputs", {})
+    differ = []
+    for name, digest in inputs.items():
+        path = (ROOT / name).resolve()
+        if name.startswith("build/"):
+            continue
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            differ.append(str(path.relative_to(ROOT)))
+    return sorted(set(differ))
+
+
+def combiner_params():
+    text = read_log(ROOT / "passives" / "combiner.sp")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    params = {}
+    for name, number, suffix in re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*([\d.]+)([fpnum]?)", text):
+        params[name] = float(number) * scale[suffix]
+    for name in ("comb_l1", "comb_l2", "comb_q", "comb_a1", "comb_ra"):
+        if name not in params:
+            raise SheetError(f"passives/combiner.sp has no {name}")
+    return params
+
+
+def tap_efficiency(ra, a1, params, rl=50.0, cells=2, a3=0.5):
+    """Efficiency of M series-combined transformers with a non-ideal tap, with a3 = a4 = 0.5."""
+    l1, l2 = params["comb_l1"], params["comb_l2"]
+    r1 = 2 * np.pi * F0 * l1 / params["comb_q"]
+    r2 = 2 * np.pi * F0 * l2 / params["comb_q"]
+    ratio = l2 / l1
+    asymmetry = (np.sqrt(a3 / a1) - np.sqrt((1 - a3) / (1 - a1))) ** 2
+    return rl / (cells * (ratio * r1 + r2) + rl + cells * np.asarray(ra) * ratio * asymmetry)
+
+
+# Tables
+
+def number(value, unit=""):
+    if unit in ("dB", "dBm", "%", "ohm"):
+        return f"{value:.2f}"
+    if unit == "V":
+        return f"{value:.3f}"
+    if unit in ("mW", "cycles", "deg"):
+        return f"{value:.1f}"
+    return f"{value:.4g}"
+
+
+def margin(row, value):
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def corner_cell(row, values, corner):
+    if corner not in row.get("corners", CORNERS):
+        return ""
+    unit = row.get("unit", "")
+    nominal = values.get(corner)
+    samples = [value for where, value in values.items() if where.startswith(f"{corner} sample ")]
+    if nominal is None:
+        raise SheetError(f"values.csv has no {row['name']} at {corner}")
+    text = number(nominal, unit)
+    if samples:
+        text += f" ({number(min(samples), unit)} to {number(max(samples), unit)})"
+    return text
+
+
+def spec_table(rows, values, pending, config):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Least margin |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows:
+        title = TITLES.get(row["name"], row["about"]) + (" (stretch)" if row.get("stretch") else "")
+        found = values.get(row["name"])
+        if not found:
+            key = f"{config}:spec:{row['name']}"
+            if key not in pending:
+                raise SheetError(f"the run has no value of row {row['name']}, and {key} is not pending")
+            lines.append(f"| {title} | {limit_text(row)} | not measured: {pending[key]} |"
+                         + " |" * len(CORNERS))
+            continue
+        least = min(margin(row, value) for value in found.values())
+        cells = [corner_cell(row, found, corner) for corner in CORNERS]
+        lines.append(f"| {title} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {number(least, row.get('unit', ''))} |")
+    return "\n".join(lines)
+
+
+def crossing_table(rows, values):
+    lines = ["| Row | Crossing | Value | Limit | Margin |", "|---|---|---|---|---|"]
+    for row in rows:
+        for corner in row["corners"]:
+            if corner not in values.get(row["name"], {}):
+                raise SheetError(f"the crossings run has no {row['name']} at {corner}")
+            value = values[row["name"]][corner]
+            unit = row.get("unit", "")
+            lines.append(f"| {TITLES.get(row['name'], row['about'])} | {corner} | {number(value, unit)} | "
+                         f"{limit_text(row)} | {number(margin(row, value), unit)} |")
+    return "\n".join(lines)
+
+
+def runs_table(signoff_run):
+    lines = ["| Run | Command | Commit | CPU time | Wall time |", "|---|---|---|---|---|"]
+    lines.append(f"| Sign-off run (figures, curves, stability) | `{signoff_run['command']}` | "
+                 f"{signoff_run['commit']} | see README | |")
+    for row in read_csv(RUNS, "run make uncal and make ra-sweep first"):
+        lines.append(f"| {row['run']} | `{row['command']}` | {row['commit']} | "
+                     f"{row['cpu_min']} min | {row['wall_min']} min |")
+    return "\n".join(lines)
+
+
+def spread(values):
+    values = np.asarray(values)
+    return f"{values.min():.2f} to {values.max():.2f}", f"{values.std(ddof=1):.2f}"
+
+
+def uncal_table(uncal_rows, values):
+    lines = ["| Corner | Held code 13: nominal | Over 20 samples | Sigma of the cell errors "
+             "| Calibrated: nominal | Over 20 samples |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        rows = [row for row in uncal_rows if row["corner"] == corner]
+        nominal = [row for row in rows if int(row["sample"]) == 0]
+        samples = [row for row in rows if int(row["sample"]) > 0]
+        if len(nominal) != 1 or len(samples) != SAMPLES:
+            raise SheetError(f"{UNCAL} holds {len(nominal)} nominal and {len(samples)} sample runs at {corner}")
+        errors = [float(row[name]) for row in samples for name in ("cell_a_err_pct", "cell_b_err_pct")]
+        calibrated = [value for where, value in values["iq_cal"].items() if where.startswith(f"{corner} sample ")]
+        lines.append(f"| {corner} | {float(nominal[0]['iq_uncal_pct']):.2f}% "
+                     f"| {spread([float(row['iq_uncal_pct']) for row in samples])[0]}% "
+                     f"| {np.std(errors, ddof=1):.2f}% "
+                     f"| {values['iq_cal'][corner]:.2f}% | {spread(calibrated)[0]}% |")
+    return "\n".join(lines)
+
+
+def ra_table(ra_rows, params):
+    lines = ["| a1 | R_A | Tap read back | P1dB | PAE at P1dB | PAE loss | Closed form |",
+             "|---|---|---|---|---|---|---|"]
+    for a1, rows in ra_by_asymmetry(ra_rows).items():
+        reference = rows[0]
+        for row in rows:
+            loss = reference["pae_p1db_pct"] - row["pae_p1db_pct"]
+            closed = reference["pae_p1db_pct"] * (1 - tap_efficiency(row["comb_ra_ohm"], a1, params)
+                                                  / tap_efficiency(0, a1, params))
+            lines.append(f"| {a1:.2f} | {row['comb_ra_ohm']:.1f} ohm | {row['tap_a_ohm']:.3g} ohm, a1 {row['a1_a']:.3f} "
+                         f"| {row['p1db_dbm']:.2f} dBm | {row['pae_p1db_pct']:.2f}% | {loss:.2f} points "
+                         f"| {closed:.3f} points |")
+    return "\n".join(lines)
+
+
+def ra_by_asymmetry(ra_rows):
+    grouped = {}
+    for row in ra_rows:
+        row = {name: float(value) for name, value in row.items()}
+        grouped.setdefault(row["comb_a1"], []).append(row)
+    for a1, rows in grouped.items():
+        rows.sort(key=lambda row: row["comb_ra_ohm"])
+        if rows[0]["comb_ra_ohm"] != 0:
+            raise SheetError(f"{RA} has no run at R_A = 0 for a1 = {a1:g}")
+        for row in rows:
+            if abs(row["tap_a_ohm"] - max(row["comb_ra_ohm"], 1e-6)) > 1e-6 or abs(row["a1_a"] - a1) > 1e-6:
+                raise SheetError(f"{RA}: the combiner read back {row['tap_a_ohm']:g} ohm and a1 {row['a1_a']:g}")
+    return dict(sorted(grouped.items(), reverse=True))
+
+
+# Figures
+
+def plot_pa(spec):
+    figure, axes = plt.subplots(1, 3, figsize=(11, 3.4), constrained_layout=True)
+    for corner in CORNERS:
+        pin, pout, pdc = pa_steps(spec / "pa" / corner)
+        pae = measure.pae_pct(1e-3 * 10 ** (pout / 10), 1e-3 * 10 ** (pin / 10), pdc)
+        for axis, curve in zip(axes, (pout, pout - pin, pae)):
+            axis.plot(pin, curve, marker=".", label=corner)
+    for axis, label in zip(axes, ("Output power (dBm)", "Transducer gain (dB)", "PAE (%)")):
+        axis.set_xlabel("Available input power (dBm)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend()
+    figure.savefig(DOC / "datasheet_pa.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_stability(spec):
+    figure, axes = plt.subplots(1, 2, figsize=(10, 3.4), constrained_layout=True)
+    for corner in CORNERS:
+        network = measure.read_touchstone(spec / "sp" / corner / "duitap.s2p")
+        band = (network.f >= K_BAND[0] * (1 - 1e-9)) & (network.f <= K_BAND[1] * (1 + 1e-9))
+        k, mu = measure.rollett(network)
+        line, = axes[0].semilogy(network.f[band] / 1e9, k[band], label=f"K, {corner}")
+        axes[0].semilogy(network.f[band] / 1e9, mu[band], linestyle="--", color=line.get_color(),
+                         label=f"mu, {corner}")
+        axes[1].plot(network.f[band] / 1e9, 20 * np.log10(np.abs(network.s[band, 0, 0])), label=corner)
+    axes[0].axhline(1, color="black", linewidth=0.8)
+    axes[0].set_ylabel("Rollett K (solid), mu (dashed)")
+    axes[1].axhline(-10, color="black", linewidth=0.8)
+    axes[1].axvline(F0 / 1e9, color="grey", linewidth=0.8, linestyle=":")
+    axes[1].set_ylabel("S11 (dB)")
+    for axis in axes:
+        axis.set_xlabel("Frequency (GHz)")
+        axis.grid(alpha=0.3, which="both")
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[1].legend(fontsize=8)
+    figure.savefig(DOC / "datasheet_stability.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_uncal(uncal_rows, values):
+    figure, axis = plt.subplots(figsize=(7, 3.4), constrained_layout=True)
+    generator = np.random.default_rng(1)
+    for index, corner in enumerate(CORNERS):
+        held = [float(row["iq_uncal_pct"]) for row in uncal_rows if row["corner"] == corner]
+        calibrated = [value for where, value in values["iq_cal"].items() if where.split(" ")[0] == corner]
+        for offset, points, color, label in ((-0.17, held, "tab:red", "code held at 13"),
+                                             (0.17, calibrated, "tab:blue", "calibrated")):
+            jitter = generator.uniform(-0.06, 0.06, len(points))
+            axis.plot(index + offset + jitter, points, ".", color=color, label=label if index == 0 else None)
+    axis.axhline(10, color="black", linewidth=0.8)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("Larger cell current error (%)")
+    axis.grid(alpha=0.3, axis="y")
+    axis.legend()
+    figure.savefig(DOC / "datasheet_uncal.png", dpi=90)
+    plt.close(figure)
+
+
+def plot_ra(ra_rows, params):
+    figure, axis = plt.subplots(figsize=(7, 3.4), constrained_layout=True)
+    fine = np.linspace(0, 2, 41)
+    for a1, rows in ra_by_asymmetry(ra_rows).items():
+        ra = np.array([row["comb_ra_ohm"] for row in rows])
+        pae = np.array([row["pae_p1db_pct"] for row in rows])
+        line, = axis.plot(ra, pae[0] - pae, marker="o", label=f"transistors, a1 = {a1:.2f}")
+        closed = pae[0] * (1 - tap_efficiency(fine, a1, params) / tap_efficiency(0, a1, params))
+        axis.plot(fine, closed, linestyle="--", color=line.get_color(), label=f"Eqn. 4.19, a1 = {a1:.2f}")
+    axis.set_xlabel("Tap resistance R_A (ohm)")
+    axis.set_ylabel("PAE loss at P1dB (points)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.savefig(DOC / "datasheet_ra.png", dpi=90)
+    plt.close(figure)
+
+
+# Document
+
+def fill(text, name, table):
+    pattern = re.compile(rf"(<!-- table {name} -->\n).*?(<!-- end {name} -->)", re.S)
+    if not pattern.search(text):
+        raise SheetError(f"{SHEET} has no marked place for the table {name}")
+    return pattern.sub(lambda found: found[1] + table + "\n" + found[2], text)
+
+
+def generate(folder, write):
+    spec = folder / "duitap" / "spec"
+    values = read_values(spec / "values.csv")
+    crossing_values = read_values(folder / "crossings" / "spec" / "values.csv")
+    for bench in ("pa", "sp"):
+        for corner in CORNERS:
+            if not extracted_core(spec / bench / corner):
+                raise SheetError(f"{spec / bench / corner} did not simulate the extracted pa_core")
+    signoff_run = {"command": "make test (signoff run -j 4 on each configuration in signoff/)",
+                   "commit": commit_of(folder)}
+    differ = run_inputs(folder / "duitap" / "report.json")
+    print(f"sign-off run of commit {signoff_run['commit']} in {folder}")
+    if differ:
+        print(f"its inputs differ from this checkout in: {', '.join(differ)}")
+
+    # Tables
+    pending = read_pending()
+    rows = read_rows("signoff/duitap.toml")
+    params = combiner_params()
+    uncal_rows = read_csv(UNCAL, "run make uncal first")
+    ra_rows = read_csv(RA, "run make ra-sweep first")
+    tables = {
+        "runs": runs_table(signoff_run),
+        "spec": spec_table([row for row in rows if row["locked"]], values, pending, "duitap"),
+        "project": spec_table([row for row in rows if not row["locked"]], values, pending, "duitap"),
+        "crossings": crossing_table(read_rows("signoff/crossings.toml"), crossing_values),
+        "uncal": uncal_table(uncal_rows, values),
+        "ra": ra_table(ra_rows, params),
+    }
+    for name, table in tables.items():
+        print(f"\n{name}:\n{table}")
+
+    # Figures
+    plot_pa(spec)
+    plot_stability(spec)
+    plot_uncal(uncal_rows, values)
+    plot_ra(ra_rows, params)
+    print("\nwrote doc/datasheet_pa.png, doc/datasheet_stability.png, doc/datasheet_uncal.png, doc/datasheet_ra.png")
+
+    if write:
+        text = read_log(SHEET)
+        for name, table in tables.items():
+            text = fill(text, name, table)
+        SHEET.write_text(text)
+        print(f"filled the tables of {SHEET.relative_to(ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="mode", required=True)
+    sheet = commands.add_parser("sheet", help="draw the figures and fill the tables from a signoff run")
+    sheet.add_argument("folder", type=Path, help="build/signoff of a run of every configuration")
+    sheet.add_argument("--write", action="store_true", help="fill the tables of doc/datasheet.md")
+    spread_run = commands.add_parser("uncal", help="run the uncal deck 84 times and write its table")
+    spread_run.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args()
+    try:
+        if args.mode == "uncal":
+            uncal(args.jobs)
+        else:
+            if not args.folder.is_dir():
+                raise SheetError(f"{args.folder} is not a folder")
+            generate(args.folder.resolve(), args.write)
+    except (SheetError, measure.MeasureError) as error:
+        sys.exit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()
