@@ -32,6 +32,7 @@ UNCAL_OUT = ROOT / "build" / "sheet"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SAMPLES = 20
 TT_CODE = 13
+TARGET_MA = 490 * 20e-3
 F0 = 1.732e9
 K_BAND = (0.1e9, 6e9)
 
@@ -185,14 +186,26 @@ def read_csv(path, what):
     return rows
 
 
-def read_values(path):
-    """values.csv of a signoff run: {row: {where: value}}."""
+def read_values(path, rows=()):
+    """values.csv of a signoff run: {row: {where: value}}.
+
+    values.csv holds only the samples of a row with mismatch samples, so the nominal
+    run of each of its corners is read from that run's log.
+    """
     values = {}
     for row in read_csv(path, "run signoff first"):
         try:
             values.setdefault(row["row"], {})[row["where"]] = float(row["value"])
         except (KeyError, ValueError):
             raise SheetError(f"{path} has an unreadable line: {row}") from None
+    for row in rows:
+        if "samples" not in row or row["name"] not in values:
+            continue
+        bench, figure = row["figure"].split(".")
+        for corner in row.get("corners", CORNERS):
+            folder = path.parent / bench / corner
+            log = folder / "run.log" if (folder / "run.log").is_file() else folder / "command.log"
+            values[row["name"]][corner] = printed(read_log(log), figure, log)
     return values
 
 
@@ -305,7 +318,9 @@ def limit_text(row):
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + (f" {unit}" if unit else "")
+    if not unit:
+        return " and ".join(parts)
+    return " and ".join(parts) + ("%" if unit == "%" else f" {unit}")
 
 
 def corner_cell(row, values, corner):
@@ -330,10 +345,13 @@ def spec_table(rows, values, pending, config):
         found = values.get(row["name"])
         if not found:
             key = f"{config}:spec:{row['name']}"
-            if key not in pending:
+            if key in pending:
+                reason = f"not measured: {pending[key]}"
+            elif row.get("stretch"):
+                reason = "not measured"
+            else:
                 raise SheetError(f"the run has no value of row {row['name']}, and {key} is not pending")
-            lines.append(f"| {title} | {limit_text(row)} | not measured: {pending[key]} |"
-                         + " |" * len(CORNERS))
+            lines.append(f"| {title} | {limit_text(row)} | {reason} |" + " |" * len(CORNERS))
             continue
         least = min(margin(row, value) for value in found.values())
         cells = [corner_cell(row, found, corner) for corner in CORNERS]
@@ -357,35 +375,58 @@ def crossing_table(rows, values):
 
 def runs_table(signoff_run):
     lines = ["| Run | Command | Commit | CPU time | Wall time |", "|---|---|---|---|---|"]
-    lines.append(f"| Sign-off run (figures, curves, stability) | `{signoff_run['command']}` | "
-                 f"{signoff_run['commit']} | see README | |")
+    lines.append(f"| Sign-off run (characteristics, curves, stability) | `{signoff_run['command']}` | "
+                 f"{signoff_run['commit']} | in the README | |")
     for row in read_csv(RUNS, "run make uncal and make ra-sweep first"):
         lines.append(f"| {row['run']} | `{row['command']}` | {row['commit']} | "
                      f"{row['cpu_min']} min | {row['wall_min']} min |")
     return "\n".join(lines)
 
 
-def spread(values):
-    values = np.asarray(values)
-    return f"{values.min():.2f} to {values.max():.2f}", f"{values.std(ddof=1):.2f}"
+def cal_errors(spec):
+    """Signed cell current errors of the cal bench's nominal and sample runs, {corner: (nominal, samples)}."""
+    errors = {}
+    for corner in CORNERS:
+        runs = [spec / "cal" / corner] + [spec / "cal" / f"{corner}_sample_{n}" for n in range(1, SAMPLES + 1)]
+        found = []
+        for folder in runs:
+            text = read_log(folder / "run.log")
+            found.append([100 * (printed(text, name, folder / "run.log") / TARGET_MA - 1)
+                          for name in ("cell_a_ma", "cell_b_ma")])
+        errors[corner] = (found[0], [error for pair in found[1:] for error in pair])
+    return errors
 
 
-def uncal_table(uncal_rows, values):
-    lines = ["| Corner | Held code 13: nominal | Over 20 samples | Sigma of the cell errors "
-             "| Calibrated: nominal | Over 20 samples |",
-             "|---|---|---|---|---|---|"]
+def held_errors(uncal_rows):
+    """Signed cell current errors of the uncal runs, {corner: (nominal, samples)}."""
+    errors = {}
     for corner in CORNERS:
         rows = [row for row in uncal_rows if row["corner"] == corner]
         nominal = [row for row in rows if int(row["sample"]) == 0]
         samples = [row for row in rows if int(row["sample"]) > 0]
         if len(nominal) != 1 or len(samples) != SAMPLES:
             raise SheetError(f"{UNCAL} holds {len(nominal)} nominal and {len(samples)} sample runs at {corner}")
-        errors = [float(row[name]) for row in samples for name in ("cell_a_err_pct", "cell_b_err_pct")]
-        calibrated = [value for where, value in values["iq_cal"].items() if where.startswith(f"{corner} sample ")]
-        lines.append(f"| {corner} | {float(nominal[0]['iq_uncal_pct']):.2f}% "
-                     f"| {spread([float(row['iq_uncal_pct']) for row in samples])[0]}% "
-                     f"| {np.std(errors, ddof=1):.2f}% "
-                     f"| {values['iq_cal'][corner]:.2f}% | {spread(calibrated)[0]}% |")
+        pair = ("cell_a_err_pct", "cell_b_err_pct")
+        errors[corner] = ([float(nominal[0][name]) for name in pair],
+                          [float(row[name]) for row in samples for name in pair])
+    return errors
+
+
+def uncal_table(held, calibrated, uncal_rows, values):
+    lines = ["| Corner | Held at 13, nominal | Held, 20 samples | Held, sigma "
+             "| Calibrated, nominal | Calibrated, 20 samples | Calibrated, sigma |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        cells = []
+        for errors in (held, calibrated):
+            nominal, samples = errors[corner]
+            shown = nominal[:1] if abs(nominal[0] - nominal[1]) < 0.005 else nominal
+            cells += [" and ".join(f"{error:+.2f}%" for error in shown),
+                      f"{min(samples):+.2f} to {max(samples):+.2f}%", f"{np.std(samples, ddof=1):.2f}%"]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    worst_held = max(float(row["iq_uncal_pct"]) for row in uncal_rows)
+    worst_calibrated = max(values["iq_cal"].values())
+    lines.append(f"| every run | larger error {worst_held:.2f}% | | | larger error (iq_cal) {worst_calibrated:.2f}% | | |")
     return "\n".join(lines)
 
 
@@ -398,7 +439,8 @@ def ra_table(ra_rows, params):
             loss = reference["pae_p1db_pct"] - row["pae_p1db_pct"]
             closed = reference["pae_p1db_pct"] * (1 - tap_efficiency(row["comb_ra_ohm"], a1, params)
                                                   / tap_efficiency(0, a1, params))
-            lines.append(f"| {a1:.2f} | {row['comb_ra_ohm']:.1f} ohm | {row['tap_a_ohm']:.3g} ohm, a1 {row['a1_a']:.3f} "
+            tap = f"{row['tap_a_ohm'] * 1e6:.0f} uohm" if row["tap_a_ohm"] < 1e-3 else f"{row['tap_a_ohm']:.3g} ohm"
+            lines.append(f"| {a1:.2f} | {row['comb_ra_ohm']:.1f} ohm | {tap}, a1 {row['a1_a']:.3f} "
                          f"| {row['p1db_dbm']:.2f} dBm | {row['pae_p1db_pct']:.2f}% | {loss:.2f} points "
                          f"| {closed:.3f} points |")
     return "\n".join(lines)
@@ -438,61 +480,68 @@ def plot_pa(spec):
 
 
 def plot_stability(spec):
-    figure, axes = plt.subplots(1, 2, figsize=(10, 3.4), constrained_layout=True)
+    figure, axes = plt.subplots(1, 3, figsize=(12, 3.4), constrained_layout=True)
     for corner in CORNERS:
         network = measure.read_touchstone(spec / "sp" / corner / "duitap.s2p")
         band = (network.f >= K_BAND[0] * (1 - 1e-9)) & (network.f <= K_BAND[1] * (1 + 1e-9))
         k, mu = measure.rollett(network)
-        line, = axes[0].semilogy(network.f[band] / 1e9, k[band], label=f"K, {corner}")
-        axes[0].semilogy(network.f[band] / 1e9, mu[band], linestyle="--", color=line.get_color(),
-                         label=f"mu, {corner}")
-        axes[1].plot(network.f[band] / 1e9, 20 * np.log10(np.abs(network.s[band, 0, 0])), label=corner)
-    axes[0].axhline(1, color="black", linewidth=0.8)
-    axes[0].set_ylabel("Rollett K (solid), mu (dashed)")
-    axes[1].axhline(-10, color="black", linewidth=0.8)
-    axes[1].axvline(F0 / 1e9, color="grey", linewidth=0.8, linestyle=":")
-    axes[1].set_ylabel("S11 (dB)")
-    for axis in axes:
+        ghz = network.f[band] / 1e9
+        axes[0].semilogy(ghz, k[band], label=corner)
+        axes[1].plot(ghz, mu[band], label=corner)
+        axes[2].plot(ghz, 20 * np.log10(np.abs(network.s[band, 0, 0])), label=corner)
+
+    # K runs to 1e13 at 0.1 GHz, where S21 vanishes, so the axis is cut well below that
+    axes[0].set_ylim(0.5, 1e5)
+    for axis, label, line in zip(axes, ("Rollett K", "mu", "S11 (dB)"), (1, 1, -10)):
+        axis.axhline(line, color="black", linewidth=0.8)
         axis.set_xlabel("Frequency (GHz)")
+        axis.set_ylabel(label)
         axis.grid(alpha=0.3, which="both")
-    axes[0].legend(fontsize=7, ncol=2)
-    axes[1].legend(fontsize=8)
+    axes[2].axvline(F0 / 1e9, color="grey", linewidth=0.8, linestyle=":")
+    axes[0].legend(fontsize=8)
     figure.savefig(DOC / "datasheet_stability.png", dpi=90)
     plt.close(figure)
 
 
-def plot_uncal(uncal_rows, values):
+def plot_uncal(held, calibrated):
     figure, axis = plt.subplots(figsize=(7, 3.4), constrained_layout=True)
     generator = np.random.default_rng(1)
     for index, corner in enumerate(CORNERS):
-        held = [float(row["iq_uncal_pct"]) for row in uncal_rows if row["corner"] == corner]
-        calibrated = [value for where, value in values["iq_cal"].items() if where.split(" ")[0] == corner]
-        for offset, points, color, label in ((-0.17, held, "tab:red", "code held at 13"),
+        for offset, errors, color, label in ((-0.17, held, "tab:red", "code held at 13"),
                                              (0.17, calibrated, "tab:blue", "calibrated")):
-            jitter = generator.uniform(-0.06, 0.06, len(points))
-            axis.plot(index + offset + jitter, points, ".", color=color, label=label if index == 0 else None)
-    axis.axhline(10, color="black", linewidth=0.8)
+            nominal, samples = errors[corner]
+            jitter = generator.uniform(-0.07, 0.07, len(samples))
+            axis.plot(index + offset + jitter, samples, ".", color=color, alpha=0.6,
+                      label=f"{label}, samples" if index == 0 else None)
+            axis.plot([index + offset] * 2, nominal, "D", color=color, markeredgecolor="black",
+                      label=f"{label}, nominal" if index == 0 else None)
+    for limit in (-10, 10):
+        axis.axhline(limit, color="black", linewidth=0.8)
     axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_ylabel("Larger cell current error (%)")
+    axis.set_ylabel("Cell current error against 490 x IREF (%)")
     axis.grid(alpha=0.3, axis="y")
-    axis.legend()
+    axis.legend(fontsize=7)
     figure.savefig(DOC / "datasheet_uncal.png", dpi=90)
     plt.close(figure)
 
 
 def plot_ra(ra_rows, params):
-    figure, axis = plt.subplots(figsize=(7, 3.4), constrained_layout=True)
+    figure, axes = plt.subplots(1, 2, figsize=(11, 3.4), constrained_layout=True)
     fine = np.linspace(0, 2, 41)
     for a1, rows in ra_by_asymmetry(ra_rows).items():
         ra = np.array([row["comb_ra_ohm"] for row in rows])
         pae = np.array([row["pae_p1db_pct"] for row in rows])
-        line, = axis.plot(ra, pae[0] - pae, marker="o", label=f"transistors, a1 = {a1:.2f}")
+        line, = axes[0].plot(ra, pae[0] - pae, marker="o", label=f"transistors, a1 = {a1:.2f}")
         closed = pae[0] * (1 - tap_efficiency(fine, a1, params) / tap_efficiency(0, a1, params))
-        axis.plot(fine, closed, linestyle="--", color=line.get_color(), label=f"Eqn. 4.19, a1 = {a1:.2f}")
-    axis.set_xlabel("Tap resistance R_A (ohm)")
-    axis.set_ylabel("PAE loss at P1dB (points)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+        axes[0].plot(fine, closed, linestyle="--", color=line.get_color(), label=f"Eqn. 4.19, a1 = {a1:.2f}")
+        axes[1].plot(ra, [row["p1db_dbm"] for row in rows], marker="o", color=line.get_color(),
+                     label=f"transistors, a1 = {a1:.2f}")
+    for axis, label in zip(axes, ("PAE loss at P1dB (points)", "Output P1dB (dBm)")):
+        axis.axvline(params["comb_ra"], color="grey", linewidth=0.8, linestyle=":")
+        axis.set_xlabel("Tap resistance R_A (ohm); nominal dotted")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
     figure.savefig(DOC / "datasheet_ra.png", dpi=90)
     plt.close(figure)
 
@@ -508,13 +557,14 @@ def fill(text, name, table):
 
 def generate(folder, write):
     spec = folder / "duitap" / "spec"
-    values = read_values(spec / "values.csv")
+    rows = read_rows("signoff/duitap.toml")
+    values = read_values(spec / "values.csv", rows)
     crossing_values = read_values(folder / "crossings" / "spec" / "values.csv")
     for bench in ("pa", "sp"):
         for corner in CORNERS:
             if not extracted_core(spec / bench / corner):
                 raise SheetError(f"{spec / bench / corner} did not simulate the extracted pa_core")
-    signoff_run = {"command": "make test (signoff run -j 4 on each configuration in signoff/)",
+    signoff_run = {"command": "make test",
                    "commit": commit_of(folder)}
     differ = run_inputs(folder / "duitap" / "report.json")
     print(f"sign-off run of commit {signoff_run['commit']} in {folder}")
@@ -523,27 +573,49 @@ def generate(folder, write):
 
     # Tables
     pending = read_pending()
-    rows = read_rows("signoff/duitap.toml")
     params = combiner_params()
     uncal_rows = read_csv(UNCAL, "run make uncal first")
+    held, calibrated = held_errors(uncal_rows), cal_errors(spec)
     ra_rows = read_csv(RA, "run make ra-sweep first")
     tables = {
         "runs": runs_table(signoff_run),
         "spec": spec_table([row for row in rows if row["locked"]], values, pending, "duitap"),
         "project": spec_table([row for row in rows if not row["locked"]], values, pending, "duitap"),
         "crossings": crossing_table(read_rows("signoff/crossings.toml"), crossing_values),
-        "uncal": uncal_table(uncal_rows, values),
+        "uncal": uncal_table(held, calibrated, uncal_rows, values),
         "ra": ra_table(ra_rows, params),
     }
+    commit = signoff_run["commit"]
+    steps = "pa_steps.csv" if (spec / "pa" / "tt" / "pa_steps.csv").is_file() else "the steps printed in command.log"
+    runs = {row["run"]: row for row in read_csv(RUNS, "run make uncal and make ra-sweep first")}
+    for run in ("uncal, nominal", "uncal, samples", "R_A sweep at a1 = 0.5", "R_A sweep at a1 = 0.46"):
+        if run not in runs:
+            raise SheetError(f"{RUNS} has no run '{run}'")
+    tables.update({
+        "source_spec": f"Source: sign-off run of commit {commit} (`make test`), transistors with pa_core as "
+                       "extracted and the other blocks as schematics."
+                       + (f" Its inputs differ from this checkout in {', '.join(differ)}." if differ else ""),
+        "source_pa": f"Source: pa bench of the sign-off run of commit {commit} at each corner, extracted core, "
+                     f"read from {steps}.",
+        "source_sp": f"Source: sp bench of the sign-off run of commit {commit} at each corner (duitap.s2p), "
+                     "extracted core, quiescent.",
+        "source_uncal": f"Source: `make uncal` at commit {runs['uncal, samples']['commit']} (uncal deck, 84 runs, "
+                        f"extracted core) and the cal bench of the sign-off run of commit {commit}.",
+        "source_ra": f"Source: `make ra-sweep` at commit {runs['R_A sweep at a1 = 0.5']['commit']} (pa bench at tt "
+                     "through tools/ra_sweep.py, extracted core, 10 runs).",
+    })
     for name, table in tables.items():
         print(f"\n{name}:\n{table}")
 
     # Figures
     plot_pa(spec)
     plot_stability(spec)
-    plot_uncal(uncal_rows, values)
+    plot_uncal(held, calibrated)
     plot_ra(ra_rows, params)
     print("\nwrote doc/datasheet_pa.png, doc/datasheet_stability.png, doc/datasheet_uncal.png, doc/datasheet_ra.png")
+    for picture in ("model_amam.png", "pa_core_layout.png"):
+        if not (DOC / picture).is_file():
+            print(f"note: doc/{picture} does not exist, so the datasheet shows no picture there")
 
     if write:
         text = read_log(SHEET)
