@@ -108,7 +108,9 @@ benches at the crossings of the ranges (outside CI). CI runs signoff with four j
 (`bash .ci/run` from a fresh clone with ../shared beside it) took 641 s of wall time
 and 43.0 CPU-minutes against its budget of 45, and gave the figures of the tables
 above. The CI of the commit before it, with the top bench still on Gear's rule, took
-650 s and 42.8 CPU-minutes.
+650 s and 42.8 CPU-minutes. With four jobs the CI of commit 9382f51 took 839 s of wall
+time and 38.6 CPU-minutes, with the same figures, while other simulations shared the
+machine.
 
 ## Pins
 

@@ -417,8 +417,8 @@ one, and was dropped.
   power sweeps about 1.5 CPU-minutes each. The trapezoidal rule in the sweeps,
   trtol 7 in the cal and top decks (see Gear's damping above) and four jobs
   instead of eight bring it down. The CI of commit 21f85d1 took 43.0
-  CPU-minutes with eight jobs. The remaining spread from run to run is about
-  15%, so the budget is met by a margin that a slow run could use up.
+  CPU-minutes with eight jobs, and that of commit 9382f51 38.6 CPU-minutes with
+  four, while other simulations shared the machine.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
