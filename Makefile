@@ -44,6 +44,10 @@ top: cosim venv netlist
 cal pa sp: cosim venv netlist
 	$(SIGNOFF) sim signoff/duitap.toml $@ --corner tt --samples 0
 
+# calibration logic: self-checking bench and reset test in Icarus
+logic: venv
+	$(SIGNOFF) sim signoff/duitap.toml logic
+
 pytest: venv
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -v tests
 
