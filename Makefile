@@ -57,6 +57,16 @@ signoff: cosim venv netlist
 crossings: cosim venv netlist
 	$(PYTHON) tools/crossings.py -j $(JOBS)
 
+# model records and calibration spread, outside CI; each writes its section of doc/model.md
+.PHONY: model-records cal-spread
+model-records: cosim venv netlist
+	$(SIGNOFF) sim signoff/duitap.toml pa -j $(JOBS)
+	$(PYTHON) tools/model_records.py
+
+cal-spread: cosim venv netlist
+	$(SIGNOFF) sim signoff/duitap.toml cal -j $(JOBS) && $(SIGNOFF) sim signoff/duitap.toml trip -j $(JOBS)
+	$(PYTHON) tools/cal_spread.py
+
 # everything that CI runs
 test: pytest signoff
 

@@ -409,6 +409,24 @@ to 1 for the whole circuit when an XSPICE device is present. At ff_cold, the
 fewer iterations; reltol 1e-3 was tried as well, moved two of those codes by
 one, and was dropped.
 
+## Model P1dB 0.61 dB high with the cells swept alone
+
+The first section tables were converted from a pa run at tt on the extracted core, in
+which the cells were swept alone from gate sources through 1 ohm. The model then gave a
+P1dB of 17.98 dBm against the transistors' 17.37 dBm, which misses the 0.5 dB of the
+specification. The error came from the cells section. At the chain's own gate
+amplitudes the cells table gave up to 0.68 dB more output than the chain (at -7 dBm of
+drive), across the range where the class-AB gain expands. In the chain the mean voltage
+of the lv gates fell from 0.527 V to 0.516 V at that step, and that of the cascode gates
+from 1.800 V to 1.777 V, while the separate sweep held the lv gates at 0.527 V at every
+amplitude. At about 1.2% of current per mV of gate bias, that droop alone lowers the
+cells' expansion. With the cells table taken from the chain's own steps (RFOUT over the
+gate phasor) the model gave 17.38 dBm, 0.01 dB from the transistors, so the model and
+its interpolation are not at fault. The cells must therefore be swept with their gates
+at the bias and harmonic load that the interstage gives them. A later run fed the cells
+through the interstage from a source at its primary, and the model then gave 17.30 dBm
+(0.07 dB). These were scratch runs of the model on copies of the runs' records.
+
 ## Open
 
 - The whole CI took 45.8, 52.0, 38.9 and 52.8 CPU-minutes in four runs of the

@@ -1,0 +1,89 @@
+# Complex-baseband model
+
+duitap/model.py models the amplifier as two sections in cascade. The drive section holds
+the balun, the driver and the interstage, loaded by both cells' gates. The cells section
+holds the cells, the drain routes and the combiner into 50 ohm. The differential
+cell-gate voltage is the interface between them, so the cells' nonlinear input is
+counted once, as the load of the drive section. Each section is an AM-AM and AM-PM table
+that the pa bench sweeps on transistors at its own corner, and the model holds no memory.
+
+A section turns a complex envelope x into y = f(|x|) exp(j(arg x + phi(|x|))). Between the
+swept points the gain in dB and the phase are cubic splines against the input level in
+dB, with zero slope at the first point. Below the first point the gain and phase are
+held, so the section is linear there. An input above the last point is refused rather
+than extrapolated. The model's own power sweep therefore ends at the drive table's last
+point, or earlier where the cells table ends below the drive's output, and
+tools/model_records.py says so when it does.
+
+## Figures
+
+The pa bench prints these figures at every corner. Each comes from the model.
+
+| Figure | Definition |
+|---|---|
+| model_p1db_dbm | output P1dB, with the input as the source's available power (Vs^2 / (8 x 50 ohm), Vs the open-circuit peak amplitude) and the output as the fundamental into 50 ohm |
+| model_err_db | absolute difference between model_p1db_dbm and the transistors' P1dB of the same run |
+| model_im3_dbc | larger third-order product against the weaker tone, for two equal tones 1 MHz apart whose output power together is 10 dB below model_p1db_dbm |
+
+P1dB is found by duitap/measure.py on a 0.01 dB grid over the drive table, against the
+mean gain of the table's first three points, which are the bench's first three drive
+levels. The two tones are counted in output power as a single tone is, so each tone is
+13 dB below P1dB. The envelope is sampled at 1024 points over one beat period, so every
+product falls on a bin of its FFT.
+
+## Table files
+
+The pa bench writes section_drive.csv and section_cells.csv into its run folder at each
+corner, and pa_steps.csv with the whole chain's steps. A table begins with its title and
+its point count:
+
+```
+# duitap section drive at tt
+# points = 17
+input_v,output_v,phase_deg
+0.0282508033,0.0652852175,154.530438
+0.0399050812,0.0922623823,154.35434
+```
+
+| Column | Drive section | Cells section |
+|---|---|---|
+| input_v | open-circuit peak amplitude of the source (V) | differential peak amplitude at the cell gates (V) |
+| output_v | differential peak amplitude at the cell gates (V) | peak amplitude at RFOUT into 50 ohm (V) |
+| phase_deg | phase of the output against the input, unwrapped (degrees) | the same |
+
+pa_steps.csv has the title `# duitap pa steps at CORNER`, the point count and the columns
+pin_dbm, pout_dbm, phase_deg and pdc_w. The readers refuse, with the file and line, a
+file that is cut short or lacks rows that its count gives, a negative amplitude, input
+amplitudes that are not strictly increasing, a phase that jumps by 180 degrees or more
+between rows, a value that is not finite, and a title that names another section or
+corner.
+
+## Using the model
+
+| Call | Returns |
+|---|---|
+| `model.Section(input_v, output_v, phase_deg, name, corner)` | a section from its swept points |
+| `model.Section.from_phasors(input_phasor, output_phasor, name, corner)` | a section from complex phasors, phase unwrapped |
+| `model.write_table(path, section)`, `model.read_table(path, name, corner)` | the table file of a section |
+| `model.write_steps(path, pin_dbm, pout_dbm, phase_deg, pdc_w, corner)`, `model.read_steps(path, corner)` | the whole chain's steps |
+| `model.figures(drive, cells, transistor_p1db_dbm)` | model_p1db_dbm, model_err_db and model_im3_dbc |
+| `model.Chain(drive, cells)` | the cascade, with `p1db()`, `im3()`, `two_tone()`, `tones()` and `sweep()` |
+
+Every refusal raises duitap.measure.MeasureError with a message that names the file or
+the section.
+
+## Records
+
+The records below are too long for CI. `make model-records` runs the pa bench at the four
+corners and then tools/model_records.py, which writes the model records and their
+pictures. `make cal-spread` runs the cal and trip benches and then tools/cal_spread.py,
+which writes the calibration spread. Each tool replaces only its own section here, and
+you can point either at other run folders (`--help`).
+
+## Model records
+
+Not recorded yet. The pa bench does not write its section tables yet.
+
+## Calibration spread
+
+Not recorded yet. The cal bench does not print cell_base_ma and cell_step_ma yet.
