@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import benchkit
-from duitap import measure
+from duitap import measure, model
 
 F0 = 1.732e9
 # 3 ns settles the matching networks; the window holds four whole cycles
@@ -15,6 +15,11 @@ STEP = SETTLE + WINDOW
 LEVELS_DBM = [-27, -24, -21, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5]
 SMALL_SIGNAL_POINTS = 3
 OVERDRIVE_DB = 3
+
+# section two alone: the blocks ahead of the interstage come out, and the sweep runs past the chain's gates
+CELLS_SETTLE = 3e-9
+AHEAD_OF_INTERSTAGE = ("xbalun", "xdrv")
+CELLS_BEYOND = [1.25, 1.5]
 
 # the sweep stops this far above the first step whose peak-to-peak gain is 1 dB down
 STOP_MARGIN_DB = OVERDRIVE_DB + 1
@@ -40,13 +45,13 @@ PAIRS = {
 }
 
 
-def envelope():
-    """Open-circuit peak amplitude of the source, a level a step, with short ramps between steps."""
+def envelope(amplitudes, settle=SETTLE):
+    """A piecewise-linear envelope: each amplitude held for one step, with short ramps between steps."""
     points, time = ["0 0"], 2e-9
-    for level in LEVELS_DBM:
-        amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
-        points += [f"{time:.4e} {amplitude:.6e}", f"{time + STEP - 0.2e-9:.4e} {amplitude:.6e}"]
-        time += STEP
+    for amplitude in amplitudes:
+        step = settle + WINDOW
+        points += [f"{time:.4e} {amplitude:.6e}", f"{time + step - 0.2e-9:.4e} {amplitude:.6e}"]
+        time += step
     return " ".join(points), time
 
 
@@ -54,8 +59,8 @@ def node(name):
     return "0" if name == "0" else f"v(xdut.{name})"
 
 
-def step_window(index):
-    stop = 2e-9 + (index + 1) * STEP - 0.2e-9
+def step_window(index, settle=SETTLE):
+    stop = 2e-9 + (index + 1) * (settle + WINDOW) - 0.2e-9
     return stop - WINDOW, stop
 
 
@@ -86,9 +91,9 @@ def sweep_control(stop):
 
 def main():
     code = benchkit.trim()
-    pwl, stop = envelope()
+    pwl, stop = envelope(model.source_v(LEVELS_DBM))
     nodes = sorted({name for pairs in PAIRS.values() for pair in pairs for name in pair} - {"0"})
-    vectors = ["v(rfout)", "i(vpa)", "i(vdd)", *(node(name) for name in nodes)]
+    vectors = ["v(rf_src)", "v(rfout)", "i(vpa)", "i(vdd)", *(node(name) for name in nodes)]
     body = [*benchkit.circuit(rf_off=False),
             # Gear's damping took 0.18 dB off the small-signal gain at reltol 1e-4. The trapezoidal rule at 1e-4
             # lands within 0.03 dB of P1dB converged (gear at 2e-5 and trap at 5e-5 agree to 0.003 dB).
@@ -111,21 +116,25 @@ def main():
     # measure each step over its last whole cycles
     supply = -(record["i(vpa)"] * benchkit.VDD_PA + record["i(vdd)"] * benchkit.VDD)
     gates = [record[node("ga_p")] - record[node("ga_n")], record[node("gb_p")] - record[node("gb_n")]]
-    pin, pout, pdc, gate_swing = [], [], [], []
+    pin, pout, pdc, source, output, gate_a, gate_b = [], [], [], [], [], [], []
     for index, level in enumerate(LEVELS_DBM):
         start, stop_step = step_window(index)
         if stop_step > time[-1]:
             break
-        phasor = measure.fundamental(time, record["v(rfout)"], F0, start, stop_step)
+        phasors = [measure.fundamental(time, wave, F0, start, stop_step)
+                   for wave in (record["v(rf_src)"], record["v(rfout)"], *gates)]
+        for phasors_so_far, phasor in zip((source, output, gate_a, gate_b), phasors):
+            phasors_so_far.append(phasor)
         inside = (time >= start) & (time <= stop_step)
         pdc.append(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
         pin.append(level)
-        pout.append(measure.power_dbm(phasor, 50.0))
-        gate_swing.append(np.mean([abs(measure.fundamental(time, gate, F0, start, stop_step)) for gate in gates]))
+        pout.append(measure.power_dbm(output[-1], 50.0))
         print(f"step {level:+.0f} dBm: pout {pout[-1]:.2f} dBm, pdc {pdc[-1] * 1e3:.1f} mW, "
-              f"cell gates {gate_swing[-1]:.3f} V", file=sys.stderr)
+              f"cell gates {(abs(gate_a[-1]) + abs(gate_b[-1])) / 2:.3f} V", file=sys.stderr)
 
-    pin, pout, pdc, gate_swing = np.array(pin, float), np.array(pout), np.array(pdc), np.array(gate_swing)
+    pin, pout, pdc = np.array(pin, float), np.array(pout), np.array(pdc)
+    source, output, gate_a, gate_b = (np.array(phasors) for phasors in (source, output, gate_a, gate_b))
+    gate_swing = (abs(gate_a) + abs(gate_b)) / 2
     compression = measure.p1db(pin, pout, SMALL_SIGNAL_POINTS)
     pae = measure.pae_pct(1e-3 * 10 ** (pout / 10), 1e-3 * 10 ** (pin / 10), pdc)
     print(f"p1db_dbm = {compression.pout_dbm:.4f}")
@@ -136,8 +145,7 @@ def main():
     print(f"code = {code}")
 
     # split the compression at P1dB between the drive chain and the cells
-    source = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
-    stages = {"drive": 20 * np.log10(gate_swing / source), "cell": pout - 20 * np.log10(gate_swing)}
+    stages = {"drive": 20 * np.log10(gate_swing / abs(source)), "cell": pout - 20 * np.log10(gate_swing)}
     for stage, gain in stages.items():
         gain = gain - gain[:SMALL_SIGNAL_POINTS].mean()
         print(f"{stage}_compression_db = {measure.value_at(pin, gain, compression.pin_dbm):.4f}")
@@ -152,13 +160,79 @@ def main():
         swing = record[node("dout_p")][inside]
         print(f"driver_swing{suffix}_v = {np.max(np.abs(swing - np.mean(swing))):.4f}")
 
+    steps_phase = np.degrees(np.unwrap(np.angle(output / source)))
+    model.write_steps(benchkit.RUN_DIR / "pa_steps.csv", pin, pout, steps_phase, pdc, benchkit.CORNER)
+    if "--no-model" in sys.argv[1:]:
+        return
+
+    # section two alone, stepped through the chain's own gate amplitudes and on past them
+    # Its bias nodes then go through the same steps as in the chain, and their short-lived sag under each
+    # step matches; a sweep in even steps of gate amplitude read up to 0.2 dB apart from the chain.
+    targets = np.concatenate((abs(gate_a), abs(gate_a).max() * np.array(CELLS_BEYOND)))
+    cells_a, cells_b, cells_out = cells_sweep(code, targets)
+
+    # complex-baseband model of this corner
+    drive = model.Section.from_phasors(source, gate_swing * np.exp(1j * np.angle(gate_a)), "drive", benchkit.CORNER)
+    cells = model.Section.from_phasors((abs(cells_a) + abs(cells_b)) / 2 * np.exp(1j * np.angle(cells_a)),
+                                       cells_out, "cells", benchkit.CORNER)
+    model.write_table(benchkit.RUN_DIR / "section_drive.csv", drive)
+    model.write_table(benchkit.RUN_DIR / "section_cells.csv", cells)
+    for name, value in model.figures(drive, cells, compression.pout_dbm).items():
+        print(f"{name} = {value:.4f}")
+
+
+def cells_sweep(code, gate_amplitudes):
+    """Section two alone: the cells, drain routes and combiner, their gates fed through the interstage.
+
+    An ideal differential current at the interstage's primary stands in for the driver, so that the gates
+    see the secondaries' impedance at the harmonics as in the whole chain. The current of each step is set
+    from the small-signal transimpedance to give the wanted gate amplitude. Returns the gate and output
+    phasors of every step.
+    """
+    section = [line for line in benchkit.analog_body() if line.split()[0].lower() not in AHEAD_OF_INTERSTAGE]
+    circuit = [*(line for line in benchkit.circuit(rf_off=False) if not line.startswith("Xdut ")),
+               *section, ".option method=trap", "Rload rfout 0 50"]
+
+    # transimpedance from the primary's current to gate A
+    text = benchkit.run("cells_ac", [*circuit, "Iprimary dout_p dout_n dc 0 ac 1", ".control",
+                                     *benchkit.set_code(code), f"ac lin 1 {F0} {F0}",
+                                     "let transimpedance = mag(v(ga_p) - v(ga_n))",
+                                     "print transimpedance", ".endc"])
+    transimpedance = benchkit.value(text, "transimpedance")
+
+    pwl, stop = envelope(np.asarray(gate_amplitudes) / transimpedance, CELLS_SETTLE)
+    vectors = ["v(ga_p)", "v(ga_n)", "v(gb_p)", "v(gb_n)", "v(rfout)"]
+    body = [*circuit,
+            f"Venv env 0 pwl({pwl})",
+            f"Bprimary dout_p dout_n i = v(env) * sin(6.283185307 * {F0} * time)",
+            ".control",
+            *benchkit.set_code(code),
+            f"save {' '.join(vectors)}",
+            f"tran 5p {stop:.4e} 0 30p",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata cells_sweep.txt {' '.join(vectors)}",
+            ".endc"]
+    benchkit.run("cells", body)
+    record = measure.read_wrdata(benchkit.RUN_DIR / "cells_sweep.txt", vectors)
+    time = record["time"]
+    gates = [record["v(ga_p)"] - record["v(ga_n)"], record["v(gb_p)"] - record["v(gb_n)"]]
+
+    # measure each step over its last whole cycles
+    gate_a, gate_b, output = [], [], []
+    for index in range(len(gate_amplitudes)):
+        start, stop_step = step_window(index, CELLS_SETTLE)
+        gate_a.append(measure.fundamental(time, gates[0], F0, start, stop_step))
+        gate_b.append(measure.fundamental(time, gates[1], F0, start, stop_step))
+        output.append(measure.fundamental(time, record["v(rfout)"], F0, start, stop_step))
+    return np.array(gate_a), np.array(gate_b), np.array(output)
+
 
 def step_at(time, pin, level):
     """Samples of the whole step at or just above a drive level; the sweep must reach it."""
     index = int(np.searchsorted(pin, level - 1e-9))
     if index >= len(pin):
         sys.exit(f"the sweep ends at {pin[-1]:+.1f} dBm of drive, below {level:+.2f} dBm")
-    start = 2e-9 + index * STEP
+    start = step_window(index)[1] + 0.2e-9 - STEP
     return (time >= start) & (time <= start + STEP)
 
 
