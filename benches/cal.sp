@@ -71,6 +71,21 @@ set xtrtol=7
 .meas tran cell_b_ma param='-(ib_p + ib_n)*1000'
 .meas tran iq_err_pct param='100*max(abs(cell_a_ma/(490*iref_bench*1000) - 1), abs(cell_b_ma/(490*iref_bench*1000) - 1))'
 
+* a cell's current at the first two trial codes, for the spread of the DAC's base and step
+* Trial one (code 16) starts at the fifth clock edge and trial two (8 or 24) at the 13th.
+.param t_trial2={tclk/2 + 13*tclk}
+.param t_trial3={tclk/2 + 21*tclk}
+.meas tran ia_p_trial1 avg i(l.xdut.xanalog.xroute_ap.lroute) from={t_trial2 - 2*tclk} to={t_trial2}
+.meas tran ia_n_trial1 avg i(l.xdut.xanalog.xroute_an.lroute) from={t_trial2 - 2*tclk} to={t_trial2}
+.meas tran ia_p_trial2 avg i(l.xdut.xanalog.xroute_ap.lroute) from={t_trial3 - 2*tclk} to={t_trial3}
+.meas tran ia_n_trial2 avg i(l.xdut.xanalog.xroute_an.lroute) from={t_trial3 - 2*tclk} to={t_trial3}
+.meas tran trial2_bit4 find v(code4) at={t_trial3 - 5n}
+.meas tran trial1_ma param='-(ia_p_trial1 + ia_n_trial1)*1000'
+.meas tran trial2_ma param='-(ia_p_trial2 + ia_n_trial2)*1000'
+.meas tran trial2_code param='8 + 16*(trial2_bit4 > vdd/2)'
+.meas tran cell_step_ma param='(trial2_ma - trial1_ma)/(trial2_code - 16)'
+.meas tran cell_base_ma param='trial1_ma - 16*cell_step_ma'
+
 * quiescent power after done
 .meas tran ipa avg i(vpa) from={tstop - 50n} to={tstop}
 .meas tran idd avg i(vdd) from={tstop - 50n} to={tstop}
