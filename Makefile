@@ -57,6 +57,11 @@ signoff: cosim venv netlist
 crossings: cosim venv netlist
 	$(PYTHON) tools/crossings.py -j $(JOBS)
 
+# calibration logic through the kit's OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	python3 flow/flow.py build/flow
+
 # everything that CI runs
 test: pytest signoff
 
