@@ -71,6 +71,11 @@ cal-spread: cosim venv netlist
 	$(SIGNOFF) sim signoff/duitap.toml cal -j $(JOBS) && $(SIGNOFF) sim signoff/duitap.toml trip -j $(JOBS)
 	$(PYTHON) tools/cal_spread.py
 
+# calibration logic through the kit's OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	python3 flow/flow.py build/flow
+
 # everything that CI runs
 test: pytest signoff
 
