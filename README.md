@@ -90,6 +90,8 @@ You need the tools below on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 - ngspice 45 with XSPICE and its `ivlng` d_cosim library, and Icarus Verilog.
 - KLayout with the kit's technology (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`), for the
   power core's layout.
+- Yosys (with read_slang built in), OpenROAD and the kit's stock OpenROAD-flow-scripts
+  under `$FLOW_HOME`, for the calibration logic's flow.
 - Python 3 with venv. The Makefile installs numpy, scipy, scikit-rf, matplotlib and
   pytest into `.venv`.
 
@@ -100,7 +102,9 @@ make top     # the whole circuit at tt: calibration by the logic, then RF; print
 make test    # everything that CI runs: the pytest suite and signoff run on every configuration
 ```
 
-`make cal`, `make pa` and `make sp` run one bench at tt, `make layout` draws the power
+`make cal`, `make pa` and `make sp` run one bench at tt, `make logic` runs the logic's
+bench and reset test, `make flow` takes the logic through OpenROAD into build/flow,
+`make layout` draws the power
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
 benches at the crossings of the ranges (outside CI). CI runs signoff with four jobs
 (`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
@@ -183,11 +187,13 @@ doc/failures.md.
 |---|---|---|
 | cal | deck: whole circuit with the SAR under d_cosim, RF off, stopped 100 ns after DONE | iq_err_pct, cycles, pq_mw, code, lv drain voltages, compare-node peak |
 | top | deck: reset, calibration, then RF at -15 dBm available | gain_db, idle output power and drain swing during calibration |
-| pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above |
+| pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, model_p1db_dbm, model_err_db, model_im3_dbc |
 | sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
 | loop | command: trim search, then the level shifter's loop gain by double injection at the follower's gate of a renamed copy of the sensor | pm_deg, ugf_mhz, dc_gain_db |
 | core | deck (signoff/pa_core.toml): bias found by operating points, replica drain held where the sensor holds it | match_err_pct |
+| logic | command: Icarus self-checking bench of the SAR around a model of the analog loop (310 cases) and a reset test from an unknown power-up state | failures, x_outputs |
+| flow | command: the kit's OpenROAD flow on the calibration logic (flow/), OpenSTA at the slow and fast corners, and the logic bench on the routed netlist | setup_slack_ns, hold_slack_ns, route_violations, gate_failures |
 
 The command benches hold the code and strobe pins with DC sources, since the code does
 not change during their runs. duitap/measure.py turns the records into figures
@@ -195,11 +201,24 @@ not change during their runs. duitap/measure.py turns the records into figures
 with the available source power, Rollett K and mu with scikit-rf, mode margins). Its
 tests are in tests/.
 
+## Model
+
+duitap/model.py is the complex-baseband model: two AM-AM and AM-PM tables in cascade,
+joined at the differential cell-gate voltage. The pa bench takes the first (balun,
+driver and interstage, loaded by the cells' gates) from its own sweep of the whole
+chain, and the second (cells, drain routes and combiner) from a second sweep in which an
+ideal current at the interstage's primary stands in for the driver. That sweep steps
+through the chain's own gate amplitudes, so the bias nodes sag under each step as they
+do in the chain, and the gates see the secondaries' impedance at the harmonics. The
+bench then prints the model's P1dB, its difference from the transistors' P1dB of the
+same run, and two-tone IM3 at 10 dB back-off. doc/model.md describes the tables and
+holds the long records.
+
 ## Configurations
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/duitap.toml | models | every locked row at the four corners, the project's rows and the planted circuit fault |
+| signoff/duitap.toml | models | every locked row at the four corners (the logic's and the flow's once, at tt), the project's rows and three planted faults |
 | signoff/pa_core.toml | analog | DRC, LVS and extraction of the drawn core, its own row at the four corners and the planted layout fault |
 | signoff/crossings.toml | models | the crossings of the ranges where a block once failed, each kept as a row |
 
@@ -214,9 +233,13 @@ power sweep with Gear's rule. Since the sweep uses the trapezoidal rule (see
 doc/failures.md), the CI run of commit 21f85d1 gives P1dB 15.94 dBm and PAE 22.8%
 at ss_hot_bcs in signoff/crossings.toml.
 
-Two faults are planted by patches in tests/faults/, and the faults check must find
-both: the neutralization plates wired to their own side's drain (Rollett K falls to
-about -45) and one A+ unit of the layout typed as B+ (LVS fails).
+Four faults are planted by patches in tests/faults/, and the faults checks must find
+each: the neutralization plates wired to their own side's drain (Rollett K falls to
+about -45), the combiner's series capacitor sized for twice the loop inductance (P1dB
+falls to 12.0 dBm on the transistors and 12.2 dBm on the model at ss_hot, in a
+`signoff sim` run of the pa bench), the SAR's settle count one short, so that each
+trial is strobed a cycle early (the logic bench fails all 310 cases), and one A+ unit
+of the layout typed as B+ (LVS fails).
 
 ## Documents
 
@@ -224,6 +247,9 @@ about -45) and one A+ unit of the layout typed as B+ (LVS fails).
   that cover them.
 - doc/failures.md: the design failures met so far, their causes and fixes.
 - doc/crossings.md: the figures at every crossing, from `make crossings`.
+- doc/model.md: the complex-baseband model, its table files and its long records, from
+  `make model-records` and `make cal-spread`.
+- doc/datasheet.md: the datasheet, from `make datasheet`.
 - signoff/pending: every row not met and every part not yet built, with its reason.
 
 References are cited by title and section: the MEng thesis on a one-watt CMOS RF power

@@ -426,6 +426,11 @@ its interpolation are not at fault. The cells must therefore be swept with their
 at the bias and harmonic load that the interstage gives them. A later run fed the cells
 through the interstage from a source at its primary, and the model then gave 17.30 dBm
 (0.07 dB). These were scratch runs of the model on copies of the runs' records.
+Swept in even steps of gate amplitude up to 1.5 times the chain's largest, the same
+interstage-fed cells read up to 0.22 dB below the chain near P1dB and the model missed
+by 0.25 dB at tt, because the bias nodes sag for a while after each step and larger
+steps sag them more. The cells sweep now steps through the chain's own gate amplitudes
+and two more beyond, and the model came within 0.08 dB at tt (pa bench, signoff sim).
 
 ## Open
 
