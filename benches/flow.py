@@ -59,7 +59,9 @@ def route_violations(logs, reports):
     metrics = json.loads(metrics_file.read_text())
     if "detailedroute__route__drc_errors" not in metrics:
         fail(f"no detailedroute__route__drc_errors in {metrics_file}")
-    count = int(metrics["detailedroute__route__drc_errors"])
+    count = metrics["detailedroute__route__drc_errors"]
+    if type(count) is not int or count < 0:
+        fail(f"{metrics_file} gives {count!r} detailed-route violations, not a count")
 
     text = report_file.read_text()
     listed = len(re.findall(r"(?m)^\s*violation type:", text))
@@ -158,11 +160,15 @@ def main():
 
     # Simulate the routed netlist
     failures = gate_failures(work, results / "6_final.v")
+    log = work / "logic.log"
+    x_outputs = number(log.read_text(), "gate_x_outputs", f"the logic bench's output ({log})")
 
-    print(f"setup_slack_ns = {min(setups):.4f}")
-    print(f"hold_slack_ns = {min(holds):.4f}")
+    # Round the slack down, so that a slack under 0.1 ps below zero still prints as negative
+    print(f"setup_slack_ns = {math.floor(min(setups) * 1e4) / 1e4:.4f}")
+    print(f"hold_slack_ns = {math.floor(min(holds) * 1e4) / 1e4:.4f}")
     print(f"route_violations = {violations}")
     print(f"gate_failures = {failures}")
+    print(f"gate_x_outputs = {x_outputs:.0f}")
 
 
 if __name__ == "__main__":

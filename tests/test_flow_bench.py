@@ -180,7 +180,6 @@ def test_route_violations_garbled_metrics(case):
         flow.route_violations(folder, folder)
 
 
-@pytest.mark.xfail(strict=True, reason="route_violations() truncates the metric with int(), so 3.5 passes as 3")
 def test_route_violations_fractional_metric():
     """A violation count that is not whole stops the bench."""
     folder = CASES / "route_fraction"
@@ -351,7 +350,8 @@ def run_main(tmp_path, monkeypatch, capsys, slacks, **cases):
 def test_main_takes_worst_corner(tmp_path, monkeypatch, capsys, flow_home, slacks, setup, hold):
     """The printed slack is the least over the two corners, in either order."""
     figures = run_main(tmp_path, monkeypatch, capsys, slacks)
-    assert figures == {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": 0, "gate_failures": 0}
+    assert figures == {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": 0, "gate_failures": 0,
+                       "gate_x_outputs": 0}
 
 
 def test_main_passes_counts_on(tmp_path, monkeypatch, capsys, flow_home):
@@ -362,7 +362,6 @@ def test_main_passes_counts_on(tmp_path, monkeypatch, capsys, flow_home):
     assert figures["gate_failures"] == 3
 
 
-@pytest.mark.xfail(strict=True, reason="main() rounds the slack to 0.1 ps, so a slack of -0.04 ps prints as -0.0000")
 @pytest.mark.parametrize("worst", ["slow", "fast"])
 def test_main_keeps_sign_of_small_slack(tmp_path, monkeypatch, capsys, flow_home, worst):
     """A negative slack under 0.1 ps still prints as negative."""
