@@ -442,6 +442,14 @@ and two more beyond, and the model came within 0.08 dB at tt (pa bench, signoff 
   instead of eight bring it down. The CI of commit 21f85d1 took 43.0
   CPU-minutes with eight jobs, and that of commit 9382f51 38.6 CPU-minutes with
   four, while other simulations shared the machine.
+- Through the model of the calibration loop (doc/model.md, 1000 draws at each
+  corner with the spread of base and step from the cal bench's runs), 3 of 4000
+  draws end beyond 10% (worst 11.48% at ss_cold), a tail of about 3.2 sigma of
+  the random replica-to-cell error. The 84 transistor runs reach 6.70%.
+- IM3 at 10 dB back-off, a stretch row, is -22.4 to -28.8 dBc on the model
+  against -30 dBc (doc/model.md). The class-AB cells' gain rises by about
+  1 dB ahead of compression, and that expansion sets the third-order products
+  at back-off.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
