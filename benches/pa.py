@@ -94,23 +94,15 @@ def main():
     pwl, stop = envelope(model.source_v(LEVELS_DBM))
     nodes = sorted({name for pairs in PAIRS.values() for pair in pairs for name in pair} - {"0"})
     vectors = ["v(rf_src)", "v(rfout)", "i(vpa)", "i(vdd)", *(node(name) for name in nodes)]
-    body = [*benchkit.circuit(rf_off=False),
-            # Gear's damping took 0.18 dB off the small-signal gain at reltol 1e-4. The trapezoidal rule at 1e-4
-            # lands within 0.03 dB of P1dB converged (gear at 2e-5 and trap at 5e-5 agree to 0.003 dB).
-            ".option method=trap",
-            f"Venv env 0 pwl({pwl})",
-            f"Brf rf_src 0 v = v(env) * sin(6.283185307 * {F0} * time)",
-            "Rsrc rf_src rfin 50",
-            "Rload rfout 0 50",
-            ".control",
-            *benchkit.set_code(code),
-            f"save {' '.join(vectors)}",
-            *sweep_control(stop),
-            "set wr_singlescale", "set wr_vecnames",
-            f"wrdata pa_sweep.txt {' '.join(vectors)}",
-            ".endc"]
-    benchkit.run("pa", body)
-    record = measure.read_wrdata(benchkit.RUN_DIR / "pa_sweep.txt", vectors)
+    circuit = [*benchkit.circuit(rf_off=False),
+               # Gear's damping took 0.18 dB off the small-signal gain at reltol 1e-4. The trapezoidal rule at 1e-4
+               # lands within 0.03 dB of P1dB converged (gear at 2e-5 and trap at 5e-5 agree to 0.003 dB).
+               ".option method=trap",
+               f"Venv env 0 pwl({pwl})",
+               f"Brf rf_src 0 v = v(env) * sin(6.283185307 * {F0} * time)",
+               "Rsrc rf_src rfin 50",
+               "Rload rfout 0 50"]
+    record = run_sweep("pa", circuit, code, vectors, sweep_control(stop))
     time = record["time"]
 
     # measure each step over its last whole cycles
@@ -202,18 +194,9 @@ def cells_sweep(code, gate_amplitudes):
 
     pwl, stop = envelope(np.asarray(gate_amplitudes) / transimpedance, CELLS_SETTLE)
     vectors = ["v(ga_p)", "v(ga_n)", "v(gb_p)", "v(gb_n)", "v(rfout)"]
-    body = [*circuit,
-            f"Venv env 0 pwl({pwl})",
-            f"Bprimary dout_p dout_n i = v(env) * sin(6.283185307 * {F0} * time)",
-            ".control",
-            *benchkit.set_code(code),
-            f"save {' '.join(vectors)}",
-            f"tran 5p {stop:.4e} 0 30p",
-            "set wr_singlescale", "set wr_vecnames",
-            f"wrdata cells_sweep.txt {' '.join(vectors)}",
-            ".endc"]
-    benchkit.run("cells", body)
-    record = measure.read_wrdata(benchkit.RUN_DIR / "cells_sweep.txt", vectors)
+    record = run_sweep("cells", [*circuit, f"Venv env 0 pwl({pwl})",
+                                 f"Bprimary dout_p dout_n i = v(env) * sin(6.283185307 * {F0} * time)"],
+                       code, vectors, [f"tran 5p {stop:.4e} 0 30p"])
     time = record["time"]
     gates = [record["v(ga_p)"] - record["v(ga_n)"], record["v(gb_p)"] - record["v(gb_n)"]]
 
@@ -225,6 +208,14 @@ def cells_sweep(code, gate_amplitudes):
         gate_b.append(measure.fundamental(time, gates[1], F0, start, stop_step))
         output.append(measure.fundamental(time, record["v(rfout)"], F0, start, stop_step))
     return np.array(gate_a), np.array(gate_b), np.array(output)
+
+
+def run_sweep(name, circuit, code, vectors, transient):
+    """Run one stepped transient at the code and read back its record."""
+    benchkit.run(name, [*circuit, ".control", *benchkit.set_code(code), f"save {' '.join(vectors)}", *transient,
+                        "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_sweep.txt {' '.join(vectors)}",
+                        ".endc"])
+    return measure.read_wrdata(benchkit.RUN_DIR / f"{name}_sweep.txt", vectors)
 
 
 def step_at(time, pin, level):
