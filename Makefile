@@ -44,6 +44,10 @@ top: cosim venv netlist
 cal pa sp: cosim venv netlist
 	$(SIGNOFF) sim signoff/duitap.toml $@ --corner tt --samples 0
 
+# calibration logic: self-checking bench and reset test in Icarus
+logic: venv
+	$(SIGNOFF) sim signoff/duitap.toml logic
+
 pytest: venv
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -v tests
 
@@ -56,6 +60,21 @@ signoff: cosim venv netlist
 # shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: cosim venv netlist
 	$(PYTHON) tools/crossings.py -j $(JOBS)
+
+# model records and calibration spread, outside CI; each writes its section of doc/model.md
+.PHONY: model-records cal-spread
+model-records: cosim venv netlist
+	$(SIGNOFF) sim signoff/duitap.toml pa -j $(JOBS)
+	$(PYTHON) tools/model_records.py
+
+cal-spread: cosim venv netlist
+	$(SIGNOFF) sim signoff/duitap.toml cal -j $(JOBS) && $(SIGNOFF) sim signoff/duitap.toml trip -j $(JOBS)
+	$(PYTHON) tools/cal_spread.py
+
+# calibration logic through the kit's OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	python3 flow/flow.py build/flow
 
 # datasheet runs outside CI: the cells' current with the code held, and PAE against the tap resistance
 uncal: cosim venv netlist

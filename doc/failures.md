@@ -409,6 +409,29 @@ to 1 for the whole circuit when an XSPICE device is present. At ff_cold, the
 fewer iterations; reltol 1e-3 was tried as well, moved two of those codes by
 one, and was dropped.
 
+## Model P1dB 0.61 dB high with the cells swept alone
+
+The first section tables were converted from a pa run at tt on the extracted core, in
+which the cells were swept alone from gate sources through 1 ohm. The model then gave a
+P1dB of 17.98 dBm against the transistors' 17.37 dBm, which misses the 0.5 dB of the
+specification. The error came from the cells section. At the chain's own gate
+amplitudes the cells table gave up to 0.68 dB more output than the chain (at -7 dBm of
+drive), across the range where the class-AB gain expands. In the chain the mean voltage
+of the lv gates fell from 0.527 V to 0.516 V at that step, and that of the cascode gates
+from 1.800 V to 1.777 V, while the separate sweep held the lv gates at 0.527 V at every
+amplitude. At about 1.2% of current per mV of gate bias, that droop alone lowers the
+cells' expansion. With the cells table taken from the chain's own steps (RFOUT over the
+gate phasor) the model gave 17.38 dBm, 0.01 dB from the transistors, so the model and
+its interpolation are not at fault. The cells must therefore be swept with their gates
+at the bias and harmonic load that the interstage gives them. A later run fed the cells
+through the interstage from a source at its primary, and the model then gave 17.30 dBm
+(0.07 dB). These were scratch runs of the model on copies of the runs' records.
+Swept in even steps of gate amplitude up to 1.5 times the chain's largest, the same
+interstage-fed cells read up to 0.22 dB below the chain near P1dB and the model missed
+by 0.25 dB at tt, because the bias nodes sag for a while after each step and larger
+steps sag them more. The cells sweep now steps through the chain's own gate amplitudes
+and two more beyond, and the model came within 0.08 dB at tt (pa bench, signoff sim).
+
 ## Open
 
 - The whole CI took 45.8, 52.0, 38.9 and 52.8 CPU-minutes in four runs of the
@@ -417,8 +440,16 @@ one, and was dropped.
   power sweeps about 1.5 CPU-minutes each. The trapezoidal rule in the sweeps,
   trtol 7 in the cal and top decks (see Gear's damping above) and four jobs
   instead of eight bring it down. The CI of commit 21f85d1 took 43.0
-  CPU-minutes with eight jobs. The remaining spread from run to run is about
-  15%, so the budget is met by a margin that a slow run could use up.
+  CPU-minutes with eight jobs, and that of commit 9382f51 38.6 CPU-minutes with
+  four, while other simulations shared the machine.
+- Through the model of the calibration loop (doc/model.md, 1000 draws at each
+  corner with the spread of base and step from the cal bench's runs), 3 of 4000
+  draws end beyond 10% (worst 11.48% at ss_cold), a tail of about 3.2 sigma of
+  the random replica-to-cell error. The 84 transistor runs reach 6.70%.
+- IM3 at 10 dB back-off, a stretch row, is -22.4 to -28.8 dBc on the model
+  against -30 dBc (doc/model.md). The class-AB cells' gain rises by about
+  1 dB ahead of compression, and that expansion sets the third-order products
+  at back-off.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
