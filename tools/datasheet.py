@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from duitap import measure  # noqa: E402
+from duitap import measure, model  # noqa: E402
 
 DOC = ROOT / "doc"
 SHEET = DOC / "datasheet.md"
@@ -232,13 +232,8 @@ def pa_steps(folder):
     """Available input, output and DC power of each drive step of one pa run."""
     steps = folder / "pa_steps.csv"
     if steps.is_file():
-        rows = read_csv(steps, "")
-        try:
-            return (np.array([float(row["pin_dbm"]) for row in rows]),
-                    np.array([float(row["pout_dbm"]) for row in rows]),
-                    np.array([float(row["pdc_w"]) for row in rows]))
-        except (KeyError, ValueError):
-            raise SheetError(f"{steps} lacks pin_dbm, pout_dbm or pdc_w") from None
+        found = model.read_steps(steps, folder.name)
+        return found.pin_dbm, found.pout_dbm, found.pdc_w
 
     # Read the steps that the bench printed
     text = read_log(folder / "command.log")
@@ -613,7 +608,7 @@ def generate(folder, write):
     plot_uncal(held, calibrated)
     plot_ra(ra_rows, params)
     print("\nwrote doc/datasheet_pa.png, doc/datasheet_stability.png, doc/datasheet_uncal.png, doc/datasheet_ra.png")
-    for picture in ("model_amam.png", "pa_core_layout.png"):
+    for picture in ("model_am.png", "pa_core_layout.png"):
         if not (DOC / picture).is_file():
             print(f"note: doc/{picture} does not exist, so the datasheet shows no picture there")
 

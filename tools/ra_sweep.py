@@ -55,8 +55,10 @@ def bench():
                       f'echo "tap_{side}_ohm = $&tap_{side}"', f'echo "a1_{side} = $&a1_{side}"']
         return lines
 
+    # Run the transistor sweep alone, without the model's section sweep
     benchkit.circuit = circuit_with_tap
     benchkit.trim_control = trim_control_with_readback
+    sys.argv.append("--no-model")
     pa.main()
 
     # Print what the combiner was given
