@@ -53,6 +53,8 @@ TITLES = {
     "flow_setup": "Setup slack of the routed logic",
     "flow_hold": "Hold slack of the routed logic",
     "flow_route": "Route violations of the logic",
+    "flow_gate_level": "Failures of the logic's bench on the routed netlist",
+    "flow_gate_reset": "Unknown outputs in the routed netlist's reset test",
     "im3": "IM3 at 10 dB back-off",
     "s11": "S11 at 1.732 GHz",
     "cal_code": "Calibrated code",
@@ -288,7 +290,7 @@ def tap_efficiency(ra, a1, params, rl=50.0, cells=2, a3=0.5):
 # Tables
 
 def number(value, unit=""):
-    if unit in ("dB", "dBm", "%", "ohm"):
+    if unit in ("dB", "dBm", "dBc", "%", "ohm"):
         return f"{value:.2f}"
     if unit == "V":
         return f"{value:.3f}"
@@ -350,8 +352,9 @@ def spec_table(rows, values, pending, config):
             continue
         least = min(margin(row, value) for value in found.values())
         cells = [corner_cell(row, found, corner) for corner in CORNERS]
+        missed = " (missed)" if least < 0 else ""
         lines.append(f"| {title} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {number(least, row.get('unit', ''))} |")
+                     + f" | {number(least, row.get('unit', ''))}{missed} |")
     return "\n".join(lines)
 
 
@@ -363,8 +366,9 @@ def crossing_table(rows, values):
                 raise SheetError(f"the crossings run has no {row['name']} at {corner}")
             value = values[row["name"]][corner]
             unit = row.get("unit", "")
+            missed = " (missed)" if margin(row, value) < 0 else ""
             lines.append(f"| {TITLES.get(row['name'], row['about'])} | {corner} | {number(value, unit)} | "
-                         f"{limit_text(row)} | {number(margin(row, value), unit)} |")
+                         f"{limit_text(row)} | {number(margin(row, value), unit)}{missed} |")
     return "\n".join(lines)
 
 
@@ -463,8 +467,16 @@ def plot_pa(spec):
     for corner in CORNERS:
         pin, pout, pdc = pa_steps(spec / "pa" / corner)
         pae = measure.pae_pct(1e-3 * 10 ** (pout / 10), 1e-3 * 10 ** (pin / 10), pdc)
-        for axis, curve in zip(axes, (pout, pout - pin, pae)):
-            axis.plot(pin, curve, marker=".", label=corner)
+        lines = [axis.plot(pin, curve, marker=".", label=corner)[0]
+                 for axis, curve in zip(axes, (pout, pout - pin, pae))]
+
+        # Mark P1dB as the bench found it
+        log = spec / "pa" / corner / "command.log"
+        text = read_log(log)
+        axes[0].plot(printed(text, "p1db_in_dbm", log), printed(text, "p1db_dbm", log), "kx", markersize=8,
+                     label="P1dB" if corner == CORNERS[-1] else None)
+        axes[2].plot(printed(text, "p1db_in_dbm", log), printed(text, "pae_p1db_pct", log), "x",
+                     color=lines[2].get_color(), markersize=8)
     for axis, label in zip(axes, ("Output power (dBm)", "Transducer gain (dB)", "PAE (%)")):
         axis.set_xlabel("Available input power (dBm)")
         axis.set_ylabel(label)

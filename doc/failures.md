@@ -432,6 +432,17 @@ by 0.25 dB at tt, because the bias nodes sag for a while after each step and lar
 steps sag them more. The cells sweep now steps through the chain's own gate amplitudes
 and two more beyond, and the model came within 0.08 dB at tt (pa bench, signoff sim).
 
+## Tap resistance sweep left the combiner unchanged
+
+`signoff sim signoff/duitap.toml pa --corner tt --at comb_ra=2` gave exactly the
+figures of the nominal run (17.3728 dBm and 25.4966% at tt). signoff writes an --at
+parameter into the header that a command bench includes first, and the combiner's own
+`.param comb_ra` further down replaced it, because ngspice keeps the last definition.
+Decks are not affected, since signoff also appends the parameter at their end.
+tools/ra_sweep.py now sets comb_ra and comb_a1 again after the circuit's includes and
+reads the tap resistors and the primary halves back from the trim run, so a sweep whose
+parameter did not reach the combiner fails.
+
 ## Open
 
 - The whole CI took 45.8, 52.0, 38.9 and 52.8 CPU-minutes in four runs of the
