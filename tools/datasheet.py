@@ -3,6 +3,7 @@
 import argparse
 import csv
 import hashlib
+import json
 import re
 import resource
 import subprocess
@@ -253,7 +254,6 @@ def extracted_core(folder):
 
 def run_inputs(report):
     """Inputs of a signoff run whose hash differs from this checkout's file."""
-    import json
     inputs = json.loads(read_log(report)).get("inputs", {})
     differ = []
     for name, digest in inputs.items():
@@ -278,7 +278,11 @@ def combiner_params():
 
 
 def tap_efficiency(ra, a1, params, rl=50.0, cells=2, a3=0.5):
-    """Efficiency of M series-combined transformers with a non-ideal tap, with a3 = a4 = 0.5."""
+    """Efficiency of M series-combined transformers whose taps carry ra, with a4 = 1 - a3.
+
+    Eqn. 4.19 of the MEng thesis on a one-watt CMOS RF power amplifier for 4G LTE with a
+    series-combining transformer (section 4.2).
+    """
     l1, l2 = params["comb_l1"], params["comb_l2"]
     r1 = 2 * np.pi * F0 * l1 / params["comb_q"]
     r2 = 2 * np.pi * F0 * l2 / params["comb_q"]
@@ -462,7 +466,7 @@ def ra_by_asymmetry(ra_rows):
 
 # Figures
 
-def plot_pa(spec):
+def plot_pa(spec, save):
     figure, axes = plt.subplots(1, 3, figsize=(11, 3.4), constrained_layout=True)
     for corner in CORNERS:
         pin, pout, pdc = pa_steps(spec / "pa" / corner)
@@ -482,11 +486,12 @@ def plot_pa(spec):
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
     axes[0].legend()
-    figure.savefig(DOC / "datasheet_pa.png", dpi=90)
+    if save:
+        figure.savefig(DOC / "datasheet_pa.png", dpi=90)
     plt.close(figure)
 
 
-def plot_stability(spec):
+def plot_stability(spec, save):
     figure, axes = plt.subplots(1, 3, figsize=(12, 3.4), constrained_layout=True)
     for corner in CORNERS:
         network = measure.read_touchstone(spec / "sp" / corner / "duitap.s2p")
@@ -506,11 +511,12 @@ def plot_stability(spec):
         axis.grid(alpha=0.3, which="both")
     axes[2].axvline(F0 / 1e9, color="grey", linewidth=0.8, linestyle=":")
     axes[0].legend(fontsize=8)
-    figure.savefig(DOC / "datasheet_stability.png", dpi=90)
+    if save:
+        figure.savefig(DOC / "datasheet_stability.png", dpi=90)
     plt.close(figure)
 
 
-def plot_uncal(held, calibrated):
+def plot_uncal(held, calibrated, save):
     figure, axis = plt.subplots(figsize=(7, 3.4), constrained_layout=True)
     generator = np.random.default_rng(1)
     for index, corner in enumerate(CORNERS):
@@ -528,11 +534,12 @@ def plot_uncal(held, calibrated):
     axis.set_ylabel("Cell current error against 490 x IREF (%)")
     axis.grid(alpha=0.3, axis="y")
     axis.legend(fontsize=7)
-    figure.savefig(DOC / "datasheet_uncal.png", dpi=90)
+    if save:
+        figure.savefig(DOC / "datasheet_uncal.png", dpi=90)
     plt.close(figure)
 
 
-def plot_ra(ra_rows, params):
+def plot_ra(ra_rows, params, save):
     figure, axes = plt.subplots(1, 2, figsize=(11, 3.4), constrained_layout=True)
     fine = np.linspace(0, 2, 41)
     for a1, rows in ra_by_asymmetry(ra_rows).items():
@@ -549,7 +556,8 @@ def plot_ra(ra_rows, params):
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
-    figure.savefig(DOC / "datasheet_ra.png", dpi=90)
+    if save:
+        figure.savefig(DOC / "datasheet_ra.png", dpi=90)
     plt.close(figure)
 
 
@@ -562,7 +570,7 @@ def fill(text, name, table):
     return pattern.sub(lambda found: found[1] + table + "\n" + found[2], text)
 
 
-def generate(folder, write):
+def generate(folder, write, commit=None):
     spec = folder / "duitap" / "spec"
     rows = read_rows("signoff/duitap.toml")
     values = read_values(spec / "values.csv", rows)
@@ -572,7 +580,7 @@ def generate(folder, write):
             if not extracted_core(spec / bench / corner):
                 raise SheetError(f"{spec / bench / corner} did not simulate the extracted pa_core")
     signoff_run = {"command": "make test",
-                   "commit": commit_of(folder)}
+                   "commit": commit or commit_of(folder)}
     differ = run_inputs(folder / "duitap" / "report.json")
     print(f"sign-off run of commit {signoff_run['commit']} in {folder}")
     if differ:
@@ -615,21 +623,23 @@ def generate(folder, write):
         print(f"\n{name}:\n{table}")
 
     # Figures
-    plot_pa(spec)
-    plot_stability(spec)
-    plot_uncal(held, calibrated)
-    plot_ra(ra_rows, params)
+    plot_pa(spec, write)
+    plot_stability(spec, write)
+    plot_uncal(held, calibrated, write)
+    plot_ra(ra_rows, params, write)
+    if not write:
+        print("\ndrew every figure; without --write nothing was written")
+        return
     print("\nwrote doc/datasheet_pa.png, doc/datasheet_stability.png, doc/datasheet_uncal.png, doc/datasheet_ra.png")
     for picture in ("model_am.png", "pa_core_layout.png"):
         if not (DOC / picture).is_file():
             print(f"note: doc/{picture} does not exist, so the datasheet shows no picture there")
 
-    if write:
-        text = read_log(SHEET)
-        for name, table in tables.items():
-            text = fill(text, name, table)
-        SHEET.write_text(text)
-        print(f"filled the tables of {SHEET.relative_to(ROOT)}")
+    text = read_log(SHEET)
+    for name, table in tables.items():
+        text = fill(text, name, table)
+    SHEET.write_text(text)
+    print(f"filled the tables of {SHEET.relative_to(ROOT)}")
 
 
 def main():
@@ -637,7 +647,9 @@ def main():
     commands = parser.add_subparsers(dest="mode", required=True)
     sheet = commands.add_parser("sheet", help="draw the figures and fill the tables from a signoff run")
     sheet.add_argument("folder", type=Path, help="build/signoff of a run of every configuration")
-    sheet.add_argument("--write", action="store_true", help="fill the tables of doc/datasheet.md")
+    sheet.add_argument("--write", action="store_true",
+                       help="write the figures and fill the tables of doc/datasheet.md")
+    sheet.add_argument("--commit", help="commit of the sign-off run, where its folder is not in its checkout")
     spread_run = commands.add_parser("uncal", help="run the uncal deck 84 times and write its table")
     spread_run.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args()
@@ -647,7 +659,7 @@ def main():
         else:
             if not args.folder.is_dir():
                 raise SheetError(f"{args.folder} is not a folder")
-            generate(args.folder.resolve(), args.write)
+            generate(args.folder.resolve(), args.write, args.commit)
     except (SheetError, measure.MeasureError) as error:
         sys.exit(f"datasheet: {error}")
 
