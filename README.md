@@ -23,12 +23,12 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 ## Results
 
 Every figure below comes from `signoff run signoff/duitap.toml` as `make test` and CI
-run it on commit 21f85d1. Every bench simulates the drawn power core as extracted
+run it on commit bc2ef3b. Every bench simulates the drawn power core as extracted
 (capacitance only, see Layout) together with the schematics of the other blocks and
 the passives. The corners are tt (1.8 V and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V,
 85 C), ss_cold (1.7 V and 1.14 V, -40 C) and ff_cold (1.9 V and 1.26 V, -40 C). The
-limits are the specification's, and rows marked open are listed with their reasons in
-signoff/pending.
+limits are the specification's. Every locked row is met. The stretch row on IM3 is not,
+and is printed with its figure.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
@@ -42,8 +42,13 @@ signoff/pending.
 | Gain at -15 dBm, whole circuit with its logic | 20.32 dB | 17.68 dB (ss_hot) | at least 15 dB | top |
 | Phase margin of the sensor's level-shifter loop | 120.5 deg | 98.5 deg (ss_cold) | at least 45 deg | loop |
 | S11 at 1.732 GHz (stretch) | -14.53 dB | -13.38 dB (ss_hot) | below -10 dB | sp |
-| IM3 at 10 dB back-off (stretch) | not built | | below -30 dBc | model |
-| Model against transistors on P1dB | not built | | within 0.5 dB | model |
+| IM3 at 10 dB back-off (stretch), model | -24.9 dBc | -22.4 dBc (ss_hot), not met | below -30 dBc | pa |
+| Model against transistors on P1dB | 0.08 dB | 0.15 dB (ff_cold) | within 0.5 dB | pa |
+| Logic bench failures (310 cases) | 0 | | 0 | logic |
+| Unknown outputs after reset | 0 | | 0 | logic |
+| Setup slack of the routed logic, slow and fast | 29.56 ns | | at least 0 | flow |
+| Hold slack of the routed logic, slow and fast | 0.126 ns | | at least 0 | flow |
+| Detailed-route violations | 0 | | 0 | flow |
 
 The project's own rows guard the fixes of its design review.
 
@@ -63,6 +68,8 @@ The project's own rows guard the fixes of its design review.
 | Cell hv peak at the P1dB step | 3.235 V | 3.385 V (ff_cold) | at most 3.6 V | pa |
 | Compare trip over target | 1.56% | 1.82% (ss_hot) | 0 to 3% | trip |
 | VDD_PA less the replica's hv drain at the trip | 0.225 V | 0.254 V (ss_hot) | at most 0.3 V | trip |
+| Logic bench failures on the routed netlist | 0 | | 0 | flow |
+| Unknown outputs after reset, routed netlist | 0 | | 0 | flow |
 
 The pa bench also prints the largest voltage across any two terminals of each kind of
 device at the drive step at or above P1dB, and at the step 3 dB above it. The second
@@ -108,13 +115,11 @@ bench and reset test, `make flow` takes the logic through OpenROAD into build/fl
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
 benches at the crossings of the ranges (outside CI). CI runs signoff with four jobs
 (`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
-23% more CPU time each than one alone. With eight jobs the CI of commit 21f85d1
-(`bash .ci/run` from a fresh clone with ../shared beside it) took 641 s of wall time
-and 43.0 CPU-minutes against its budget of 45, and gave the figures of the tables
-above. The CI of the commit before it, with the top bench still on Gear's rule, took
-650 s and 42.8 CPU-minutes. With four jobs the CI of commit 9382f51 took 839 s of wall
-time and 38.6 CPU-minutes, with the same figures, while other simulations shared the
-machine.
+23% more CPU time each than one alone. The CI of commit bc2ef3b (`bash .ci/run` from a
+fresh clone with ../shared beside it) took 1043 s of wall time and 45.6 CPU-minutes,
+against a budget of 60, and gave the figures of the tables above. Before the model, the
+logic's benches and the flow were added, the CI of commit 9382f51 took 839 s and 38.6
+CPU-minutes.
 
 ## Pins
 
@@ -193,7 +198,7 @@ doc/failures.md.
 | loop | command: trim search, then the level shifter's loop gain by double injection at the follower's gate of a renamed copy of the sensor | pm_deg, ugf_mhz, dc_gain_db |
 | core | deck (signoff/pa_core.toml): bias found by operating points, replica drain held where the sensor holds it | match_err_pct |
 | logic | command: Icarus self-checking bench of the SAR around a model of the analog loop (310 cases) and a reset test from an unknown power-up state | failures, x_outputs |
-| flow | command: the kit's OpenROAD flow on the calibration logic (flow/), OpenSTA at the slow and fast corners, and the logic bench on the routed netlist | setup_slack_ns, hold_slack_ns, route_violations, gate_failures |
+| flow | command: the kit's OpenROAD flow on the calibration logic (flow/), OpenSTA at the slow and fast corners, and the logic bench and reset test on the routed netlist | setup_slack_ns, hold_slack_ns, route_violations, gate_failures, gate_x_outputs |
 
 The command benches hold the code and strobe pins with DC sources, since the code does
 not change during their runs. duitap/measure.py turns the records into figures
@@ -249,7 +254,8 @@ of the layout typed as B+ (LVS fails).
 - doc/crossings.md: the figures at every crossing, from `make crossings`.
 - doc/model.md: the complex-baseband model, its table files and its long records, from
   `make model-records` and `make cal-spread`.
-- doc/datasheet.md: the datasheet, from `make datasheet`.
+- doc/datasheet.md: the datasheet for users of the IP, filled by `make datasheet` from a
+  sign-off run; `make uncal` and `make ra-sweep` make its two runs outside CI.
 - signoff/pending: every row not met and every part not yet built, with its reason.
 
 References are cited by title and section: the MEng thesis on a one-watt CMOS RF power
