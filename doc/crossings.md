@@ -5,8 +5,8 @@ ranges that the locked corners leave out. Each run is nominal (no mismatch sampl
 simulates the netlists that signoff/duitap.toml names, so the power core is extracted
 where it has a layout.
 
-Run by `make crossings` on 2026-12-21 03:51 UTC, commit 71e3d83.
-`signoff sim` exited with status 1; a figure outside its row's limit is marked MISS,
+Run by `make crossings` on 2026-12-21 07:54 UTC, commit b3a26b9.
+`signoff sim` exited with status 0; a figure outside its row's limit is marked MISS,
 and a run that printed nothing is marked FAILED.
 
 | Crossing | Process | Temp (C) | VDD (V) | VDD_PA (V) | R and C |
@@ -28,17 +28,17 @@ and a run that printed nothing is marked FAILED.
 
 | Crossing | iq_err_pct | code | cycles | rep_lv_drain_v | cell_lv_drain_v | sense_peak_v |
 |---|---|---|---|---|---|---|
-| sf_cold_low | 0.08454 | 18 | 42.91 | 0.7087 | 0.7123 | 1.023 |
+| sf_cold_low | 0.08465 | 18 | 42.91 | 0.7087 | 0.7123 | 1.023 |
 | sf_cold_high | 0.8193 | 13 | 42.91 | 0.8827 | 0.8861 | 1.123 |
-| sf_hot_low | 0.2631 | 15 | 42.91 | 0.721 | 0.7253 | 0.981 |
+| sf_hot_low | 0.2631 | 15 | 42.91 | 0.721 | 0.7253 | 0.9809 |
 | sf_hot_high | 1.491 | 11 | 42.91 | 0.8912 | 0.8953 | 1.075 |
 | fs_cold_low | 2.149 | 16 | 42.91 | 0.7681 | 0.7745 | 1.036 |
 | fs_cold_high | 0.9569 | 11 | 42.91 | 0.9436 | 0.9496 | 1.134 |
-| fs_hot_low | 0.7258 | 12 | 42.91 | 0.7809 | 0.7875 | 0.9848 |
+| fs_hot_low | 0.7257 | 12 | 42.91 | 0.7809 | 0.7875 | 0.9848 |
 | fs_hot_high | 1.632 | 8 | 42.91 | 0.9532 | 0.9592 | 1.071 |
-| ff_hot_low | 1.432 | 10 | 42.91 | 0.8133 | 0.8187 | 0.9667 |
-| ss_cold_high | 1.064 | 16 | 42.91 | 0.848 | 0.8522 | 1.14 |
-| ss_hot_bcs | 0.5493 | 18 | 42.91 | 0.6877 | 0.6929 | 0.9968 |
+| ff_hot_low | 1.432 | 10 | 42.91 | 0.8133 | 0.8187 | 0.9666 |
+| ss_cold_high | 1.063 | 16 | 42.91 | 0.848 | 0.8522 | 1.14 |
+| ss_hot_bcs | 0.5492 | 18 | 42.91 | 0.6877 | 0.6929 | 0.9967 |
 | ff_cold_wcs | 1.225 | 9 | 42.91 | 0.9774 | 0.982 | 1.114 |
 
 ## trip
@@ -79,18 +79,18 @@ and a run that printed nothing is marked FAILED.
 
 | Crossing | p1db_dbm | pae_p1db_pct | gain_bo10_db | vpk_lv_cell_v | vpk_lv_driver_v | vpk_hv_v |
 |---|---|---|---|---|---|---|
-| sf_cold_low | 17.2 | 26.97 | 21.64 | 1.127 | 1.37 | 3.082 |
-| sf_cold_high | 18.2 | 27.64 | 22.13 | 1.302 | 1.516 | 3.498 |
-| sf_hot_low | 16.65 | 23.9 | 17.74 | 1.188 | 1.417 | 2.979 |
-| sf_hot_high | 17.87 | 25.3 | 18.36 | 1.268 | 1.543 | 3.359 |
-| fs_cold_low | 17.01 | 26.08 | 21.82 | 1.128 | 1.362 | 3.094 |
-| fs_cold_high | 17.71 | 25.73 | 22.36 | 1.308 | 1.476 | 3.453 |
-| fs_hot_low | 16.72 | 23.89 | 18.13 | 1.109 | 1.391 | 2.974 |
-| fs_hot_high | 17.78 | 24.8 | 18.7 | 1.343 | 1.539 | 3.382 |
-| ff_hot_low | 16.22 | 22.91 | 18.07 | 1.152 | 1.373 | 3.001 |
-| ss_cold_high | 18.62 | 28.41 | 22.35 | 1.266 | 1.53 | 3.47 |
-| ss_hot_bcs | 16.06 | 23.07 | 17.06 | 1.14 | 1.385 | 2.966 |
-| ff_cold_wcs | 17.68 | 24.63 | 22.74 | 1.339 | 1.474 | 3.442 |
+| sf_cold_low | 17.09 | 26.63 | 21.71 | 1.128 | 1.371 | 3.085 |
+| sf_cold_high | 18.09 | 27.31 | 22.19 | 1.306 | 1.517 | 3.501 |
+| sf_hot_low | 16.55 | 23.64 | 17.79 | 1.125 | 1.391 | 2.944 |
+| sf_hot_high | 17.76 | 25.02 | 18.41 | 1.272 | 1.544 | 3.36 |
+| fs_cold_low | 16.89 | 25.71 | 21.89 | 1.131 | 1.363 | 3.096 |
+| fs_cold_high | 17.58 | 25.33 | 22.42 | 1.311 | 1.478 | 3.457 |
+| fs_hot_low | 16.59 | 23.56 | 18.19 | 1.112 | 1.392 | 2.974 |
+| fs_hot_high | 17.66 | 24.49 | 18.74 | 1.347 | 1.54 | 3.383 |
+| ff_hot_low | 16.1 | 22.59 | 18.13 | 1.154 | 1.374 | 3.002 |
+| ss_cold_high | 18.5 | 28.06 | 22.4 | 1.27 | 1.532 | 3.473 |
+| ss_hot_bcs | 15.94 | 22.77 | 17.12 | 1.084 | 1.361 | 2.924 |
+| ff_cold_wcs | 17.51 | 24.11 | 22.8 | 1.344 | 1.475 | 3.445 |
 
 ## Misses
 
