@@ -118,14 +118,10 @@ def record_run(what, command, cpu_s, wall_s):
     fields = ["run", "command", "commit", "cpu_min", "wall_min"]
     rows = []
     if RUNS.is_file():
-        with RUNS.open() as stream:
-            rows = [row for row in csv.DictReader(stream) if row["run"] != what]
+        rows = [row for row in read_csv(RUNS, "") if row["run"] != what]
     rows.append({"run": what, "command": command, "commit": commit_of(ROOT),
                  "cpu_min": f"{cpu_s / 60:.1f}", "wall_min": f"{wall_s / 60:.1f}"})
-    with RUNS.open("w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=fields)
-        writer.writeheader()
-        writer.writerows(rows)
+    write_csv(RUNS, fields, rows, "make uncal and make ra-sweep")
 
 
 def run_signoff(what, command):
@@ -170,20 +166,26 @@ def uncal(jobs):
             if round(row["code"]) != TT_CODE:
                 raise SheetError(f"{folder} held code {row['code']:g}, not {TT_CODE}")
             rows.append(row)
-    with UNCAL.open("w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=["corner", "sample", *UNCAL_FIGURES])
-        writer.writeheader()
-        writer.writerows(rows)
+    write_csv(UNCAL, ["corner", "sample", *UNCAL_FIGURES], rows, "make uncal")
     print(f"wrote {UNCAL.relative_to(ROOT)} with {len(rows)} runs")
 
 
 # Inputs of the datasheet
 
+def write_csv(path, fields, rows, generator):
+    """A table of runs, headed by the command that writes it."""
+    with path.open("w", newline="") as stream:
+        stream.write(f"# written by {generator} (tools/datasheet.py); do not edit\n")
+        writer = csv.DictWriter(stream, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
 def read_csv(path, what):
     if not path.is_file():
         raise SheetError(f"{path} does not exist; {what}")
     with path.open() as stream:
-        rows = list(csv.DictReader(stream))
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
     if not rows:
         raise SheetError(f"{path} has no rows")
     return rows

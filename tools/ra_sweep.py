@@ -1,7 +1,6 @@
 """PAE against the combiner's tap resistance"""
 
 import argparse
-import csv
 import os
 import re
 import sys
@@ -113,11 +112,8 @@ def sweep(jobs):
 
     # Write the table
     TABLE.parent.mkdir(parents=True, exist_ok=True)
-    with TABLE.open("w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=["comb_a1", "comb_ra_ohm", *FIGURES])
-        writer.writeheader()
-        for row in sorted(rows, key=lambda row: (-row["comb_a1"], row["comb_ra_ohm"])):
-            writer.writerow(row)
+    datasheet.write_csv(TABLE, ["comb_a1", "comb_ra_ohm", *FIGURES],
+                        sorted(rows, key=lambda row: (-row["comb_a1"], row["comb_ra_ohm"])), "make ra-sweep")
     print(f"wrote {TABLE.relative_to(ROOT)} with {len(rows)} runs")
 
 

@@ -117,9 +117,10 @@ benches at the crossings of the ranges (outside CI). CI runs signoff with four j
 (`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
 23% more CPU time each than one alone. The CI of commit bc2ef3b (`bash .ci/run` from a
 fresh clone with ../shared beside it) took 1043 s of wall time and 45.6 CPU-minutes,
-against a budget of 60, and gave the figures of the tables above. Before the model, the
-logic's benches and the flow were added, the CI of commit 9382f51 took 839 s and 38.6
-CPU-minutes.
+against a budget of 60, and gave the figures of the tables above. That of commit
+c4c6469, with the same netlists, took 1207 s and 50.2 CPU-minutes and gave the same
+figures. Before the model, the logic's benches and the flow were added, the CI of
+commit 9382f51 took 839 s and 38.6 CPU-minutes.
 
 ## Pins
 

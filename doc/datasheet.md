@@ -89,7 +89,7 @@ the sign-off (the DAC has 32 codes).
 ## Electrical characteristics
 
 <!-- table source_spec -->
-Source: sign-off run of commit bc2ef3b (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
+Source: sign-off run of commit c4c6469 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
 <!-- end source_spec -->
 
 Each corner column gives the nominal run, and for a row with mismatch samples the range
@@ -186,7 +186,7 @@ mark P1dB and the PAE there, as the bench found them.
 ![Output power, gain and PAE against available input power](datasheet_pa.png)
 
 <!-- table source_pa -->
-Source: pa bench of the sign-off run of commit bc2ef3b at each corner, extracted core, read from pa_steps.csv.
+Source: pa bench of the sign-off run of commit c4c6469 at each corner, extracted core, read from pa_steps.csv.
 <!-- end source_pa -->
 
 ## Stability
@@ -200,7 +200,7 @@ S11 is below -10 dB from 1.53 to 1.95 GHz at every corner.
 ![Rollett K, mu and S11](datasheet_stability.png)
 
 <!-- table source_sp -->
-Source: sp bench of the sign-off run of commit bc2ef3b at each corner (duitap.s2p), extracted core, quiescent.
+Source: sp bench of the sign-off run of commit c4c6469 at each corner (duitap.s2p), extracted core, quiescent.
 <!-- end source_sp -->
 
 ## Model against transistors
@@ -246,7 +246,7 @@ larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 ![Cell current error with the code held at 13 and after calibration](datasheet_uncal.png)
 
 <!-- table source_uncal -->
-Source: `make uncal` at commit 31d5d8c (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit bc2ef3b.
+Source: `make uncal` at commit 31d5d8c (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit c4c6469.
 <!-- end source_uncal -->
 
 Held at the tt code, the cells idle 10.7% low at ss_hot, 17.1% low at ss_cold and
@@ -337,7 +337,7 @@ README records the CPU time of the project's CI runs.
 <!-- table runs -->
 | Run | Command | Commit | CPU time | Wall time |
 |---|---|---|---|---|
-| Sign-off run (characteristics, curves, stability) | `make test` | bc2ef3b | in the README | |
+| Sign-off run (characteristics, curves, stability) | `make test` | c4c6469 | in the README | |
 | uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 2 --out build/sheet/uncal_nominal` | 31d5d8c | 0.5 min | 0.5 min |
 | uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 2 --out build/sheet/uncal_samples` | 31d5d8c | 2.2 min | 1.3 min |
 | R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 2 --out build/sheet/ra/a1_0.5` | 31d5d8c | 4.6 min | 2.9 min |
