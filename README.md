@@ -256,7 +256,8 @@ of the layout typed as B+ (LVS fails).
   `make model-records` and `make cal-spread`.
 - doc/datasheet.md: the datasheet for users of the IP, filled by `make datasheet` from a
   sign-off run; `make uncal` and `make ra-sweep` make its two runs outside CI.
-- signoff/pending: every row not met and every part not yet built, with its reason.
+- signoff/pending: every row not met and every part not yet built, with its reason. It
+  is empty, because every part is built and every locked row is met.
 
 References are cited by title and section: the MEng thesis on a one-watt CMOS RF power
 amplifier for 4G LTE with a series-combining transformer (sections 2.3.3 and 4.2), and
