@@ -25,6 +25,9 @@ def circuit(rf_off=True):
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{ROOT}/spice/duitap.sp"',
         f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
+        # The header's parameters again, after the circuit's own: ngspice keeps the last definition, so a
+        # parameter of signoff sim --at (comb_ra, say) would otherwise lose to the passives' default.
+        *header_params(),
         "Xdut rfin rfout vdd_pa vdd 0 iref code0 code1 code2 code3 code4 strobe cmp duitap_analog",
         f"Vpa vdd_pa 0 {VDD_PA}",
         f"Vdd vdd 0 {VDD}",
@@ -36,6 +39,12 @@ def circuit(rf_off=True):
     if rf_off:
         lines += ["Vrf rf_src 0 0", "Rsrc rf_src rfin 50", "Rload rfout 0 50"]
     return lines
+
+
+def header_params():
+    """The .param lines of the header that signoff writes for this run."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return [line for line in header.splitlines() if line.lower().startswith(".param")]
 
 
 def set_code(value):

@@ -34,14 +34,6 @@ def bench():
             sys.exit(f"SIGNOFF_{name.upper()} is not set; run with --at {name}=VALUE")
         values[name] = float(text)
 
-    # Set the parameters after the circuit's includes
-    # signoff writes --at parameters into the header, which comes before the
-    # combiner's own .param lines, and ngspice keeps the last definition.
-    circuit = benchkit.circuit
-
-    def circuit_with_tap(rf_off=True):
-        return [*circuit(rf_off), *(f".param {name} = {value:g}" for name, value in values.items())]
-
     # Read the tap resistors and primary halves back in the trim run
     trim_control = benchkit.trim_control
 
@@ -55,7 +47,6 @@ def bench():
         return lines
 
     # Run the transistor sweep alone, without the model's section sweep
-    benchkit.circuit = circuit_with_tap
     benchkit.trim_control = trim_control_with_readback
     sys.argv.append("--no-model")
     pa.main()

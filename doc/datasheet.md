@@ -262,11 +262,11 @@ divides the primary into a1 and 1 - a1 of its inductance (passives/combiner.sp,
 nominal R_A = 0.25 ohm and a1 = 0.5). The pa bench was run at tt with R_A from 0 to
 2 ohm, at a1 = 0.5 and at a1 = 0.46. The loss is PAE at P1dB at R_A = 0 less PAE at
 P1dB at each R_A, for the same a1. A command bench such as pa receives the parameters
-of `signoff sim --at` in its header, ahead of the combiner's own values, which ngspice
-then keeps. tools/ra_sweep.py therefore sets comb_ra and comb_a1 again after the
-circuit and reads the tap resistors and the primary halves back from the simulated
-combiner (column Tap read back). At R_A = 0 the tap holds the 1 uohm floor of the
-transformer model.
+of `signoff sim --at` in its header, ahead of the combiner's own values, so the
+benches' shared circuit repeats the header's parameters after its includes.
+tools/ra_sweep.py reads the tap resistors and the primary halves back from the
+simulated combiner (column Tap read back). At R_A = 0 the tap holds the 1 uohm floor
+of the transformer model.
 
 The closed form is Eqn. 4.19 of the MEng thesis on a one-watt CMOS RF power amplifier
 for 4G LTE with a series-combining transformer (section 4.2). It gives the efficiency

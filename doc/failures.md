@@ -439,9 +439,13 @@ figures of the nominal run (17.3728 dBm and 25.4966% at tt). signoff writes an -
 parameter into the header that a command bench includes first, and the combiner's own
 `.param comb_ra` further down replaced it, because ngspice keeps the last definition.
 Decks are not affected, since signoff also appends the parameter at their end.
-tools/ra_sweep.py now sets comb_ra and comb_a1 again after the circuit's includes and
-reads the tap resistors and the primary halves back from the trim run, so a sweep whose
-parameter did not reach the combiner fails.
+The command benches' shared circuit (benches/benchkit.py) now repeats the header's
+parameters after the circuit's includes, so an --at parameter reaches the passives of
+every command bench built on it. tools/ra_sweep.py reads the tap resistors and the
+primary halves back from the trim run, so a sweep whose parameter did not reach the
+combiner fails. The sweep's run at 2 ohm and a1 = 0.5 gave the same P1dB and PAE
+(16.59 dBm and 22.72%) with this as with its first, bench-local fix, and the pa bench
+at tt gave the figures of the sign-off (scratch runs with signoff sim).
 
 ## Open
 
