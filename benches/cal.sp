@@ -37,7 +37,7 @@ Rload rfout 0 50
 * keep trtol at 7
 * With any XSPICE device (the logic's bridges) ngspice cuts trtol from 7 to 1
 * for the whole circuit. Codes and currents come out the same to 0.0002% at
-* ff_cold with 20 samples, in 30% fewer iterations. The RF benches keep 1.
+* ff_cold with 20 samples, in 30% fewer iterations.
 .control
 set xtrtol=7
 .endc
@@ -72,7 +72,8 @@ set xtrtol=7
 .meas tran iq_err_pct param='100*max(abs(cell_a_ma/(490*iref_bench*1000) - 1), abs(cell_b_ma/(490*iref_bench*1000) - 1))'
 
 * a cell's current at the first two trial codes, for the spread of the DAC's base and step
-* Trial one (code 16) starts at the fifth clock edge and trial two (8 or 24) at the 13th.
+* Trial one (code 16) starts at the rising clock edge at tclk/2 + 5*tclk, trial two
+* (8 or 24) at tclk/2 + 13*tclk and trial three at tclk/2 + 21*tclk, with trel as above.
 .param t_trial2={tclk/2 + 13*tclk}
 .param t_trial3={tclk/2 + 21*tclk}
 .meas tran ia_p_trial1 avg i(l.xdut.xanalog.xroute_ap.lroute) from={t_trial2 - 2*tclk} to={t_trial2}

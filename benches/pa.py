@@ -47,20 +47,24 @@ PAIRS = {
 
 def envelope(amplitudes, settle=SETTLE):
     """A piecewise-linear envelope: each amplitude held for one step, with short ramps between steps."""
-    points, time = ["0 0"], 2e-9
-    for amplitude in amplitudes:
-        step = settle + WINDOW
-        points += [f"{time:.4e} {amplitude:.6e}", f"{time + step - 0.2e-9:.4e} {amplitude:.6e}"]
-        time += step
-    return " ".join(points), time
+    points = ["0 0"]
+    for index, amplitude in enumerate(amplitudes):
+        points += [f"{step_start(index, settle):.4e} {amplitude:.6e}",
+                   f"{step_start(index + 1, settle) - 0.2e-9:.4e} {amplitude:.6e}"]
+    return " ".join(points), step_start(len(amplitudes), settle)
 
 
 def node(name):
     return "0" if name == "0" else f"v(xdut.{name})"
 
 
+def step_start(index, settle=SETTLE):
+    return 2e-9 + index * (settle + WINDOW)
+
+
 def step_window(index, settle=SETTLE):
-    stop = 2e-9 + (index + 1) * (settle + WINDOW) - 0.2e-9
+    """The measuring window at the end of a step, ahead of the ramp to the next."""
+    stop = step_start(index + 1, settle) - 0.2e-9
     return stop - WINDOW, stop
 
 
@@ -126,7 +130,7 @@ def main():
 
     pin, pout, pdc = np.array(pin, float), np.array(pout), np.array(pdc)
     source, output, gate_a, gate_b = (np.array(phasors) for phasors in (source, output, gate_a, gate_b))
-    gate_swing = (abs(gate_a) + abs(gate_b)) / 2
+    gate_swing = abs(mean_gate(gate_a, gate_b))
     compression = measure.p1db(pin, pout, SMALL_SIGNAL_POINTS)
     pae = measure.pae_pct(1e-3 * 10 ** (pout / 10), 1e-3 * 10 ** (pin / 10), pdc)
     print(f"p1db_dbm = {compression.pout_dbm:.4f}")
@@ -164,13 +168,17 @@ def main():
     cells_a, cells_b, cells_out = cells_sweep(code, targets)
 
     # complex-baseband model of this corner
-    drive = model.Section.from_phasors(source, gate_swing * np.exp(1j * np.angle(gate_a)), "drive", benchkit.CORNER)
-    cells = model.Section.from_phasors((abs(cells_a) + abs(cells_b)) / 2 * np.exp(1j * np.angle(cells_a)),
-                                       cells_out, "cells", benchkit.CORNER)
+    drive = model.Section.from_phasors(source, mean_gate(gate_a, gate_b), "drive", benchkit.CORNER)
+    cells = model.Section.from_phasors(mean_gate(cells_a, cells_b), cells_out, "cells", benchkit.CORNER)
     model.write_table(benchkit.RUN_DIR / "section_drive.csv", drive)
     model.write_table(benchkit.RUN_DIR / "section_cells.csv", cells)
     for name, value in model.figures(drive, cells, compression.pout_dbm).items():
         print(f"{name} = {value:.4f}")
+
+
+def mean_gate(gate_a, gate_b):
+    """The cells' gate phasor: the mean of both cells' amplitudes, at cell A's phase."""
+    return (abs(gate_a) + abs(gate_b)) / 2 * np.exp(1j * np.angle(gate_a))
 
 
 def cells_sweep(code, gate_amplitudes):
@@ -223,7 +231,7 @@ def step_at(time, pin, level):
     index = int(np.searchsorted(pin, level - 1e-9))
     if index >= len(pin):
         sys.exit(f"the sweep ends at {pin[-1]:+.1f} dBm of drive, below {level:+.2f} dBm")
-    start = step_window(index)[1] + 0.2e-9 - STEP
+    start = step_start(index)
     return (time >= start) & (time <= start + STEP)
 
 
