@@ -1,6 +1,5 @@
 """Flow bench readers"""
 
-import importlib.util
 import json
 import re
 import shutil
@@ -10,19 +9,14 @@ from types import SimpleNamespace
 
 import pytest
 
+from benchload import load_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 DESIGN = Path("ihp-sg13g2", "duitap_cal", "base")
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-flow = load_bench()
+flow = load_bench("flow")
 
 
 def completed(command, stdout, returncode=0):

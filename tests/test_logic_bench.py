@@ -1,6 +1,5 @@
 """Logic bench readers"""
 
-import importlib.util
 import io
 import re
 import subprocess
@@ -10,20 +9,15 @@ from types import SimpleNamespace
 
 import pytest
 
+from benchload import load_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
 PASS_FIGURES = {"cases": "266", "aborted_searches": "31", "checks": "1843", "worst_done_cycles": "43.000",
                 "failures": "0"}
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-logic = load_bench()
+logic = load_bench("logic")
 
 
 class FakeVvp:
