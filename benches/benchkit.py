@@ -47,18 +47,19 @@ def header_params():
     return [line for line in header.splitlines() if line.lower().startswith(".param")]
 
 
-def set_code(value):
-    """Control lines that put a code on the code pins."""
-    return [f"alter Vcode{bit} dc = {VDD if value >> bit & 1 else 0}" for bit in range(5)]
+def set_code(value, vdd=VDD):
+    """Control lines that put a code, or a control variable's value, on the code pins."""
+    if isinstance(value, str):
+        return [f"alter Vcode{bit} dc = {vdd} * (floor({value} / {2**bit}) % 2)" for bit in range(5)]
+    return [f"alter Vcode{bit} dc = {vdd if value >> bit & 1 else 0}" for bit in range(5)]
 
 
-def trim_control():
+def trim_control(prefix="xdut."):
     """The SAR in DC: each trial bit is kept while the compare node stays above its reference."""
-    lines = ["let code = 0", "let weight = 16", "while weight >= 1", "let trial = code + weight"]
-    for bit in range(5):
-        lines.append(f"alter Vcode{bit} dc = {VDD} * (floor(trial / {2**bit}) % 2)")
-    lines += ["op", "if v(xdut.sense) > v(xdut.sense_ref)", "let code = trial", "end",
-              "let weight = weight / 2", "end", 'echo "trim_code = $&code"']
+    lines = ["let code = 0", "let weight = 16", "while weight >= 1", "let trial = code + weight",
+             *set_code("trial"),
+             "op", f"if v({prefix}sense) > v({prefix}sense_ref)", "let code = trial", "end",
+             "let weight = weight / 2", "end", 'echo "trim_code = $&code"']
     return lines
 
 

@@ -3,12 +3,16 @@ duitap power core: cell quiescent current against four times the replica's
 .include ../spice/pa_core.sp
 
 * device under test
-Xcore ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n idac rep vdd_pa 0 pa_core
+Xcore ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n vg ibias rep vdd_pa 0 pa_core
 
-* supply and bias current into the diode, metered
+* supply and bias current into the cascoded diode, metered
 Vpa vdd_pa 0 {vdd_pa}
-Ibias 0 ibias 200u
-Vmeter_bias ibias idac 0
+Ibias 0 ibias_in 200u
+Vmeter_bias ibias_in ibias 0
+
+* the gate bias loop as a level shift from the stack's drain to VG, as the DAC's driver closes it
+Eshift vg shift ibias 0 1
+Vshift shift 0 -0.6
 
 * gate feeds from VG through half an interstage secondary each (2.5 ohm at DC)
 Rfeed_ap vg_a ga_p 2.5

@@ -1,4 +1,4 @@
-"""Loop gain of the replica mirror's level shifter at the calibration bias"""
+"""Loop gains of the replica mirror's level shifter and of the gate-bias loop at the calibration bias"""
 
 import os
 import re
@@ -6,74 +6,81 @@ import sys
 
 import benchkit
 
-BREAK = "sensor_loop_break"
+# each loop is broken at a gate: the sensor's ahead of its follower, and the bias loop ahead of the bias
+# diode, where the Miller capacitor's own path from VG is inside the loop too
+LOOPS = {
+    "sensor": ("sensor", r"vdd_pa\s+rep\s+\S+\s+\S+\s+sg13_hv_nmos", 2),
+    "bias": ("pa_core", r"\S+\s+vg\s+vss\s+vss\s+sg13_lv_nmos\s.*\bng=6\b", 2),
+}
 
 
-def broken_sensor(netlist):
-    """The sensor as simulated, renamed, with a 0 V injection source ahead of the follower's gate."""
-    found = re.search(r"(?ims)^\.subckt\s+sensor\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", netlist)
+def instance(cell):
+    """The fields of the one instance of a block in the analog part."""
+    found = [line.split() for line in benchkit.analog_body() if line.split()[-1].lower() == cell]
+    if len(found) != 1:
+        sys.exit(f"expected one instance of {cell} in duitap_analog, found {len(found)}")
+    return found[0]
+
+
+def broken(netlist, loop):
+    """A block as simulated, renamed, with a 0 V injection source ahead of one device's gate."""
+    cell, device, gate = LOOPS[loop]
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", netlist)
     if not found:
-        sys.exit("the netlist has no sensor subcircuit")
+        sys.exit(f"the netlist has no {cell} subcircuit")
     ports, body = found[1], found[2]
 
-    # find the follower: the hv NMOS with its drain on vdd_pa and its gate on rep
+    # find the one device whose gate the loop is broken at
     lines = body.split("\n")
-    followers = [index for index, line in enumerate(lines)
-                 if re.match(r"(?i)^x\S+\s+vdd_pa\s+rep\s+\S+\s+\S+\s+sg13_hv_nmos\b", line.strip())]
-    if len(followers) != 1:
-        sys.exit(f"expected one follower from rep in the sensor, found {len(followers)}")
-    follower = lines[followers[0]].split()
-    follower[2] = "follower_gate"
-    lines[followers[0]] = " ".join(follower)
-    lines.insert(followers[0], "Vloop follower_gate rep 0")
-    return [f".subckt {BREAK} {ports}", *lines, f".ends {BREAK}"]
+    matches = [index for index, line in enumerate(lines) if re.match(rf"(?i)^x\S+\s+{device}\b", line.strip())]
+    if len(matches) != 1:
+        sys.exit(f"expected one device of the {loop} loop in {cell}, found {len(matches)}")
+    fields = lines[matches[0]].split()
+    node = fields[gate]
+    fields[gate] = "loop_gate"
+    lines[matches[0]] = " ".join(fields)
+    lines.insert(matches[0], f"Vloop loop_gate {node} 0")
+    # an inner net is probed through the instance, a port by its net at the top
+    ports = ports.split()
+    if node in ports:
+        node = instance(cell)[1 + ports.index(node)]
+    else:
+        node = f"{instance(cell)[0].lower()}.{node}"
+    return [f".subckt {cell}_{loop}_break {' '.join(ports)}", *lines, f".ends {cell}_{loop}_break"], node
 
 
 def circuit():
-    """pa_core, the DAC, the broken sensor and the comparator, each on its real load."""
-    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
-             *broken_sensor(open(os.environ["SIGNOFF_NETLIST"]).read()),
-             "Xcore vg_a vg_a vg_b vg_b vg_a vg_b vdd_pa vdd_pa vdd_pa vdd_pa idac rep vdd_pa 0 pa_core",
-             "Xdac code0 code1 code2 code3 code4 iref idac vdd 0 dac",
-             f"Xsensor rep iref sense sense_ref vdd_pa vdd 0 {BREAK}",
-             "Xcomp sense sense_ref strobe cmp vdd 0 comp",
-             "Xbuffer_strobe strobe strobe_in vdd 0 sg13g2_buf_4",
-             "Vstrobe strobe_in 0 0",
-             "Iloop 0 xsensor.follower_gate dc 0 ac 0",
-             f"Vpa vdd_pa 0 {benchkit.VDD_PA}",
-             f"Vdd vdd 0 {benchkit.VDD}",
-             "Iref 0 iref 20u",
-             "Riref iref 0 5meg"]
-    for bit in range(5):
-        lines += [f"Xbuffer{bit} code{bit} code_in{bit} vdd 0 sg13g2_buf_2", f"Vcode{bit} code_in{bit} 0 0"]
+    """The analog part on its real loads, with both loops' blocks broken; every injection starts at zero."""
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+    lines = [line for line in benchkit.circuit() if not line.startswith("Xdut ")]
+    for loop, (cell, _, _) in LOOPS.items():
+        lines += broken(netlist, loop)[0]
+        lines.append(f"Iloop_{loop} 0 {instance(cell)[0].lower()}.loop_gate dc 0 ac 0")
+    for line in benchkit.analog_body():
+        fields = line.split()
+        cell = next((cell for cell, _, _ in LOOPS.values() if fields[-1].lower() == cell), None)
+        lines.append(" ".join(fields[:-1] + [f"{cell}_{loop}_break" for loop in LOOPS if LOOPS[loop][0] == cell])
+                     if cell else line)
     return lines
 
 
-def control():
-    """Trim as the SAR does, then Middlebrook's double injection at the follower gate."""
+def loop_control(loop, node):
+    """Middlebrook's double injection at the broken gate, then the margin at the last unity crossing."""
+    name = instance(LOOPS[loop][0])[0].lower()
+    source, gate, prefix = f"v.{name}.vloop", f"{name}.loop_gate", "" if loop == "sensor" else f"{loop}_"
     return [
-        "save v(sense) v(sense_ref) v(rep) v(xsensor.follower_gate) i(v.xsensor.vloop)",
-
-        # find the calibrated code
-        "let code = 0", "let weight = 16", "while weight >= 1", "let trial = code + weight",
-        *(f"alter vcode{bit} dc = {benchkit.VDD} * (floor(trial / {2**bit}) % 2)" for bit in range(5)),
-        "op", "if v(sense) > v(sense_ref)", "let code = trial", "end", "let weight = weight / 2", "end",
-        *(f"alter vcode{bit} dc = {benchkit.VDD} * (floor(code / {2**bit}) % 2)" for bit in range(5)),
-        'echo "code = $&code"',
-
-        # inject a voltage in series with the follower gate
-        "alter v.xsensor.vloop acmag = 1",
+        # inject a voltage in series with the gate
+        f"alter {source} acmag = 1",
         "ac dec 40 10k 10g",
-        "let ratio_v = -v(rep)/v(xsensor.follower_gate)",
+        f"let ratio_v = -v({node})/v({gate})",
         "set voltage_plot = $curplot",
 
-        # inject a current into the follower gate
-        "alter v.xsensor.vloop acmag = 0",
-        "alter iloop acmag = 1",
+        # inject a current into the gate
+        f"alter {source} acmag = 0",
+        f"alter iloop_{loop} acmag = 1",
         "ac dec 40 10k 10g",
-        "let ratio_i = i(v.xsensor.vloop)/(1 - i(v.xsensor.vloop))",
+        f"alter iloop_{loop} acmag = 0",
+        f"let ratio_i = i({source})/(1 - i({source}))",
 
         # combine both into the loop gain
         "let gain = ({$voltage_plot}.ratio_v*ratio_i - 1)/({$voltage_plot}.ratio_v + ratio_i + 2)",
@@ -81,36 +88,42 @@ def control():
         "let phase = 180/pi*cph(gain)",
         "let dc_gain_db = gain_db[0]",
         "let peak_gain_db = vecmax(gain_db)",
-        'echo "dc_gain_db = $&dc_gain_db"',
-        'echo "peak_gain_db = $&peak_gain_db"',
+        f'echo "{prefix}dc_gain_db = $&dc_gain_db"',
+        f'echo "{prefix}peak_gain_db = $&peak_gain_db"',
 
-        # take the margin at the last unity crossing
-        # Where the mirror input runs in triode (sf) the loop gain stays below 1 at
-        # every frequency. Such a loop cannot ring, and pm_deg is printed as 180.
+        # A loop whose gain stays below 1 at every frequency cannot ring, and its margin is printed as 180.
+        # The sensor's does where its mirror input runs in triode (sf).
         "if peak_gain_db > 0",
         "meas ac unity when gain_db=0 fall=last",
         "meas ac phase_unity find phase at=unity",
         "let pm_deg = 180 + phase_unity",
         "let ugf_mhz = unity/1e6",
-        'echo "pm_deg = $&pm_deg"',
-        'echo "ugf_mhz = $&ugf_mhz"',
+        f'echo "{prefix}pm_deg = $&pm_deg"',
+        f'echo "{prefix}ugf_mhz = $&ugf_mhz"',
         "else",
-        'echo "pm_deg = 180"',
+        f'echo "{prefix}pm_deg = 180"',
         "end",
     ]
 
 
 def main():
-    text = benchkit.run("loop", [*circuit(), ".control", *control(), ".endc"])
-    print(f"code = {benchkit.value(text, 'code'):.0f}")
-    peak = benchkit.value(text, "peak_gain_db")
-    print(f"dc_gain_db = {benchkit.value(text, 'dc_gain_db'):.4f}")
-    print(f"peak_gain_db = {peak:.4f}")
-    print(f"pm_deg = {benchkit.value(text, 'pm_deg'):.4f}")
-    if peak > 0:
-        print(f"ugf_mhz = {benchkit.value(text, 'ugf_mhz'):.4f}")
-    else:
-        print(f"loop gain stays below 0 dB (peak {peak:.2f} dB), so pm_deg is printed as 180", file=sys.stderr)
+    netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
+    control = [*benchkit.trim_control(prefix=""), *benchkit.set_code("code")]
+    for loop in LOOPS:
+        control += loop_control(loop, broken(netlist, loop)[1])
+    text = benchkit.run("loop", [*circuit(), ".control", *control, ".endc"])
+    print(f"code = {benchkit.value(text, 'trim_code'):.0f}")
+    for loop in LOOPS:
+        prefix = "" if loop == "sensor" else f"{loop}_"
+        peak = benchkit.value(text, f"{prefix}peak_gain_db")
+        print(f"{prefix}dc_gain_db = {benchkit.value(text, f'{prefix}dc_gain_db'):.4f}")
+        print(f"{prefix}peak_gain_db = {peak:.4f}")
+        print(f"{prefix}pm_deg = {benchkit.value(text, f'{prefix}pm_deg'):.4f}")
+        if peak > 0:
+            print(f"{prefix}ugf_mhz = {benchkit.value(text, f'{prefix}ugf_mhz'):.4f}")
+        else:
+            print(f"the {loop} loop's gain stays below 0 dB (peak {peak:.2f} dB), so its margin is printed as 180",
+                  file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -6,13 +6,13 @@ duitap sensor trip point against the cell target
 .param iref_bench=20u
 .param itarget={490*iref_bench/4}
 
-* IREF diode in the DAC, code 16
-Xdac 0 0 0 0 code4 iref idac vdd 0 dac
+* IREF diode pair in the DAC, code 16, its bias loop held open at the stack's level
+Xdac 0 0 0 0 code4 iref nref ibias vg vdd_pa vdd 0 dac
 Vcode code4 0 {vdd}
-Vidac idac 0 0.6
+Vibias ibias 0 {vdd_pa - 0.55}
 
 * sensor, with the replica current swept into rep
-Xsensor rep iref sense sense_ref vdd_pa vdd 0 sensor
+Xsensor rep nref sense sense_ref vdd_pa vdd 0 sensor
 Vmeter rep rep_in 0
 Ireplica rep_in 0 {itarget}
 

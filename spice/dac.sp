@@ -1,44 +1,55 @@
 * duitap bias current DAC
 
-.subckt dac code0 code1 code2 code3 code4 iref idac vdd vss
-* IREF diode: also the gate of every IREF mirror in the sensor
-XMNI iref iref vss vss sg13_lv_nmos w=8u l=4u ng=4
-XMNM pref iref vss vss sg13_lv_nmos w=8u l=4u ng=4
+.subckt dac code0 code1 code2 code3 code4 iref nref ibias vg vdd_pa vdd vss
+* IREF diode pair
+* The lower diode (nref) is the gate of every IREF mirror, the sensor's and the
+* driver's too. The upper one gives the sinks' cascode its gate, so that the
+* sinks sit at the diode's own VDS whatever VDD does.
+XMNT iref iref nref vss sg13_lv_nmos w=4u l=0.5u ng=1              ; the cascode's density at code 16
+XMNI nref nref vss vss sg13_lv_nmos w=8u l=4u ng=4
 
-* PMOS reference: 8 fingers carry IREF, 2.5 uA a finger
-XMPR pref pref vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+* base: 26 fingers at the diode's density, 130 uA
+XMNB sink nref vss vss sg13_lv_nmos w=52u l=4u ng=26
 
-* base: 40 fingers, 100 uA
-* This puts the 6-finger bias diode at code 13 at tt, 21 at ss_cold and 9 at
-* ff_cold. Its mismatch against the replica moves the code by up to 6 either way.
-XMPB idac pref vdd vdd sg13_lv_pmos w=80u l=1u ng=40
-
-* binary sources: 2, 4, 8, 16 and 32 fingers, 5 uA LSB
-XMP0 s0 pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XMP1 s1 pref vdd vdd sg13_lv_pmos w=8u l=1u ng=4
-XMP2 s2 pref vdd vdd sg13_lv_pmos w=16u l=1u ng=8
-XMP3 s3 pref vdd vdd sg13_lv_pmos w=32u l=1u ng=16
-XMP4 s4 pref vdd vdd sg13_lv_pmos w=64u l=1u ng=32
+* binary sinks: 1, 2, 4, 8 and 16 fingers, 5 uA LSB
+XMN0 s0 nref vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMN1 s1 nref vss vss sg13_lv_nmos w=4u l=4u ng=2
+XMN2 s2 nref vss vss sg13_lv_nmos w=8u l=4u ng=4
+XMN3 s3 nref vss vss sg13_lv_nmos w=16u l=4u ng=8
+XMN4 s4 nref vss vss sg13_lv_nmos w=32u l=4u ng=16
 
 * switches, on with the code bit high
-XMS0 idac nb0 s0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMS1 idac nb1 s1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMS2 idac nb2 s2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMS3 idac nb3 s3 vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMS4 idac nb4 s4 vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XMS0 sink code0 s0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMS1 sink code1 s1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMS2 sink code2 s2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMS3 sink code3 s3 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMS4 sink code4 s4 vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* code inverters
-XMI0P nb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMI0N nb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI1P nb1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMI1N nb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI2P nb2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMI2N nb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI3P nb3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMI3N nb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI4P nb4 code4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMI4N nb4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* cascode of the sinks
+XMK compare iref sink vss sg13_lv_nmos w=40u l=0.5u ng=8
 
-* wire load estimate on the output run to the bias diode
-Cwire idac vss 30f
+* bias loop: the diode stack's current against the DAC's on the compare node
+* The stack's own PMOS diode puts ibias one VSG below VDD_PA, so the diode's
+* cascode keeps its VDS as VDD_PA moves. XMPG runs at the mirror's density,
+* which holds compare at ibias and the copy exact.
+XMPD ibias ibias vdd_pa vdd_pa sg13_lv_pmos w=128u l=1u ng=16
+XMPM compare ibias vdd_pa vdd_pa sg13_lv_pmos w=128u l=1u ng=16
+
+* VG driver: common source against a 10 x IREF sink
+* The hv cascode keeps the lv device within 0.9 V at VDD_PA = 1.9 V.
+XMPG drive compare vdd_pa vdd_pa sg13_lv_pmos w=128u l=1u ng=16
+XMPGC vg vss drive drive sg13_hv_pmos w=40u l=0.45u ng=8
+XMVS vg nref vss vss sg13_lv_nmos w=80u l=4u ng=40
+
+* Miller compensation with its zero
+* Two plates of 12.7 pF in all put the loop's unity gain near 20 MHz, below the
+* poles of the mirror gates and of the cell gates behind R_iso. The 520 ohm
+* zero gives 63 to 77 degrees and 11.5 dB of gain margin over the corners.
+XCM1 vg miller cap_cmim w=65u l=65u
+XCM2 vg miller cap_cmim w=65u l=65u
+XRZ miller compare vss rppd w=2u l=4u b=0
+
+* wire load estimates on the runs to the core
+Cwire_ibias ibias vss 30f
+Cwire_vg vg vss 30f
 .ends dac

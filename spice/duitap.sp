@@ -14,9 +14,9 @@
 * analog part: RF chain, bias, replica sensor and comparator
 .subckt duitap_analog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 strobe cmp
 Xbalun rfin gin_p gin_n vg_drv vss balun
-Xdrv gin_p gin_n dout_p dout_n vg_drv iref vdd vss drv
+Xdrv gin_p gin_n dout_p dout_n vg_drv nref vdd vss drv
 Xinter dout_p dout_n vdd ga_p ga_n vg_a gb_p gb_n vg_b vss interstage
-Xcore ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n idac rep vdd_pa vss pa_core
+Xcore ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n vg ibias rep vdd_pa vss pa_core
 
 * wire estimates: 300 um of TopMetal1 to each cell gate, 300 um of Metal5 from each tap
 CWAP ga_p vss 30f
@@ -39,8 +39,8 @@ CWRBP pb_p vss 15f
 CWRBN pb_n vss 15f
 Xcombiner pa_p pa_n pb_p pb_n vdd_pa rfout vss combiner
 
-Xdac code0 code1 code2 code3 code4 iref idac vdd vss dac
-Xsensor rep iref sense sense_ref vdd_pa vdd vss sensor
+Xdac code0 code1 code2 code3 code4 iref nref ibias vg vdd_pa vdd vss dac
+Xsensor rep nref sense sense_ref vdd_pa vdd vss sensor
 Xcomp sense sense_ref strobe cmp vdd vss comp
 .ends duitap_analog
 

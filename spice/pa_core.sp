@@ -38,7 +38,7 @@ XCN_N d_p cg_n cap_cmim w=12.8u l=12.8u
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution
-.subckt pa_core ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n idac rep vdd_pa vss
+.subckt pa_core ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n vg ibias rep vdd_pa vss
 XA ga_p ga_n da_p da_n vcas vss pcell
 XB gb_p gb_n db_p db_n vcas vss pcell
 
@@ -48,18 +48,22 @@ XB gb_p gb_n db_p db_n vcas vss pcell
 * replica: two 35-finger units, 1:4 of a cell
 * With one unit its length offset alone set the calibrated cells 2.5% off at
 * 1 sigma; two units average it.
-XMRCS1 rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
-XMRCS2 rep_m idac vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMRCS1 rep_m vg vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+XMRCS2 rep_m vg vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMRCG1 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 XMRCG2 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 
-* bias diode: 6 fingers, so the calibrated code stays near the middle of the DAC
-XMD idac idac vss vss sg13_lv_nmos w=18u l=0.13u ng=6
+* bias diode: 6 fingers under a cascode of the cells' own density
+* Its lv drain then sits where the cells' and the replica's do, one hv VGS
+* below vcas, so the ratio holds over temperature and VDD_PA. The DAC's
+* driver closes the loop from ibias back to vg.
+XMD dm vg vss vss sg13_lv_nmos w=18u l=0.13u ng=6
+XMDC ibias vcas dm vss sg13_hv_nmos w=36u l=0.45u ng=6
 
 * VG bypass and gate feeds
-XCVG idac vss cap_cmim w=40u l=40u
-XRISOA idac vg_a vss rppd w=1u l=8u b=0
-XRISOB idac vg_b vss rppd w=1u l=8u b=0
+XCVG vg vss cap_cmim w=40u l=40u
+XRISOA vg vg_a vss rppd w=1u l=8u b=0
+XRISOB vg vg_b vss rppd w=1u l=8u b=0
 
 * cascode gate: RF ground through the bypass, fed from VDD_PA
 * The bypass is sized for the second-harmonic current of all four cascodes, because
