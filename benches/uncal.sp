@@ -3,7 +3,7 @@ duitap cell current with the code held
 .include ../spice/duitap.sp
 
 .param iref_bench=20u
-.param code_held=13
+.param code_held=16
 .param tstop=200n
 
 * held logic outputs

@@ -32,7 +32,7 @@ UNCAL_OUT = ROOT / "build" / "sheet"
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SAMPLES = 20
-TT_CODE = 13
+TT_CODE = 16
 TARGET_MA = 490 * 20e-3
 F0 = 1.732e9
 K_BAND = (0.1e9, 6e9)
@@ -418,7 +418,7 @@ def held_errors(uncal_rows):
 
 
 def uncal_table(held, calibrated, uncal_rows, values):
-    lines = ["| Corner | Held at 13, nominal | Held, 20 samples | Held, sigma "
+    lines = ["| Corner | Held at 16, nominal | Held, 20 samples | Held, sigma "
              "| Calibrated, nominal | Calibrated, 20 samples | Calibrated, sigma |",
              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -522,7 +522,7 @@ def plot_uncal(held, calibrated, save):
     figure, axis = plt.subplots(figsize=(7, 3.4), constrained_layout=True)
     generator = np.random.default_rng(1)
     for index, corner in enumerate(CORNERS):
-        for offset, errors, color, label in ((-0.17, held, "tab:red", "code held at 13"),
+        for offset, errors, color, label in ((-0.17, held, "tab:red", "code held at 16"),
                                              (0.17, calibrated, "tab:blue", "calibrated")):
             nominal, samples = errors[corner]
             jitter = generator.uniform(-0.07, 0.07, len(samples))

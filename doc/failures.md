@@ -447,6 +447,48 @@ combiner fails. The sweep's run at 2 ohm and a1 = 0.5 gave the same P1dB and PAE
 (16.59 dBm and 22.72%) with this as with its first, bench-local fix, and the pa bench
 at tt gave the figures of the sign-off (scratch runs with signoff sim).
 
+## Held bias drifted with temperature and supply
+
+With the code held after calibration, the cells moved +5.3% at 85 C, -2.8% at
+-40 C and -3.4% at VDD_PA = 1.7 V at tt, because the bias diode's lv drain sat at
+VG (0.52 V) while the cells' sat near 0.83 V under a cascode gate that follows
+VDD_PA. Three bias circuits were tried with the hold bench on the schematic.
+
+- The diode got an hv cascode on the cells' cascode gate, an lv NMOS follower
+  from its drain drove VG, and the DAC's PMOS sources on VDD were folded into
+  VDD_PA by an lv NMOS and an hv PMOS mirror. The held error still moved from
+  -6.4% to +5.8% at tt. The follower put the cascode's drain at 0.93 V, 0.1 V
+  above its source, so the cascode ran in triode, and the DAC's PMOS sources
+  (L = 1 um at 0.6 V of VSD) moved 3% for 60 mV of VDD.
+- The DAC became lv NMOS sinks at the IREF diode's density, cascoded, feeding
+  an lv PMOS mirror on VDD_PA. A cascode gate on VDD left the sinks' VDS
+  following VDD (1.5% for 0.1 V even at L = 4 um), so the cascode now takes its
+  gate from a second diode stacked on the IREF diode. The drift fell to -0.9%
+  and +0.8% at tt, but the follower's fixed level shift left either the PMOS
+  output (0.35 V of VSD at ss) or the diode's cascode (0.13 V of VDS at
+  ff_cold, VDD_PA = 1.9 V) at the edge of triode, +2.6% at ss_hot. The window
+  for the cascode's drain moves with VDD_PA, which a level shift from VG cannot
+  follow.
+- The diode stack now draws its current from its own lv PMOS diode on VDD_PA,
+  so its drain sits one VSG below VDD_PA and the cascode keeps about 0.4 V. A
+  1:1 PMOS copy meets the DAC's cascoded sinks at the compare node, and an lv
+  PMOS at the mirror's density drives VG from it, which holds the compare node
+  within 6 mV of the mirror input. The held drift is at most 0.7% over the box
+  at the four corners (hold bench, nominal runs on the schematic).
+
+## Bias loop margin read from a broken Miller path
+
+The bias loop's first margin was 378 degrees, with its phase rising from the
+dominant pole. Broken at the VG driver's gate, the Miller capacitor still
+joined VG to the compare node, so the opened circuit held a loop of its own
+(VG, the diode, the mirror, the capacitor) and a pole in the right half plane.
+The loop bench now breaks the loop at the bias diode's gate, where that path is
+inside the loop. The first compensation (3.75 pF and 520 ohm) then gave 29
+degrees at 54 MHz. With 12.7 pF, a 200 uA driver and the same 520 ohm the loop
+crosses near 20 MHz with 63 to 77 degrees over the corners. A 1 kohm zero
+flattened the gain above the crossing and moved it to 96 MHz at ss_cold (53
+degrees), where the phase of the cell gates behind R_iso falls fast.
+
 ## Open
 
 - The whole CI took 45.8, 52.0, 38.9 and 52.8 CPU-minutes in four runs of the
