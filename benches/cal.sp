@@ -46,7 +46,7 @@ set xtrtol=7
 .tran 2n {tstop} 0 10n
 .save v(done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.xanalog.sense)
 + i(vpa) i(vdd) v(xdut.xanalog.xcore.rep_m) v(xdut.xanalog.xcore.xa.m_p) v(xdut.xanalog.xcore.dm)
-+ v(xdut.xanalog.xdac.sink) v(xdut.xanalog.xdac.compare) v(xdut.xanalog.xdac.drive) v(xdut.xanalog.ibias)
++ v(xdut.xanalog.xdac.sink) v(xdut.xanalog.xdac.guard) v(xdut.xanalog.xdac.drive) v(xdut.xanalog.ibias)
 + i(l.xdut.xanalog.xroute_ap.lroute) i(l.xdut.xanalog.xroute_an.lroute)
 + i(l.xdut.xanalog.xroute_bp.lroute) i(l.xdut.xanalog.xroute_bn.lroute)
 
@@ -94,12 +94,12 @@ set xtrtol=7
 .meas tran pq_mw param='-1000*(ipa*vdd_pa + idd*vdd)'
 
 * headroom of the bias: the DAC's sinks, their cascode, the VG driver and the bias diode's cascode
-.meas tran dac_v avg v(xdut.xanalog.xdac.sink) from={tstop - 50n} to={tstop}
-.meas tran compare_v avg v(xdut.xanalog.xdac.compare) from={tstop - 50n} to={tstop}
+.meas tran dac_v avg v(xdut.xanalog.xdac.s4) from={tstop - 50n} to={tstop}
+.meas tran guard_v avg v(xdut.xanalog.xdac.guard) from={tstop - 50n} to={tstop}
 .meas tran drive_v avg v(xdut.xanalog.xdac.drive) from={tstop - 50n} to={tstop}
 .meas tran ibias_v avg v(xdut.xanalog.ibias) from={tstop - 50n} to={tstop}
 .meas tran diode_lv_drain_v avg v(xdut.xanalog.xcore.dm) from={tstop - 50n} to={tstop}
-.meas tran sink_cascode_v param='compare_v - dac_v'
+.meas tran sink_cascode_v param='guard_v - dac_v'
 .meas tran driver_v param='vdd_pa - drive_v'
 .meas tran diode_cascode_v param='ibias_v - diode_lv_drain_v'
 

@@ -22,8 +22,8 @@ CELL_B = "-(i(l.xdut.xroute_bp.lroute) + i(l.xdut.xroute_bn.lroute))"
 # voltage across each device whose headroom the bias needs: the DAC's base source, the fold's cascode and
 # its output, and the bias diode's cascode
 HEADROOM = {
-    "dac": "v(xdut.xdac.sink)",
-    "sink_cascode": "v(xdut.xdac.compare) - v(xdut.xdac.sink)",
+    "dac": "v(xdut.xdac.s4)",
+    "sink_cascode": "v(xdut.xdac.guard) - v(xdut.xdac.sink)",
     "driver": "v(vdd_pa) - v(xdut.xdac.drive)",
     "diode_cascode": "v(xdut.ibias) - v(xdut.xcore.dm)",
 }

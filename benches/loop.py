@@ -1,10 +1,15 @@
 """Loop gains of the replica mirror's level shifter and of the gate-bias loop at the calibration bias"""
 
+import itertools
 import os
 import re
 import sys
 
+import numpy as np
+
 import benchkit
+import pa
+from duitap import measure
 
 # each loop is broken at a gate: the sensor's ahead of its follower, and the bias loop ahead of the bias
 # diode, where the Miller capacitor's own path from VG is inside the loop too
@@ -64,10 +69,10 @@ def circuit():
     return lines
 
 
-def loop_control(loop, node):
+def loop_control(loop, node, prefix):
     """Middlebrook's double injection at the broken gate, then the margin at the last unity crossing."""
     name = instance(LOOPS[loop][0])[0].lower()
-    source, gate, prefix = f"v.{name}.vloop", f"{name}.loop_gate", "" if loop == "sensor" else f"{loop}_"
+    source, gate = f"v.{name}.vloop", f"{name}.loop_gate"
     return [
         # inject a voltage in series with the gate
         f"alter {source} acmag = 1",
@@ -106,24 +111,92 @@ def loop_control(loop, node):
     ]
 
 
+# the bias loop is also read at both ends of the DAC, where the diode's transconductance is least and most
+BIAS_CODES = {"bias_": "code", "bias_code0_": 0, "bias_code31_": 31}
+
+# start-up from all nodes at zero, with the supplies and IREF ramped in RAMP and the code held at zero as in reset
+RAMP = 20e-9
+STARTUP = 1.5e-6
+SETTLE_MV = 1.0
+
+
+def startup_pairs(netlist):
+    """Terminal pairs of every lv device of the DAC, and of the bias diode, the replica and the cells' lv devices."""
+    found = re.search(r"(?ims)^\.subckt\s+dac\s+([^\n]*)\n(.*?)^\.ends", netlist)
+    if not found:
+        sys.exit("the netlist has no dac subcircuit")
+    ports, nets = found[1].split(), instance("dac")[1:-1]
+    pairs = set()
+    for line in found[2].split("\n"):
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5].startswith("sg13_lv_"):
+            terminals = {nets[ports.index(net)] if net in ports else f"xdac.{net}" for net in fields[1:5]}
+            pairs |= {tuple(sorted(pair)) for pair in itertools.combinations(terminals, 2)}
+    pairs |= {("0", "vg"), ("0", "xcore.dm"), ("vg", "xcore.dm"), ("vg", "xcore.rep_m")}
+    pairs |= {tuple(sorted(pair)) for pair in pa.PAIRS["lv_cell"]}
+    return sorted(pairs)
+
+
+def startup(netlist):
+    """Power-up transient; returns the largest lv terminal voltage, the peak and final VG and VG's settling time."""
+    ramped = {"Vpa": f"Vpa vdd_pa 0 pwl(0 0 {RAMP:g} {benchkit.VDD_PA})",
+              "Vdd": f"Vdd vdd 0 pwl(0 0 {RAMP:g} {benchkit.VDD})",
+              "Iref": f"Iref 0 iref pwl(0 0 {RAMP:g} 20u)"}
+    lines = [ramped.get(line.split()[0] if line.strip() else "", line) for line in circuit()]
+    pairs = startup_pairs(netlist)
+    nodes = sorted({node for pair in pairs for node in pair} - {"0"})
+    vectors = [f"v({node})" for node in nodes]
+    benchkit.run("startup", [*lines, ".control", f"save {' '.join(vectors)}", f"tran 0.5n {STARTUP:g} 0 2n uic",
+                             "set wr_singlescale", "set wr_vecnames", f"wrdata startup.txt {' '.join(vectors)}",
+                             ".endc"])
+    record = measure.read_wrdata(benchkit.RUN_DIR / "startup.txt", vectors)
+    wave = {node: record[f"v({node})"] for node in nodes} | {"0": 0.0}
+    peaks = sorted(((np.max(np.abs(wave[a] - wave[b])), (a, b)) for a, b in pairs), reverse=True)
+    for volts, (a, b) in peaks[:5]:
+        print(f"start-up: {volts:.3f} V across {a} and {b}", file=sys.stderr)
+    peak, worst = peaks[0]
+    vg = wave["vg"]
+    outside = np.nonzero(np.abs(vg - vg[-1]) > SETTLE_MV * 1e-3)[0]
+    settle = record["time"][outside[-1]] if len(outside) else 0.0
+    return peak, worst, float(np.max(vg)), float(vg[-1]), settle
+
+
 def main():
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-    control = [*benchkit.trim_control(prefix=""), *benchkit.set_code("code")]
-    for loop in LOOPS:
-        control += loop_control(loop, broken(netlist, loop)[1])
+    control = [*benchkit.trim_control(prefix=""), *benchkit.set_code("code"),
+               *loop_control("sensor", broken(netlist, "sensor")[1], "")]
+    for prefix, code in BIAS_CODES.items():
+        control += [*benchkit.set_code(code), *loop_control("bias", broken(netlist, "bias")[1], prefix)]
+
+    # VG at code zero, where the start-up transient must end
+    control += [*benchkit.set_code(0), "op", 'echo "vg_code0 = $&v(vg)"']
     text = benchkit.run("loop", [*circuit(), ".control", *control, ".endc"])
     print(f"code = {benchkit.value(text, 'trim_code'):.0f}")
-    for loop in LOOPS:
-        prefix = "" if loop == "sensor" else f"{loop}_"
+
+    margins = {}
+    for prefix in ("", *BIAS_CODES):
         peak = benchkit.value(text, f"{prefix}peak_gain_db")
+        margins[prefix] = benchkit.value(text, f"{prefix}pm_deg")
         print(f"{prefix}dc_gain_db = {benchkit.value(text, f'{prefix}dc_gain_db'):.4f}")
         print(f"{prefix}peak_gain_db = {peak:.4f}")
-        print(f"{prefix}pm_deg = {benchkit.value(text, f'{prefix}pm_deg'):.4f}")
         if peak > 0:
             print(f"{prefix}ugf_mhz = {benchkit.value(text, f'{prefix}ugf_mhz'):.4f}")
         else:
-            print(f"the {loop} loop's gain stays below 0 dB (peak {peak:.2f} dB), so its margin is printed as 180",
-                  file=sys.stderr)
+            print(f"the {prefix or 'sensor_'}loop's gain stays below 0 dB (peak {peak:.2f} dB), so its margin "
+                  "is printed as 180", file=sys.stderr)
+        if prefix != "bias_":
+            print(f"{prefix}pm_deg = {margins[prefix]:.4f}")
+    print(f"bias_cal_pm_deg = {margins['bias_']:.4f}")
+    print(f"bias_pm_deg = {min(margins[prefix] for prefix in BIAS_CODES):.4f}")
+
+    # start-up
+    peak, worst, vg_peak, vg_final, settle = startup(netlist)
+    vg_code0 = benchkit.value(text, "vg_code0")
+    print(f"start-up: largest lv terminal voltage {peak:.3f} V across {worst[0]} and {worst[1]}", file=sys.stderr)
+    print(f"startup_lv_peak_v = {peak:.4f}")
+    print(f"startup_vg_peak_v = {vg_peak:.4f}")
+    print(f"startup_vg_err_mv = {abs(vg_final - vg_code0) * 1e3:.4f}")
+    print(f"startup_settle_ns = {settle * 1e9:.2f}")
 
 
 if __name__ == "__main__":

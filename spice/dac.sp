@@ -19,14 +19,20 @@ XMN3 s3 nref vss vss sg13_lv_nmos w=16u l=4u ng=8
 XMN4 s4 nref vss vss sg13_lv_nmos w=32u l=4u ng=16
 
 * switches, on with the code bit high
+* Each is scaled with its bit, so its drop stays near 10 mV at VDD = 1.14 V
+* and the switched sinks keep the base's VDS as VDD moves.
 XMS0 sink code0 s0 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMS1 sink code1 s1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMS2 sink code2 s2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMS3 sink code3 s3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMS4 sink code4 s4 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMS1 sink code1 s1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMS2 sink code2 s2 vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMS3 sink code3 s3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMS4 sink code4 s4 vss sg13_lv_nmos w=16u l=0.13u ng=8
 
-* cascode of the sinks
-XMK compare iref sink vss sg13_lv_nmos w=40u l=0.5u ng=8
+* cascode of the sinks, and an hv guard above it
+* Below about 1.5 V of VDD_PA the bias loop cannot close, so VG runs up and the
+* diode then pulls the compare node to VDD_PA for some 100 ns at power-up. The
+* guard's gate on VDD_PA keeps the lv cascode's drain near 1.1 V.
+XMK guard iref sink vss sg13_lv_nmos w=40u l=0.5u ng=8
+XMKG compare vdd_pa guard vss sg13_hv_nmos w=120u l=0.45u ng=24
 
 * bias loop: the diode stack's current against the DAC's on the compare node
 * The stack's own PMOS diode puts ibias one VSG below VDD_PA, so the diode's
@@ -40,6 +46,13 @@ XMPM compare ibias vdd_pa vdd_pa sg13_lv_pmos w=128u l=1u ng=16
 XMPG drive compare vdd_pa vdd_pa sg13_lv_pmos w=128u l=1u ng=16
 XMPGC vg vss drive drive sg13_hv_pmos w=40u l=0.45u ng=8
 XMVS vg nref vss vss sg13_lv_nmos w=80u l=4u ng=40
+
+* VG clamp for start-up
+* Until vcas has come up the diode cannot conduct, and the loop drives VG
+* towards VDD_PA. Two stacked diodes hold it near 1 V and pass only leakage,
+* which the loop supplies, at the 0.4 to 0.65 V of operation.
+XMCL1 vg vg clamp vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMCL2 clamp clamp vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * Miller compensation with its zero
 * Two plates of 12.7 pF in all put the loop's unity gain near 20 MHz, below the
