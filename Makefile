@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include Makefile.cosim
 
-.PHONY: all venv layout netlist layout-picture top cal pa sp pytest signoff test crossings uncal ra-sweep datasheet clean
+.PHONY: all venv layout netlist layout-picture top cal pa sp rugged pytest signoff test crossings uncal ra-sweep datasheet clean
 
 all: cosim netlist
 
@@ -41,7 +41,7 @@ top: cosim venv netlist
 	$(SIGNOFF) sim signoff/duitap.toml top --corner tt
 
 # one bench at tt while designing
-cal pa sp: cosim venv netlist
+cal pa sp rugged: cosim venv netlist
 	$(SIGNOFF) sim signoff/duitap.toml $@ --corner tt --samples 0
 
 # calibration logic: self-checking bench and reset test in Icarus
@@ -82,6 +82,11 @@ uncal: cosim venv netlist
 
 ra-sweep: venv netlist
 	$(PYTHON) tools/ra_sweep.py -j $(JOBS)
+
+# the rugged bench 3 dB past the P1dB input at the four corners, outside CI; writes doc/datasheet_rugged.csv
+.PHONY: rugged-overdrive
+rugged-overdrive: venv netlist
+	$(PYTHON) tools/rugged_overdrive.py -j $(JOBS)
 
 # figures and tables of doc/datasheet.md from the sign-off run in SIGNOFF_RUN
 SIGNOFF_RUN ?= build/signoff

@@ -115,6 +115,33 @@ def fundamental(t, v, f0, t_start, t_stop):
 
     The last whole periods of f0 that fit inside [t_start, t_stop] are used.
     """
+    grid, samples = _whole_periods(t, v, f0, t_start, t_stop)
+    return 2.0 / len(grid) * np.sum(samples * np.exp(-2j * np.pi * f0 * grid))
+
+
+def harmonic_residual_db(t, v, f0, t_start, t_stop, harmonics):
+    """Power left in v(t) once its mean and its first `harmonics` harmonics of f0 are taken out.
+
+    Given in dB against the fundamental's power, over the last whole periods of f0 inside
+    [t_start, t_stop]. Anything that is no harmonic (an oscillation, a settling tail) stays in.
+    """
+    if not 1 <= harmonics < RESAMPLE_POINTS // 2:
+        raise MeasureError(f"harmonics must be from 1 to {RESAMPLE_POINTS // 2 - 1}, got {harmonics}")
+    grid, samples = _whole_periods(t, v, f0, t_start, t_stop)
+    periods = len(grid) // RESAMPLE_POINTS
+
+    # Zero the mean and the harmonics, whose bins are whole multiples of the period count
+    spectrum = np.fft.rfft(samples)
+    first = np.abs(spectrum[periods]) * 2 / len(grid)
+    if not first > 1e-9 * np.max(np.abs(samples)):
+        raise MeasureError("the record has no fundamental to refer the residual to")
+    spectrum[0:(harmonics + 1) * periods:periods] = 0
+    residual = np.fft.irfft(spectrum, len(grid))
+    return float(10 * np.log10(max(np.mean(residual ** 2) / (first ** 2 / 2), 1e-30)))
+
+
+def _whole_periods(t, v, f0, t_start, t_stop):
+    """v(t) resampled evenly over the last whole periods of f0 inside [t_start, t_stop]."""
     t = _vector(t, "time")
     v = _vector(v, "record")
     if len(t) != len(v) or len(t) < 4:
@@ -152,10 +179,9 @@ def fundamental(t, v, f0, t_start, t_stop):
         raise MeasureError(
             f"record step of {steps.max():.3g} s exceeds 1/8 of the period of {f0:.6g} Hz")
 
-    # Resample onto whole periods and correlate
+    # Resample onto whole periods
     grid = t_begin + np.arange(periods * RESAMPLE_POINTS) * (period / RESAMPLE_POINTS)
-    samples = CubicSpline(t_near, v_near)(grid)
-    return 2.0 / len(grid) * np.sum(samples * np.exp(-2j * np.pi * f0 * grid))
+    return grid, CubicSpline(t_near, v_near)(grid)
 
 
 # Power and efficiency

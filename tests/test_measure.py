@@ -170,6 +170,49 @@ def test_fundamental_rejects_bad_windows():
         measure.fundamental(coarse, np.cos(2 * np.pi * F0 * coarse), F0, 0, coarse[-1])
 
 
+def test_harmonic_residual_of_a_known_spur():
+    period = 1 / F0
+    t = sweep_record(periods=22, seed=5)
+    omega = 2 * np.pi * F0
+    harmonics = (0.3 + 1.3 * np.cos(omega * t + 0.7) + 0.4 * np.cos(2 * omega * t - 1.1)
+                 + 0.2 * np.cos(3 * omega * t + 2.0))
+
+    # Twenty periods, so a line at 1.25 f0 falls on a bin of its own
+    spur = 0.13 * np.cos(1.25 * omega * t + 0.3)
+    clean = measure.harmonic_residual_db(t, harmonics, F0, 1.5 * period, 21.5 * period, 7)
+    found = measure.harmonic_residual_db(t, harmonics + spur, F0, 1.5 * period, 21.5 * period, 7)
+    print(f"residual {clean:.1f} dB clean, {found:.3f} dB with the spur")
+    assert clean < -60
+    assert found == pytest.approx(20 * np.log10(0.13 / 1.3), abs=0.05)
+
+
+def test_harmonic_residual_keeps_harmonics_past_the_count():
+    period = 1 / F0
+    t = sweep_record(periods=12, seed=7)
+    omega = 2 * np.pi * F0
+    v = np.cos(omega * t) + 0.2 * np.cos(4 * omega * t)
+
+    # 0.2 of the fundamental's amplitude is -13.98 dB
+    assert measure.harmonic_residual_db(t, v, F0, period, 11 * period, 3) == pytest.approx(-13.98, abs=0.05)
+    assert measure.harmonic_residual_db(t, v, F0, period, 11 * period, 4) < -60
+
+
+def test_harmonic_residual_rejects_bad_records():
+    period = 1 / F0
+    t = sweep_record()
+    v = np.cos(2 * np.pi * F0 * t)
+    with pytest.raises(MeasureError, match="harmonics must be"):
+        measure.harmonic_residual_db(t, v, F0, period, 11 * period, 0)
+    with pytest.raises(MeasureError, match="no fundamental"):
+        measure.harmonic_residual_db(t, np.full(len(t), 0.7), F0, period, 11 * period, 7)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.harmonic_residual_db(t, v, F0, 5 * period, 20 * period, 7)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.harmonic_residual_db(t, np.where(t > 5 * period, np.nan, v), F0, period, 11 * period, 7)
+    with pytest.raises(MeasureError, match="same length"):
+        measure.harmonic_residual_db(t, v[:-1], F0, period, 11 * period, 7)
+
+
 # Power and efficiency
 
 def test_pae_of_known_source_and_supply():

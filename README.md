@@ -195,6 +195,7 @@ doc/failures.md.
 | top | deck: reset, calibration, then RF at -15 dBm available | gain_db, idle output power and drain swing during calibration |
 | pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, model_p1db_dbm, model_err_db, model_im3_dbc |
 | sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
+| rugged | command: trim search, the pa bench's stepped sweep into 50 ohm to just past compression, then a 30 ns transient at that P1dB input into each of eight phases of a 3:1 load (a resistor to ground, which is also RFOUT's DC path, in parallel with an inductor or a capacitor), measured over its last 17 cycles. `RUGGED_OVERDRIVE_DB` (or `--overdrive-db`) raises the drive, and `make rugged-overdrive` runs it 3 dB higher at the four corners into doc/datasheet_rugged.csv. At 30 ns the residual still holds the bias network's settling, so only a figure well above -35 dB points to an oscillation | rugged_lv_v (cells and driver), rugged_lv_cell_v, rugged_lv_driver_v, rugged_hv_v and the phase of each, rugged_residual_db (output left after its mean and first seven harmonics, against the fundamental) |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
 | loop | command: trim search, then the level shifter's loop gain by double injection at the follower's gate of a renamed copy of the sensor | pm_deg, ugf_mhz, dc_gain_db |
 | core | deck (signoff/pa_core.toml): bias found by operating points, replica drain held where the sensor holds it | match_err_pct |
