@@ -468,3 +468,9 @@ at tt gave the figures of the sign-off (scratch runs with signoff sim).
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
+- Driven 3 dB above the P1dB input into a 3:1 load, the cells' lv devices reach
+  1.71 V at ff_cold (load phase 45 degrees), the driver's 1.61 V at ff_cold and tt,
+  and the hv cascodes 3.63 V at ff_cold (315 degrees). These are above the 1.6 V and
+  3.6 V that rugged_lv and rugged_hv hold at the P1dB input, and below the lv
+  devices' 2.0 V breakdown. No row judges that drive. The figures of every corner are
+  in doc/datasheet_rugged.csv (`make rugged-overdrive`).
