@@ -16,7 +16,7 @@ Z0 = 50.0
 VSWR = 3.0
 PHASES_DEG = list(range(0, 360, 45))
 
-# each load's transient: a ramp to full drive, then measured over its last whole cycles
+# ramp each load's drive up, then measure over the last whole cycles
 RAMP = 2e-9
 STOP = 30e-9
 WINDOW_PERIODS = 17
@@ -117,7 +117,7 @@ def p1db_input(code):
     record = pa.run_sweep("sweep", circuit, code, ["v(rfout)"], pa.sweep_control(stop))
     time = record["time"]
 
-    # fundamental of each step that the sweep reached
+    # measure each step that the sweep reached
     pin, pout = [], []
     for index, level in enumerate(pa.LEVELS_DBM):
         start, stop_step = pa.step_window(index)
@@ -152,7 +152,7 @@ def phase_run(code, drive_dbm, phase):
     figures = {kind: peak_voltage(record, pairs, inside) for kind, pairs in pa.PAIRS.items()}
     figures["residual"] = measure.harmonic_residual_db(time, record["v(rfout)"], F0, start, STOP, HARMONICS)
 
-    # delivered power and supply, for the log
+    # log the delivered power and the supply
     output = measure.fundamental(time, record["v(rfout)"], F0, start, STOP)
     delivered = abs(output) ** 2 / 2 / load.resistance
     supply = -(record["i(vpa)"] * benchkit.VDD_PA + record["i(vdd)"] * benchkit.VDD)
@@ -175,13 +175,13 @@ def main():
     try:
         code = benchkit.trim()
 
-        # P1dB input into 50 ohm at this corner
+        # find the P1dB input into 50 ohm
         compression = p1db_input(code)
         drive_dbm = compression.pin_dbm + options.overdrive_db
         print(f"P1dB {compression.pout_dbm:.2f} dBm at {compression.pin_dbm:.2f} dBm in; "
               f"each load is driven at {drive_dbm:.2f} dBm", file=sys.stderr)
 
-        # each phase of the load
+        # run each phase of the load
         by_phase = {phase: phase_run(code, drive_dbm, phase) for phase in PHASES_DEG}
         figures = {kind: worst({phase: run[kind] for phase, run in by_phase.items()})
                    for kind in ("lv_cell", "lv_driver", "hv", "residual")}
