@@ -57,21 +57,23 @@ def main():
     if [int(index) for index, _ in plots] != list(range(len(CASES))) or len({plot for _, plot in plots}) != len(CASES):
         sys.exit(f"expected {len(CASES)} operating points of their own, got {plots}")
 
-    errors, headroom = [], {name: [] for name in HEADROOM}
+    errors, headroom = {"a": [], "b": []}, {name: [] for name in HEADROOM}
     for index, (temp, vdd_pa, vdd) in enumerate(CASES):
-        cells = [benchkit.value(text, f"cell_{cell}_{index}") for cell in "ab"]
-        worst = max((cell / TARGET_MA - 1) * 100 for cell in cells), min((cell / TARGET_MA - 1) * 100 for cell in cells)
-        errors.append(max(worst, key=abs))
+        for cell in errors:
+            errors[cell].append((benchkit.value(text, f"cell_{cell}_{index}") / TARGET_MA - 1) * 100)
         for name in HEADROOM:
             headroom[name].append(benchkit.value(text, f"{name}_{index}"))
         where = "corner" if temp is None else f"{temp:+d} C, {vdd_pa} V, {vdd} V"
-        print(f"{where}: cells {cells[0]:.4f} and {cells[1]:.4f} mA, error {errors[-1]:+.2f}%", file=sys.stderr)
+        print(f"{where}: cell errors {errors['a'][-1]:+.2f}% and {errors['b'][-1]:+.2f}%", file=sys.stderr)
 
+    # each cell's error at the corner, its drift over the box, and its worst
     print(f"code = {benchkit.value(text, 'trim_code'):.0f}")
-    print(f"corner_err_pct = {errors[0]:.4f}")
-    print(f"drift_low_pct = {min(errors[1:]) - errors[0]:.4f}")
-    print(f"drift_high_pct = {max(errors[1:]) - errors[0]:.4f}")
-    print(f"hold_err_pct = {max(abs(error) for error in errors):.4f}")
+    for cell, found in errors.items():
+        print(f"corner_{cell}_pct = {found[0]:.4f}")
+        print(f"drift_{cell}_low_pct = {min(found[1:]) - found[0]:.4f}")
+        print(f"drift_{cell}_high_pct = {max(found[1:]) - found[0]:.4f}")
+        print(f"hold_{cell}_pct = {max(found, key=abs):.4f}")
+    print(f"hold_err_pct = {max(abs(error) for found in errors.values() for error in found):.4f}")
     for name, volts in headroom.items():
         print(f"{name}_v = {min(volts):.4f}")
 

@@ -403,3 +403,149 @@ one reviewer given only the specification and the changed plan.
        it. The 0.15 nH drain-route estimates are kept; 31 um of TopMetal2 adds
        about 0.03 nH.
      - rows kfactor and the mode rows
+
+Review of the signed-off landing
+--------------------------------
+
+The signed-off landing was read again from its netlists, benches and layout
+script for what its rows could not see, with runs outside CI for each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With the code held after calibration the cells moved +5.3% at 85 C,
+       -2.8% at -40 C and -3.4% at VDD_PA = 1.7 V (tt code 13), and +7.1% at
+       85 C with the code found at ss and -40 C. With a calibrated spread of
+       up to 6.7% a part leaves the 10% window. The bias diode's lv drain sat
+       at VG (0.52 V), the cells' near 0.83 V under a cascode gate that
+       follows VDD_PA.
+     - serious
+     - The diode has an hv cascode of the cells' finger on their cascode
+       gate, so its lv drain sits where theirs does. Its current is compared
+       with the DAC's in the VDD_PA domain, and the loop drives VG (the
+       cascoded bias below). The DAC is made of NMOS sinks at the IREF diode's
+       density, with a cascode from a second diode stacked on the IREF diode,
+       so VDD does not reach it. Two earlier circuits drifted by up to 6% and
+       2.6% (doc/failures.md).
+     - row hold_iq; the hold and cal benches print the headroom of the sinks,
+       their cascode, the VG driver and the diode's cascode
+   * - S2
+     - At P1dB at tt the cells average about 93 mA, about 6 mA a unit and
+       0.33 mA an inner strip, on 0.16 um of Metal1 with Via1 over only part
+       of each finger: 1.4 to 1.75 times the 1 mA/um limit of the kit's
+       technology LEF, about twice 3 dB above P1dB.
+     - serious
+     - EM_FIX
+     - row em_ratio at every corner
+   * - S3
+     - The core's matching row ran without mismatch.
+     - serious
+     - The nominal row keeps its 1% for the systematic error, and a second
+       row judges the same figure over 20 samples at each corner against
+       6%, the replica's share of the window once half an LSB and the
+       sensor's 2% are taken out. The replica's two units against a cell's
+       eight differ by about 2% sigma in length offset alone.
+     - rows core_match and core_match_mismatch
+   * - S4
+     - Nothing ran the IP into a mismatched load. Into 3:1 at eight phases at
+       the P1dB drive the peaks at ff_cold were 1.49 V on a cell's lv device,
+       1.51 V on the driver's and 3.43 V on an hv drain.
+     - minor
+     - The rugged bench finds the corner's P1dB input into 50 ohm and runs a
+       30 ns transient into each phase. The overdrive figures 3 dB higher
+       (1.71, 1.61 and 3.63 V at ff_cold) go to the datasheet, and no row
+       judges them.
+     - rows rugged_lv and rugged_hv at ff_cold; make rugged-overdrive
+   * - S5
+     - The drain-route estimate of 0.1 ohm is about a fifth of the drawn
+       route's resistance.
+     - minor
+     - DROUTE_FIX
+     - passives/droute.sp; rows p1db and pae
+
+Review of the cascoded bias
+---------------------------
+
+The cascoded bias (the diode's cascode, the NMOS-sink DAC with its stacked
+IREF diode, and the loop on VDD_PA) was given, with the specification alone,
+to one reviewer before it was drawn. The reviewer worked from the kit's device
+models and hand analysis. Figures in the fix column come from the schematic of
+every block but the extracted core unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - At power-up the diode conducts only once the cascode gate line has
+       risen, so the loop drives VG towards VDD_PA through the driver's hv
+       cascode and puts up to 1.9 V on the lv gates of the diode, the replica
+       and the cells. A power-up transient also showed the compare node at
+       VDD_PA for about 100 ns, 1.79 V on the drain of the sinks' lv
+       cascode.
+     - serious
+     - Two stacked lv diodes clamp VG near 1.2 V and pass only leakage,
+       inside the loop, at the 0.4 to 0.65 V of operation. An hv guard with
+       its gate on VDD_PA sits above the sinks' cascode. The loop bench runs
+       a 1.5 us power-up from zero with 20 ns ramps of both supplies and
+       IREF: at most 1.48 V on any lv device (ff_cold), VG settled within
+       1 mV in 350 to 490 ns.
+     - rows bias_startup_peak and bias_startup
+   * - B2
+     - The IREF diode was stated as 8 um. Drawn as one 8 um finger, a 2 um
+       sink finger would give 3.7 to 4.3 uA instead of 5 uA, code 16 would
+       give 155 to 181 uA instead of 210 uA, and the held DAC current would
+       move 9 to 12% from -40 to 85 C.
+     - none
+     - The IREF diode is four 2 um fingers at L = 4 um, the finger of every
+       mirror from it. The DC search gives code 16 at all four corners.
+     - hold bench ``code``; row cal_code
+   * - B3
+     - The DAC's switches were not sized. At 1 um the MSB switch drops 0.28 V
+       at ss and -40 C with VDD at 1.14 V and 0.2 V at 1.26 V, which moves the
+       cells 1.1% between the VDD ends.
+     - minor
+     - The switches are 1, 2, 4, 8 and 16 um with their bits. The benches
+       print the MSB sink's VDS.
+     - hold bench ``dac_v``; row hold_iq
+   * - B4
+     - The plan left the diode's own branch out of the power budget; the
+       three VDD_PA branches take about 1.1 mW.
+     - minor
+     - The quiescent power is taken from the cal bench's transient.
+     - row pq
+   * - B5
+     - The IREF pin sits at 0.76 to 0.98 V, where it sat near 0.47 V, so a
+       reference source on VDD keeps only about 0.16 V.
+     - minor
+     - The pin's voltage is stated in the README's and the datasheet's pin
+       tables.
+     - README and datasheet
+   * - B6
+     - The kit draws an unscaled 2 nm length offset per device, so the
+       replica-to-cell error that calibration cannot remove is about 3.3%
+       sigma, and the worst held error of 7.3% (schematic) leaves little
+       margin against 10%.
+     - minor
+     - Every cell side and the replica are instantiated per drawn unit, as
+       the layout draws them. The held error is judged in all 84 runs.
+     - rows hold_iq, iq_cal and core_match_mismatch
+   * - B7
+     - The loop's margin was read at the calibrated code only, while the
+       diode's transconductance moves by about 25% between codes 0 and 31.
+     - minor
+     - The loop bench reads the bias loop at the calibrated code and at codes
+       0 and 31 and judges the least.
+     - row bias_loop
