@@ -1,6 +1,9 @@
 """Power sweep of the RF chain"""
 
+import json
+import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -23,6 +26,11 @@ CELLS_BEYOND = [1.25, 1.5]
 
 # the sweep stops this far above the first step whose peak-to-peak gain is 1 dB down
 STOP_MARGIN_DB = OVERDRIVE_DB + 1
+
+# drawn widths and cuts of the core's current paths, written by make layout
+EM_PATHS = benchkit.ROOT / "build" / "layout" / "pa_core_em.json"
+ROUTES = {side: f"i(l.xdut.xroute_{side}.lroute)" for side in ("ap", "an", "bp", "bn")}
+EM_LIMIT_KEYS = {"width_um": "limit_ma_per_um", "cuts": "limit_ma_per_cut"}
 
 
 def side_pairs(gate, middle, drain, cascode_gate):
@@ -97,7 +105,7 @@ def main():
     code = benchkit.trim()
     pwl, stop = envelope(model.source_v(LEVELS_DBM))
     nodes = sorted({name for pairs in PAIRS.values() for pair in pairs for name in pair} - {"0"})
-    vectors = ["v(rf_src)", "v(rfout)", "i(vpa)", "i(vdd)", *(node(name) for name in nodes)]
+    vectors = ["v(rf_src)", "v(rfout)", "i(vpa)", "i(vdd)", *ROUTES.values(), *(node(name) for name in nodes)]
     circuit = [*benchkit.circuit(rf_off=False),
                # Gear's damping took 0.18 dB off the small-signal gain at reltol 1e-4. The trapezoidal rule at 1e-4
                # lands within 0.03 dB of P1dB converged (gear at 2e-5 and trap at 5e-5 agree to 0.003 dB).
@@ -155,6 +163,13 @@ def main():
             print(f"vpk_{name}{suffix}_v = {peak:.4f}")
         swing = record[node("dout_p")][inside]
         print(f"driver_swing{suffix}_v = {np.max(np.abs(swing - np.mean(swing))):.4f}")
+
+    # drawn metal against the average currents of the overdrive step
+    inside = step_at(time, pin, compression.pin_dbm + OVERDRIVE_DB)
+    routes = {side: average(time, record[name], inside) for side, name in ROUTES.items()}
+    ratio, worst = em_ratio(EM_PATHS, routes, average(time, record["i(vpa)"], inside))
+    print(f"em_ratio = {ratio:.4f}")
+    print(f"em_ratio: worst path {worst}", file=sys.stderr)
 
     steps_phase = np.degrees(np.unwrap(np.angle(output / source)))
     model.write_steps(benchkit.RUN_DIR / "pa_steps.csv", pin, pout, steps_phase, pdc, benchkit.CORNER)
@@ -224,6 +239,54 @@ def run_sweep(name, circuit, code, vectors, transient):
                         "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_sweep.txt {' '.join(vectors)}",
                         ".endc"])
     return measure.read_wrdata(benchkit.RUN_DIR / f"{name}_sweep.txt", vectors)
+
+
+def average(time, wave, inside):
+    """Time average of a wave over the samples of a step."""
+    span = time[inside]
+    return np.trapezoid(wave[inside], span) / (span[-1] - span[0])
+
+
+def em_ratio(path_file, routes, supply):
+    """The largest ratio of a drawn path's average current to its limit, and that path's name.
+
+    Each path of the layout's file takes a fraction of one simulated current: a side (the largest drain route
+    current), a cell (the larger sum of a cell's two routes), both cells, or the VDD_PA supply. Currents are
+    in A and their signs are ignored; limits are in mA.
+    """
+    try:
+        paths = json.loads(Path(path_file).read_text())["paths"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        sys.exit(f"pa bench: no current paths in {path_file} ({error})")
+    if not isinstance(paths, list) or not paths:
+        sys.exit(f"pa bench: no current paths in {path_file}")
+
+    # Paths in parallel each take the whole current of their kind, as the file gives it, because no
+    # resistance extraction splits it.
+    sides = {side: abs(float(routes[side])) for side in ROUTES}
+    currents = {"side": max(sides.values()),
+                "cell": max(sides["ap"] + sides["an"], sides["bp"] + sides["bn"]),
+                "cells": sum(sides.values()),
+                "supply": abs(float(supply))}
+    if not all(math.isfinite(value) for value in currents.values()):
+        sys.exit(f"pa bench: unusable currents for em_ratio: {currents}")
+
+    # judge each path on its width or its cuts
+    worst = None
+    for entry in paths:
+        try:
+            name, of, fraction = str(entry["name"]), str(entry["of"]), float(entry["fraction"])
+            sizes = [key for key in EM_LIMIT_KEYS if key in entry]
+            size = float(entry[sizes[0]]) if len(sizes) == 1 else math.nan
+            limit = float(entry[EM_LIMIT_KEYS[sizes[0]]]) if len(sizes) == 1 else math.nan
+        except (KeyError, TypeError, ValueError):
+            sys.exit(f"pa bench: unreadable current path in {path_file}: {entry}")
+        if of not in currents or not 0 < fraction <= 1 or not size > 0 or not limit > 0:
+            sys.exit(f"pa bench: unreadable current path in {path_file}: {entry}")
+        ratio = currents[of] * 1e3 * fraction / (size * limit)
+        if worst is None or ratio > worst[0]:
+            worst = (ratio, f"{name} ({entry.get('layer', '?')})")
+    return worst
 
 
 def step_at(time, pin, level):

@@ -1,5 +1,6 @@
 # duitap power core layout
 
+import json
 import os
 
 import pya
@@ -32,20 +33,65 @@ UNIT_NETS = {"A+": ("ga_p", "m_ap", "da_p", "cg_ap"), "A-": ("ga_n", "m_an", "da
 CELLS = {"A": (-1, ("ga_p", "ga_n"), ("da_p", "da_n"), ("cg_ap", "cg_an")),
          "B": (1, ("gb_p", "gb_n"), ("db_p", "db_n"), ("cg_bp", "cg_bn"))}
 
-# tracks: gate buses on Metal3 under the row, drain buses on TopMetal2 above it, lv drains on Metal3,
-# hv gate buses on Metal4 above the drain buses;
+# average current limits, DCCURRENTDENSITY AVERAGE in the kit's technology LEF (sg13g2_tech.lef):
+# mA per um of width, and mA per cut
+METAL_LIMIT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0,
+               "TopMetal2": 16.0}
+CUT_LIMIT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+
+# Metal2 strap over every strip, and the Via1 column under it
+STRAP_W = 0.29
+VIA_SIZE, VIA_SPACE = 0.19, 0.29
+VIA_PITCH = VIA_SIZE + VIA_SPACE
+STRAP_END = 0.05
+
+
+def column(y1, y2):
+    """The centred Via1 column along a strip from y1 to y2: its lowest and highest edge and its cut count."""
+    count = int((y2 - y1 - 0.2 + VIA_SPACE) / VIA_PITCH + 1e-6)
+    half = (count * VIA_PITCH - VIA_SPACE) / 2
+    return round((y1 + y2) / 2 - half, 3), round((y1 + y2) / 2 + half, 3), count
+
+
+# vertical plan of the row, from the lv active at y = 0
+# The gap between the devices holds the lv drain plate, wide enough for the four lv drain tracks above it.
+LV_Y = 0.0
+HV_Y = LV_FINGER_W + 2.9
+HV_TOP = HV_Y + HV_FINGER_W
+LV_COLUMN = column(LV_Y, LV_Y + LV_FINGER_W)
+HV_COLUMN = column(HV_Y, HV_TOP)
+VSS_BAR = (LV_Y + 0.25, LV_Y + 1.12)
+M_PLATE = (round(LV_COLUMN[1] + STRAP_END + 0.22, 3), HV_Y)
+DRAIN_BAR = (HV_TOP - 1.6, HV_TOP - 0.6)
+CG_PLATE = (HV_TOP + 0.2, HV_TOP + 1.7)
+LV_GATE = (-0.80, -0.18, -0.78, -0.22)
+HV_GATE = (HV_TOP + 0.18, HV_TOP + 0.80, HV_TOP + 0.22, HV_TOP + 0.78)
+RING_TOP = (HV_TOP + 3.5, HV_TOP + 5.3)
+RING_BOTTOM = (-28.1, -26.3)
+UNIT_HALF = 14.9
+UNIT_CENTRES = [(index - (len(ORDER) - 1) / 2) * PITCH for index in range(len(ORDER))]
+ROW_HALF = UNIT_CENTRES[-1] + UNIT_HALF
+RING_SIDE = ROW_HALF + 2.5
+
+# bias diode under the replica pair, drawn as a unit mirrored about DIODE_TOP, lv device at the top
+DIODE_TOP = -1.6
+
+# tracks: gate buses on Metal3 below the bias diode, drain buses on TopMetal2 above the row, lv drains on Metal3
+# over the lv drain plates, hv gate buses on Metal4 above the drain buses;
 # no cell has its own two sides on neighbouring tracks, and A and B take one inner and one outer track each
-GATE_TRACKS = {"ga_p": -5.5, "gb_p": -8.5, "ga_n": -11.5, "gb_n": -14.5}
+GATE_TRACKS = {"ga_p": -15.0, "gb_p": -18.0, "ga_n": -21.0, "gb_n": -24.0}
 GATE_TRACK_W = 1.5
-DRAIN_TRACKS = {"da_p": 13.6, "db_p": 22.6, "da_n": 31.6, "db_n": 40.6}
+DRAIN_TRACKS = {"da_p": HV_TOP + 3.4, "db_p": HV_TOP + 12.4, "da_n": HV_TOP + 21.4, "db_n": HV_TOP + 30.4}
 DRAIN_TRACK_W = 5.0
-M_TRACKS = {"m_ap": 2.4, "m_an": 3.2, "m_bp": 4.0, "m_bn": 4.8}
-M_TRACK_W = 0.4
-CG_TRACKS = {"cg_ap": 44.5, "cg_bp": 47.5, "cg_an": 50.5, "cg_bn": 53.5}
+M_TRACK_W = 0.5
+M_TRACKS = {net: round(M_PLATE[0] + 0.05 + M_TRACK_W + index * 0.74, 3)
+            for index, net in enumerate(("m_ap", "m_an", "m_bp", "m_bn"))}
+CG_TRACKS = {"cg_ap": HV_TOP + 34.3, "cg_bp": HV_TOP + 37.3, "cg_an": HV_TOP + 40.3, "cg_bn": HV_TOP + 43.3}
 CG_TRACK_W = 1.5
 PORT_X = 327.5
 
 OUT = os.environ.get("PA_CORE_GDS", "build/layout/pa_core.gds")
+EM_OUT = os.path.join(os.path.dirname(OUT) or ".", "pa_core_em.json")
 
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29,
           "Metal3": 30, "ThickGateOx": 44, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
@@ -67,7 +113,7 @@ def box(layer, x1, y1, x2, y2, purpose=0):
 
 
 def cuts(layer, x1, y1, x2, y2, size, space):
-    """Fill a region with a centred array of square cuts."""
+    """Fill a region with a centred array of square cuts; returns their number."""
     pitch = size + space
     nx = max(1, int((x2 - x1 + space) / pitch + 1e-6))
     ny = max(1, int((y2 - y1 + space) / pitch + 1e-6))
@@ -78,17 +124,20 @@ def cuts(layer, x1, y1, x2, y2, size, space):
             x = round(x0 + i * pitch, 3)
             y = round(y0 + j * pitch, 3)
             box(layer, x, y, x + size, y + size)
+    return nx * ny
 
 
 def stack(bottom, upper, x1, y1, x2, y2):
-    """Metal on every level from bottom to upper over the box, with cut arrays between."""
+    """Metal on every level from bottom to upper over the box, with cut arrays between; returns the cut counts."""
     low, high = METALS.index(bottom), METALS.index(upper)
     for level in range(low, high + 1):
         box(METALS[level], x1, y1, x2, y2)
+    counts = {}
     for level in range(low, high):
         layer, size, space, below, above = CUTS[level]
         margin = max(below, above)
-        cuts(layer, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+        counts[layer] = cuts(layer, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+    return counts
 
 
 def label(metal, x1, y1, x2, y2, text):
@@ -96,6 +145,13 @@ def label(metal, x1, y1, x2, y2, text):
     box(metal, x1, y1, x2, y2, purpose=2)
     index = layout.layer(LAYERS[metal], 2)
     top.shapes(index).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def count(layer, x1, y1, x2, y2):
+    """Drawn cuts of a layer that lie wholly inside a box."""
+    index = layout.layer(LAYERS[layer], 0)
+    region = pya.DBox(x1, y1, x2, y2)
+    return sum(1 for shape in top.shapes(index).each_overlapping(region) if shape.dbbox().inside(region))
 
 
 def pcell(name, x, y, **params):
@@ -140,12 +196,27 @@ def rppd(x, y, width, length):
     return low.moved(x - width / 2, y), high.moved(x - width / 2, y)
 
 
-def strip_vias(strips, y1, y2):
-    """Via1 columns on Metal1 strips, each strip widened where it meets a via."""
-    for left, right in strips:
-        middle = (left + right) / 2
-        box("Metal1", middle - 0.105, y1 - 0.05, middle + 0.105, y2 + 0.05)
-        cuts("Via1", middle - 0.095, y1, middle + 0.095, y2, 0.19, 0.29)
+def middle(strip):
+    return (strip[0] + strip[1]) / 2
+
+
+def straps(strips, span, y1, y2):
+    """A Via1 column along each strip, the strip widened under it, and a Metal2 strap from y1 to y2."""
+    low, high, _ = span
+    for strip in strips:
+        x = middle(strip)
+        box("Metal1", x - 0.105, low - STRAP_END, x + 0.105, high + STRAP_END)
+        cuts("Via1", x - 0.095, low, x + 0.095, high, VIA_SIZE, VIA_SPACE)
+        box("Metal2", x - STRAP_W / 2, y1, x + STRAP_W / 2, y2)
+
+
+def strap_cuts(layers, strips, y1, y2):
+    """Cuts of the given layers stacked on each strap from y1 to y2; returns the count per strap and layer."""
+    for strip in strips:
+        x = middle(strip)
+        for layer in layers:
+            number = cuts(layer, x - 0.095, y1, x + 0.095, y2, VIA_SIZE, VIA_SPACE)
+    return number
 
 
 def gate_strap(gates, y_poly1, y_poly2, y_metal1, y_metal2):
@@ -170,22 +241,10 @@ def cmim(side, u, y, size):
     pcell("cmim", x1, y, w=f"{size:g}u", l=f"{size:g}u")
 
 
-# vertical plan of the row, from the lv active at y = 0
-LV_Y = 0.0
-HV_Y = LV_FINGER_W + 1.2
-HV_TOP = HV_Y + HV_FINGER_W
-VSS_BAR = (LV_Y + 0.25, LV_Y + 1.12)
-M_PLATE = (LV_FINGER_W - 1.12, HV_Y + 1.15)
-DRAIN_STRAP = (HV_TOP - 1.6, HV_TOP - 0.6)
-CG_PLATE = (HV_TOP + 0.2, HV_TOP + 1.7)
-LV_GATE = (-0.80, -0.18, -0.78, -0.22)
-HV_GATE = (HV_TOP + 0.18, HV_TOP + 0.80, HV_TOP + 0.22, HV_TOP + 0.78)
-RING_TOP = (HV_TOP + 3.5, HV_TOP + 5.3)
-RING_BOTTOM = (-18.6, -16.8)
-UNIT_HALF = 14.9
-UNIT_CENTRES = [(index - (len(ORDER) - 1) / 2) * PITCH for index in range(len(ORDER))]
-ROW_HALF = UNIT_CENTRES[-1] + UNIT_HALF
-RING_SIDE = ROW_HALF + 2.5
+def below(y):
+    """A height of the unit plan, mirrored down to the bias diode's plan."""
+    return round(DIODE_TOP - y, 3)
+
 
 # plan above the hv gate buses: MIM plates and DC feeds from PLATE_Y, the lv gate's way to the inner plate,
 # and the vcas bar across the tops of the feeds
@@ -203,33 +262,47 @@ RC_U = {"p": 26.0, "n": 21.0}
 STUB_U = 12.5
 connections = {net: [] for net in CG_TRACKS}
 
+# the riser stack over the middle of each unit's drain bar
+RISER_HALF = 10.0
+
+# cell units and their cut counts, for the current paths
+drawn = {}
+
 
 def unit(kind, xc):
     lv = mos("nmos", UNIT_FINGERS, LV_FINGER_W, LV_L, xc, LV_Y)
     hv = mos("nmosHV", UNIT_FINGERS, HV_FINGER_W, HV_L, xc, HV_Y)
-
-    # sources, lv drains and hv drains onto Metal2
-    strip_vias(lv["strips"][0::2], VSS_BAR[0] + 0.1, VSS_BAR[1] - 0.1)
-    strip_vias(lv["strips"][1::2], M_PLATE[0] + 0.1, LV_FINGER_W - 0.35)
-    strip_vias(hv["strips"][0::2], HV_Y + 0.35, M_PLATE[1] - 0.1)
-    strip_vias(hv["strips"][1::2], DRAIN_STRAP[0] + 0.15, DRAIN_STRAP[1] - 0.1)
-    gate_strap(lv["gates"], *LV_GATE)
-    gate_strap(hv["gates"], *HV_GATE)
+    lv_sources, lv_drains = lv["strips"][0::2], lv["strips"][1::2]
+    hv_sources, hv_drains = hv["strips"][0::2], hv["strips"][1::2]
     left, right = xc - UNIT_HALF, xc + UNIT_HALF
 
-    # dummy: every terminal on one Metal2 plate tied to the vss bar
+    # every strip strapped on Metal2 along its whole finger: lv sources over the source bar, lv drains and hv
+    # sources into the lv drain plate between the devices, hv drains under the drain bar
+    straps(lv_sources, LV_COLUMN, LV_COLUMN[0] - STRAP_END, LV_COLUMN[1] + STRAP_END)
+    straps(lv_drains, LV_COLUMN, LV_COLUMN[0] - STRAP_END, M_PLATE[1])
+    straps(hv_sources, HV_COLUMN, M_PLATE[0], HV_COLUMN[1] + STRAP_END)
+    straps(hv_drains, HV_COLUMN, HV_COLUMN[0] - STRAP_END, HV_COLUMN[1] + STRAP_END)
+    gate_strap(lv["gates"], *LV_GATE)
+    gate_strap(hv["gates"], *HV_GATE)
+
+    # source bar on Metal3 and Metal4, with a stack of cuts from each source strap to the plane's Metal5
+    box("Metal3", left, VSS_BAR[0], right, VSS_BAR[1])
+    box("Metal4", left, VSS_BAR[0], right, VSS_BAR[1])
+    source_cuts = strap_cuts(("Via2", "Via3", "Via4"), lv_sources, VSS_BAR[0] + 0.1, VSS_BAR[1] - 0.1)
+
+    # dummy: every terminal on one Metal2 plate tied to the source bar
     if kind == "dummy":
         box("Metal2", left, LV_GATE[2], right, HV_GATE[3])
         cuts("Via1", xc - 8, -0.59, xc + 8, -0.40, 0.19, 0.29)
         cuts("Via1", xc - 8, HV_TOP + 0.405, xc + 8, HV_TOP + 0.595, 0.19, 0.29)
         return
 
-    # lv drain plate, hv drain strap and the unit's own hv gate plate
+    # lv drain plate, the unit's own hv gate plate and the drain bar on Metal3 and Metal4
     box("Metal2", left, M_PLATE[0], right, M_PLATE[1])
-    box("Metal2", left, DRAIN_STRAP[0], right, DRAIN_STRAP[1])
     box("Metal2", left + 0.4, CG_PLATE[0], right - 0.4, CG_PLATE[1])
     cuts("Via1", xc - 12, HV_TOP + 0.405, xc + 12, HV_TOP + 0.595, 0.19, 0.29)
-    stack("Metal2", "Metal4", xc - 13, DRAIN_STRAP[0], xc + 13, DRAIN_STRAP[1])
+    drain_cuts = strap_cuts(("Via2",), hv_drains, DRAIN_BAR[0] + 0.1, DRAIN_BAR[1] - 0.1)
+    bar = stack("Metal3", "Metal4", hv["left"], DRAIN_BAR[0], hv["right"], DRAIN_BAR[1])
 
     if kind == "replica":
         return
@@ -243,9 +316,10 @@ def unit(kind, xc):
         cuts("Via1", stub - 0.3, -0.59, stub + 0.3, -0.40, 0.19, 0.29)
         cuts("Via2", stub - 0.3, track - GATE_TRACK_W + 0.1, stub + 0.3, track - 0.1, 0.19, 0.29)
 
-    # lv drain onto the side's own Metal3 track
+    # lv drain onto the side's own Metal3 track at the middle of the plate only
+    # A landing along the whole plate would make the track a second path for the plate's own current.
     y = M_TRACKS[lv_drain]
-    cuts("Via2", xc - 10, y - M_TRACK_W + 0.05, xc + 10, y - 0.05, 0.19, 0.29)
+    track_cuts = cuts("Via2", xc - 1.5, y - M_TRACK_W + 0.105, xc + 1.5, y - 0.105, 0.19, 0.29)
 
     # hv gate up beside the drain riser to its bus
     y = CG_TRACKS[cascode_gate]
@@ -256,10 +330,15 @@ def unit(kind, xc):
         connections[cascode_gate].append(stub)
 
     # hv drain up to TopMetal1 and onto its TopMetal2 bus
-    stack("Metal4", "TopMetal1", xc - 10, DRAIN_STRAP[0], xc + 10, DRAIN_STRAP[1])
+    riser = stack("Metal4", "TopMetal1", xc - RISER_HALF, DRAIN_BAR[0], xc + RISER_HALF, DRAIN_BAR[1])
     y = DRAIN_TRACKS[drain]
-    box("TopMetal1", xc - 10, DRAIN_STRAP[0] - 0.3, xc + 10, y + 0.5)
-    cuts("TopVia2", xc - 9.5, y - DRAIN_TRACK_W + 0.5, xc + 9.5, y - 0.5, 0.9, 1.06)
+    box("TopMetal1", xc - RISER_HALF, DRAIN_BAR[0] - 0.3, xc + RISER_HALF, y + 0.5)
+    bus_cuts = cuts("TopVia2", xc - RISER_HALF + 0.5, y - DRAIN_TRACK_W + 0.5, xc + RISER_HALF - 0.5, y - 0.5,
+                    0.9, 1.06)
+
+    drawn.setdefault("units", []).append({"xc": xc, "lv": lv, "hv": hv})
+    drawn.update(source_cuts=source_cuts, drain_cuts=drain_cuts, track_cuts=track_cuts, bar_via3=bar["Via3"],
+                 riser_via4=riser["Via4"], riser_topvia1=riser["TopVia1"], bus_cuts=bus_cuts)
 
 
 def drop(net, x1, x2, y_from):
@@ -321,8 +400,6 @@ for kind, xc in zip(ORDER, UNIT_CENTRES):
     unit(kind, xc)
 
 box("ThickGateOx", -ROW_HALF, HV_Y - 0.52, ROW_HALF, HV_GATE[1] + 0.3)
-box("Metal2", -RING_SIDE + 0.2, VSS_BAR[0], RING_SIDE - 0.2, VSS_BAR[1])
-stack("Metal2", "Metal5", -ROW_HALF, VSS_BAR[0], ROW_HALF, VSS_BAR[1])
 
 # lv gate, lv drain and drain buses, those of A ending at the left and those of B at the right
 for kind, (gate, lv_drain, drain, _) in UNIT_NETS.items():
@@ -344,34 +421,57 @@ for side, gates, drains, cascode_gates in CELLS.values():
 for net, y in CG_TRACKS.items():
     box("Metal4", min(connections[net]) - 0.5, y - CG_TRACK_W, max(connections[net]) + 0.5, y)
 
-# the two replica units joined across the gap at the centre: gate straps, lv drain plate, drain strap and
-# hv gate plate
+# the two replica units joined across the gap at the centre: gate straps, source bar, lv drain plate, drain bar
+# and hv gate plate
+# The drain bar and the source bar join on Metal3 alone, which leaves Metal4 free for vcas down the gap.
 strap, gap = PITCH / 2 - 2.0, PITCH / 2 - UNIT_HALF + 1.0
 box("GatPoly", -strap, LV_GATE[0], strap, LV_GATE[1])
 box("Metal1", -strap, LV_GATE[2], strap, LV_GATE[3])
 box("GatPoly", -strap, HV_GATE[0], strap, HV_GATE[1])
 box("Metal1", -strap, HV_GATE[2], strap, HV_GATE[3])
+box("Metal3", -gap, VSS_BAR[0], gap, VSS_BAR[1])
 box("Metal2", -gap, M_PLATE[0], gap, M_PLATE[1])
-box("Metal2", -gap, DRAIN_STRAP[0], gap, DRAIN_STRAP[1])
+box("Metal3", -gap, DRAIN_BAR[0], gap, DRAIN_BAR[1])
 box("Metal2", -gap, CG_PLATE[0], gap, CG_PLATE[1])
 
-# bias diode under the replica pair, its gates joined to the replica's gate strap
-diode = mos("nmos", DIODE_FINGERS, LV_FINGER_W, LV_L, 0.0, -4.6)
+# bias diode: the lv device under the replica pair with its gates joined to the replica's gate strap, and its
+# cascode below it
+# Both are drawn and strapped as a unit is, mirrored, so that the diode's lv drain has the cells' surroundings.
+diode = mos("nmos", DIODE_FINGERS, LV_FINGER_W, LV_L, 0.0, below(LV_FINGER_W))
+cascode = mos("nmosHV", DIODE_FINGERS, HV_FINGER_W, HV_L, 0.0, below(HV_TOP))
 for gate_left, gate_right in diode["gates"]:
-    box("GatPoly", gate_left, -4.6 + LV_FINGER_W, gate_right, -0.70)
-strip_vias(diode["strips"][1::2], -2.52, -1.85)
-strip_vias(diode["strips"][0::2], -4.25, -3.58)
-box("Metal2", diode["left"] - 0.3, -2.62, diode["right"] + 0.3, LV_GATE[3])
-cuts("Via1", diode["left"], -0.59, diode["right"], -0.40, 0.19, 0.29)
+    box("GatPoly", gate_left, DIODE_TOP, gate_right, -0.70)
+diode_column = (below(LV_COLUMN[1]), below(LV_COLUMN[0]), LV_COLUMN[2])
+cascode_column = (below(HV_COLUMN[1]), below(HV_COLUMN[0]), HV_COLUMN[2])
+straps(diode["strips"][0::2], diode_column, below(LV_COLUMN[1] + STRAP_END), below(LV_COLUMN[0] - STRAP_END))
+straps(diode["strips"][1::2], diode_column, below(M_PLATE[1]), below(LV_COLUMN[0] - STRAP_END))
+straps(cascode["strips"][0::2], cascode_column, below(HV_COLUMN[1] + STRAP_END), below(M_PLATE[0]))
+straps(cascode["strips"][1::2], cascode_column, below(HV_COLUMN[1] + STRAP_END), below(HV_COLUMN[0] - STRAP_END))
+gate_strap(cascode["gates"], *(below(y) for y in HV_GATE))
+box("ThickGateOx", cascode["left"] - 1.0, below(HV_GATE[1] + 0.3), cascode["right"] + 1.0, below(HV_Y - 0.52))
+box("Metal2", cascode["left"] - 0.25, below(M_PLATE[1]), cascode["right"] + 0.25, below(M_PLATE[0]))
 
-# diode source up to the replica's source bar on Metal3, either side of the idac riser
+# diode source up to the replica's source bar on Metal3
 # The diode must return through the bar that the replica and the cells share. Its own way down to the ring
 # left it 0.9 mV below the replica in an rc extraction.
-DIODE_SOURCE = (-5.25, -3.48)
-box("Metal2", -4.2, DIODE_SOURCE[0], 4.2, DIODE_SOURCE[1])
-for x1, x2 in ((-4.2, -1.45), (1.45, 4.2)):
-    box("Metal3", x1, DIODE_SOURCE[0], x2, VSS_BAR[1])
-    cuts("Via2", x1 + 0.05, DIODE_SOURCE[0] + 0.05, x2 - 0.05, DIODE_SOURCE[1] - 0.05, 0.19, 0.29)
+box("Metal3", -4.2, below(VSS_BAR[1]), 4.2, VSS_BAR[1])
+strap_cuts(("Via2",), diode["strips"][0::2], below(VSS_BAR[1]) + 0.1, below(VSS_BAR[0]) - 0.1)
+
+# cascode drain onto the ibias line, and vcas down the gap between the replica units to the cascode's gate
+IBIAS_X = (-5.5, -4.5)
+ibias_bar = (below(DRAIN_BAR[1]), below(DRAIN_BAR[0]))
+box("Metal3", IBIAS_X[0], ibias_bar[0], cascode["right"], ibias_bar[1])
+strap_cuts(("Via2",), cascode["strips"][1::2], ibias_bar[0] + 0.1, ibias_bar[1] - 0.1)
+cuts("Via2", IBIAS_X[0] + 0.1, ibias_bar[0] + 0.1, IBIAS_X[1] - 0.1, ibias_bar[1] - 0.1, 0.19, 0.29)
+gate_pad = (below(HV_GATE[1]), below(HV_TOP + 0.2))
+for metal in ("Metal2", "Metal3", "Metal4"):
+    box(metal, -0.5, gate_pad[0], 0.5, gate_pad[1])
+for layer in ("Via1", "Via2", "Via3"):
+    cuts(layer, -0.4, below(HV_TOP + 0.595), 0.4, below(HV_TOP + 0.405), 0.19, 0.29)
+box("Metal4", -0.3, gate_pad[0], 0.3, CG_PLATE[1])
+box("Metal3", -0.3, CG_PLATE[0], 0.3, CG_PLATE[1])
+for layer in ("Via2", "Via3"):
+    cuts(layer, -0.2, CG_PLATE[0] + 0.1, 0.2, CG_PLATE[1] - 0.1, 0.19, 0.29)
 
 # substrate ring
 ring_w = RING_SIDE * 2
@@ -381,7 +481,7 @@ side_h = RING_TOP[0] - RING_BOTTOM[1] - 1.0
 for x in (-RING_SIDE, RING_SIDE - 1.8):
     pcell("ptap1", x, RING_BOTTOM[1] + 0.5, w="1.8u", l=f"{side_h:g}u")
     box("Metal1", x + 0.2, RING_BOTTOM[1] - 0.4, x + 1.6, RING_TOP[0] + 0.4)
-    cuts("Via1", x + 0.3, VSS_BAR[0] + 0.05, x + 1.5, VSS_BAR[1] - 0.05, 0.19, 0.29)
+    stack("Metal1", "Metal5", x + 0.2, VSS_BAR[0], x + 1.6, VSS_BAR[1])
 
 # ground plane on Metal5 under the gate buses, tied to the sources and the ring
 box("Metal5", -RING_SIDE, RING_BOTTOM[0], RING_SIDE, VSS_BAR[1])
@@ -412,43 +512,39 @@ for kind, xc in zip(ORDER, UNIT_CENTRES):
 # A port on the plane itself feeds the row from one point, and the drop along the row then sets the cells
 # against the replica at its centre. Fed from both ends alike, A and B stay mirror images.
 RETURN = (RING_BOTTOM[0] - 20.0, RING_BOTTOM[0] - 4.0)
+RETURN_RISER_W = 12.0
 box("TopMetal2", -RING_SIDE, RETURN[0], RING_SIDE, RETURN[1])
-for x in (-RING_SIDE, RING_SIDE - 6.0):
-    box("TopMetal2", x, RETURN[0], x + 6.0, PLANE[1])
+for x in (-RING_SIDE, RING_SIDE - RETURN_RISER_W):
+    box("TopMetal2", x, RETURN[0], x + RETURN_RISER_W, PLANE[1])
 label("TopMetal2", -2.0, RETURN[0], 2.0, RETURN[0] + 2.0, "vss")
 
-# idac into the diode's drain
-box("Metal2", -1.2, -2.6, 1.2, -1.0)
-stack("Metal2", "Metal4", -1.2, -2.6, 1.2, -1.0)
-box("Metal4", -1.2, -12.0, 1.2, -1.0)
-label("Metal4", -1.2, -12.0, 1.2, -10.0, "idac")
+# VG from the replica's gate strap to the bypass and R_iso, with the vg and ibias ports side by side below the ring
+FEED_Y = RING_BOTTOM[0] - 2.4
+VG_X = (4.5, 5.5)
+box("Metal2", VG_X[0], FEED_Y - 1.0, VG_X[1], LV_GATE[3])
+cuts("Via1", VG_X[0] + 0.1, -0.59, VG_X[1] - 0.1, -0.40, 0.19, 0.29)
+stack("Metal2", "Metal4", VG_X[0], FEED_Y - 1.0, VG_X[1], FEED_Y)
+label("Metal2", VG_X[0], FEED_Y - 1.0, VG_X[1], FEED_Y + 1.0, "vg")
+box("Metal2", IBIAS_X[0], FEED_Y - 1.0, IBIAS_X[1], ibias_bar[1])
+label("Metal2", IBIAS_X[0], FEED_Y - 1.0, IBIAS_X[1], FEED_Y + 1.0, "ibias")
 
-# VG to the bypass and R_iso from the replica's gate strap, apart from the path of the DAC current
-# The DAC current drops about 0.3 mV on its way into the diode, which the cells' gates would otherwise see
-# and the replica's would not.
-IDAC_Y = RING_BOTTOM[0] - 2.4
-SENSE_X = (4.5, 5.5)
-box("Metal2", SENSE_X[0], IDAC_Y - 1.0, SENSE_X[1], LV_GATE[3])
-cuts("Via1", SENSE_X[0] + 0.1, -0.59, SENSE_X[1] - 0.1, -0.40, 0.19, 0.29)
-stack("Metal2", "Metal4", SENSE_X[0], IDAC_Y - 1.0, SENSE_X[1], IDAC_Y)
-
-cvg_top = IDAC_Y - 3.0
+cvg_top = FEED_Y - 3.0
 pcell("cmim", -CVG_W / 2, cvg_top - CVG_L, w=f"{CVG_W:g}u", l=f"{CVG_L:g}u")
-box("TopMetal1", -3.0, cvg_top - 2.0, 3.0, IDAC_Y + 0.8)
-stack("Metal4", "TopMetal1", -3.0, IDAC_Y - 1.2, 3.0, IDAC_Y + 0.8)
+box("TopMetal1", -3.0, cvg_top - 2.0, 3.0, FEED_Y + 0.8)
+stack("Metal4", "TopMetal1", -3.0, FEED_Y - 1.2, 3.0, FEED_Y + 0.8)
 box("Metal5", 8.0, cvg_top, 14.0, RING_BOTTOM[0])
 
 riso_x = CVG_W / 2 + 14.0
 for x, net in ((-riso_x, "vg_a"), (riso_x, "vg_b")):
-    low, high = rppd(x, IDAC_Y - 3.0 - RISO_L, RISO_W, RISO_L)
+    low, high = rppd(x, FEED_Y - 3.0 - RISO_L, RISO_W, RISO_L)
     stack("Metal1", "Metal4", high.left, high.bottom, high.right, high.top)
-    box("Metal4", high.left, high.bottom, high.right, IDAC_Y)
+    box("Metal4", high.left, high.bottom, high.right, FEED_Y)
     stack("Metal1", "Metal2", low.left, low.bottom, low.right, low.top)
     label("Metal2", low.left, low.bottom, low.right, low.top, net)
-box("Metal4", -riso_x, IDAC_Y - 1.0, riso_x, IDAC_Y)
+box("Metal4", -riso_x, FEED_Y - 1.0, riso_x, FEED_Y)
 
 # replica drain out on Metal4
-box("Metal4", 3.0, DRAIN_STRAP[0], 6.0, RING_TOP[1] + 4.0)
+box("Metal4", 3.0, DRAIN_BAR[0], 6.0, RING_TOP[1] + 4.0)
 label("Metal4", 3.0, RING_TOP[1] + 2.0, 6.0, RING_TOP[1] + 4.0, "rep")
 
 # vcas: the replica's hv gate plate, the DC feeds' tops and the bypass, on one riser left of the centre
@@ -483,3 +579,113 @@ label("Metal2", high.left, high.bottom, high.right, high.top, "vdd_pa")
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 print(f"pa_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um written to {OUT}")
+
+# drawn widths and cuts of the paths that carry the cells' current, for the pa bench's em_ratio
+# Each path takes a fraction of one simulated current: a side (its drain route), a cell, both cells, or the
+# VDD_PA supply, which also holds the replica's and the bias current. The replica's and the diode's own strips
+# carry less than a cell unit's.
+UNIT = 1 / 4
+STRIP = UNIT * 2 / UNIT_FINGERS
+# The units' own mismatch (2 nm of length offset moves a unit 2.4%) sends at most about a tenth of a unit's
+# current along the lv drain tracks from one unit to another.
+IMBALANCE = 0.1 * UNIT
+
+
+def share(index, strips):
+    """A strip's share of its device's current: two fingers, or one at either end."""
+    return (1 if index in (0, len(strips) - 1) else 2) / UNIT_FINGERS
+
+
+def plate_flow(lv, hv):
+    """Largest current along the lv drain plate, as a fraction of the unit's (lv drains in, hv sources out)."""
+    steps = [(middle(strip), share(index, lv["strips"])) for index, strip in enumerate(lv["strips"]) if index % 2]
+    steps += [(middle(strip), -share(index, hv["strips"])) for index, strip in enumerate(hv["strips"])
+              if index % 2 == 0]
+    total, largest = 0.0, 0.0
+    for _, step in sorted(steps):
+        total += step
+        largest = max(largest, abs(total))
+    return largest
+
+
+def bar_flow(hv, xc):
+    """Current along the drain bar into the riser stack, from the drains beyond either edge of the stack."""
+    drains = [(middle(strip), share(index, hv["strips"])) for index, strip in enumerate(hv["strips"]) if index % 2]
+    return max(sum(part for x, part in drains if x < xc - RISER_HALF),
+               sum(part for x, part in drains if x > xc + RISER_HALF))
+
+
+def path(name, layer, carries, of, fraction, width=None, number=None):
+    entry = {"name": name, "layer": layer, "carries": carries, "of": of, "fraction": round(fraction, 6)}
+    if width is not None:
+        entry.update(width_um=round(width, 3), limit_ma_per_um=METAL_LIMIT[layer])
+    else:
+        entry.update(cuts=number, limit_ma_per_cut=CUT_LIMIT[layer])
+    return entry
+
+
+units = drawn["units"]
+first = units[0]
+top_row = PLANE[1] - 0.45 - BLOCK - 0.01
+lv_width = first["lv"]["right"] - first["lv"]["left"]
+plane_topvia1 = min(count("TopVia1", item["lv"]["left"], top_row, item["lv"]["right"], PLANE[1]) for item in units)
+plane_topvia2 = min(count("TopVia2", item["lv"]["left"], top_row, item["lv"]["right"], PLANE[1]) for item in units)
+end_topvia2 = count("TopVia2", RING_SIDE - RETURN_RISER_W, PLANE[0], RING_SIDE, PLANE[1])
+strip_text = "one strip: 2/35 of a unit"
+unit_text = "a unit: 1/4 of a side"
+supply_text = "the VDD_PA supply, whole at either end"
+
+# The plane and the return join at both ends, so each of their paths takes the whole supply current. The
+# plane's Metal5 is stitched to its top metals all over and carries the row's current only in proportion to its
+# sheet conductance, which by the LEF's sheet resistances loads it less than the whole current loads TopMetal2.
+# Its own path is therefore a unit's current gathering into the TopVia1 blocks.
+paths = [
+    path("lv strip between Via1 cuts", "Metal1", f"{strip_text}, gathered over "
+         f"{max(LV_COLUMN[0] - LV_Y, VIA_PITCH / 2):g} um of {LV_FINGER_W:g} um", "side",
+         STRIP * max(LV_COLUMN[0] - LV_Y, VIA_PITCH / 2) / LV_FINGER_W, width=0.16),
+    path("hv strip between Via1 cuts", "Metal1", f"{strip_text}, gathered over "
+         f"{max(HV_COLUMN[0] - HV_Y, VIA_PITCH / 2):g} um of {HV_FINGER_W:g} um", "side",
+         STRIP * max(HV_COLUMN[0] - HV_Y, VIA_PITCH / 2) / HV_FINGER_W, width=0.16),
+    path("lv Via1 column", "Via1", strip_text, "side", STRIP, number=LV_COLUMN[2]),
+    path("hv Via1 column", "Via1", strip_text, "side", STRIP, number=HV_COLUMN[2]),
+    path("lv source strap", "Metal2", strip_text, "side", STRIP, width=STRAP_W),
+    path("lv drain strap", "Metal2", strip_text, "side", STRIP, width=STRAP_W),
+    path("hv source strap", "Metal2", strip_text, "side", STRIP, width=STRAP_W),
+    path("hv drain strap", "Metal2", strip_text, "side", STRIP, width=STRAP_W),
+    path("lv drain plate", "Metal2", "its largest flow between lv drains and hv sources, and the imbalance",
+         "side", UNIT * plate_flow(first["lv"], first["hv"]) + IMBALANCE, width=M_PLATE[1] - M_PLATE[0]),
+    path("lv drain track", "Metal3", "the imbalance: a tenth of a unit", "side", IMBALANCE, width=M_TRACK_W),
+    path("lv drain track landing", "Via2", "the imbalance: a tenth of a unit", "side", IMBALANCE,
+         number=drawn["track_cuts"]),
+    path("source strap onto the source bar", "Via2", strip_text, "side", STRIP, number=drawn["source_cuts"]),
+    path("source bar", "Metal3", f"{strip_text}, each strap over its own cuts", "side", STRIP,
+         width=VSS_BAR[1] - VSS_BAR[0]),
+    path("source bar to Metal4", "Via3", strip_text, "side", STRIP, number=drawn["source_cuts"]),
+    path("source bar", "Metal4", f"{strip_text}, each strap over its own cuts", "side", STRIP,
+         width=VSS_BAR[1] - VSS_BAR[0]),
+    path("source bar to the plane", "Via4", strip_text, "side", STRIP, number=drawn["source_cuts"]),
+    path("plane under a unit's sources", "Metal5", unit_text, "side", UNIT, width=lv_width),
+    path("plane under a unit's sources", "TopVia1", f"{unit_text}, top row of blocks", "side", UNIT,
+         number=plane_topvia1),
+    path("plane under a unit's sources", "TopVia2", f"{unit_text}, top row of blocks", "side", UNIT,
+         number=plane_topvia2),
+    path("ground plane", "TopMetal1", supply_text, "supply", 1.0, width=PLANE[1] - PLANE[0]),
+    path("ground plane", "TopMetal2", supply_text, "supply", 1.0, width=PLANE[1] - PLANE[0]),
+    path("ground plane into a return riser", "TopVia2", supply_text, "supply", 1.0, number=end_topvia2),
+    path("return riser", "TopMetal2", supply_text, "supply", 1.0, width=RETURN_RISER_W),
+    path("return", "TopMetal2", supply_text, "supply", 1.0, width=RETURN[1] - RETURN[0]),
+    path("hv drain strap onto the drain bar", "Via2", strip_text, "side", STRIP, number=drawn["drain_cuts"]),
+    path("drain bar", "Metal3", "the drains beyond one edge of the riser", "side",
+         UNIT * bar_flow(first["hv"], first["xc"]), width=DRAIN_BAR[1] - DRAIN_BAR[0]),
+    path("drain bar", "Metal4", "the drains beyond one edge of the riser", "side",
+         UNIT * bar_flow(first["hv"], first["xc"]), width=DRAIN_BAR[1] - DRAIN_BAR[0]),
+    path("drain bar to Metal4", "Via3", unit_text, "side", UNIT, number=drawn["bar_via3"]),
+    path("drain riser to Metal5", "Via4", unit_text, "side", UNIT, number=drawn["riser_via4"]),
+    path("drain riser to TopMetal1", "TopVia1", unit_text, "side", UNIT, number=drawn["riser_topvia1"]),
+    path("drain riser", "TopMetal1", unit_text, "side", UNIT, width=2 * RISER_HALF),
+    path("drain riser onto its bus", "TopVia2", unit_text, "side", UNIT, number=drawn["bus_cuts"]),
+    path("drain bus", "TopMetal2", "a side", "side", 1.0, width=DRAIN_TRACK_W),
+]
+with open(EM_OUT, "w") as handle:
+    json.dump({"cell": "pa_core", "paths": paths}, handle, indent=1)
+print(f"pa_core: {len(paths)} current paths written to {EM_OUT}")

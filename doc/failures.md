@@ -447,8 +447,75 @@ combiner fails. The sweep's run at 2 ohm and a1 = 0.5 gave the same P1dB and PAE
 (16.59 dBm and 22.72%) with this as with its first, bench-local fix, and the pa bench
 at tt gave the figures of the sign-off (scratch runs with signoff sim).
 
+## Device strips above their current limit
+
+The kit's MOS PCells draw each source and drain strip as 0.16 um of Metal1, and
+the first drawn core put Via1 over only part of each finger, next to its bar or
+plate. At P1dB at tt the cells draw about 93 mA, or 0.33 mA for each inner
+strip, so the rest of each strip carried 1.4 to 1.75 times the Metal1 limit of
+the kit's technology LEF (1 mA/um), and about twice that at 3 dB above P1dB.
+Every strip now has a Via1 column along its whole finger and a 0.29 um Metal2
+strap (0.58 mA). The lv drains and hv sources meet in a Metal2 plate between the
+two devices, 2.8 um tall so that the four lv drain tracks land on it at the
+middle of each unit only. The hv drains feed a bar on Metal3 and Metal4 under
+their riser, the lv sources reach the ground plane through a stack of cuts on
+each strap, and the two return risers are 12 um wide rather than 6 um, because
+each may carry the whole core current. layout/pa_core.py writes the drawn width
+or cut count of each such path to build/layout/pa_core_em.json, and the pa
+bench's em_ratio judges them over the drive step 3 dB above P1dB. It reads 0.63
+at tt and 0.55 at ff_cold. The largest is the lv drain track, with its assumed
+imbalance of a tenth of a unit, and the straps follow at 0.62 and 0.54.
+
+## Full-finger straps doubled the cascode's drain-to-source wiring
+
+The Metal2 straps of neighbouring hv strips run side by side at the PCell's
+0.83 um pitch, so each cell drain now has 124 fF of wiring capacitance to its
+own lv drain node, against 58 fF before, and 264 to 297 fF of wiring in all,
+against 199 to 230 fF. Straps of the minimum 0.2 um width still gave 113 fF (a
+scratch extraction), and they would not carry a strip's current at 3 dB above
+P1dB. S21 and the mode margins hardly move (a scratch copy of the extraction
+with the old 58 fF gave 19.52 dB at tt against 19.63 dB), but K at ff_cold
+fell from 16.3 to 6.2 (Rroute 0.1 ohm), and the neutralization's window
+narrowed. With the plates scaled in area in scratch copies of the extraction
+and the schematic (sp bench, Rroute 1.0 ohm), K stays above 1 from about 0.90
+to 1.24 of the area of the 12.8 um plate, against about 0.85 to 1.21 when the
+plates were sized. With the old 58 fF, 0.85 of the area gave K = 5.4 at
+ff_cold.
+
+| Plate area | K at ff_cold | K at ss_cold |
+|---|---|---|
+| 0.85 | -2.09 | 19.2 |
+| 0.90 | 0.74 | not run |
+| 0.95 | 3.87 | not run |
+| 1.00 | 7.31 | 58.7 |
+| 1.15 | 21.3 | 17.9 |
+| 1.22 | not run | 2.39 |
+| 1.30 | 59.0 | -6.63 |
+| 1.50 | 4.95 | -17.9 |
+
+A plate of about 13.1 um (1.05 of the area) would sit in the middle of the new
+window on a log scale. The plates are devices of the schematic and are left as
+they are.
+
+## Core match over mismatch above 6% on the extraction
+
+The row core_match_mismatch (6% over 20 samples at each corner) read up to
+6.48% on the extracted core, and 5 of its 80 mismatch runs lay above 6% (tt
+sample 18, ff_cold samples 9 and 18, ss_cold samples 9 and 18). The schematic
+reads at most 5.92% with the same seeds (ss_cold), and the extraction of the
+previous layout, with the previous schematic, reads up to 6.13% at ss_cold and
+6.09% at ff_cold. The extraction holds only capacitance, and its nominal
+core_match equals the schematic's within 0.0001%. The mismatch runs differ in
+which device takes which draw, because the folded netlist lists its devices in
+Magic's order and joins the replica's two hv devices into one. Twenty draws of
+the replica-to-cell spread put the largest error near 6% either way, so the
+row's margin, not the drawing, decides it.
+
 ## Open
 
+- core_match_mismatch fails on the extraction by up to 0.48 points, and the
+  neutralization plates sit about 10% of their area above the lower edge of
+  their window at ff_cold (both above).
 - The whole CI took 45.8, 52.0, 38.9 and 52.8 CPU-minutes in four runs of the
   same netlists (commits 7c054e4 to f370399, eight jobs) against a budget of 45.
   The calibration's 84 runs then took about 15 CPU-seconds each and the ten
