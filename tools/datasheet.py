@@ -72,6 +72,13 @@ TITLES = {
     "cell_hv_peak": "Cell hv peak at the P1dB step",
     "trip_offset": "Compare trip over target",
     "replica_headroom": "VDD_PA less the replica's hv drain at the trip",
+    "hold_iq": "Cell current error with the code held over temperature and supplies",
+    "bias_loop": "Phase margin of the gate-bias loop",
+    "bias_startup_peak": "lv peak of the bias path at power-up",
+    "bias_startup": "VG after power-up against its operating point",
+    "em_ratio": "Core metal's average current against its limit, 3 dB above P1dB",
+    "rugged_lv": "lv peak into a 3:1 load at the P1dB input",
+    "rugged_hv": "hv peak into a 3:1 load at the P1dB input",
 }
 
 
@@ -402,6 +409,32 @@ def cal_errors(spec):
     return errors
 
 
+def hold_table(spec):
+    """Each cell's held error over the box of temperature and supplies, from the hold bench's runs."""
+    lines = ["| Corner | Code | At the corner, nominal | Worst over the box, nominal | Worst over the box, 20 samples "
+             "| Drift from the corner, 21 runs |", "|---|---|---|---|---|---|"]
+    worst = 0.0
+    for corner in CORNERS:
+        runs = [spec / "hold" / corner] + [spec / "hold" / f"{corner}_sample_{n}" for n in range(1, SAMPLES + 1)]
+        found = []
+        for folder in runs:
+            text = read_log(folder / "command.log")
+            found.append({name: printed(text, name, folder / "command.log")
+                          for name in ("code", "corner_a_pct", "corner_b_pct", "hold_a_pct", "hold_b_pct",
+                                       "drift_a_low_pct", "drift_b_low_pct", "drift_a_high_pct", "drift_b_high_pct")})
+        nominal, samples = found[0], found[1:]
+        held = [run[f"hold_{cell}_pct"] for run in samples for cell in "ab"]
+        low = min(run[f"drift_{cell}_low_pct"] for run in found for cell in "ab")
+        high = max(run[f"drift_{cell}_high_pct"] for run in found for cell in "ab")
+        worst = max(worst, *(abs(run[f"hold_{cell}_pct"]) for run in found for cell in "ab"))
+        lines.append(f"| {corner} | {nominal['code']:.0f} | A {nominal['corner_a_pct']:+.2f}%, "
+                     f"B {nominal['corner_b_pct']:+.2f}% | A {nominal['hold_a_pct']:+.2f}%, "
+                     f"B {nominal['hold_b_pct']:+.2f}% | {min(held):+.2f} to {max(held):+.2f}% "
+                     f"| {low:+.2f} to {high:+.2f}% |")
+    lines.append(f"| every run | | | larger error (hold_iq) {worst:.2f}% | | |")
+    return "\n".join(lines)
+
+
 def held_errors(uncal_rows):
     """Signed cell current errors of the uncal runs, {corner: (nominal, samples)}."""
     errors = {}
@@ -600,6 +633,7 @@ def generate(folder, write, commit=None):
         "project": spec_table([row for row in rows if not row["locked"]], values, pending, "duitap"),
         "crossings": crossing_table(read_rows("signoff/crossings.toml"), crossing_values),
         "uncal": uncal_table(held, calibrated, uncal_rows, values),
+        "hold": hold_table(spec),
         "ra": ra_table(ra_rows, params),
     }
     commit = signoff_run["commit"]
@@ -618,6 +652,7 @@ def generate(folder, write, commit=None):
                      "extracted core, quiescent.",
         "source_uncal": f"Source: `make uncal` at commit {runs['uncal, samples']['commit']} (uncal deck, 84 runs, "
                         f"extracted core) and the cal bench of the sign-off run of commit {commit}.",
+        "source_hold": f"Source: hold bench of the sign-off run of commit {commit}, 84 runs, extracted core.",
         "source_ra": f"Source: `make ra-sweep` at commit {runs['R_A sweep at a1 = 0.5']['commit']} (pa bench at tt "
                      "through tools/ra_sweep.py, extracted core, 10 runs).",
     })
