@@ -76,8 +76,21 @@ def step_window(index, settle=SETTLE):
     return stop - WINDOW, stop
 
 
-def sweep_control(stop):
-    """The transient, paused after each step, ended once the drive is STOP_MARGIN_DB past compression.
+def stepped_circuit():
+    """The whole chain between 50 ohm ports, its source stepped through LEVELS_DBM; returns it and its end time."""
+    pwl, stop = envelope(model.source_v(LEVELS_DBM))
+    return [*benchkit.circuit(rf_off=False),
+            # Gear's damping took 0.18 dB off the small-signal gain at reltol 1e-4. The trapezoidal rule at 1e-4
+            # lands within 0.03 dB of P1dB converged (gear at 2e-5 and trap at 5e-5 agree to 0.003 dB).
+            ".option method=trap",
+            f"Venv env 0 pwl({pwl})",
+            f"Brf rf_src 0 v = v(env) * sin(6.283185307 * {F0} * time)",
+            "Rsrc rf_src rfin 50",
+            "Rload rfout 0 50"], stop
+
+
+def sweep_control(stop, margin_db=STOP_MARGIN_DB):
+    """The transient, paused after each step, ended once the drive is margin_db past compression.
 
     The output's peak-to-peak swing is a coarse stand-in for its fundamental here; the figures come from
     the fundamental afterwards, and a sweep that ends too early fails there.
@@ -96,24 +109,16 @@ def sweep_control(stop):
             lines.append(f"let reference = reference + gain / {SMALL_SIGNAL_POINTS}")
         else:
             lines += ["if compressed > 50", "if gain < reference - 1", f"let compressed = {level}", "end", "end",
-                      f"if {level} >= compressed + {STOP_MARGIN_DB}", "let running = 0", "end"]
+                      f"if {level} >= compressed + {margin_db}", "let running = 0", "end"]
         lines.append("end")
     return lines
 
 
 def main():
     code = benchkit.trim()
-    pwl, stop = envelope(model.source_v(LEVELS_DBM))
     nodes = sorted({name for pairs in PAIRS.values() for pair in pairs for name in pair} - {"0"})
     vectors = ["v(rf_src)", "v(rfout)", "i(vpa)", "i(vdd)", *ROUTES.values(), *(node(name) for name in nodes)]
-    circuit = [*benchkit.circuit(rf_off=False),
-               # Gear's damping took 0.18 dB off the small-signal gain at reltol 1e-4. The trapezoidal rule at 1e-4
-               # lands within 0.03 dB of P1dB converged (gear at 2e-5 and trap at 5e-5 agree to 0.003 dB).
-               ".option method=trap",
-               f"Venv env 0 pwl({pwl})",
-               f"Brf rf_src 0 v = v(env) * sin(6.283185307 * {F0} * time)",
-               "Rsrc rf_src rfin 50",
-               "Rload rfout 0 50"]
+    circuit, stop = stepped_circuit()
     record = run_sweep("pa", circuit, code, vectors, sweep_control(stop))
     time = record["time"]
 

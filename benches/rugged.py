@@ -107,14 +107,8 @@ def worst(by_phase):
 
 def p1db_input(code):
     """Available input power at P1dB into 50 ohm, from the pa bench's stepped sweep."""
-    pwl, stop = pa.envelope(model.source_v(pa.LEVELS_DBM))
-    circuit = [*benchkit.circuit(rf_off=False), ".option method=trap",
-               f"Venv env 0 pwl({pwl})",
-               f"Brf rf_src 0 v = v(env) * sin(6.283185307 * {F0} * time)",
-               "Rsrc rf_src rfin 50",
-               "Rload rfout 0 50"]
-    pa.STOP_MARGIN_DB = SWEEP_MARGIN_DB
-    record = pa.run_sweep("sweep", circuit, code, ["v(rfout)"], pa.sweep_control(stop))
+    circuit, stop = pa.stepped_circuit()
+    record = pa.run_sweep("sweep", circuit, code, ["v(rfout)"], pa.sweep_control(stop, SWEEP_MARGIN_DB))
     time = record["time"]
 
     # measure each step that the sweep reached

@@ -10,12 +10,13 @@
 * TopVia1 cut and 1.1 ohm a TopVia2 cut.
 *   drain bus: 5 um of TopMetal2 from the port to the farthest unit, the four
 *   units feeding in along it, 234.5 um for the loss: 0.52 ohm
-*   off the core: 150 um of 5 um TopMetal2, as the top's wire estimate: 0.33 ohm
+*   off the core: 150 um of 10 um TopMetal2 to the combiner, as the top's wire
+*   estimate: 0.17 ohm
 *   each unit from its strips to the bus (Via1 columns, Metal2 straps, two Via2
 *   cuts a strap, 122 Via3, 84 Via4, 23 TopVia1 and 20 TopVia2 cuts, the TopMetal1
 *   riser): 0.66 ohm, four units in parallel: 0.17 ohm
-* The LEF's figures (TopMetal2 0.0145 ohm/sq, 20 ohm a Via1 to Via4 cut) give 1.5 ohm.
+* The LEF's figures (TopMetal2 0.0145 ohm/sq, 20 ohm a Via1 to Via4 cut) give 1.3 ohm.
 .subckt droute a b
 Lroute a x 0.15n
-Rroute x b 1.0
+Rroute x b 0.86
 .ends droute

@@ -32,11 +32,11 @@ Xroute_an da_n pa_n droute
 Xroute_bp db_p pb_p droute
 Xroute_bn db_n pb_n droute
 
-* wire estimates: 150 um of TopMetal2 on each drain route
-CWRAP pa_p vss 15f
-CWRAN pa_n vss 15f
-CWRBP pb_p vss 15f
-CWRBN pb_n vss 15f
+* wire estimates: 150 um of 10 um TopMetal2 on each drain route
+CWRAP pa_p vss 18f
+CWRAN pa_n vss 18f
+CWRBP pb_p vss 18f
+CWRBN pb_n vss 18f
 Xcombiner pa_p pa_n pb_p pb_n vdd_pa rfout vss combiner
 
 Xdac code0 code1 code2 code3 code4 iref nref ibias vg vdd_pa vdd vss dac
