@@ -4,6 +4,7 @@ import argparse
 import csv
 import hashlib
 import json
+import os
 import re
 import resource
 import subprocess
@@ -28,6 +29,7 @@ SHEET = DOC / "datasheet.md"
 RUNS = DOC / "datasheet_runs.csv"
 UNCAL = DOC / "datasheet_uncal.csv"
 RA = DOC / "datasheet_ra.csv"
+RUGGED = DOC / "datasheet_rugged.csv"
 UNCAL_OUT = ROOT / "build" / "sheet"
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -116,7 +118,7 @@ def commit_of(path):
 
     commit = git("rev-parse", "--short", "HEAD")
     changed = git("status", "--porcelain", "--", "benches", "spice", "passives", "layout", "rtl",
-                  "signoff", "tools/datasheet.toml", "tools/ra_sweep.py", "duitap")
+                  "signoff", "tools/datasheet.toml", "tools/ra_sweep.py", "tools/rugged_overdrive.py", "duitap")
     return f"{commit} with local changes" if changed else commit
 
 
@@ -128,18 +130,22 @@ def record_run(what, command, cpu_s, wall_s):
         rows = [row for row in read_csv(RUNS, "") if row["run"] != what]
     rows.append({"run": what, "command": command, "commit": commit_of(ROOT),
                  "cpu_min": f"{cpu_s / 60:.1f}", "wall_min": f"{wall_s / 60:.1f}"})
-    write_csv(RUNS, fields, rows, "make uncal and make ra-sweep")
+    write_csv(RUNS, fields, rows, "make uncal, make ra-sweep and make rugged-overdrive")
 
 
-def run_signoff(what, command):
-    """Run signoff sim from the project's root and record its CPU time, children included."""
-    text = " ".join(command)
+def run_signoff(what, command, env=None, allowed=(0,)):
+    """Run signoff sim from the project's root and record its CPU time, children included.
+
+    env adds to the environment, and shows in the recorded command; allowed lists the exits that
+    are no failure (an overdriven run misses its rows and exits 1).
+    """
+    text = " ".join([*(f"{name}={value}" for name, value in (env or {}).items()), *command])
     print(f"running {text}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
-    done = subprocess.run(command, cwd=ROOT)
+    done = subprocess.run(command, cwd=ROOT, env={**os.environ, **(env or {})})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if done.returncode:
+    if done.returncode not in allowed:
         sys.exit(f"{text} failed with exit {done.returncode}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     wall = time.monotonic() - start
@@ -179,10 +185,10 @@ def uncal(jobs):
 
 # Inputs of the datasheet
 
-def write_csv(path, fields, rows, generator):
-    """A table of runs, headed by the command that writes it."""
+def write_csv(path, fields, rows, generator, script="tools/datasheet.py"):
+    """A table of runs, headed by the command and the script that write it."""
     with path.open("w", newline="") as stream:
-        stream.write(f"# written by {generator} (tools/datasheet.py); do not edit\n")
+        stream.write(f"# written by {generator} ({script}); do not edit\n")
         writer = csv.DictWriter(stream, fieldnames=fields)
         writer.writeheader()
         writer.writerows(rows)
@@ -435,6 +441,27 @@ def hold_table(spec):
     return "\n".join(lines)
 
 
+def rugged_table(values, rugged_rows):
+    """Peaks into a 3:1 load at the P1dB input (sign-off, ff_cold) and past it (make rugged-overdrive)."""
+    lines = ["| Corner | Drive | lv, cells | lv, driver | hv | Residual after the harmonics |",
+             "|---|---|---|---|---|---|"]
+    for name in ("rugged_lv", "rugged_hv"):
+        if "ff_cold" not in values.get(name, {}):
+            raise SheetError(f"the sign-off run has no {name} at ff_cold")
+    lines.append(f"| ff_cold | P1dB input (sign-off) | {values['rugged_lv']['ff_cold']:.3f} V (largest lv) | | "
+                 f"{values['rugged_hv']['ff_cold']:.3f} V | |")
+    for row in rugged_rows:
+        try:
+            lines.append(f"| {row['corner']} | {float(row['overdrive_db']):g} dB above its P1dB input "
+                         f"({float(row['drive_dbm']):+.1f} dBm) | {float(row['rugged_lv_cell_v']):.3f} V at "
+                         f"{float(row['rugged_lv_cell_phase_deg']):.0f} deg | {float(row['rugged_lv_driver_v']):.3f} V "
+                         f"at {float(row['rugged_lv_driver_phase_deg']):.0f} deg | {float(row['rugged_hv_v']):.3f} V at "
+                         f"{float(row['rugged_hv_phase_deg']):.0f} deg | {float(row['rugged_residual_db']):.1f} dB |")
+        except (KeyError, TypeError, ValueError):
+            raise SheetError(f"{RUGGED} has an unreadable line: {row}") from None
+    return "\n".join(lines)
+
+
 def held_errors(uncal_rows):
     """Signed cell current errors of the uncal runs, {corner: (nominal, samples)}."""
     errors = {}
@@ -634,6 +661,7 @@ def generate(folder, write, commit=None):
         "crossings": crossing_table(read_rows("signoff/crossings.toml"), crossing_values),
         "uncal": uncal_table(held, calibrated, uncal_rows, values),
         "hold": hold_table(spec),
+        "rugged": rugged_table(values, read_csv(RUGGED, "run make rugged-overdrive first")),
         "ra": ra_table(ra_rows, params),
     }
     commit = signoff_run["commit"]

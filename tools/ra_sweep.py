@@ -104,7 +104,8 @@ def sweep(jobs):
     # Write the table
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     datasheet.write_csv(TABLE, ["comb_a1", "comb_ra_ohm", *FIGURES],
-                        sorted(rows, key=lambda row: (-row["comb_a1"], row["comb_ra_ohm"])), "make ra-sweep")
+                        sorted(rows, key=lambda row: (-row["comb_a1"], row["comb_ra_ohm"])), "make ra-sweep",
+                        "tools/ra_sweep.py")
     print(f"wrote {TABLE.relative_to(ROOT)} with {len(rows)} runs")
 
 
