@@ -667,7 +667,8 @@ def generate(folder, write, commit=None):
     commit = signoff_run["commit"]
     steps = "pa_steps.csv" if (spec / "pa" / "tt" / "pa_steps.csv").is_file() else "the steps printed in command.log"
     runs = {row["run"]: row for row in read_csv(RUNS, "run make uncal and make ra-sweep first")}
-    for run in ("uncal, nominal", "uncal, samples", "R_A sweep at a1 = 0.5", "R_A sweep at a1 = 0.46"):
+    for run in ("uncal, nominal", "uncal, samples", "R_A sweep at a1 = 0.5", "R_A sweep at a1 = 0.46",
+                "rugged, 3 dB past P1dB"):
         if run not in runs:
             raise SheetError(f"{RUNS} has no run '{run}'")
     tables.update({
@@ -681,6 +682,8 @@ def generate(folder, write, commit=None):
         "source_uncal": f"Source: `make uncal` at commit {runs['uncal, samples']['commit']} (uncal deck, 84 runs, "
                         f"extracted core) and the cal bench of the sign-off run of commit {commit}.",
         "source_hold": f"Source: hold bench of the sign-off run of commit {commit}, 84 runs, extracted core.",
+        "source_rugged": f"Source: rugged bench of the sign-off run of commit {commit} at ff_cold, and `make "
+                         f"rugged-overdrive` at commit {runs['rugged, 3 dB past P1dB']['commit']}, extracted core.",
         "source_ra": f"Source: `make ra-sweep` at commit {runs['R_A sweep at a1 = 0.5']['commit']} (pa bench at tt "
                      "through tools/ra_sweep.py, extracted core, 10 runs).",
     })

@@ -255,6 +255,42 @@ of 4 to 5.5% at each corner, so the cells range from 28.6% low (ss_cold) to 20.0
 (ff_cold), a ratio of 1.68 between the highest and the lowest cell. After calibration
 the sigma is 2.3 to 2.8% and every cell is within 6.7% of its target.
 
+## Bias with the code held
+
+The code is found once, at reset, and then held while the temperature and the supplies
+move. The bias diode is cascoded like the cells and its current is held at the DAC's
+by a loop on VDD_PA, so the cells keep their ratio to the DAC, and the DAC sinks a
+fixed multiple of IREF whatever VDD does. The hold bench (benches/hold.py) finds the
+code by a DC search at the corner, as the SAR decides, holds it, and moves the
+temperature, VDD_PA and VDD together to each of the eight vertices of -40 and 85 C,
+1.7 and 1.9 V and 1.14 and 1.26 V, with an operating point at each, in the same run
+and mismatch sample. The table gives each cell's error against 490 x IREF at the
+corner itself and its worst over the corner and the eight vertices, and the drift of
+every run from its own error at the corner.
+
+<!-- table hold -->
+<!-- end hold -->
+
+<!-- table source_hold -->
+<!-- end source_hold -->
+
+## Ruggedness into a mismatched load
+
+The rugged bench (benches/rugged.py) finds the corner's P1dB input into 50 ohm, then
+drives a 3:1 load at eight phases at that input for 30 ns each and takes the largest
+voltage across any two terminals of each kind of device, bulk included. The sign-off
+judges it at ff_cold, where the supplies are highest and the devices fastest. `make
+rugged-overdrive` runs the same bench 3 dB above the P1dB input at every corner, where
+no row applies. The residual is what remains of the output once its mean and its first
+seven harmonics are taken out, against the fundamental. At 30 ns it still holds the
+bias network's settling, so only a figure well above -35 dB points to an oscillation.
+
+<!-- table rugged -->
+<!-- end rugged -->
+
+<!-- table source_rugged -->
+<!-- end source_rugged -->
+
 ## PAE against the combiner's tap resistance
 
 Each primary of the combiner is tapped to VDD_PA through a resistance R_A, and the tap
