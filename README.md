@@ -9,13 +9,16 @@ cascode whose gate follows the lv gate through a coupling capacitor and is neutr
 from the other side's drain. At reset, with the RF off, a 5-bit SAR sets one gate-bias
 code for both cells so that a 1:4 cascode replica of a cell draws its share of
 490 x IREF. Because the replica is a slice of the cell stack, the calibrated code
-tracks process, supply, temperature and the cascode's drain-voltage effects.
+tracks process, supply, temperature and the cascode's drain-voltage effects. The cells'
+gates are biased from a diode with a cascode of their own kind, whose current a loop
+on VDD_PA holds at the DAC's, so the cells keep their current when the temperature or
+the supplies move after calibration.
 
 ```
            balun        driver        interstage         pa_core                 combiner
 RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascode ] --> P_A --+ S_A + S_B
                |     VDD 1.2 V          tap VDD  +--> [ cell B: lv CS + hv cascode ] --> P_B --+ in series --> RFOUT
-               vg_drv                    vg_a, vg_b <-- R_iso <-- VG <-- bias diode <-- I_DAC <-- dac <-- CODE[4:0]
+               vg_drv                    vg_a, vg_b <-- R_iso <-- VG <-- bias loop <-- cascoded diode, I_DAC <-- CODE[4:0]
                                              replica (1:4) --> sensor --> comp --> CMP --> cal logic (SAR)
                                                                                <-- STROBE <--+    CLK, RST_N, DONE
 ```
@@ -131,7 +134,7 @@ commit 9382f51 took 839 s and 38.6 CPU-minutes.
 | VDD_PA | supply | 1.7 to 1.9 V | combiner taps, cascode gates, replica and sensor |
 | VDD | supply | 1.14 to 1.26 V | driver, DAC, comparator, logic |
 | VSS | ground | 0 V | common ground |
-| IREF | in | 20 uA | reference current, sunk by an on-chip lv diode |
+| IREF | in | 20 uA | reference current, sunk by two stacked on-chip lv diodes; the pin sits at 0.76 to 0.98 V over the corners |
 | CLK | in | 1.2 V CMOS | 26 MHz reference clock |
 | RST_N | in | 1.2 V CMOS | active-low reset; calibration starts at its release |
 | DONE | out | 1.2 V CMOS | high once the code is set |
@@ -146,8 +149,8 @@ trial bit waits.
 | Block | File | Content |
 |---|---|---|
 | drv | spice/drv.sp | lv CS pair at about 21 mA a side, 100 ohm gate termination split to the bias, gate bias from 8 x IREF |
-| pa_core | spice/pa_core.sp | cells A and B (140 fingers a side, as four 35-finger units), driven and neutralized hv cascodes, 1:4 replica (two units), 6-finger bias diode, R_iso, bypasses |
-| dac | spice/dac.sp | IREF diode, 100 uA base and 5 uA LSB in PMOS fingers, code switches |
+| pa_core | spice/pa_core.sp | cells A and B (140 fingers a side, as four 35-finger units), driven and neutralized hv cascodes, 1:4 replica, 6-finger bias diode under an hv cascode of the cells' finger, R_iso, bypasses |
+| dac | spice/dac.sp | stacked IREF diodes, NMOS sinks (130 uA base, 5 uA LSB) under a cascode and an hv guard, and the bias loop: the diode's PMOS mirror onto the compare node, the VG driver, its Miller compensation and a start-up clamp |
 | sensor | spice/sensor.sp | level-shifted hv PMOS mirror of the replica (204:8), fold into VDD, 5 x IREF reference |
 | comp | spice/comp.sp | PMOS-input StrongARM with input isolation, SR latch |
 | cal logic | rtl/duitap_cal.sv | SAR, DONE at cycle 43; spice/cal_logic.sp runs it under d_cosim |
@@ -159,6 +162,18 @@ comparator is strobed in the eighth. The sensor's mirror ratio puts the compare 
 half an LSB above 490 x IREF / 4 in the replica, so the final current lies within half
 an LSB of 490 x IREF (each cell is 9.8 mA at 20 uA). The replica stays on after DONE,
 because it shares the cells' cascode gate line.
+
+The bias diode has an hv cascode of the cells' own finger on their cascode gate line,
+so its lv drain sits where the cells' and the replica's do and moves with VDD_PA as
+theirs do. Its stack draws its current from an lv PMOS diode on VDD_PA, whose 1:1 copy
+meets the DAC's sinks at a compare node. An lv PMOS at the mirror's density drives VG
+from that node through an hv cascode, against a 10 x IREF sink, which holds the compare
+node at the mirror input's voltage, so the copy is exact and the diode carries the DAC's
+current. The loop is compensated by 12.7 pF with a 520 ohm zero from VG to the compare
+node. The DAC's sinks sit at the IREF diode's own VDS, under a cascode whose gate is a
+second diode stacked on the IREF diode, so neither VDD nor VDD_PA moves their current.
+Two stacked diodes clamp VG near 1.2 V while the loop cannot close at power-up, and an
+hv guard keeps the compare node's swing to VDD_PA off the sinks' lv cascode.
 
 ## Layout of the power core
 
@@ -191,14 +206,15 @@ doc/failures.md.
 
 | Bench | Form | Prints |
 |---|---|---|
-| cal | deck: whole circuit with the SAR under d_cosim, RF off, stopped 100 ns after DONE | iq_err_pct, cycles, pq_mw, code, lv drain voltages, compare-node peak |
+| cal | deck: whole circuit with the SAR under d_cosim, RF off, stopped 100 ns after DONE | iq_err_pct, cycles, pq_mw, code, lv drain voltages, compare-node peak, the bias path's headroom |
 | top | deck: reset, calibration, then RF at -15 dBm available | gain_db, idle output power and drain swing during calibration |
-| pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, model_p1db_dbm, model_err_db, model_im3_dbc |
+| pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, em_ratio, model_p1db_dbm, model_err_db, model_im3_dbc |
 | sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
-| rugged | command: trim search, the pa bench's stepped sweep into 50 ohm to just past compression, then a 30 ns transient at that P1dB input into each of eight phases of a 3:1 load (a resistor to ground, which is also RFOUT's DC path, in parallel with an inductor or a capacitor), measured over its last 17 cycles. `RUGGED_OVERDRIVE_DB` (or `--overdrive-db`) raises the drive, and `make rugged-overdrive` runs it 3 dB higher at the four corners into doc/datasheet_rugged.csv. At 30 ns the residual still holds the bias network's settling, so only a figure well above -35 dB points to an oscillation | rugged_lv_v (cells and driver), rugged_lv_cell_v, rugged_lv_driver_v, rugged_hv_v and the phase of each, rugged_residual_db (output left after its mean and first seven harmonics, against the fundamental) |
+| rugged | command: trim search, the pa bench's stepped sweep into 50 ohm to just past compression, then a 30 ns transient at that P1dB input into each of eight phases of a 3:1 load (a resistor to ground, RFOUT's DC path, with an inductor or a capacitor across it), measured over its last 17 cycles; `RUGGED_OVERDRIVE_DB` raises the drive | rugged_lv_v, rugged_lv_cell_v, rugged_lv_driver_v, rugged_hv_v and the phase of each, rugged_residual_db (the output left after its mean and first seven harmonics, against the fundamental) |
+| hold | command: trim search, then the code held while the temperature, VDD_PA and VDD move together to the eight vertices of their ranges, an operating point at each, in the same run and mismatch sample | hold_err_pct, each cell's error at the corner, its drift and its worst, the bias path's headroom |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
-| loop | command: trim search, then the level shifter's loop gain by double injection at the follower's gate of a renamed copy of the sensor | pm_deg, ugf_mhz, dc_gain_db |
-| core | deck (signoff/pa_core.toml): bias found by operating points, replica drain held where the sensor holds it | match_err_pct |
+| loop | command: trim search, then each loop's gain by double injection at a gate in a renamed copy of its block: the sensor's level shifter at its follower, the bias loop at the bias diode at the calibrated code and at codes 0 and 31; then a 1.5 us power-up from zero with the supplies and IREF ramped in 20 ns | pm_deg, ugf_mhz, dc_gain_db, bias_pm_deg (the least of the three codes), startup_lv_peak_v, startup_vg_err_mv, startup_settle_ns |
+| core | deck (signoff/pa_core.toml): the replica set to 490 x IREF / 4 by operating points, its drain held where the sensor holds it, nominal and over 20 mismatch samples | match_err_pct |
 | logic | command: Icarus self-checking bench of the SAR around a model of the analog loop (310 cases) and a reset test from an unknown power-up state | failures, x_outputs |
 | flow | command: the kit's OpenROAD flow on the calibration logic (flow/), OpenSTA at the slow and fast corners, and the logic bench and reset test on the routed netlist | setup_slack_ns, hold_slack_ns, route_violations, gate_failures, gate_x_outputs |
 
