@@ -34,8 +34,11 @@ def circuit(rf_off=True):
         "Iref 0 iref 20u",
         "Riref iref 0 5meg",
         "Vstrobe strobe 0 0",
+        # the code's value, put on the pins at VDD's level
+        "Vcode code 0 0",
     ]
-    lines += [f"Vcode{bit} code{bit} 0 0" for bit in range(5)]
+    lines += [f"Bcode{bit} code{bit} 0 v = v(vdd) * (floor((v(code) + 0.5) / {2**bit}) "
+              f"- 2 * floor((v(code) + 0.5) / {2**(bit + 1)}))" for bit in range(5)]
     if rf_off:
         lines += ["Vrf rf_src 0 0", "Rsrc rf_src rfin 50", "Rload rfout 0 50"]
     return lines
@@ -47,20 +50,30 @@ def header_params():
     return [line for line in header.splitlines() if line.lower().startswith(".param")]
 
 
-def set_code(value, vdd=VDD):
-    """Control lines that put a code, or a control variable's value, on the code pins."""
-    if isinstance(value, str):
-        return [f"alter Vcode{bit} dc = {vdd} * (floor({value} / {2**bit}) % 2)" for bit in range(5)]
-    return [f"alter Vcode{bit} dc = {vdd if value >> bit & 1 else 0}" for bit in range(5)]
+def set_code(value):
+    """A control line that puts a code, or a control variable's value, on the code pins."""
+    return [f"alter Vcode dc = {value}"]
 
 
 def trim_control(prefix="xdut."):
-    """The SAR in DC: each trial bit is kept while the compare node stays above its reference."""
-    lines = ["let code = 0", "let weight = 16", "while weight >= 1", "let trial = code + weight",
-             *set_code("trial"),
-             "op", f"if v({prefix}sense) > v({prefix}sense_ref)", "let code = trial", "end",
-             "let weight = weight / 2", "end", 'echo "trim_code = $&code"']
-    return lines
+    """The SAR in DC: each trial bit is kept while the compare node stays above its reference.
+
+    A DC sweep of every code gives the comparator's input at each, each point starting from its neighbour's
+    solution, which is a third of the time of an operating point per trial. The pins take the code plus a
+    half, so that a source-stepped point still lands on its code.
+    """
+    return ["dc Vcode 0 31 1", f"let above = v({prefix}sense) - v({prefix}sense_ref)",
+            "let trim_points = length(above)", 'echo "trim_points = $&trim_points"',
+            "let code = 0", "let weight = 16", "while weight >= 1", "let trial = code + weight",
+            "if above[trial] > 0", "let code = trial", "end",
+            "let weight = weight / 2", "end", 'echo "trim_code = $&code"', *set_code("code")]
+
+
+def trim_code(text):
+    """The code that the trim search printed, once every code's point is there."""
+    if value(text, "trim_points") != 32:
+        sys.exit(f"the trim sweep stopped after {value(text, 'trim_points'):.0f} of 32 codes")
+    return int(round(value(text, "trim_code")))
 
 
 def run(name, body):
@@ -87,7 +100,7 @@ def value(text, name):
 def trim():
     """Run the trim search and return the code."""
     text = run("trim", [*circuit(), ".control", *trim_control(), ".endc"])
-    code = int(round(value(text, "trim_code")))
+    code = trim_code(text)
     print(f"trim: code {code} at {CORNER}", file=sys.stderr)
     return code
 

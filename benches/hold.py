@@ -1,7 +1,5 @@
 """Cell bias with the calibrated code held while temperature and supplies move"""
 
-import itertools
-import re
 import sys
 
 import benchkit
@@ -12,50 +10,52 @@ TEMPS = (-40, 85)
 VDD_PA_RANGE = (1.7, 1.9)
 VDD_RANGE = (1.14, 1.26)
 
-# the corner itself, then every vertex of the box
+# the corner itself, then every vertex of the box in the order of the sweeps: temperature inside VDD_PA,
+# one sweep for each VDD
 CASES = [(None, benchkit.VDD_PA, benchkit.VDD),
-         *itertools.product(TEMPS, VDD_PA_RANGE, VDD_RANGE)]
+         *((temp, vdd_pa, vdd) for vdd in VDD_RANGE for vdd_pa in VDD_PA_RANGE for temp in TEMPS)]
+SWEEP = (f"dc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[1] - TEMPS[0]} "
+         f"vpa {VDD_PA_RANGE[0]} {VDD_PA_RANGE[1]} {VDD_PA_RANGE[1] - VDD_PA_RANGE[0]:.4g}")
+POINTS = len(TEMPS) * len(VDD_PA_RANGE)
 
-CELL_A = "-(i(l.xdut.xroute_ap.lroute) + i(l.xdut.xroute_an.lroute))"
-CELL_B = "-(i(l.xdut.xroute_bp.lroute) + i(l.xdut.xroute_bn.lroute))"
-
-# voltage across each device whose headroom the bias needs: the DAC's base source, the fold's cascode and
-# its output, and the bias diode's cascode
-HEADROOM = {
+# each cell's current, and the voltage across each device whose headroom the bias needs: the DAC's MSB sink,
+# the sinks' cascode, the VG driver and the bias diode's cascode
+FIGURES = {
+    "cell_a": "-1000 * (i(l.xdut.xroute_ap.lroute) + i(l.xdut.xroute_an.lroute))",
+    "cell_b": "-1000 * (i(l.xdut.xroute_bp.lroute) + i(l.xdut.xroute_bn.lroute))",
     "dac": "v(xdut.xdac.s4)",
     "sink_cascode": "v(xdut.xdac.guard) - v(xdut.xdac.sink)",
     "driver": "v(vdd_pa) - v(xdut.xdac.drive)",
     "diode_cascode": "v(xdut.ibias) - v(xdut.xcore.dm)",
 }
+HEADROOM = [name for name in FIGURES if not name.startswith("cell")]
 
 
-def case_control(index, temp, vdd_pa, vdd):
-    """Move the conditions, keep the code on the pins at the new VDD, and take an operating point."""
-    lines = []
-    if temp is not None:
-        lines.append(f"option temp={temp}")
-    lines += [f"alter vpa dc = {vdd_pa}", f"alter vdd dc = {vdd}",
-              *benchkit.set_code("code", vdd),
-              "op",
-              f"let cell_a = 1000 * ({CELL_A})", f"let cell_b = 1000 * ({CELL_B})",
-              f'echo "case {index} plot $curplot"',
-              f'echo "cell_a_{index} = $&cell_a"', f'echo "cell_b_{index} = $&cell_b"']
-    for name, expression in HEADROOM.items():
-        lines += [f"let {name} = {expression}", f'echo "{name}_{index} = $&{name}"']
+def echo_points(first, where):
+    """Echo every figure at the points of the present DC plot, numbered from the case first."""
+    lines = ['let points = length(v(vdd))', f'echo "points {first} = $&points"']
+    for name, expression in FIGURES.items():
+        lines.append(f"let {name} = {expression}")
+        for case, index in zip(range(first, len(CASES)), where):
+            lines += [f"let point = {name}[{index}]", f'echo "{name}_{case} = $&point"']
     return lines
 
 
 def main():
-    control = benchkit.trim_control()
-    for index, case in enumerate(CASES):
-        control += case_control(index, *case)
-    # Each operating point needs gmin stepping. Going to it at once saves a third of the run.
+    # the code found at the corner, whose point of the trim sweep is the corner's case
+    control = [*benchkit.trim_control(), *echo_points(0, ["code"])]
+
+    # each VDD, with temperature and VDD_PA swept together, each point from its neighbour's solution
+    for index, vdd in enumerate(VDD_RANGE):
+        control += [f"alter vdd dc = {vdd}", SWEEP, *echo_points(1 + index * POINTS, range(POINTS))]
     text = benchkit.run("hold", [*benchkit.circuit(), ".option noopiter", ".control", *control, ".endc"])
 
-    # every case must be an operating point of its own
-    plots = re.findall(r"(?m)^case (\d+) plot (\S+)$", text)
-    if [int(index) for index, _ in plots] != list(range(len(CASES))) or len({plot for _, plot in plots}) != len(CASES):
-        sys.exit(f"expected {len(CASES)} operating points of their own, got {plots}")
+    # every point must have converged
+    code = benchkit.trim_code(text)
+    for index in range(len(VDD_RANGE)):
+        found = benchkit.value(text, f"points {1 + index * POINTS}")
+        if found != POINTS:
+            sys.exit(f"the sweep at VDD = {VDD_RANGE[index]} V gave {found:.0f} of {POINTS} points")
 
     errors, headroom = {"a": [], "b": []}, {name: [] for name in HEADROOM}
     for index, (temp, vdd_pa, vdd) in enumerate(CASES):
@@ -67,7 +67,7 @@ def main():
         print(f"{where}: cell errors {errors['a'][-1]:+.2f}% and {errors['b'][-1]:+.2f}%", file=sys.stderr)
 
     # each cell's error at the corner, its drift over the box, and its worst
-    print(f"code = {benchkit.value(text, 'trim_code'):.0f}")
+    print(f"code = {code}")
     for cell, found in errors.items():
         print(f"corner_{cell}_pct = {found[0]:.4f}")
         print(f"drift_{cell}_low_pct = {min(found[1:]) - found[0]:.4f}")

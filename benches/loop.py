@@ -163,7 +163,7 @@ def startup(netlist):
 
 def main():
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
-    control = [*benchkit.trim_control(prefix=""), *benchkit.set_code("code"),
+    control = [*benchkit.trim_control(prefix=""),
                *loop_control("sensor", broken(netlist, "sensor")[1], "")]
     for prefix, code in BIAS_CODES.items():
         control += [*benchkit.set_code(code), *loop_control("bias", broken(netlist, "bias")[1], prefix)]
@@ -171,7 +171,7 @@ def main():
     # VG at code zero, where the start-up transient must end
     control += [*benchkit.set_code(0), "op", 'echo "vg_code0 = $&v(vg)"']
     text = benchkit.run("loop", [*circuit(), ".control", *control, ".endc"])
-    print(f"code = {benchkit.value(text, 'trim_code'):.0f}")
+    print(f"code = {benchkit.trim_code(text)}")
 
     margins = {}
     for prefix in ("", *BIAS_CODES):
