@@ -553,6 +553,20 @@ Magic's order and joins the replica's two hv devices into one. Twenty draws of
 the replica-to-cell spread put the largest error near 6% either way, so the
 row's margin, not the drawing, decides it.
 
+## Hold bench too slow for 84 runs
+
+On the extracted core each operating point of the whole circuit needed gmin
+stepping, about 600 Newton iterations, and the hold bench's 14 of them (five
+trial codes of the trim, the corner and eight vertices) took about 10
+CPU-seconds a run. The trim now sweeps all 32 codes in one DC analysis and
+replays the SAR's decisions on the comparator's input at each, and the vertices
+come from two DC sweeps of temperature inside VDD_PA, one for each VDD, each
+point starting from its neighbour's solution. A run takes about 4 CPU-seconds,
+and the 20 samples at ss_cold gave the same held errors to the last printed
+digit. The code pins take the swept code plus a half before rounding, because a
+point reached by source stepping once landed a hair below its code, and the
+bits then read one LSB low.
+
 ## Open
 
 - core_match_mismatch fails on the extraction by up to 0.48 points, and the
