@@ -27,8 +27,9 @@ FIGURES = {
     "sink_cascode": "v(xdut.xdac.guard) - v(xdut.xdac.sink)",
     "driver": "v(vdd_pa) - v(xdut.xdac.drive)",
     "diode_cascode": "v(xdut.ibias) - v(xdut.xcore.dm)",
+    "iref_pin": "v(iref)",
 }
-HEADROOM = [name for name in FIGURES if not name.startswith("cell")]
+HEADROOM = [name for name in FIGURES if not name.startswith(("cell", "iref"))]
 
 
 def echo_points(first, where):
@@ -57,12 +58,13 @@ def main():
         if found != POINTS:
             sys.exit(f"the sweep at VDD = {VDD_RANGE[index]} V gave {found:.0f} of {POINTS} points")
 
-    errors, headroom = {"a": [], "b": []}, {name: [] for name in HEADROOM}
+    errors, headroom, iref_pin = {"a": [], "b": []}, {name: [] for name in HEADROOM}, []
     for index, (temp, vdd_pa, vdd) in enumerate(CASES):
         for cell in errors:
             errors[cell].append((benchkit.value(text, f"cell_{cell}_{index}") / TARGET_MA - 1) * 100)
         for name in HEADROOM:
             headroom[name].append(benchkit.value(text, f"{name}_{index}"))
+        iref_pin.append(benchkit.value(text, f"iref_pin_{index}"))
         where = "corner" if temp is None else f"{temp:+d} C, {vdd_pa} V, {vdd} V"
         print(f"{where}: cell errors {errors['a'][-1]:+.2f}% and {errors['b'][-1]:+.2f}%", file=sys.stderr)
 
@@ -76,6 +78,8 @@ def main():
     print(f"hold_err_pct = {max(abs(error) for found in errors.values() for error in found):.4f}")
     for name, volts in headroom.items():
         print(f"{name}_v = {min(volts):.4f}")
+    print(f"iref_pin_low_v = {min(iref_pin):.4f}")
+    print(f"iref_pin_high_v = {max(iref_pin):.4f}")
 
 
 if __name__ == "__main__":

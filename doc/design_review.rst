@@ -531,8 +531,8 @@ every block but the extracted core unless marked.
        reference source on VDD keeps only about 0.16 V.
      - minor
      - The pin's voltage is stated in the README's and the datasheet's pin
-       tables.
-     - README and datasheet
+       tables: 0.78 to 1.01 V over process and temperature.
+     - hold bench ``iref_pin_low_v`` and ``iref_pin_high_v``
    * - B6
      - The kit draws an unscaled 2 nm length offset per device, so the
        replica-to-cell error that calibration cannot remove is about 3.3%

@@ -134,7 +134,7 @@ commit 9382f51 took 839 s and 38.6 CPU-minutes.
 | VDD_PA | supply | 1.7 to 1.9 V | combiner taps, cascode gates, replica and sensor |
 | VDD | supply | 1.14 to 1.26 V | driver, DAC, comparator, logic |
 | VSS | ground | 0 V | common ground |
-| IREF | in | 20 uA | reference current, sunk by two stacked on-chip lv diodes; the pin sits at 0.76 to 0.98 V over the corners |
+| IREF | in | 20 uA | reference current, sunk by two stacked on-chip lv diodes; the pin sits at 0.78 to 1.01 V over process and temperature |
 | CLK | in | 1.2 V CMOS | 26 MHz reference clock |
 | RST_N | in | 1.2 V CMOS | active-low reset; calibration starts at its release |
 | DONE | out | 1.2 V CMOS | high once the code is set |

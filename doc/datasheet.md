@@ -10,14 +10,18 @@ IREF at 20 uA, within the calibration's error at every corner.
 
 Every figure in this datasheet comes from ngspice runs of the transistors. The power
 core (pa_core) is simulated as extracted from its layout, with wiring capacitance and
-no wire resistance, and every bench adds an estimated 0.15 nH and 0.1 ohm in series
-with each cell drain for the inductance that the extraction omits. The driver, DAC,
+no wire resistance, and every bench adds an estimated 0.15 nH and 0.86 ohm in series
+with each cell drain for the inductance and the resistance of the drawn drain route,
+its straps and cuts and 150 um of 10 um TopMetal2 to the combiner, which the
+extraction omits. The driver, DAC,
 sensor, comparator and passives are schematics, and the calibration logic runs as RTL
 under d_cosim. The runs and the commits that made them are listed under Runs.
 
 ## Using the IP
 
-Connect VDD_PA and VDD, let them settle, and drive 20 uA into IREF. Run CLK at 26 MHz
+Connect VDD_PA and VDD, let them settle, and drive 20 uA into IREF. The IREF pin sits
+on two stacked lv diodes, at 0.78 to 1.01 V over process and temperature (hold bench), so the source that feeds
+it must keep its current up to about 1.05 V. Run CLK at 26 MHz
 and hold RST_N low until the supplies and IREF are stable. When you release RST_N,
 the logic searches the bias code with the RF off and raises DONE 43 clock cycles
 later. Apply the RF drive only after DONE is high. The search compares the replica's
@@ -34,7 +38,7 @@ about 16 ns, well inside the seven cycles that each trial bit waits.
 | VDD_PA (combiner taps, cascode gates, replica, sensor) | 1.7 | 1.8 | 1.9 | V |
 | VDD (driver, DAC, comparator, logic) | 1.14 | 1.2 | 1.26 | V |
 | Temperature | -40 | 27 | 85 | C |
-| IREF, sunk by an on-chip lv diode | | 20 | | uA |
+| IREF, sunk by two stacked on-chip lv diodes | | 20 | | uA |
 | CLK | | 26 | | MHz |
 | RF carrier | | 1.732 | | GHz |
 | Source and load impedance | | 50 | | ohm |
@@ -57,7 +61,7 @@ The corners used throughout are the specification's.
 | VDD_PA | supply | 1.7 to 1.9 V | combiner taps, cascode gates, replica and sensor |
 | VDD | supply | 1.14 to 1.26 V | driver, DAC, comparator, logic |
 | VSS | ground | 0 V | common ground |
-| IREF | in | 20 uA | reference current, sunk by an on-chip lv diode |
+| IREF | in | 20 uA | reference current, sunk by two stacked on-chip lv diodes at 0.78 to 1.01 V |
 | CLK | in | 1.2 V CMOS | 26 MHz reference clock |
 | RST_N | in | 1.2 V CMOS | active-low reset; calibration starts at its release |
 | DONE | out | 1.2 V CMOS | high once the code is set |
