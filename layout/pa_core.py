@@ -2,11 +2,15 @@
 
 import json
 import os
+import sys
 
 import pya
 
+# finger counts shared with the netlist folder
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pa_core_fingers import REPLICA_FINGERS, UNIT_FINGERS  # noqa: E402
+
 # device sizes, as in spice/pa_core.sp
-UNIT_FINGERS = 35
 LV_FINGER_W = 3.0
 LV_L = 0.13
 HV_FINGER_W = 6.0
@@ -171,16 +175,42 @@ def shapes_of(cell, layer):
     return found
 
 
-def mos(name, fingers, finger_w, length, x, y):
-    """A multi-finger PCell centred on x with its active from y; returns strip and finger spans."""
-    probe = layout.create_cell(name, "SG13_dev", {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u",
-                                                 "ng": fingers})
-    active = max(shapes_of(probe, "Activ"), key=lambda b: b.area())
-    x0 = x - active.width() / 2
+def probe(name, fingers, finger_w, length):
+    """An unplaced multi-finger PCell and the width of its active."""
+    cell = layout.create_cell(name, "SG13_dev", {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u",
+                                                "ng": fingers})
+    return cell, max(shapes_of(cell, "Activ"), key=lambda b: b.area()).width()
+
+
+def mos_at(name, fingers, finger_w, length, x0, y):
+    """A multi-finger PCell with its active from (x0, y); returns strip and finger spans."""
+    cell, width = probe(name, fingers, finger_w, length)
     pcell(name, x0, y, w=f"{fingers * finger_w:g}u", l=f"{length:g}u", ng=fingers)
-    strips = sorted({(round(b.left + x0, 3), round(b.right + x0, 3)) for b in shapes_of(probe, "Metal1")})
-    gates = sorted({(round(b.left + x0, 3), round(b.right + x0, 3)) for b in shapes_of(probe, "GatPoly")})
-    return {"strips": strips, "gates": gates, "left": x0, "right": x0 + active.width()}
+    strips = sorted({(round(b.left + x0, 3), round(b.right + x0, 3)) for b in shapes_of(cell, "Metal1")})
+    gates = sorted({(round(b.left + x0, 3), round(b.right + x0, 3)) for b in shapes_of(cell, "GatPoly")})
+    return {"strips": strips, "gates": gates, "left": x0, "right": x0 + width}
+
+
+def mos(name, fingers, finger_w, length, x, y):
+    """A multi-finger PCell centred on x with its active from y."""
+    return mos_at(name, fingers, finger_w, length, x - probe(name, fingers, finger_w, length)[1] / 2, y)
+
+
+# Activ space (Act.b), which also keeps the strips of neighbouring lv PCells on the finger pitch
+ACTIV_SPACE = 0.21
+
+
+def split_lv(counts, xc):
+    """Two lv PCells side by side, centred on xc, their sources meeting in the middle; returns the strips of
+    both as sources and drains, and their fingers."""
+    widths = [probe("nmos", fingers, LV_FINGER_W, LV_L)[1] for fingers in counts]
+    x0 = xc - (sum(widths) + ACTIV_SPACE) / 2
+    left = mos_at("nmos", counts[0], LV_FINGER_W, LV_L, x0, LV_Y)
+    right = mos_at("nmos", counts[1], LV_FINGER_W, LV_L, x0 + widths[0] + ACTIV_SPACE, LV_Y)
+    inner = (len(left["strips"]) - 1) % 2
+    sources = left["strips"][inner::2] + right["strips"][0::2]
+    drains = left["strips"][1 - inner::2] + right["strips"][1::2]
+    return sources, drains, left["gates"] + right["gates"]
 
 
 def rppd_contacts(width, length):
@@ -270,9 +300,14 @@ drawn = {}
 
 
 def unit(kind, xc):
-    lv = mos("nmos", UNIT_FINGERS, LV_FINGER_W, LV_L, xc, LV_Y)
+    # the replica's lv as two devices, 18 + 17 fingers left of the centre line and 17 + 18 right of it
+    if kind == "replica":
+        counts = REPLICA_FINGERS[:2] if xc < 0 else REPLICA_FINGERS[2:]
+        lv_sources, lv_drains, lv_gates = split_lv(counts, xc)
+    else:
+        lv = mos("nmos", UNIT_FINGERS, LV_FINGER_W, LV_L, xc, LV_Y)
+        lv_sources, lv_drains, lv_gates = lv["strips"][0::2], lv["strips"][1::2], lv["gates"]
     hv = mos("nmosHV", UNIT_FINGERS, HV_FINGER_W, HV_L, xc, HV_Y)
-    lv_sources, lv_drains = lv["strips"][0::2], lv["strips"][1::2]
     hv_sources, hv_drains = hv["strips"][0::2], hv["strips"][1::2]
     left, right = xc - UNIT_HALF, xc + UNIT_HALF
 
@@ -282,7 +317,7 @@ def unit(kind, xc):
     straps(lv_drains, LV_COLUMN, LV_COLUMN[0] - STRAP_END, M_PLATE[1])
     straps(hv_sources, HV_COLUMN, M_PLATE[0], HV_COLUMN[1] + STRAP_END)
     straps(hv_drains, HV_COLUMN, HV_COLUMN[0] - STRAP_END, HV_COLUMN[1] + STRAP_END)
-    gate_strap(lv["gates"], *LV_GATE)
+    gate_strap(lv_gates, *LV_GATE)
     gate_strap(hv["gates"], *HV_GATE)
 
     # source bar on Metal3 and Metal4, with a stack of cuts from each source strap to the plane's Metal5
@@ -450,6 +485,11 @@ straps(cascode["strips"][1::2], cascode_column, below(HV_COLUMN[1] + STRAP_END),
 gate_strap(cascode["gates"], *(below(y) for y in HV_GATE))
 box("ThickGateOx", cascode["left"] - 1.0, below(HV_GATE[1] + 0.3), cascode["right"] + 1.0, below(HV_Y - 0.52))
 box("Metal2", cascode["left"] - 0.25, below(M_PLATE[1]), cascode["right"] + 0.25, below(M_PLATE[0]))
+
+# labels on the replica's and the diode's lv drains, which the benches probe
+# Without them the extraction names these nets only through a clean LVS match, and a layout fault loses them.
+label("Metal2", -1.0, M_PLATE[0], 1.0, M_PLATE[1], "rep_m")
+label("Metal2", -1.0, below(M_PLATE[1]), 1.0, below(M_PLATE[0]), "dm")
 
 # diode source up to the replica's source bar on Metal3
 # The diode must return through the bar that the replica and the cells share. Its own way down to the ring

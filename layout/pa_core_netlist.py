@@ -4,6 +4,8 @@ import re
 import sys
 from collections import OrderedDict
 
+from pa_core_fingers import REPLICA_FINGERS, UNIT_FINGERS
+
 SOURCE = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/pa_core.spice"
 TARGET = sys.argv[2] if len(sys.argv) > 2 else "build/layout/pa_core.spice"
 
@@ -11,8 +13,8 @@ TARGET = sys.argv[2] if len(sys.argv) > 2 else "build/layout/pa_core.spice"
 INSTANCES = ("xa", "xb")
 MOS = ("sg13_lv_nmos", "sg13_hv_nmos")
 
-# The kit draws one length offset per lv device, so each drawn unit of lv fingers stays a device of its own.
-UNIT_FINGERS = 35
+# lv drain of the replica, whose two units hold four devices
+REPLICA_DRAIN = "rep_m"
 
 
 def number(text):
@@ -21,6 +23,23 @@ def number(text):
     if not found:
         sys.exit(f"unreadable value {text} in {SOURCE}")
     return float(found[1]) * scale.get(found[2], 1.0)
+
+
+# The kit draws one length offset per lv device, so each drawn lv PCell must stay a device of its own. Magic
+# writes one device per finger and the PCells' bounds are lost, so the fingers are split by the drawn counts.
+def drawn_split(model, gate, nets, fingers):
+    """Finger counts of the drawn devices in one group of like fingers."""
+    if model != "sg13_lv_nmos" or gate == "vss":
+        return [fingers]
+    if REPLICA_DRAIN in nets:
+        counts = list(REPLICA_FINGERS)
+    elif fingers % UNIT_FINGERS == 0:
+        counts = [UNIT_FINGERS] * (fingers // UNIT_FINGERS)
+    else:
+        return [fingers]
+    if sum(counts) != fingers:
+        sys.exit(f"{fingers} lv fingers on {' and '.join(nets)} in {SOURCE}, drawn as {counts}")
+    return counts
 
 
 def net(name):
@@ -72,16 +91,13 @@ for line in lines:
 # write the folded devices, the passives and the wiring capacitance
 out = [f"* pa_core, extracted by Magic, fingers folded into multi-finger devices", header]
 written = 0
-for (model, gate, bulk, length, _), device in devices.items():
+for (model, gate, bulk, length, nets), device in devices.items():
     drain, source = device["order"]
-    share = 2 if drain == source else 1
-    units = 1
-    if model == "sg13_lv_nmos" and gate != "vss" and device["ng"] % UNIT_FINGERS == 0:
-        units = device["ng"] // UNIT_FINGERS
-    share *= units
-    for _ in range(units):
-        out.append(f"XM{written} {drain} {gate} {source} {bulk} {model} w={device['w'] / units * 1e6:.6g}u l={length} "
-                   f"ng={device['ng'] // units} ad={device['area'][drain] / share:.6g} "
+    for fingers in drawn_split(model, gate, nets, device["ng"]):
+        width = device["w"] * fingers / device["ng"]
+        share = device["ng"] / fingers * (2 if drain == source else 1)
+        out.append(f"XM{written} {drain} {gate} {source} {bulk} {model} w={width * 1e6:.6g}u l={length} "
+                   f"ng={fingers} ad={device['area'][drain] / share:.6g} "
                    f"as={device['area'][source] / share:.6g} pd={device['perimeter'][drain] / share:.6g} "
                    f"ps={device['perimeter'][source] / share:.6g} pre_layout=0")
         written += 1

@@ -45,11 +45,13 @@ XB gb_p gb_n db_p db_n vcas vss pcell
 * The driven cascodes load each gate with about 4 mS, as the 400 ohm terminations
 * did, so the gates carry no termination of their own.
 
-* replica: two 35-finger units, 1:4 of a cell
-* With one unit its length offset alone set the calibrated cells 2.5% off at
-* 1 sigma; two units average it.
-XMRCS1 rep_m vg vss vss sg13_lv_nmos w=105u l=0.13u ng=35
-XMRCS2 rep_m vg vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+* replica: 70 fingers, 1:4 of a cell, drawn as four lv devices in two units
+* With one device its length offset alone set the calibrated cells 2.5% off at
+* 1 sigma. Four devices, as many as a cell side has, average it as a side does.
+XMRCS1 rep_m vg vss vss sg13_lv_nmos w=54u l=0.13u ng=18
+XMRCS2 rep_m vg vss vss sg13_lv_nmos w=51u l=0.13u ng=17
+XMRCS3 rep_m vg vss vss sg13_lv_nmos w=51u l=0.13u ng=17
+XMRCS4 rep_m vg vss vss sg13_lv_nmos w=54u l=0.13u ng=18
 XMRCG1 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 XMRCG2 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 

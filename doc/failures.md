@@ -553,6 +553,28 @@ Magic's order and joins the replica's two hv devices into one. Twenty draws of
 the replica-to-cell spread put the largest error near 6% either way, so the
 row's margin, not the drawing, decides it.
 
+The cause was the replica's device count. The kit gives every device one
+length offset of 2 nm sigma whatever its size, which moves a unit's current
+about 2.4%, and the replica had two devices against a cell side's four, so its
+length error was the root of two larger than a side's. The replica's lv fingers
+are now drawn as four PCells, 18 + 17 in the left replica unit and 17 + 18 in
+the right one, with the same footprint, straps and wiring. The schematic has
+the same four devices (XMRCS1 to XMRCS4), and make netlist splits the replica's
+70 extracted fingers by the counts in layout/pa_core_fingers.py, which the
+layout script reads too. The sigma of each cell's error over the 20 samples fell
+from 2.4 to 2.9% to 1.7 to 2.2%, and the row now passes.
+
+| Corner | core_match | core_match_mismatch, before | core_match_mismatch, now |
+|---|---|---|---|
+| tt | 0.344% | 6.11% | 5.31% |
+| ss_hot | 0.368% | 5.87% | 5.18% |
+| ss_cold | 0.321% | 6.48% | 5.46% |
+| ff_cold | 0.301% | 6.45% | 5.47% |
+
+The schematic gives at most 3.77% with the same seeds. The worst sample on the
+extraction is another one than before, because the folded netlist lists its
+devices in Magic's order and each device takes the next draw.
+
 ## Open
 
 - core_match_mismatch fails on the extraction by up to 0.48 points, and the
