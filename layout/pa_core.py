@@ -21,7 +21,7 @@ RCAS_W, RCAS_L = 1.0, 8.0
 CVG_W, CVG_L = 40.0, 40.0
 CCAS_W, CCAS_L, CCAS_COUNT = 65.0, 65.0, 4
 CC_W = 45.0
-CN_W = 12.8
+CN_W = 13.15
 RC_W, RC_L = 1.0, 20.0
 
 # unit order along the row, centre at 0: A+ and A- mirror B+ and B-, and every group centres on the replica pair
@@ -371,7 +371,7 @@ def unit(kind, xc):
     bus_cuts = cuts("TopVia2", xc - RISER_HALF + 0.5, y - DRAIN_TRACK_W + 0.5, xc + RISER_HALF - 0.5, y - 0.5,
                     0.9, 1.06)
 
-    drawn.setdefault("units", []).append({"xc": xc, "lv": lv, "hv": hv})
+    drawn.setdefault("units", []).append({"kind": kind, "xc": xc, "lv": lv, "hv": hv})
     drawn.update(source_cuts=source_cuts, drain_cuts=drain_cuts, track_cuts=track_cuts, bar_via3=bar["Via3"],
                  riser_via4=riser["Via4"], riser_topvia1=riser["TopVia1"], bus_cuts=bus_cuts)
 
@@ -513,40 +513,63 @@ box("Metal3", -0.3, CG_PLATE[0], 0.3, CG_PLATE[1])
 for layer in ("Via2", "Via3"):
     cuts(layer, -0.2, CG_PLATE[0] + 0.1, 0.2, CG_PLATE[1] - 0.1, 0.19, 0.29)
 
-# substrate ring
-ring_w = RING_SIDE * 2
-pcell("ptap1", -RING_SIDE, RING_BOTTOM[0], w=f"{ring_w:g}u", l=f"{RING_BOTTOM[1] - RING_BOTTOM[0]:g}u")
-pcell("ptap1", -RING_SIDE, RING_TOP[0], w=f"{ring_w:g}u", l=f"{RING_TOP[1] - RING_TOP[0]:g}u")
+# islands of the plane's Metal5 along the row: one under each unit, one under the replica pair, the end ones
+# out to the ring
+# The top metals alone must carry the current along the row. Metal5 and the ring's Metal1, tied to every unit,
+# would run in parallel with them, and the current limits judge a parallel path with the whole current.
+ISLAND_GAP = 0.6
+
+
+def inset(left, right, margin):
+    """A span along the row pulled in by margin at each end that is not the ring's side."""
+    return (left if left <= -RING_SIDE else left + margin, right if right >= RING_SIDE else right - margin)
+
+
+bounds = [-RING_SIDE]
+for index in range(1, len(ORDER)):
+    if ORDER[index - 1] != "replica" or ORDER[index] != "replica":
+        bounds.append((UNIT_CENTRES[index - 1] + UNIT_CENTRES[index]) / 2)
+bounds.append(RING_SIDE)
+ISLANDS = [inset(left, right, ISLAND_GAP / 2) for left, right in zip(bounds, bounds[1:])]
+
+# substrate ring: a bottom segment on each island, the sides on the end islands, and the top in three segments
+# tied at the two ends and over the bypass strap at the centre
+RING_GAP = 0.2
+for island in ISLANDS:
+    left, right = inset(*island, RING_GAP)
+    pcell("ptap1", left, RING_BOTTOM[0], w=f"{right - left:g}u", l=f"{RING_BOTTOM[1] - RING_BOTTOM[0]:g}u")
+TOP_SPLIT = PITCH
+for left, right in ((-RING_SIDE, -TOP_SPLIT - 0.5), (-TOP_SPLIT + 0.5, TOP_SPLIT - 0.5), (TOP_SPLIT + 0.5, RING_SIDE)):
+    pcell("ptap1", left, RING_TOP[0], w=f"{right - left:g}u", l=f"{RING_TOP[1] - RING_TOP[0]:g}u")
 side_h = RING_TOP[0] - RING_BOTTOM[1] - 1.0
 for x in (-RING_SIDE, RING_SIDE - 1.8):
     pcell("ptap1", x, RING_BOTTOM[1] + 0.5, w="1.8u", l=f"{side_h:g}u")
     box("Metal1", x + 0.2, RING_BOTTOM[1] - 0.4, x + 1.6, RING_TOP[0] + 0.4)
     stack("Metal1", "Metal5", x + 0.2, VSS_BAR[0], x + 1.6, VSS_BAR[1])
+for xc in UNIT_CENTRES:
+    stack("Metal1", "Metal5", xc - 8.0, RING_BOTTOM[0] + 0.2, xc + 8.0, RING_BOTTOM[1] - 0.2)
 
-# ground plane on Metal5 under the gate buses, tied to the sources and the ring
-box("Metal5", -RING_SIDE, RING_BOTTOM[0], RING_SIDE, VSS_BAR[1])
-
-# Double the plane on both top metals. A plane of Metal5 alone left the cells' sources up to 0.7 mV below the
+# ground plane on TopMetal1 and TopMetal2 over the whole row, on Metal5 in islands
+# The top metals double the plane. A plane of Metal5 alone left the cells' sources up to 0.7 mV below the
 # replica's in an rc extraction, because the drop along the row is not linear and the common centroid
 # cancels only a linear one.
 PLANE = (RING_BOTTOM[0] + 0.2, VSS_BAR[1])
-for metal in ("Metal5", "TopMetal1", "TopMetal2"):
+for left, right in ISLANDS:
+    box("Metal5", left, RING_BOTTOM[0], right, VSS_BAR[1])
+for metal in ("TopMetal1", "TopMetal2"):
     box(metal, -RING_SIDE, PLANE[0], RING_SIDE, PLANE[1])
 cuts("TopVia2", -RING_SIDE + 0.5, PLANE[0] + 0.5, RING_SIDE - 0.5, PLANE[1] - 0.5, 0.9, 1.06)
 
-# Place TopVia1 in blocks 1.2 um apart. Magic merges an array at the minimum space into one contact, which
-# joins Metal5 to the top metals at a single point of an rc extraction.
+# Place TopVia1 in blocks 1.2 um apart, centred on each island. Magic merges an array at the minimum space into
+# one contact, which joins Metal5 to the top metals at a single point of an rc extraction.
 BLOCK = 3.78
-for row in range(4):
-    y = round(PLANE[0] + 0.45 + row * (PLANE[1] - PLANE[0] - 0.9 - BLOCK) / 3, 2)
-    columns = int((2 * RING_SIDE - 2.0) / 5.0)
-    for column in range(columns):
-        x = round((column - (columns - 1) / 2) * 5.0 - BLOCK / 2, 2)
-        cuts("TopVia1", x, y, x + BLOCK, y + BLOCK, 0.42, 0.42)
-
-for kind, xc in zip(ORDER, UNIT_CENTRES):
-    if kind != "replica":
-        stack("Metal1", "Metal5", xc - 8.0, RING_BOTTOM[0] + 0.2, xc + 8.0, RING_BOTTOM[1] - 0.2)
+for left, right in ISLANDS:
+    columns = int((right - left - 1.0 - BLOCK) / 5.0) + 1
+    for row in range(4):
+        y = round(PLANE[0] + 0.45 + row * (PLANE[1] - PLANE[0] - 0.9 - BLOCK) / 3, 2)
+        for column in range(columns):
+            x = round((left + right) / 2 + (column - (columns - 1) / 2) * 5.0 - BLOCK / 2, 2)
+            cuts("TopVia1", x, y, x + BLOCK, y + BLOCK, 0.42, 0.42)
 
 # vss return on TopMetal2 below the ring, joined to the plane at its two ends only
 # A port on the plane itself feeds the row from one point, and the drop along the row then sets the cells
@@ -675,10 +698,17 @@ strip_text = "one strip: 2/35 of a unit"
 unit_text = "a unit: 1/4 of a side"
 supply_text = "the VDD_PA supply, whole at either end"
 
-# The plane and the return join at both ends, so each of their paths takes the whole supply current. The
-# plane's Metal5 is stitched to its top metals all over and carries the row's current only in proportion to its
-# sheet conductance, which by the LEF's sheet resistances loads it less than the whole current loads TopMetal2.
-# Its own path is therefore a unit's current gathering into the TopVia1 blocks.
+# Each Metal5 island takes its own unit's current from the source stacks into the TopVia1 blocks, over the span
+# of the unit's sources, and the dummies' islands carry none. The replica runs at half a side's quiescent
+# current and the diode at about a twentieth of it, and a class-AB side draws no less under drive.
+REPLICA_SHARE = 0.6
+islands = [path(f"plane island under the {item['kind']} unit at x = {item['xc']:g} um", "Metal5", unit_text, "side",
+                UNIT, width=lv_width) for item in units]
+islands.append(path("plane island under the replica pair", "Metal5", "the replica's and the diode's current, "
+                    f"at most {REPLICA_SHARE:g} of a side's", "side", REPLICA_SHARE, width=2 * lv_width))
+
+# The plane's top metals and the return join at both ends, so each path along them takes the whole supply
+# current.
 paths = [
     path("lv strip between Via1 cuts", "Metal1", f"{strip_text}, gathered over "
          f"{max(LV_COLUMN[0] - LV_Y, VIA_PITCH / 2):g} um of {LV_FINGER_W:g} um", "side",
@@ -704,10 +734,10 @@ paths = [
     path("source bar", "Metal4", f"{strip_text}, each strap over its own cuts", "side", STRIP,
          width=VSS_BAR[1] - VSS_BAR[0]),
     path("source bar to the plane", "Via4", strip_text, "side", STRIP, number=drawn["source_cuts"]),
-    path("plane under a unit's sources", "Metal5", unit_text, "side", UNIT, width=lv_width),
-    path("plane under a unit's sources", "TopVia1", f"{unit_text}, top row of blocks", "side", UNIT,
+    *islands,
+    path("plane island up to TopMetal1", "TopVia1", f"{unit_text}, top row of blocks", "side", UNIT,
          number=plane_topvia1),
-    path("plane under a unit's sources", "TopVia2", f"{unit_text}, top row of blocks", "side", UNIT,
+    path("plane up to TopMetal2", "TopVia2", f"{unit_text}, top row of blocks", "side", UNIT,
          number=plane_topvia2),
     path("ground plane", "TopMetal1", supply_text, "supply", 1.0, width=PLANE[1] - PLANE[0]),
     path("ground plane", "TopMetal2", supply_text, "supply", 1.0, width=PLANE[1] - PLANE[0]),

@@ -29,12 +29,13 @@ XRC_P vcas cg_p vss rppd w=1u l=20u b=0
 XRC_N vcas cg_n vss rppd w=1u l=20u b=0
 
 * neutralization from the other side's drain
-* Sized on the extracted core at 490 x IREF, whose drains each have about 40 fF of
-* wiring to their own hv gate. 15% less area leaves K at 1.8 at ff_cold, 15% more
-* leaves 17 at ss_cold; 10% more than the first 13.75 um plate drove K negative
-* at ss_cold. Without it the drains show negative resistance near 1.55 GHz (K = -14).
-XCN_P d_n cg_p cap_cmim w=12.8u l=12.8u
-XCN_N d_p cg_n cap_cmim w=12.8u l=12.8u
+* Centred on a log scale in the window of the extracted core at 490 x IREF, whose
+* drains each have about 38 fF of wiring to their own hv gate and 124 fF to their
+* own lv drain. K stays above 1 from 0.86 to 1.16 of this area (sp bench, scratch
+* copies). With 15% less area K is 0.58 at ff_cold, with 15% more 3.4 at ss_cold.
+* Without it the drains show negative resistance near 1.55 GHz (K = -14).
+XCN_P d_n cg_p cap_cmim w=13.15u l=13.15u
+XCN_N d_p cg_n cap_cmim w=13.15u l=13.15u
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution

@@ -536,8 +536,27 @@ ff_cold.
 | 1.50 | 4.95 | -17.9 |
 
 A plate of about 13.1 um (1.05 of the area) would sit in the middle of the new
-window on a log scale. The plates are devices of the schematic and are left as
-they are.
+window on a log scale. Repeated on the extraction with the four-device replica
+and the Metal5 islands (below), the window ran from 0.903 to 1.230 of the 12.8 um
+plate's area, so the plates are now 13.15 um, 1.055 of that area, in the schematic
+and the layout. Scaled about the new plate, K stays above 1 from 0.86 to 1.16 of
+its area, which is narrower than 15% either way.
+
+| Area of the 13.15 um plate | K at ff_cold | K at ss_cold |
+|---|---|---|
+| 0.85 | 0.58 | 26.2 |
+| 0.86 | 1.25 | 28.2 |
+| 0.87 | 1.96 | 30.6 |
+| 0.90 | 3.88 | 38.1 |
+| 1.00 | 11.5 | 74.6 |
+| 1.10 | 22.9 | 14.6 |
+| 1.15 | 31.6 | 3.42 |
+| 1.16 | 34.0 | 1.80 |
+| 1.17 | 36.6 | 0.36 |
+
+With the plates drawn at 13.15 um, K is 48.6 at tt and 175 at ss_hot, and every
+mode margin of the sp bench stays positive at the four corners. The planted fault
+core_neutralization_own_drain still applies and gives K = -61 at ff_cold.
 
 ## Core match over mismatch above 6% on the extraction
 
@@ -575,11 +594,54 @@ The schematic gives at most 3.77% with the same seeds. The worst sample on the
 extraction is another one than before, because the folded netlist lists its
 devices in Magic's order and each device takes the next draw.
 
+## Ground plane's Metal5 ran in parallel with the top metals
+
+The ground plane under the gate buses was one sheet of Metal5 stitched to
+TopMetal1 and TopMetal2 over its whole area, and the path file for em_ratio left
+Metal5 out because its sheet resistance gives it only a small share of the
+current along the row. The current limits judge a parallel path with the whole
+current unless a resistance extraction gives the split, so that argument does
+not hold. The substrate ring's Metal1 was a second such path, because every unit
+but the replica's tied the bottom of the ring to the plane, and the ring's sides
+and top joined the two end units to the bypass strap at the centre. The plane's
+Metal5 is now cut into islands 0.6 um apart (Mn.f), one under each unit and one
+under the replica pair, with the TopVia1 blocks centred on each island. The
+bottom of the ring is one ptap1 segment for each island, tied to it as before,
+the sides hang on the end islands, and the top is three segments, tied at the
+two ends and over the bypass strap. A flood fill of Metal1 to Metal5 with their
+cuts finds no connection between two islands, so only TopMetal1 and TopMetal2
+carry the current along the row. The path file lists each island with its unit's
+current (a quarter of a side) and each top metal with the whole supply current.
+
+| Current against its limit, 3 dB above P1dB | tt | ff_cold |
+|---|---|---|
+| a cell unit's Metal5 island | 0.174 | 0.144 |
+| the replica pair's island, 0.6 of a side | 0.209 | 0.173 |
+| TopMetal1 of the plane | 0.233 | 0.192 |
+| TopMetal2 of the plane | 0.219 | 0.180 |
+| em_ratio, the lv drain track | 0.632 | 0.524 |
+
+The gate buses' wiring capacitance moved by less than 0.5 fF of 158 to 186 fF,
+and their coupling to every other net is unchanged, because the gaps are 2% of
+the row and TopMetal1 covers them. core_match is unchanged on the extraction,
+which holds no resistance. In a resistance extraction at tt (Magic, "rc", a
+scratch configuration) the cells ran 0.507% above four times the replica with
+the islands against 0.557% with the whole plane. The extraction took 3.5
+minutes with the islands and 25 minutes with the whole plane.
+
+## Probed bias nets named only by the LVS match
+
+The benches probe the bias diode's lv drain as xcore.dm and the replica's as
+xcore.rep_m. The extraction gave those names only because signoff names the
+nets of a clean LVS match after the schematic, and under a layout fault only
+labelled nets keep their names. Both now have a label in the top cell, on the
+Metal2 of the replica's lv drain plate at the centre and of the diode's, and the
+hold and loop benches find them at tt.
+
 ## Open
 
-- core_match_mismatch fails on the extraction by up to 0.48 points, and the
-  neutralization plates sit about 10% of their area above the lower edge of
-  their window at ff_cold (both above).
+- The neutralization window on the extraction is 0.86 to 1.16 of the plates'
+  area, narrower than 15% either way (above).
 - The whole CI took 45.8, 52.0, 38.9 and 52.8 CPU-minutes in four runs of the
   same netlists (commits 7c054e4 to f370399, eight jobs) against a budget of 45.
   The calibration's 84 runs then took about 15 CPU-seconds each and the ten
