@@ -29,12 +29,13 @@ XRC_P vcas cg_p vss rppd w=1u l=20u b=0
 XRC_N vcas cg_n vss rppd w=1u l=20u b=0
 
 * neutralization from the other side's drain
-* Sized on the extracted core at 490 x IREF, whose drains each have about 40 fF of
-* wiring to their own hv gate. 15% less area leaves K at 1.8 at ff_cold, 15% more
-* leaves 17 at ss_cold; 10% more than the first 13.75 um plate drove K negative
-* at ss_cold. Without it the drains show negative resistance near 1.55 GHz (K = -14).
-XCN_P d_n cg_p cap_cmim w=12.8u l=12.8u
-XCN_N d_p cg_n cap_cmim w=12.8u l=12.8u
+* Centred on a log scale in the window of the extracted core at 490 x IREF, whose
+* drains each have about 38 fF of wiring to their own hv gate and 124 fF to their
+* own lv drain. K stays above 1 from 0.86 to 1.16 of this area (sp bench, scratch
+* copies). With 15% less area K is 0.58 at ff_cold, with 15% more 3.4 at ss_cold.
+* Without it the drains show negative resistance near 1.55 GHz (K = -14).
+XCN_P d_n cg_p cap_cmim w=13.15u l=13.15u
+XCN_N d_p cg_n cap_cmim w=13.15u l=13.15u
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution
@@ -45,11 +46,13 @@ XB gb_p gb_n db_p db_n vcas vss pcell
 * The driven cascodes load each gate with about 4 mS, as the 400 ohm terminations
 * did, so the gates carry no termination of their own.
 
-* replica: two 35-finger units, 1:4 of a cell
-* With one unit its length offset alone set the calibrated cells 2.5% off at
-* 1 sigma; two units average it.
-XMRCS1 rep_m vg vss vss sg13_lv_nmos w=105u l=0.13u ng=35
-XMRCS2 rep_m vg vss vss sg13_lv_nmos w=105u l=0.13u ng=35
+* replica: 70 fingers, 1:4 of a cell, drawn as four lv devices in two units
+* With one device its length offset alone set the calibrated cells 2.5% off at
+* 1 sigma. Four devices, as many as a cell side has, average it as a side does.
+XMRCS1 rep_m vg vss vss sg13_lv_nmos w=54u l=0.13u ng=18
+XMRCS2 rep_m vg vss vss sg13_lv_nmos w=51u l=0.13u ng=17
+XMRCS3 rep_m vg vss vss sg13_lv_nmos w=51u l=0.13u ng=17
+XMRCS4 rep_m vg vss vss sg13_lv_nmos w=54u l=0.13u ng=18
 XMRCG1 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 XMRCG2 rep vcas rep_m vss sg13_hv_nmos w=210u l=0.45u ng=35
 
