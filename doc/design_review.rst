@@ -222,9 +222,11 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
        K negative at ss_cold on the extracted core at 490 x IREF with 10%
        more area.
      - serious
-     - The plates are 12.8 um. On the extracted core of the final design 15%
-       less area leaves K at 1.82 (ff_cold) and 15% more leaves 17.0
-       (ss_cold), with every mode row above 1.8 ohm (scratch sp runs).
+     - The plates were 12.8 um, where 15% less area left K at 1.82 (ff_cold)
+       and 15% more 17.0 (ss_cold) on that extracted core. The strapped core
+       of the later review doubled each drain's wiring to its own lv drain,
+       and the plates are now 13.15 um, the centre of the new window, which
+       runs from 0.86 to 1.16 of their area (doc/failures.md).
      - row kfactor; fault core_neutralization_own_drain
 
 Review of the driven, neutralized cells
@@ -442,7 +444,15 @@ script for what its rows could not see, with runs outside CI for each case.
        of each finger: 1.4 to 1.75 times the 1 mA/um limit of the kit's
        technology LEF, about twice 3 dB above P1dB.
      - serious
-     - EM_FIX
+     - Every source and drain strip has a Via1 column along its whole finger
+       and a 0.29 um Metal2 strap, the lv sources reach the ground plane
+       through a cut stack on each strap, the return risers are 12 um wide,
+       and the plane's Metal5 is cut into one island a unit, so that only the
+       top metals carry current along the row. The layout script writes each
+       path's width or cut count, and the pa bench judges them with the
+       simulated drain currents of the step 3 dB above P1dB. Parallel wiring is
+       judged with the whole current, and the lv drain track, which carries only
+       the imbalance between units, with a tenth of a unit's.
      - row em_ratio at every corner
    * - S3
      - The core's matching row ran without mismatch.
@@ -467,7 +477,13 @@ script for what its rows could not see, with runs outside CI for each case.
      - The drain-route estimate of 0.1 ohm is about a fifth of the drawn
        route's resistance.
      - minor
-     - DROUTE_FIX
+     - The estimate is 0.86 ohm from the kit's typical sheet and cut
+       resistances: 0.52 ohm for the drawn 5 um TopMetal2 bus with its four
+       units feeding along it, 0.17 ohm for 150 um of 10 um TopMetal2 to the
+       combiner, and 0.17 ohm for the four units' straps, cuts and risers in
+       parallel. In scratch pa runs at tt, 1.0 ohm against 0.1 ohm cost
+       0.41 dB of P1dB and 1.5 points of PAE, and at ff_cold 0.86 ohm
+       against 0.1 ohm cost 0.44 dB of P1dB.
      - passives/droute.sp; rows p1db and pae
 
 Review of the cascoded bias

@@ -568,23 +568,7 @@ previous layout, with the previous schematic, reads up to 6.13% at ss_cold and
 6.09% at ff_cold. The extraction holds only capacitance, and its nominal
 core_match equals the schematic's within 0.0001%. The mismatch runs differ in
 which device takes which draw, because the folded netlist lists its devices in
-Magic's order and joins the replica's two hv devices into one. Twenty draws of
-the replica-to-cell spread put the largest error near 6% either way, so the
-row's margin, not the drawing, decides it.
-
-## Hold bench too slow for 84 runs
-
-On the extracted core each operating point of the whole circuit needed gmin
-stepping, about 600 Newton iterations, and the hold bench's 14 of them (five
-trial codes of the trim, the corner and eight vertices) took about 10
-CPU-seconds a run. The trim now sweeps all 32 codes in one DC analysis and
-replays the SAR's decisions on the comparator's input at each, and the vertices
-come from two DC sweeps of temperature inside VDD_PA, one for each VDD, each
-point starting from its neighbour's solution. A run takes about 4 CPU-seconds,
-and the 20 samples at ss_cold gave the same held errors to the last printed
-digit. The code pins take the swept code plus a half before rounding, because a
-point reached by source stepping once landed a hair below its code, and the
-bits then read one LSB low.
+Magic's order and joins the replica's two hv devices into one.
 
 The cause was the replica's device count. The kit gives every device one
 length offset of 2 nm sigma whatever its size, which moves a unit's current
@@ -607,6 +591,20 @@ from 2.4 to 2.9% to 1.7 to 2.2%, and the row now passes.
 The schematic gives at most 3.77% with the same seeds. The worst sample on the
 extraction is another one than before, because the folded netlist lists its
 devices in Magic's order and each device takes the next draw.
+
+## Hold bench too slow for 84 runs
+
+On the extracted core each operating point of the whole circuit needed gmin
+stepping, about 600 Newton iterations, and the hold bench's 14 of them (five
+trial codes of the trim, the corner and eight vertices) took about 10
+CPU-seconds a run. The trim now sweeps all 32 codes in one DC analysis and
+replays the SAR's decisions on the comparator's input at each, and the vertices
+come from two DC sweeps of temperature inside VDD_PA, one for each VDD, each
+point starting from its neighbour's solution. A run takes about 4 CPU-seconds,
+and the 20 samples at ss_cold gave the same held errors to the last printed
+digit. The code pins take the swept code plus a half before rounding, because a
+point reached by source stepping once landed a hair below its code, and the
+bits then read one LSB low.
 
 ## Ground plane's Metal5 ran in parallel with the top metals
 
