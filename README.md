@@ -178,29 +178,41 @@ hv guard keeps the compare node's swing to VDD_PA off the sinks' lv cascode.
 ## Layout of the power core
 
 layout/pa_core.py draws pa_core with KLayout from the kit's PCells (`make layout` writes
-build/layout/pa_core.gds, 655 um by 213 um). The cell devices sit in one row of
+build/layout/pa_core.gds, 655 um by 224 um). The cell devices sit in one row of
 35-finger units, each an lv PCell under an hv PCell, in the order
 B- B+ A+ A- A- A+ B+ B- R R A- A+ B+ B- B- B+ A+ A- between two dummies, so A+, A-,
-B+ and B- each have their centroid on the replica pair (R) at the centre. The bias
-diode sits under the replica pair. The lv gate buses run on Metal3 under the row, the
-drains leave on TopMetal2 above it, and each cascode gate has its own Metal4 bus. The
-coupling and neutralization plates of cell A sit at the left end and those of cell B
-at the right end, mirrored, and the four cascode-gate bypass plates sit above the
-centre.
+B+ and B- each have their centroid on the replica pair (R) at the centre. Each replica
+unit's lv fingers are two PCells (18 and 17 fingers, mirrored about the centre), so the
+replica is four devices as a cell side is. The bias diode and its hv cascode sit under
+the replica pair. The lv gate buses run on Metal3 below the diode, the drains leave on
+TopMetal2 above the row, and each cascode gate has its own Metal4 bus. The coupling and
+neutralization plates of cell A sit at the left end and those of cell B at the right
+end, mirrored, and the four cascode-gate bypass plates sit above the centre.
+
+Every source and drain strip has a Via1 column along its whole finger and a 0.29 um
+Metal2 strap over it, because the kit's 0.16 um Metal1 strip alone carries only half of
+an inner strip's current at P1dB. The lv drains and hv sources meet in a Metal2 plate
+between the two devices, the lv sources go down through a cut stack on each strap to a
+Metal5 island under the unit, and the islands are joined only by TopMetal1 and TopMetal2,
+which return the ground current to the row's two ends. The layout script writes the
+width or cut count of every such path to build/layout/pa_core_em.json, and the pa bench
+judges them against the kit's average current limits (row em_ratio).
 
 ![pa_core](doc/pa_core_layout.png)
 
-signoff/pa_core.toml runs DRC, LVS and Magic's extraction of the core, and its own row:
+signoff/pa_core.toml runs DRC, LVS and Magic's extraction of the core, and its own rows:
 the core bench sets the replica to 490 x IREF / 4 and reports each cell's quiescent
-current against four times the replica's (0.37% at most, against 1%). Magic writes
-every finger as a device of its own, so `make netlist` (layout/pa_core_netlist.py)
-folds the lv fingers of each drawn unit into one multi-finger device and the hv fingers
-of each side into one, keeps every wiring capacitance and names the inner nets as the
-schematic does. The schematic divides the devices in the same way. The kit draws one
-length offset per device, so the lv units keep their own mismatch; a cascode's offset
-moves its cell by only 0.05% for 2 nm. Note that the
-extraction holds no wire resistance; a one-off resistance extraction is recorded in
-doc/failures.md.
+current against four times the replica's, on the nominal runs (systematic error, at
+most 1%) and over 20 mismatch samples at each corner (at most 6%, the replica's share
+of the calibration's window). Magic writes every finger as a device of its own, so
+`make netlist` (layout/pa_core_netlist.py) folds the lv fingers of each drawn unit into
+one multi-finger device, the replica's by the counts in layout/pa_core_fingers.py, and
+the hv fingers of each side into one, keeps every wiring capacitance and names the inner
+nets as the schematic does. The kit draws one length offset per device, so the lv units
+keep their own mismatch; a cascode's offset moves its cell by only 0.05% for 2 nm. Note
+that the extraction holds no wire resistance. The drain routes' resistance is in the
+benches' drain-route estimate (passives/droute.sp), and one-off resistance extractions
+are recorded in doc/failures.md.
 
 ## Benches
 
