@@ -34,11 +34,12 @@ def circuit(rf_off=True):
         "Iref 0 iref 20u",
         "Riref iref 0 5meg",
         "Vstrobe strobe 0 0",
-        # the code's value, put on the pins at VDD's level
-        "Vcode code 0 0",
+        # The code's value, put on the pins at VDD's level. Its node must not be called code, which the control
+        # language would take for the search's own variable.
+        "Vcode code_value 0 0",
     ]
-    lines += [f"Bcode{bit} code{bit} 0 v = v(vdd) * (floor((v(code) + 0.5) / {2**bit}) "
-              f"- 2 * floor((v(code) + 0.5) / {2**(bit + 1)}))" for bit in range(5)]
+    lines += [f"Bcode{bit} code{bit} 0 v = v(vdd) * (floor((v(code_value) + 0.5) / {2**bit}) "
+              f"- 2 * floor((v(code_value) + 0.5) / {2**(bit + 1)}))" for bit in range(5)]
     if rf_off:
         lines += ["Vrf rf_src 0 0", "Rsrc rf_src rfin 50", "Rload rfout 0 50"]
     return lines
@@ -58,21 +59,21 @@ def set_code(value):
 def trim_control(prefix="xdut."):
     """The SAR in DC: each trial bit is kept while the compare node stays above its reference.
 
-    A DC sweep of every code gives the comparator's input at each, each point starting from its neighbour's
-    solution, which is a third of the time of an operating point per trial. The pins take the code plus a
-    half, so that a source-stepped point still lands on its code.
+    Every operating point of the whole circuit needs gmin stepping, so the search goes to it at once. A DC
+    sweep of all 32 codes, each point from its neighbour, took three to four times as long at some corners.
     """
-    return ["dc Vcode 0 31 1", f"let above = v({prefix}sense) - v({prefix}sense_ref)",
-            "let trim_points = length(above)", 'echo "trim_points = $&trim_points"',
+    return ["option noopiter", "let trials = 0",
             "let code = 0", "let weight = 16", "while weight >= 1", "let trial = code + weight",
-            "if above[trial] > 0", "let code = trial", "end",
-            "let weight = weight / 2", "end", 'echo "trim_code = $&code"', *set_code("code")]
+            *set_code("trial"), "op", "let trials = trials + 1",
+            f"if v({prefix}sense) > v({prefix}sense_ref)", "let code = trial", "end",
+            "let weight = weight / 2", "end", 'echo "trim_trials = $&trials"', 'echo "trim_code = $&code"',
+            *set_code("code")]
 
 
 def trim_code(text):
-    """The code that the trim search printed, once every code's point is there."""
-    if value(text, "trim_points") != 32:
-        sys.exit(f"the trim sweep stopped after {value(text, 'trim_points'):.0f} of 32 codes")
+    """The code that the trim search printed, once it has made all five trials."""
+    if value(text, "trim_trials") != 5:
+        sys.exit(f"the trim search made {value(text, 'trim_trials'):.0f} of its 5 trials")
     return int(round(value(text, "trim_code")))
 
 

@@ -33,23 +33,25 @@ HEADROOM = [name for name in FIGURES if not name.startswith(("cell", "iref"))]
 
 
 def echo_points(first, where):
-    """Echo every figure at the points of the present DC plot, numbered from the case first."""
+    """Echo every figure at the given points of the present plot (None for an operating point), numbered from
+    the case first."""
     lines = ['let points = length(v(vdd))', f'echo "points {first} = $&points"']
     for name, expression in FIGURES.items():
         lines.append(f"let {name} = {expression}")
         for case, index in zip(range(first, len(CASES)), where):
-            lines += [f"let point = {name}[{index}]", f'echo "{name}_{case} = $&point"']
+            point = name if index is None else f"{name}[{index}]"
+            lines += [f"let point = {point}", f'echo "{name}_{case} = $&point"']
     return lines
 
 
 def main():
-    # the code found at the corner, whose point of the trim sweep is the corner's case
-    control = [*benchkit.trim_control(), *echo_points(0, ["code"])]
+    # the code found at the corner, and the corner's own operating point at that code
+    control = [*benchkit.trim_control(), "op", *echo_points(0, [None])]
 
     # each VDD, with temperature and VDD_PA swept together, each point from its neighbour's solution
     for index, vdd in enumerate(VDD_RANGE):
         control += [f"alter vdd dc = {vdd}", SWEEP, *echo_points(1 + index * POINTS, range(POINTS))]
-    text = benchkit.run("hold", [*benchkit.circuit(), ".option noopiter", ".control", *control, ".endc"])
+    text = benchkit.run("hold", [*benchkit.circuit(), ".control", *control, ".endc"])
 
     # every point must have converged
     code = benchkit.trim_code(text)
@@ -78,6 +80,7 @@ def main():
     print(f"hold_err_pct = {max(abs(error) for found in errors.values() for error in found):.4f}")
     for name, volts in headroom.items():
         print(f"{name}_v = {min(volts):.4f}")
+    print(f"headroom_v = {min(min(volts) for volts in headroom.values()):.4f}")
     print(f"iref_pin_low_v = {min(iref_pin):.4f}")
     print(f"iref_pin_high_v = {max(iref_pin):.4f}")
 

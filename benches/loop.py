@@ -76,14 +76,14 @@ def loop_control(loop, node, prefix):
     return [
         # inject a voltage in series with the gate
         f"alter {source} acmag = 1",
-        "ac dec 40 10k 10g",
+        "ac dec 20 10k 10g",
         f"let ratio_v = -v({node})/v({gate})",
         "set voltage_plot = $curplot",
 
         # inject a current into the gate
         f"alter {source} acmag = 0",
         f"alter iloop_{loop} acmag = 1",
-        "ac dec 40 10k 10g",
+        "ac dec 20 10k 10g",
         f"alter iloop_{loop} acmag = 0",
         f"let ratio_i = i({source})/(1 - i({source}))",
 
