@@ -597,14 +597,22 @@ devices in Magic's order and each device takes the next draw.
 On the extracted core each operating point of the whole circuit needed gmin
 stepping, about 600 Newton iterations, and the hold bench's 14 of them (five
 trial codes of the trim, the corner and eight vertices) took about 10
-CPU-seconds a run. The trim now sweeps all 32 codes in one DC analysis and
-replays the SAR's decisions on the comparator's input at each, and the vertices
-come from two DC sweeps of temperature inside VDD_PA, one for each VDD, each
-point starting from its neighbour's solution. A run takes about 4 CPU-seconds,
-and the 20 samples at ss_cold gave the same held errors to the last printed
-digit. The code pins take the swept code plus a half before rounding, because a
-point reached by source stepping once landed a hair below its code, and the
-bits then read one LSB low.
+CPU-seconds a run. The vertices now come from two DC sweeps of temperature
+inside VDD_PA, one for each VDD, each point starting from its neighbour's
+solution, and every operating point goes to gmin stepping at once. A run takes
+about 5 to 7 CPU-seconds, and the 20 samples at ss_cold gave the same held
+errors to the last printed digit.
+
+A DC sweep of all 32 codes for the trim was tried too, with the SAR's decisions
+replayed on the comparator's input at each code. At ss_cold it took a third of
+the time of the five operating points, but at tt its points near the trip fell
+back to gmin stepping one after another (10,000 iterations, 12 CPU-seconds), so
+the trim keeps the SAR's five trials. The sweep needed the pins to take the code
+plus a half before rounding, because a point reached by source stepping landed
+a hair below its code and the bits read one LSB low. The code pins now follow
+one source through behavioural sources at VDD's level, and that source's node
+was first named code, which the control language then read in place of the
+search's own variable, so every trial was kept and the trim ended at 31.
 
 ## Ground plane's Metal5 ran in parallel with the top metals
 
