@@ -5,9 +5,11 @@ The plan was reviewed before design work, from the specification and the plan
 alone, and again by a second reading of the plan. The first landing was then
 reviewed from its netlists and runs, and the change of the cells to driven,
 neutralized cascodes at 490 x IREF was given, with the specification alone, to
-one more independent reading before it was built. Each finding below is a
-concrete failing case, and the last column names the bench figure, row or test
-of this project that shows the fix.
+one more independent reading before it was built. The signed-off landing was
+read again for what its rows could not see, and the cascoded bias that came of
+it had its own independent reading. Each finding below is a concrete failing
+case, and the last column names the bench figure, row or test of this project
+that shows the fix.
 
 Figures come from the extracted power core (the schematic of every other block)
 in the sign-off run recorded in the README, unless a figure is marked as a
