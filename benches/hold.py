@@ -45,8 +45,9 @@ def echo_points(first, where):
 
 
 def main():
-    # the code found at the corner, and the corner's own operating point at that code
-    control = [*benchkit.trim_control(), "op", *echo_points(0, [None])]
+    # the code found at the corner, and the corner's own operating point at that code, which is the last
+    # trial's where the search kept it
+    control = [*benchkit.trim_control(), "if abs(code - trial) > 0.5", "op", "end", *echo_points(0, [None])]
 
     # each VDD, with temperature and VDD_PA swept together, each point from its neighbour's solution
     for index, vdd in enumerate(VDD_RANGE):

@@ -20,12 +20,17 @@ SMALL_SIGNAL_POINTS = 3
 OVERDRIVE_DB = 3
 
 # section two alone: the blocks ahead of the interstage come out, and the sweep runs past the chain's gates
-CELLS_SETTLE = 3e-9
+# Fed by a current at the interstage, the cells settle in 2 ns; with 3 ns and a second step past the chain's
+# gates, the model moved by at most 0.04 dB at tt and ff_cold, for a fifth more of the run.
+CELLS_SETTLE = 2e-9
 AHEAD_OF_INTERSTAGE = ("xbalun", "xdrv")
-CELLS_BEYOND = [1.25, 1.5]
+CELLS_BEYOND = [1.25]
 
 # the sweep stops this far above the first step whose peak-to-peak gain is 1 dB down
 STOP_MARGIN_DB = OVERDRIVE_DB + 1
+
+# a sweep that only has to bracket compression stops this far past the knee
+P1DB_MARGIN_DB = 2
 
 # drawn widths and cuts of the core's current paths, written by make layout
 EM_PATHS = benchkit.ROOT / "build" / "layout" / "pa_core_em.json"
@@ -115,11 +120,13 @@ def sweep_control(stop, margin_db=STOP_MARGIN_DB):
 
 
 def main():
+    # --to-p1db: the figures of the P1dB step alone, from a sweep that ends just past compression; no model
+    to_p1db = "--to-p1db" in sys.argv[1:]
     code = benchkit.trim()
     nodes = sorted({name for pairs in PAIRS.values() for pair in pairs for name in pair} - {"0"})
     vectors = ["v(rf_src)", "v(rfout)", "i(vpa)", "i(vdd)", *ROUTES.values(), *(node(name) for name in nodes)]
     circuit, stop = stepped_circuit()
-    record = run_sweep("pa", circuit, code, vectors, sweep_control(stop))
+    record = run_sweep("pa", circuit, code, vectors, sweep_control(stop, P1DB_MARGIN_DB if to_p1db else STOP_MARGIN_DB))
     time = record["time"]
 
     # measure each step over its last whole cycles
@@ -160,7 +167,10 @@ def main():
         print(f"{stage}_compression_db = {measure.value_at(pin, gain, compression.pin_dbm):.4f}")
 
     # peak device voltages over the step at or just above P1dB, and OVERDRIVE_DB further
-    for suffix, level in (("", compression.pin_dbm), (f"_{OVERDRIVE_DB}db", compression.pin_dbm + OVERDRIVE_DB)):
+    levels = [("", compression.pin_dbm)]
+    if not to_p1db:
+        levels.append((f"_{OVERDRIVE_DB}db", compression.pin_dbm + OVERDRIVE_DB))
+    for suffix, level in levels:
         inside = step_at(time, pin, level)
         for name, pairs in PAIRS.items():
             peak = max(np.max(np.abs(record[node(a)][inside] - (0 if b == "0" else record[node(b)][inside])))
@@ -169,15 +179,17 @@ def main():
         swing = record[node("dout_p")][inside]
         print(f"driver_swing{suffix}_v = {np.max(np.abs(swing - np.mean(swing))):.4f}")
 
+    steps_phase = np.degrees(np.unwrap(np.angle(output / source)))
+    model.write_steps(benchkit.RUN_DIR / "pa_steps.csv", pin, pout, steps_phase, pdc, benchkit.CORNER)
+    if to_p1db:
+        return
+
     # drawn metal against the average currents of the overdrive step
     inside = step_at(time, pin, compression.pin_dbm + OVERDRIVE_DB)
     routes = {side: average(time, record[name], inside) for side, name in ROUTES.items()}
     ratio, worst = em_ratio(EM_PATHS, routes, average(time, record["i(vpa)"], inside))
     print(f"em_ratio = {ratio:.4f}")
     print(f"em_ratio: worst path {worst}", file=sys.stderr)
-
-    steps_phase = np.degrees(np.unwrap(np.angle(output / source)))
-    model.write_steps(benchkit.RUN_DIR / "pa_steps.csv", pin, pout, steps_phase, pdc, benchkit.CORNER)
     if "--no-model" in sys.argv[1:]:
         return
 

@@ -22,10 +22,6 @@ STOP = 30e-9
 WINDOW_PERIODS = 17
 HARMONICS = 7
 
-# The P1dB sweep only has to bracket compression, so it stops 2 dB past the swing's knee rather than
-# the pa bench's 4 dB.
-SWEEP_MARGIN_DB = 2
-
 Load = namedtuple("Load", ["resistance", "inductance", "capacitance"])
 
 
@@ -108,7 +104,7 @@ def worst(by_phase):
 def p1db_input(code):
     """Available input power at P1dB into 50 ohm, from the pa bench's stepped sweep."""
     circuit, stop = pa.stepped_circuit()
-    record = pa.run_sweep("sweep", circuit, code, ["v(rfout)"], pa.sweep_control(stop, SWEEP_MARGIN_DB))
+    record = pa.run_sweep("sweep", circuit, code, ["v(rfout)"], pa.sweep_control(stop, pa.P1DB_MARGIN_DB))
     time = record["time"]
 
     # measure each step that the sweep reached
