@@ -21,14 +21,15 @@ POINTS = len(TEMPS) * len(VDD_PA_RANGE)
 # each cell's current, and the voltage across each device whose headroom the bias needs: the DAC's MSB sink,
 # the sinks' cascode, the VG driver and the bias diode's cascode
 FIGURES = {
-    "cell_a": "-1000 * (i(l.xdut.xroute_ap.lroute) + i(l.xdut.xroute_an.lroute))",
-    "cell_b": "-1000 * (i(l.xdut.xroute_bp.lroute) + i(l.xdut.xroute_bn.lroute))",
-    "dac": "v(xdut.xdac.s4)",
-    "sink_cascode": "v(xdut.xdac.guard) - v(xdut.xdac.sink)",
-    "driver": "v(vdd_pa) - v(xdut.xdac.drive)",
-    "diode_cascode": "v(xdut.ibias) - v(xdut.xcore.dm)",
+    "cell_a": "-1000 * (i(l.xroute_ap.lroute) + i(l.xroute_an.lroute))",
+    "cell_b": "-1000 * (i(l.xroute_bp.lroute) + i(l.xroute_bn.lroute))",
+    "dac": "v(xdac.s4)",
+    "sink_cascode": "v(xdac.guard) - v(xdac.sink)",
+    "driver": "v(vdd_pa) - v(xdac.drive)",
+    "diode_cascode": "v(ibias) - v(xcore.dm)",
     "iref_pin": "v(iref)",
 }
+OUTSIDE_BIAS = ("xbalun", "xdrv", "xcomp")
 HEADROOM = [name for name in FIGURES if not name.startswith(("cell", "iref"))]
 
 
@@ -47,12 +48,17 @@ def echo_points(first, where):
 def main():
     # the code found at the corner, and the corner's own operating point at that code, which is the last
     # trial's where the search kept it
-    control = [*benchkit.trim_control(), "if abs(code - trial) > 0.5", "op", "end", *echo_points(0, [None])]
+    control = [*benchkit.trim_control(prefix=""), "if abs(code - trial) > 0.5", "op", "end",
+               *echo_points(0, [None])]
 
     # each VDD, with temperature and VDD_PA swept together, each point from its neighbour's solution
     for index, vdd in enumerate(VDD_RANGE):
         control += [f"alter vdd dc = {vdd}", SWEEP, *echo_points(1 + index * POINTS, range(POINTS))]
-    text = benchkit.run("hold", [*benchkit.circuit(), ".control", *control, ".endc"])
+    # The driver, its balun and the comparator carry no DC into the bias path or the cells, and leaving them
+    # out takes a third off every operating point.
+    circuit = [line for line in benchkit.circuit() if not line.startswith("Xdut ")]
+    circuit += [line for line in benchkit.analog_body() if line.split()[0].lower() not in OUTSIDE_BIAS]
+    text = benchkit.run("hold", [*circuit, ".control", *control, ".endc"])
 
     # every point must have converged
     code = benchkit.trim_code(text)

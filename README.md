@@ -223,7 +223,7 @@ are recorded in doc/failures.md.
 | pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, em_ratio, model_p1db_dbm, model_err_db, model_im3_dbc |
 | sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
 | rugged | command: trim search, the pa bench's stepped sweep into 50 ohm to just past compression, then a 30 ns transient at that P1dB input into each of eight phases of a 3:1 load (a resistor to ground, RFOUT's DC path, with an inductor or a capacitor across it), measured over its last 17 cycles; `RUGGED_OVERDRIVE_DB` raises the drive | rugged_lv_v, rugged_lv_cell_v, rugged_lv_driver_v, rugged_hv_v and the phase of each, rugged_residual_db (the output left after its mean and first seven harmonics, against the fundamental) |
-| hold | command: trim search, then the code held while the temperature, VDD_PA and VDD move together to the eight vertices of their ranges, an operating point at each, in the same run and mismatch sample | hold_err_pct, each cell's error at the corner, its drift and its worst, the bias path's headroom |
+| hold | command: the analog part without the driver, its balun and the comparator, which carry no DC into the bias; trim search, then the code held while the temperature, VDD_PA and VDD move together to the eight vertices of their ranges, an operating point at each, in the same run and mismatch sample | hold_err_pct, each cell's error at the corner, its drift and its worst, the bias path's headroom |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
 | loop | command: trim search, then each loop's gain by double injection at a gate in a renamed copy of its block: the sensor's level shifter at its follower, the bias loop at the bias diode at the calibrated code and at codes 0 and 31; then a 1.5 us power-up from zero with the supplies and IREF ramped in 20 ns | pm_deg, ugf_mhz, dc_gain_db, bias_pm_deg (the least of the three codes), startup_lv_peak_v, startup_vg_err_mv, startup_settle_ns |
 | core | deck (signoff/pa_core.toml): the replica set to 490 x IREF / 4 by operating points, its drain held where the sensor holds it, nominal and over 20 mismatch samples | match_err_pct |

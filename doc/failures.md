@@ -599,9 +599,13 @@ stepping, about 600 Newton iterations, and the hold bench's 14 of them (five
 trial codes of the trim, the corner and eight vertices) took about 10
 CPU-seconds a run. The vertices now come from two DC sweeps of temperature
 inside VDD_PA, one for each VDD, each point starting from its neighbour's
-solution, and every operating point goes to gmin stepping at once. A run takes
-about 5 to 7 CPU-seconds, and the 20 samples at ss_cold gave the same held
-errors to the last printed digit.
+solution, and every operating point goes to gmin stepping at once. The driver,
+its balun and the comparator, which carry no DC into the bias path, are left
+out of the bench's circuit. A run takes about 3 CPU-seconds. The vertex sweeps
+gave the 20 samples at ss_cold the same held errors as the operating points, to
+the last printed digit. The bias loop is what defeats Newton's method at once:
+with VG and ibias held by sources, an operating point converged in 71
+iterations.
 
 A DC sweep of all 32 codes for the trim was tried too, with the SAR's decisions
 replayed on the comparator's input at each code. At ss_cold it took a third of
