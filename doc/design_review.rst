@@ -437,7 +437,10 @@ script for what its rows could not see, with runs outside CI for each case.
        cascoded bias below). The DAC is made of NMOS sinks at the IREF diode's
        density, with a cascode from a second diode stacked on the IREF diode,
        so VDD does not reach it. Two earlier circuits drifted by up to 6% and
-       2.6% (doc/failures.md).
+       2.6% (doc/failures.md). In the sign-off run of commit 770f767 the
+       nominal runs stay within 0.70% over every corner's box and the worst
+       of the 84 runs is 6.77% (ss_hot sample 5), of which at most 2.2% is
+       drift from the run's error at its corner.
      - row hold_iq; the hold and cal benches print the headroom of the sinks,
        their cascode, the VG driver and the diode's cascode
    * - S2
@@ -454,7 +457,8 @@ script for what its rows could not see, with runs outside CI for each case.
        path's width or cut count, and the pa bench judges them with the
        simulated drain currents of the step 3 dB above P1dB. Parallel wiring is
        judged with the whole current, and the lv drain track, which carries only
-       the imbalance between units, with a tenth of a unit's.
+       the imbalance between units, with a tenth of a unit's. The sign-off run
+       of commit 770f767 gives at most 0.64 (ss_cold, that track on Metal3).
      - row em_ratio at every corner
    * - S3
      - The core's matching row ran without mismatch.
@@ -463,7 +467,10 @@ script for what its rows could not see, with runs outside CI for each case.
        row judges the same figure over 20 samples at each corner against
        6%, the replica's share of the window once half an LSB and the
        sensor's 2% are taken out. The replica's two units against a cell's
-       eight differ by about 2% sigma in length offset alone.
+       eight differ by about 2% sigma in length offset alone. The sign-off run
+       of commit 770f767 gives 0.37% nominal and 5.47% over the samples
+       (ff_cold sample 4), after the replica was split into four PCells
+       (doc/failures.md).
      - rows core_match and core_match_mismatch
    * - S4
      - Nothing ran the IP into a mismatched load. Into 3:1 at eight phases at
@@ -471,9 +478,11 @@ script for what its rows could not see, with runs outside CI for each case.
        1.51 V on the driver's and 3.43 V on an hv drain.
      - minor
      - The rugged bench finds the corner's P1dB input into 50 ohm and runs a
-       30 ns transient into each phase. The overdrive figures 3 dB higher
-       (1.71, 1.61 and 3.63 V at ff_cold) go to the datasheet, and no row
-       judges them.
+       30 ns transient into each phase. The sign-off run of commit 770f767
+       gives 1.486 V (lv) and 3.349 V (hv) at ff_cold. The overdrive figures
+       3 dB higher (1.61 V on a cell's lv device at ff_cold, 1.60 V on the
+       driver's at tt and 3.55 V at ff_cold, make rugged-overdrive at commit
+       770f767) go to the datasheet, and no row judges them.
      - rows rugged_lv and rugged_hv at ff_cold; make rugged-overdrive
    * - S5
      - The drain-route estimate of 0.1 ohm is about a fifth of the drawn

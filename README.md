@@ -25,52 +25,63 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 
 ## Results
 
-Every figure below comes from `signoff run signoff/duitap.toml` as `make test` and CI
-run it on commit bc2ef3b. Every bench simulates the drawn power core as extracted
-(capacitance only, see Layout) together with the schematics of the other blocks and
-the passives. The corners are tt (1.8 V and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V,
-85 C), ss_cold (1.7 V and 1.14 V, -40 C) and ff_cold (1.9 V and 1.26 V, -40 C). The
-limits are the specification's. Every locked row is met. The stretch row on IM3 is not,
-and is printed with its figure.
+Every figure below comes from `signoff run` on each configuration in signoff/, as
+`make test` ran it on commit 770f767 (all three end in SIGNOFF PASS). Every bench
+simulates the drawn power core as extracted (capacitance only, see Layout) together
+with the schematics of the other blocks and the passives. The corners are tt (1.8 V
+and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V, 85 C), ss_cold (1.7 V and 1.14 V, -40 C)
+and ff_cold (1.9 V and 1.26 V, -40 C). The limits are the specification's. Every
+locked row is met. The stretch row on IM3 is not, and is printed with its figure.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Output P1dB, extracted core | 17.37 dBm | 16.81 dBm (ss_hot) | at least 15 dBm | pa |
-| PAE at P1dB, extracted core | 25.5% | 23.4% (ff_cold) | at least 15% | pa |
-| Transducer gain, 10 dB back-off | 20.31 dB | 17.83 dB (ss_hot) | at least 15 dB | pa |
-| Cell current error after calibration, 84 runs | 1.50% | 6.70% (ff_cold sample 10) | within 10% | cal |
+| Output P1dB, extracted core | 16.96 dBm | 15.99 dBm (ff_cold) | at least 15 dBm | pa |
+| PAE at P1dB, extracted core | 23.7% | 20.4% (ff_cold) | at least 15% | pa |
+| Transducer gain, 10 dB back-off | 19.87 dB | 17.43 dB (ss_hot) | at least 15 dB | pa |
+| Cell current error after calibration, 84 runs | 0.22% | 4.90% (ff_cold sample 11) | within 10% | cal |
 | Calibration time | 42.9 cycles | 42.9 cycles (every corner) | at most 64 | cal |
-| Least Rollett K, 0.1 to 6 GHz | 51.6 | 13.3 (ff_cold) | above 1 | sp |
+| Least Rollett K, 0.1 to 6 GHz | 48.4 | 11.4 (ff_cold) | above 1 | sp |
 | Quiescent power | 91.4 mW | | at most 100 mW at tt | cal |
-| Gain at -15 dBm, whole circuit with its logic | 20.32 dB | 17.68 dB (ss_hot) | at least 15 dB | top |
-| Phase margin of the sensor's level-shifter loop | 120.5 deg | 98.5 deg (ss_cold) | at least 45 deg | loop |
-| S11 at 1.732 GHz (stretch) | -14.53 dB | -13.38 dB (ss_hot) | below -10 dB | sp |
-| IM3 at 10 dB back-off (stretch), model | -24.9 dBc | -22.4 dBc (ss_hot), not met | below -30 dBc | pa |
-| Model against transistors on P1dB | 0.08 dB | 0.15 dB (ff_cold) | within 0.5 dB | pa |
+| Gain at -15 dBm, whole circuit with its logic | 19.88 dB | 17.20 dB (ss_hot) | at least 15 dB | top |
+| Phase margin of the sensor's level-shifter loop | 121.7 deg | 98.9 deg (ss_cold) | at least 45 deg | loop |
+| S11 at 1.732 GHz (stretch) | -14.52 dB | -13.37 dB (ss_hot) | below -10 dB | sp |
+| IM3 at 10 dB back-off (stretch), model | -25.8 dBc | -22.8 dBc (ss_hot), not met | below -30 dBc | pa |
+| Model against transistors on P1dB | 0.03 dB | 0.14 dB (ff_cold) | within 0.5 dB | pa |
 | Logic bench failures (310 cases) | 0 | | 0 | logic |
 | Unknown outputs after reset | 0 | | 0 | logic |
 | Setup slack of the routed logic, slow and fast | 29.56 ns | | at least 0 | flow |
 | Hold slack of the routed logic, slow and fast | 0.126 ns | | at least 0 | flow |
 | Detailed-route violations | 0 | | 0 | flow |
 
-The project's own rows guard the fixes of its design review.
+The project's own rows guard the fixes of its design review. Rows with samples give
+the nominal run at tt and the worst of the nominal runs and 20 samples at each corner.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Calibrated code | 13 | 6 to 27 over the samples | 1 to 30 | cal |
-| Odd mode (A against B) at the drains, least resistance at a resonance | 16.35 ohm | 16.03 ohm (ss_cold) | above 0 | sp |
-| A's common mode against B's at the drains | 19.95 ohm | 19.27 ohm (ss_cold) | above 0 | sp |
-| All four drains in phase | 10.84 ohm | 10.14 ohm (ss_cold) | above 0 | sp |
-| A against B at the gates | 13.07 ohm | 12.53 ohm (ss_hot) | above 0 | sp |
-| A's gate common mode against B's | 4.87 ohm | 4.55 ohm (ss_cold) | above 0 | sp |
-| All four gates in phase | 3.78 ohm | 3.47 ohm (ff_cold) | above 0 | sp |
-| Driver gates in phase | 3.10 ohm | 3.04 ohm (ss_hot) | above 0 | sp |
-| Driver drains in phase | 1.95 ohm | 1.77 ohm (ss_hot) | above 0 | sp |
-| Driver lv peak at the P1dB step | 1.456 V | 1.456 V (tt) | at most 1.6 V | pa |
-| Cell lv peak at the P1dB step | 1.214 V | 1.330 V (ff_cold) | at most 1.6 V | pa |
-| Cell hv peak at the P1dB step | 3.235 V | 3.385 V (ff_cold) | at most 3.6 V | pa |
-| Compare trip over target | 1.56% | 1.82% (ss_hot) | 0 to 3% | trip |
-| VDD_PA less the replica's hv drain at the trip | 0.225 V | 0.254 V (ss_hot) | at most 0.3 V | trip |
+| Calibrated code | 16 | 13 to 20 over the samples (16 at every corner) | 1 to 30 | cal |
+| Odd mode (A against B) at the drains, least resistance at a resonance | 12.80 ohm | 12.54 ohm (ss_cold) | above 0 | sp |
+| A's common mode against B's at the drains | 18.54 ohm | 17.94 ohm (ss_cold) | above 0 | sp |
+| All four drains in phase | 9.69 ohm | 9.08 ohm (ss_cold) | above 0 | sp |
+| A against B at the gates | 12.14 ohm | 11.73 ohm (ss_hot) | above 0 | sp |
+| A's gate common mode against B's | 5.17 ohm | 4.84 ohm (ss_cold) | above 0 | sp |
+| All four gates in phase | 4.02 ohm | 3.73 ohm (ff_cold) | above 0 | sp |
+| Driver gates in phase | 3.10 ohm | 3.03 ohm (ss_hot) | above 0 | sp |
+| Driver drains in phase | 1.77 ohm | 1.61 ohm (ss_hot) | above 0 | sp |
+| Driver lv peak at the P1dB step | 1.440 V | 1.440 V (tt) | at most 1.6 V | pa |
+| Cell lv peak at the P1dB step | 1.178 V | 1.308 V (ff_cold) | at most 1.6 V | pa |
+| Cell hv peak at the P1dB step | 3.199 V | 3.325 V (ff_cold) | at most 3.6 V | pa |
+| lv peak into a 3:1 load at eight phases, P1dB input | | 1.486 V (ff_cold, judged there only) | at most 1.6 V | rugged |
+| hv peak into a 3:1 load at eight phases, P1dB input | | 3.349 V (ff_cold, judged there only) | at most 3.6 V | rugged |
+| Core metal's average current against its limit, 3 dB above P1dB (em_ratio) | 0.634 | 0.637 (ss_cold, lv drain track on Metal3) | at most 1 | pa |
+| Compare trip over target | 1.11% | 1.34% (ss_hot) | 0 to 3% | trip |
+| VDD_PA less the replica's hv drain at the trip | 0.224 V | 0.253 V (ss_hot) | at most 0.3 V | trip |
+| Cell error with the code held, corner and eight vertices of temperature and supplies (hold_iq) | 0.36% | 6.77% (ss_hot and ss_cold, sample 5) | at most 10% | hold |
+| Least headroom of the DAC, its cascode, the VG driver and the diode's cascode, code held | 0.360 V | 0.262 V (ss_hot) | at least 0.2 V | hold |
+| Phase margin of the gate-bias loop, worst of the calibrated code and codes 0 and 31 | 62.2 deg | 61.9 deg (ss_hot) | at least 45 deg | loop |
+| lv peak of the bias path at power-up | 1.369 V | 1.484 V (ff_cold) | at most 1.6 V | loop |
+| VG after power-up against its operating point | 0.0004 mV | 0.0006 mV (ss_hot) | at most 1 mV | loop |
+| Core's matching, replica against cells, nominal (pa_core.toml) | 0.34% | 0.37% (ss_hot) | at most 1% | core |
+| Core's matching over 20 samples (pa_core.toml) | | 5.47% (ff_cold sample 4) | at most 6% | core |
 | Logic bench failures on the routed netlist | 0 | | 0 | flow |
 | Unknown outputs after reset, routed netlist | 0 | | 0 | flow |
 
@@ -80,15 +91,27 @@ set is not judged; it shows the margin when the IP is overdriven.
 
 | Corner | Driver lv, P1dB | Cell lv, P1dB | Cell hv, P1dB | Driver lv, +3 dB | Cell lv, +3 dB | Cell hv, +3 dB |
 |---|---|---|---|---|---|---|
-| tt | 1.456 V | 1.214 V | 3.235 V | 1.542 V | 1.339 V | 3.344 V |
-| ss_hot | 1.434 V | 1.261 V | 2.943 V | 1.526 V | 1.488 V | 3.037 V |
-| ss_cold | 1.386 V | 1.192 V | 3.057 V | 1.469 V | 1.386 V | 3.138 V |
-| ff_cold | 1.447 V | 1.330 V | 3.385 V | 1.514 V | 1.464 V | 3.561 V |
+| tt | 1.440 V | 1.178 V | 3.199 V | 1.525 V | 1.312 V | 3.306 V |
+| ss_hot | 1.425 V | 1.253 V | 2.915 V | 1.517 V | 1.484 V | 3.012 V |
+| ss_cold | 1.374 V | 1.175 V | 3.019 V | 1.456 V | 1.368 V | 3.108 V |
+| ff_cold | 1.430 V | 1.308 V | 3.325 V | 1.490 V | 1.414 V | 3.514 V |
 
-The cal bench also prints the lv drain voltages of the replica and of a cell (0.830 V
-and 0.835 V at tt) and the peak of the compare node (1.05 V at tt, below VDD). Over
-the 84 calibration runs the cells' current error has a sigma of 2.3 to 2.7% at each
-corner.
+Into a 3:1 load, 3 dB above each corner's P1dB input, `make rugged-overdrive` at commit
+770f767 (outside CI, doc/datasheet_rugged.csv) gives at most 1.614 V on a cell's lv
+device (ff_cold, 45 deg), 1.602 V on the driver's (tt, 90 deg) and 3.554 V from an hv
+drain to ground (ff_cold, 315 deg); no row applies there.
+
+With the code held (hold bench of the same run), each cell's worst error over the
+corner and the eight vertices of -40 and 85 C, 1.7 and 1.9 V of VDD_PA and 1.14 and
+1.26 V of VDD is 0.36% at tt, 0.70% at ss_hot and ss_cold and 0.14% at ff_cold in the
+nominal runs, and over the 20 samples 4.84% (tt), 6.77% (ss_hot and ss_cold) and 4.74%
+(ff_cold). A run's error moves from its value at the corner by at most 2.2% over the
+box; the rest is the mismatch that the calibration left.
+
+The cal bench also prints the lv drain voltages of the bias diode, the replica and a
+cell (0.823 V, 0.832 V and 0.836 V at tt), the DAC's MSB sink VDS (0.444 V at tt) and
+the peak of the compare node (1.06 V at tt, below VDD). Over the 84 calibration runs
+the cells' current error has a sigma of 1.8 to 2.3% at each corner.
 
 ## Setting up
 
@@ -284,7 +307,8 @@ of the layout typed as B+ (LVS fails).
 - doc/model.md: the complex-baseband model, its table files and its long records, from
   `make model-records` and `make cal-spread`.
 - doc/datasheet.md: the datasheet for users of the IP, filled by `make datasheet` from a
-  sign-off run; `make uncal` and `make ra-sweep` make its two runs outside CI.
+  sign-off run; `make uncal`, `make ra-sweep` and `make rugged-overdrive` make its
+  three runs outside CI.
 - signoff/pending: every row not met and every part not yet built, with its reason. It
   is empty, because every part is built and every locked row is met.
 

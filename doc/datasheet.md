@@ -74,7 +74,7 @@ synchronised in two stages, so the search starts at the third rising clock edge
 after its release. Each trial bit is set, waits seven cycles for the bias and the
 replica to settle, and the comparator is strobed in the eighth cycle. At the edge that
 ends the strobe cycle the bit is kept if the replica still draws less than its target,
-and the next bit is tried. The comparator trips 1.5 to 1.8% above the target, which
+and the next bit is tried. The comparator trips 0.9 to 1.3% above the target, which
 centres the quantisation, so the cells end within half an LSB of 490 x IREF.
 
 | Rising CLK edge after RST_N release | Event |
@@ -87,13 +87,14 @@ centres the quantisation, so the cells end within half an LSB of 490 x IREF.
 | 43 | bit 0 decided, DONE rises |
 
 The cal bench measures DONE 42.9 cycles after the release at every corner, against the
-specification's 64. The code is 13 at tt, and it ran from 6 to 27 over the 84 runs of
-the sign-off (the DAC has 32 codes).
+specification's 64. The code is 16 at every corner, and it ran from 13 to 20 over the
+84 runs of the sign-off (the DAC has 32 codes): the cascoded bias diode leaves the
+calibration only the devices' mismatch to correct.
 
 ## Electrical characteristics
 
 <!-- table source_spec -->
-Source: sign-off run of commit c4c6469 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
+Source: sign-off run of commit 770f767 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
 <!-- end source_spec -->
 
 Each corner column gives the nominal run, and for a row with mismatch samples the range
@@ -106,48 +107,58 @@ so their rows stand at tt.
 <!-- table spec -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Least margin |
 |---|---|---|---|---|---|---|
-| Output P1dB | at least 15 dBm | 17.37 | 16.81 | 17.48 | 16.84 | 1.81 |
-| PAE at P1dB | at least 15% | 25.50 | 23.88 | 27.35 | 23.42 | 8.42 |
-| Transducer gain at 10 dB back-off | at least 15 dB | 20.31 | 17.83 | 21.81 | 22.31 | 2.83 |
-| Cell current error after calibration | at most 10% | 1.50 (0.30 to 5.64) | 0.63 (0.38 to 6.33) | 0.63 (0.37 to 6.17) | 1.22 (0.62 to 6.70) | 3.30 |
+| Output P1dB | at least 15 dBm | 16.96 | 16.62 | 17.06 | 15.99 | 0.99 |
+| PAE at P1dB | at least 15% | 23.68 | 22.77 | 25.46 | 20.45 | 5.45 |
+| Transducer gain at 10 dB back-off | at least 15 dB | 19.87 | 17.43 | 21.43 | 21.92 | 2.43 |
+| Cell current error after calibration | at most 10% | 0.22 (0.12 to 4.81) | 0.45 (0.07 to 4.68) | 0.73 (0.25 to 4.50) | 0.09 (0.13 to 4.90) | 5.10 |
 | Calibration time after reset release | at most 64 cycles | 42.9 | 42.9 | 42.9 | 42.9 | 21.1 |
-| Least Rollett K, 0.1 to 6 GHz | at least 1 | 51.61 | 527.4 | 191.3 | 13.34 | 12.34 |
-| Phase margin of the sensor's level-shifter loop | at least 45 deg | 120.5 | 123.6 | 98.5 | 110.8 | 53.5 |
+| Least Rollett K, 0.1 to 6 GHz | at least 1 | 48.43 | 174.9 | 74.32 | 11.38 | 10.38 |
+| Phase margin of the sensor's level-shifter loop | at least 45 deg | 121.7 | 124.2 | 98.9 | 111.4 | 53.9 |
 | Quiescent power | at most 100 mW | 91.4 |  |  |  | 8.6 |
-| Gain of the whole circuit after calibration, tt | at least 15 dB | 20.32 |  |  |  | 5.32 |
-| Gain of the whole circuit after calibration | at least 15 dB | 20.32 | 17.68 | 21.92 | 22.48 | 2.68 |
-| Model against transistors on P1dB | at most 0.5 dB | 0.08 | 0.08 | 0.08 | 0.15 | 0.35 |
+| Gain of the whole circuit after calibration, tt | at least 15 dB | 19.88 |  |  |  | 4.88 |
+| Gain of the whole circuit after calibration | at least 15 dB | 19.88 | 17.20 | 21.52 | 22.05 | 2.20 |
+| Model against transistors on P1dB | at most 0.5 dB | 0.03 | 0.04 | 0.05 | 0.14 | 0.36 |
 | Failures of the logic's self-checking bench | at most 0 | 0 |  |  |  | 0 |
 | Unknown outputs in the reset test | at most 0 | 0 |  |  |  | 0 |
 | Setup slack of the routed logic | at least 0 ns | 29.56 |  |  |  | 29.56 |
 | Hold slack of the routed logic | at least 0 ns | 0.126 |  |  |  | 0.126 |
 | Route violations of the logic | at most 0 | 0 |  |  |  | 0 |
-| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -24.93 | -22.35 | -22.69 | -28.75 | -7.65 (missed) |
-| S11 at 1.732 GHz (stretch) | at most -10 dB | -14.53 | -13.38 | -13.45 | -14.24 | 3.38 |
+| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -25.84 | -22.78 | -23.70 | -31.16 | -7.22 (missed) |
+| S11 at 1.732 GHz (stretch) | at most -10 dB | -14.52 | -13.37 | -13.46 | -14.22 | 3.37 |
 <!-- end spec -->
 
 The project holds itself to these rows as well. They guard the fixes of its design
 review (the cells' own modes, which the two-port K cannot see, the peak voltage across
-any two terminals of each kind of device at the P1dB step, and the sensor's trip), and
-they run the logic's own benches on its routed netlist.
+any two terminals of each kind of device at the P1dB step and into a 3:1 load, the
+core metal's current, the sensor's trip, the bias with the code held over temperature
+and supplies, and the gate-bias loop's phase margin and power-up), and they run the
+logic's own benches on its routed netlist.
 
 <!-- table project -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Least margin |
 |---|---|---|---|---|---|---|
-| Calibrated code | at least 1 and at most 30 | 13 (10 to 18) | 18 (15 to 24) | 21 (18 to 27) | 9 (6 to 13) | 3 |
-| Cells A and B in antiphase at the drains | at least 0 ohm | 16.35 | 16.48 | 16.03 | 16.14 | 16.03 |
-| A's drain common mode against B's | at least 0 ohm | 19.95 | 20.06 | 19.27 | 19.83 | 19.27 |
-| All four drains in phase | at least 0 ohm | 10.84 | 10.79 | 10.14 | 10.84 | 10.14 |
-| Cells A and B in antiphase at the gates | at least 0 ohm | 13.07 | 12.53 | 14.00 | 13.31 | 12.53 |
-| A's gate common mode against B's | at least 0 ohm | 4.87 | 5.06 | 4.55 | 4.64 | 4.55 |
-| All four gates in phase | at least 0 ohm | 3.78 | 4.07 | 3.59 | 3.47 | 3.47 |
-| Driver gates in phase | at least 0 ohm | 3.10 | 3.04 | 3.09 | 3.19 | 3.04 |
-| Driver drains in phase | at least 0 ohm | 1.95 | 1.77 | 2.11 | 2.16 | 1.77 |
-| Driver lv peak at the P1dB step | at most 1.6 V | 1.456 | 1.434 | 1.386 | 1.447 | 0.144 |
-| Cell lv peak at the P1dB step | at most 1.6 V | 1.214 | 1.261 | 1.192 | 1.330 | 0.270 |
-| Cell hv peak at the P1dB step | at most 3.6 V | 3.235 | 2.943 | 3.057 | 3.385 | 0.215 |
-| Compare trip over target | at least 0 and at most 3% | 1.56 | 1.82 | 1.80 | 1.52 | 1.18 |
-| VDD_PA less the replica's hv drain at the trip | at most 0.3 V | 0.225 | 0.254 | 0.232 | 0.204 | 0.046 |
+| Calibrated code | at least 1 and at most 30 | 16 (13 to 20) | 16 (13 to 20) | 16 (13 to 20) | 16 (13 to 20) | 10 |
+| Cells A and B in antiphase at the drains | at least 0 ohm | 12.80 | 12.82 | 12.54 | 12.71 | 12.54 |
+| A's drain common mode against B's | at least 0 ohm | 18.54 | 18.55 | 17.94 | 18.45 | 17.94 |
+| All four drains in phase | at least 0 ohm | 9.69 | 9.60 | 9.08 | 9.72 | 9.08 |
+| Cells A and B in antiphase at the gates | at least 0 ohm | 12.14 | 11.73 | 12.92 | 12.34 | 11.73 |
+| A's gate common mode against B's | at least 0 ohm | 5.17 | 5.33 | 4.84 | 4.95 | 4.84 |
+| All four gates in phase | at least 0 ohm | 4.02 | 4.27 | 3.82 | 3.73 | 3.73 |
+| Driver gates in phase | at least 0 ohm | 3.10 | 3.03 | 3.09 | 3.19 | 3.03 |
+| Driver drains in phase | at least 0 ohm | 1.77 | 1.61 | 1.91 | 1.95 | 1.61 |
+| Driver lv peak at the P1dB step | at most 1.6 V | 1.440 | 1.425 | 1.374 | 1.430 | 0.160 |
+| Cell lv peak at the P1dB step | at most 1.6 V | 1.178 | 1.253 | 1.175 | 1.308 | 0.292 |
+| Cell hv peak at the P1dB step | at most 3.6 V | 3.199 | 2.915 | 3.019 | 3.325 | 0.276 |
+| lv peak into a 3:1 load at the P1dB input | at most 1.6 V |  |  |  | 1.486 | 0.114 |
+| hv peak into a 3:1 load at the P1dB input | at most 3.6 V |  |  |  | 3.349 | 0.251 |
+| Core metal's average current against its limit, 3 dB above P1dB | at most 1 | 0.6339 | 0.6357 | 0.6368 | 0.5555 | 0.3632 |
+| Compare trip over target | at least 0 and at most 3% | 1.11 | 1.34 | 1.27 | 1.09 | 1.09 |
+| VDD_PA less the replica's hv drain at the trip | at most 0.3 V | 0.224 | 0.253 | 0.232 | 0.204 | 0.047 |
+| Cell current error with the code held over temperature and supplies | at most 10% | 0.36 (0.72 to 4.84) | 0.70 (0.96 to 6.77) | 0.70 (0.96 to 6.77) | 0.14 (0.57 to 4.74) | 3.23 |
+| least of the DAC's MSB sink VDS, its cascode's VDS, the VG driver's VSD and the bias diode cascode's VDS, over the corner and the eight vertices, with the code found at the corner held | at least 0.2 V | 0.359 | 0.262 | 0.262 | 0.397 | 0.062 |
+| Phase margin of the gate-bias loop | at least 45 deg | 62.2 | 61.9 | 76.3 | 63.5 | 16.9 |
+| lv peak of the bias path at power-up | at most 1.6 V | 1.369 | 1.238 | 1.197 | 1.484 | 0.116 |
+| VG after power-up against its operating point | at most 1 mV | 0.0004 | 0.0006 | 0.0005 | 0.0001 | 0.9994 |
 | Failures of the logic's bench on the routed netlist | at most 0 | 0 |  |  |  | 0 |
 | Unknown outputs in the routed netlist's reset test | at most 0 | 0 |  |  |  | 0 |
 <!-- end project -->
@@ -159,24 +170,24 @@ signoff/crossings.toml, and these are its figures from the same sign-off run.
 <!-- table crossings -->
 | Row | Crossing | Value | Limit | Margin |
 |---|---|---|---|---|
-| Compare trip over target | sf_cold_low | 1.61 | at least 0 and at most 3% | 1.39 |
-| Compare trip over target | sf_cold_high | 1.42 | at least 0 and at most 3% | 1.42 |
-| Compare trip over target | sf_hot_low | 1.56 | at least 0 and at most 3% | 1.44 |
-| Compare trip over target | sf_hot_high | 1.32 | at least 0 and at most 3% | 1.32 |
-| Compare trip over target | fs_cold_low | 1.66 | at least 0 and at most 3% | 1.34 |
-| Compare trip over target | fs_cold_high | 1.59 | at least 0 and at most 3% | 1.41 |
-| Compare trip over target | fs_hot_low | 1.67 | at least 0 and at most 3% | 1.33 |
-| Compare trip over target | fs_hot_high | 1.54 | at least 0 and at most 3% | 1.46 |
-| Cell current error after calibration | sf_cold_high | 0.82 | at most 10% | 9.18 |
-| Cell current error after calibration | sf_hot_low | 0.26 | at most 10% | 9.74 |
-| Cell current error after calibration | sf_hot_high | 1.49 | at most 10% | 8.51 |
-| Output P1dB | sf_hot_low | 16.55 | at least 15 dBm | 1.55 |
-| Output P1dB | ss_hot_bcs | 15.94 | at least 15 dBm | 0.94 |
-| PAE at P1dB | ss_hot_bcs | 22.77 | at least 15% | 7.77 |
-| Driver lv peak at the P1dB step | ff_cold_wcs | 1.475 | at most 1.6 V | 0.125 |
-| Driver lv peak at the P1dB step | sf_hot_high | 1.544 | at most 1.6 V | 0.056 |
-| Driver lv peak at the P1dB step | fs_hot_high | 1.540 | at most 1.6 V | 0.060 |
-| Driver lv peak at the P1dB step | ss_cold_high | 1.532 | at most 1.6 V | 0.068 |
+| Compare trip over target | sf_cold_low | 1.11 | at least 0 and at most 3% | 1.11 |
+| Compare trip over target | sf_cold_high | 0.92 | at least 0 and at most 3% | 0.92 |
+| Compare trip over target | sf_hot_low | 1.10 | at least 0 and at most 3% | 1.10 |
+| Compare trip over target | sf_hot_high | 0.86 | at least 0 and at most 3% | 0.86 |
+| Compare trip over target | fs_cold_low | 1.20 | at least 0 and at most 3% | 1.20 |
+| Compare trip over target | fs_cold_high | 1.14 | at least 0 and at most 3% | 1.14 |
+| Compare trip over target | fs_hot_low | 1.26 | at least 0 and at most 3% | 1.26 |
+| Compare trip over target | fs_hot_high | 1.13 | at least 0 and at most 3% | 1.13 |
+| Cell current error after calibration | sf_cold_high | 0.41 | at most 10% | 9.59 |
+| Cell current error after calibration | sf_hot_low | 0.44 | at most 10% | 9.56 |
+| Cell current error after calibration | sf_hot_high | 0.30 | at most 10% | 9.70 |
+| Output P1dB | sf_hot_low | 16.31 | at least 15 dBm | 1.31 |
+| Output P1dB | ss_hot_bcs | 15.80 | at least 15 dBm | 0.80 |
+| PAE at P1dB | ss_hot_bcs | 21.91 | at least 15% | 6.91 |
+| Driver lv peak at the P1dB step | ff_cold_wcs | 1.441 | at most 1.6 V | 0.159 |
+| Driver lv peak at the P1dB step | sf_hot_high | 1.529 | at most 1.6 V | 0.071 |
+| Driver lv peak at the P1dB step | fs_hot_high | 1.521 | at most 1.6 V | 0.079 |
+| Driver lv peak at the P1dB step | ss_cold_high | 1.514 | at most 1.6 V | 0.086 |
 <!-- end crossings -->
 
 ## Power sweep
@@ -190,21 +201,21 @@ mark P1dB and the PAE there, as the bench found them.
 ![Output power, gain and PAE against available input power](datasheet_pa.png)
 
 <!-- table source_pa -->
-Source: pa bench of the sign-off run of commit c4c6469 at each corner, extracted core, read from pa_steps.csv.
+Source: pa bench of the sign-off run of commit 770f767 at each corner, extracted core, read from pa_steps.csv.
 <!-- end source_pa -->
 
 ## Stability
 
 Rollett K and mu come from the S-parameters of the whole circuit at its quiescent
-point, from 0.1 to 6 GHz. K is lowest near 1.7 GHz and stays above 13 at every corner.
+point, from 0.1 to 6 GHz. K is lowest near 1.7 GHz and stays above 11 at every corner.
 mu is above 1 at every frequency and comes closest at 0.1 GHz (1.0006 to 1.0009),
 where S21 is below -90 dB and the output reflects almost everything (|S22| is 0.999).
-S11 is below -10 dB from 1.53 to 1.95 GHz at every corner.
+S11 is below -10 dB from 1.52 to 1.95 GHz at every corner.
 
 ![Rollett K, mu and S11](datasheet_stability.png)
 
 <!-- table source_sp -->
-Source: sp bench of the sign-off run of commit c4c6469 at each corner (duitap.s2p), extracted core, quiescent.
+Source: sp bench of the sign-off run of commit 770f767 at each corner (duitap.s2p), extracted core, quiescent.
 <!-- end source_sp -->
 
 ## Model against transistors
@@ -223,14 +234,15 @@ characteristics.
 The calibration exists because the cells' idle current at a fixed code moves with
 process, temperature and mismatch. The uncal deck (benches/uncal.sp) shows by how
 much. It simulates the whole circuit at DC with the RF off and the code pins held at
-13, the code that the SAR finds at tt. Sources stand in for the logic's outputs and
+16, the code that the SAR finds at every corner. Sources stand in for the logic's outputs and
 reach the DAC through the kit's standard-cell buffers, as in the cal bench. Each cell's
 current is averaged over the last 50 ns of a 200 ns transient and compared with
 490 x IREF. The deck runs at the four corners and over 20 mismatch samples at each,
 with the seeds of the cal bench's samples, so each sample holds the same devices as
 the calibrated run it is compared with. With the code set to the calibrated code of a
-sample, the deck gives that sample's calibrated cell currents within 0.15% (samples 1
-and 2 at tt, scratch runs).
+sample, the deck gives that sample's calibrated cell currents within 0.01% (sample 1
+at tt, code 19: 9.773 and 9.536 mA in both; a scratch run of the uncal deck at commit
+770f767 against the cal bench of its sign-off run).
 
 The table gives each cell's signed error against 490 x IREF with the code held (left)
 and after calibration (right, from the cal bench's runs in the sign-off). A sigma is
@@ -238,26 +250,27 @@ taken over both cells of the 20 samples at the corner. The last line compares th
 larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 
 <!-- table uncal -->
-| Corner | Held at 13, nominal | Held, 20 samples | Held, sigma | Calibrated, nominal | Calibrated, 20 samples | Calibrated, sigma |
+| Corner | Held at 16, nominal | Held, 20 samples | Held, sigma | Calibrated, nominal | Calibrated, 20 samples | Calibrated, sigma |
 |---|---|---|---|---|---|---|
-| tt | +1.49% | -10.62 to +7.99% | 4.70% | +1.50% | -5.64 to +5.53% | 2.45% |
-| ss_hot | -10.72% | -21.29 to -5.05% | 4.11% | +0.63% | -4.08 to +6.33% | 2.31% |
-| ss_cold | -17.05% | -28.61 to -11.17% | 4.43% | +0.63% | -5.23 to +6.17% | 2.51% |
-| ff_cold | +12.42% | -1.57 to +19.99% | 5.46% | +1.22% | -6.70 to +5.57% | 2.78% |
-| every run | larger error 28.61% | | | larger error (iq_cal) 6.70% | | |
+| tt | -0.13% | -9.35 to +10.23% | 4.58% | -0.22% | -2.81 to +4.81% | 2.07% |
+| ss_hot | -0.36% | -9.25 to +9.44% | 4.38% | -0.45% | -2.91 to +4.68% | 1.84% |
+| ss_cold | -0.70% | -10.55 to +10.51% | 4.94% | -0.73% | -3.04 to +4.50% | 2.10% |
+| ff_cold | -0.02% | -9.71 to +11.18% | 4.88% | -0.09% | -3.09 to +4.90% | 2.25% |
+| every run | larger error 11.18% | | | larger error (iq_cal) 4.90% | | |
 <!-- end uncal -->
 
-![Cell current error with the code held at 13 and after calibration](datasheet_uncal.png)
+![Cell current error with the code held at 16 and after calibration](datasheet_uncal.png)
 
 <!-- table source_uncal -->
-Source: `make uncal` at commit 31d5d8c (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit c4c6469.
+Source: `make uncal` at commit 770f767 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 770f767.
 <!-- end source_uncal -->
 
-Held at the tt code, the cells idle 10.7% low at ss_hot, 17.1% low at ss_cold and
-12.4% high at ff_cold in the nominal runs. Mismatch spreads them further, by a sigma
-of 4 to 5.5% at each corner, so the cells range from 28.6% low (ss_cold) to 20.0% high
-(ff_cold), a ratio of 1.68 between the highest and the lowest cell. After calibration
-the sigma is 2.3 to 2.8% and every cell is within 6.7% of its target.
+Held at 16, the nominal cells idle within 0.7% of their target at every corner
+(-0.02% at ff_cold to -0.70% at ss_cold): the bias diode is cascoded like the cells, so
+the ratio holds over process and the code is left to correct mismatch. Mismatch spreads
+the cells by a sigma of 4.4 to 4.9% at each corner, from 10.6% low (ss_cold) to 11.2%
+high (ff_cold), a ratio of 1.24 between the highest and the lowest cell. After
+calibration the sigma is 1.8 to 2.3% and every cell is within 4.9% of its target.
 
 ## Bias with the code held
 
@@ -273,9 +286,17 @@ corner itself and its worst over the corner and the eight vertices, and the drif
 every run from its own error at the corner.
 
 <!-- table hold -->
+| Corner | Code | At the corner, nominal | Worst over the box, nominal | Worst over the box, 20 samples | Drift from the corner, 21 runs |
+|---|---|---|---|---|---|
+| tt | 16 | A -0.13%, B -0.13% | A -0.36%, B -0.36% | -4.36 to +4.84% | -1.14 to +0.93% |
+| ss_hot | 16 | A -0.36%, B -0.36% | A -0.70%, B -0.70% | -4.65 to +6.77% | -1.93 to +1.26% |
+| ss_cold | 16 | A -0.70%, B -0.70% | A -0.70%, B -0.70% | -3.41 to +6.77% | -1.03 to +2.16% |
+| ff_cold | 16 | A -0.01%, B -0.01% | A -0.14%, B -0.14% | -4.08 to +4.74% | -1.39 to +1.71% |
+| every run | | | larger error (hold_iq) 6.77% | | |
 <!-- end hold -->
 
 <!-- table source_hold -->
+Source: hold bench of the sign-off run of commit 770f767, 84 runs, extracted core.
 <!-- end source_hold -->
 
 ## Ruggedness into a mismatched load
@@ -290,9 +311,17 @@ seven harmonics are taken out, against the fundamental. At 30 ns it still holds 
 bias network's settling, so only a figure well above -35 dB points to an oscillation.
 
 <!-- table rugged -->
+| Corner | Drive | lv, cells | lv, driver | hv | Residual after the harmonics |
+|---|---|---|---|---|---|
+| ff_cold | P1dB input (sign-off) | 1.486 V (largest lv) | | 3.349 V | |
+| ff_cold | 3 dB above its P1dB input (-2.0 dBm) | 1.614 V at 45 deg | 1.582 V at 90 deg | 3.554 V at 315 deg | -36.5 dB |
+| tt | 3 dB above its P1dB input (+1.3 dBm) | 1.512 V at 45 deg | 1.602 V at 90 deg | 3.545 V at 270 deg | -38.4 dB |
+| ss_hot | 3 dB above its P1dB input (+3.6 dBm) | 1.582 V at 90 deg | 1.569 V at 90 deg | 3.347 V at 315 deg | -41.2 dB |
+| ss_cold | 3 dB above its P1dB input (-0.2 dBm) | 1.515 V at 90 deg | 1.527 V at 90 deg | 3.402 V at 315 deg | -39.2 dB |
 <!-- end rugged -->
 
 <!-- table source_rugged -->
+Source: rugged bench of the sign-off run of commit 770f767 at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
 <!-- end source_rugged -->
 
 ## PAE against the combiner's tap resistance
@@ -323,29 +352,29 @@ linear network the signal current of a symmetric primary does not reach the tap.
 <!-- table ra -->
 | a1 | R_A | Tap read back | P1dB | PAE at P1dB | PAE loss | Closed form |
 |---|---|---|---|---|---|---|
-| 0.50 | 0.0 ohm | 1 uohm, a1 0.500 | 17.48 dBm | 25.91% | 0.00 points | 0.000 points |
-| 0.50 | 0.5 ohm | 0.5 ohm, a1 0.500 | 17.26 dBm | 25.09% | 0.82 points | 0.000 points |
-| 0.50 | 1.0 ohm | 1 ohm, a1 0.500 | 17.05 dBm | 24.31% | 1.61 points | 0.000 points |
-| 0.50 | 1.5 ohm | 1.5 ohm, a1 0.500 | 16.82 dBm | 23.50% | 2.42 points | 0.000 points |
-| 0.50 | 2.0 ohm | 2 ohm, a1 0.500 | 16.59 dBm | 22.72% | 3.19 points | 0.000 points |
-| 0.46 | 0.0 ohm | 1 uohm, a1 0.460 | 17.46 dBm | 25.77% | 0.00 points | 0.000 points |
-| 0.46 | 0.5 ohm | 0.5 ohm, a1 0.460 | 17.24 dBm | 24.96% | 0.81 points | 0.002 points |
-| 0.46 | 1.0 ohm | 1 ohm, a1 0.460 | 17.02 dBm | 24.17% | 1.60 points | 0.004 points |
-| 0.46 | 1.5 ohm | 1.5 ohm, a1 0.460 | 16.79 dBm | 23.37% | 2.40 points | 0.006 points |
-| 0.46 | 2.0 ohm | 2 ohm, a1 0.460 | 16.56 dBm | 22.60% | 3.17 points | 0.008 points |
+| 0.50 | 0.0 ohm | 1 uohm, a1 0.500 | 17.07 dBm | 24.08% | 0.00 points | 0.000 points |
+| 0.50 | 0.5 ohm | 0.5 ohm, a1 0.500 | 16.84 dBm | 23.29% | 0.79 points | 0.000 points |
+| 0.50 | 1.0 ohm | 1 ohm, a1 0.500 | 16.61 dBm | 22.52% | 1.57 points | 0.000 points |
+| 0.50 | 1.5 ohm | 1.5 ohm, a1 0.500 | 16.37 dBm | 21.73% | 2.35 points | 0.000 points |
+| 0.50 | 2.0 ohm | 2 ohm, a1 0.500 | 16.14 dBm | 21.00% | 3.09 points | 0.000 points |
+| 0.46 | 0.0 ohm | 1 uohm, a1 0.460 | 17.05 dBm | 23.96% | 0.00 points | 0.000 points |
+| 0.46 | 0.5 ohm | 0.5 ohm, a1 0.460 | 16.82 dBm | 23.17% | 0.79 points | 0.002 points |
+| 0.46 | 1.0 ohm | 1 ohm, a1 0.460 | 16.59 dBm | 22.41% | 1.55 points | 0.004 points |
+| 0.46 | 1.5 ohm | 1.5 ohm, a1 0.460 | 16.35 dBm | 21.63% | 2.33 points | 0.006 points |
+| 0.46 | 2.0 ohm | 2 ohm, a1 0.460 | 16.12 dBm | 20.90% | 3.06 points | 0.007 points |
 <!-- end ra -->
 
 ![PAE loss at P1dB against R_A](datasheet_ra.png)
 
 <!-- table source_ra -->
-Source: `make ra-sweep` at commit 31d5d8c (pa bench at tt through tools/ra_sweep.py, extracted core, 10 runs).
+Source: `make ra-sweep` at commit 770f767 (pa bench at tt through tools/ra_sweep.py, extracted core, 10 runs).
 <!-- end source_ra -->
 
-The transistors lose PAE in proportion to R_A, about 1.6 points and 0.45 dB of P1dB
+The transistors lose PAE in proportion to R_A, about 1.6 points and 0.46 dB of P1dB
 per ohm, at either a1. Between the runs at 0 and 0.5 ohm lies the nominal 0.25 ohm,
-where the sweep interpolates to 17.37 dBm and 25.50%, the figures of the sign-off run
-at tt, so the nominal tap costs about 0.4 points against an ideal one. The closed form predicts
-no loss at a1 = 0.5 and 0.008 points at a1 = 0.46 and 2 ohm, which is below what the
+where the sweep interpolates to 16.96 dBm and 23.69%, against 16.96 dBm and 23.68% in
+the sign-off run at tt, so the nominal tap costs about 0.4 points against an ideal one. The closed form predicts
+no loss at a1 = 0.5 and 0.007 points at a1 = 0.46 and 2 ohm, which is below what the
 sweep resolves. Eqn. 4.19 counts only the fundamental current that an asymmetric tap
 lets through. Each cell's DC current and its even harmonics flow through its tap in
 common mode, so R_A lowers the drain supply and dissipates power even when the primary
@@ -355,10 +384,15 @@ matters far more than the tap's position.
 ## Layout of the power core
 
 pa_core is drawn by layout/pa_core.py from the kit's PCells and measures 655 um by
-213 um. The 35-finger units of A+, A-, B+ and B- sit in one common-centroid row around
-the replica pair, with dummies at both ends, so a linear gradient moves both cells and
-the replica alike. The drains leave on TopMetal2 above the row. The picture is made by
-`make layout-picture`.
+224 um. The 35-finger units of A+, A-, B+ and B- sit in one common-centroid row around
+the replica, drawn as four PCells (18 and 17 fingers each side, mirrored), with dummies
+at both ends, so a linear gradient moves both cells and the replica alike. The bias
+diode and its hv cascode sit beside the replica. Every source and drain strip has Via1
+cuts along its whole finger and a Metal2 strap; the drains leave on TopMetal2 above
+the row. The script writes the drawn widths and cut counts of those paths to
+build/layout/pa_core_em.json, from which the pa bench takes em_ratio (0.64 at most, at
+ss_cold, in the sign-off run of commit 770f767). The picture is made by `make
+layout-picture`.
 
 ![pa_core layout](pa_core_layout.png)
 
@@ -369,17 +403,20 @@ The tables and figures are filled by `make datasheet`, which runs
 sign-off run of every configuration (by default this checkout's). The runs below
 the sign-off are made outside CI. `make uncal` runs the uncal deck through
 tools/datasheet.toml and writes doc/datasheet_uncal.csv, and `make ra-sweep` runs the
-pa bench through tools/ra_sweep.py and writes doc/datasheet_ra.csv. Both also write
-their commands, commits and CPU times to doc/datasheet_runs.csv. The sign-off run is
+pa bench through tools/ra_sweep.py and writes doc/datasheet_ra.csv, and `make
+rugged-overdrive` runs the rugged bench through tools/rugged_overdrive.py and writes
+doc/datasheet_rugged.csv. All three also write their commands, commits and CPU times to
+doc/datasheet_runs.csv. The sign-off run is
 `make test`, which runs `signoff run -j 4` on each configuration in signoff/. The
 README records the CPU time of the project's CI runs.
 
 <!-- table runs -->
 | Run | Command | Commit | CPU time | Wall time |
 |---|---|---|---|---|
-| Sign-off run (characteristics, curves, stability) | `make test` | c4c6469 | in the README | |
-| uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 2 --out build/sheet/uncal_nominal` | 31d5d8c | 0.5 min | 0.5 min |
-| uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 2 --out build/sheet/uncal_samples` | 31d5d8c | 2.2 min | 1.3 min |
-| R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 2 --out build/sheet/ra/a1_0.5` | 31d5d8c | 4.6 min | 2.9 min |
-| R_A sweep at a1 = 0.46 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.46 -j 2 --out build/sheet/ra/a1_0.46` | 31d5d8c | 4.5 min | 2.9 min |
+| Sign-off run (characteristics, curves, stability) | `make test` | 770f767 | in the README | |
+| uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 2 --out build/sheet/uncal_nominal` | 770f767 | 0.6 min | 0.7 min |
+| uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 2 --out build/sheet/uncal_samples` | 770f767 | 2.9 min | 1.9 min |
+| R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 1 --out build/sheet/ra/a1_0.5` | 770f767 | 5.6 min | 5.9 min |
+| R_A sweep at a1 = 0.46 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.46 -j 1 --out build/sheet/ra/a1_0.46` | 770f767 | 5.6 min | 5.8 min |
+| rugged, 3 dB past P1dB | `RUGGED_OVERDRIVE_DB=3 signoff sim signoff/duitap.toml rugged --corner ff_cold,tt,ss_hot,ss_cold -j 1 --out build/sheet/rugged` | 770f767 | 18.5 min | 18.9 min |
 <!-- end runs -->

@@ -678,16 +678,17 @@ hold and loop benches find them at tt.
   corner with the spread of base and step from the cal bench's runs), 3 of 4000
   draws end beyond 10% (worst 11.48% at ss_cold), a tail of about 3.2 sigma of
   the random replica-to-cell error. The 84 transistor runs reach 6.70%.
-- IM3 at 10 dB back-off, a stretch row, is -22.4 to -28.8 dBc on the model
-  against -30 dBc (doc/model.md). The class-AB cells' gain rises by about
+- IM3 at 10 dB back-off, a stretch row, is -22.8 dBc (ss_hot) to -25.8 dBc (tt)
+  on the model against -30 dBc in the sign-off run of commit 770f767, and -31.2 dBc
+  at ff_cold (doc/model.md). The class-AB cells' gain rises by about
   1 dB ahead of compression, and that expansion sets the third-order products
   at back-off.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
-- Driven 3 dB above the P1dB input into a 3:1 load, the cells' lv devices reach
-  1.71 V at ff_cold (load phase 45 degrees), the driver's 1.61 V at ff_cold and tt,
-  and the hv cascodes 3.63 V at ff_cold (315 degrees). These are above the 1.6 V and
-  3.6 V that rugged_lv and rugged_hv hold at the P1dB input, and below the lv
-  devices' 2.0 V breakdown. No row judges that drive. The figures of every corner are
-  in doc/datasheet_rugged.csv (`make rugged-overdrive`).
+- Driven 3 dB above the P1dB input into a 3:1 load (`make rugged-overdrive` at
+  commit 770f767), the cells' lv devices reach 1.614 V at ff_cold (load phase 45
+  degrees), the driver's 1.602 V at tt (90 degrees), and the hv cascodes 3.554 V at
+  ff_cold (315 degrees). The lv figures are above the 1.6 V that rugged_lv holds at the
+  P1dB input, and below the lv devices' 2.0 V breakdown. No row judges that drive. The
+  figures of every corner are in doc/datasheet_rugged.csv.
