@@ -17,6 +17,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CAL_RUNS = ROOT / "build" / "signoff" / "duitap.sim.cal" / "spec" / "cal"
 TRIP_RUNS = ROOT / "build" / "signoff" / "duitap.sim.trip" / "spec" / "trip"
 HEADING = "## Calibration spread"
+MADE_BY = "`signoff sim signoff/duitap.toml cal`"
 
 TARGET_MA = 490 * 20e-3
 BITS = 5
@@ -140,7 +141,7 @@ def text(draws, runs, sigmas, trips, arguments, edges, picture):
     worst = worst_draw(draws)
     opening = (
         f"These records were written by tools/cal_spread.py at {commit()} from the logs of "
-        f"`signoff sim signoff/duitap.toml cal` in {relative(arguments.cal)} and of the trip bench in "
+        f"{arguments.made_by} in {relative(arguments.cal)} and of the trip bench in "
         f"{relative(arguments.trip)}. The figures marked model come from {arguments.draws} seeded draws "
         f"(seed {arguments.seed}) at each corner through a model of the calibration loop, and those "
         f"marked transistors from the cal bench's runs.")
@@ -198,6 +199,8 @@ def main():
     parser.add_argument("--systematic-pct", type=float, default=0.4,
                         help="cells above the replica's share, from the core bench")
     parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--made-by", default=MADE_BY,
+                        help="the run that wrote the cal and trip logs, as the records name it")
     arguments = parser.parse_args()
 
     # Read the benches' runs

@@ -21,6 +21,7 @@ from duitap.measure import MeasureError
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 RUNS = ROOT / "build" / "signoff" / "duitap.sim.pa" / "spec" / "pa"
+MADE_BY = "`signoff sim signoff/duitap.toml pa`"
 DOC = ROOT / "doc" / "model.md"
 HEADING = "## Model records"
 FLOOR_DBC = -120
@@ -172,10 +173,10 @@ def paragraph(text):
     return textwrap.fill(text, 88)
 
 
-def text(records, runs, pictures):
+def text(records, runs, pictures, made_by=MADE_BY):
     opening = (
         f"These records were written by tools/model_records.py at {commit()}, from the section tables "
-        f"in {runs} that `signoff sim signoff/duitap.toml pa` wrote at each corner. Every figure below "
+        f"in {runs} that {made_by} wrote at each corner. Every figure below "
         f"comes from the model, except the column marked transistors, which comes from the same run's "
         f"whole-chain steps. The core that each run simulated is named in the table.")
     lines = [paragraph(opening), "",
@@ -220,6 +221,8 @@ def main():
     parser.add_argument("runs", nargs="?", type=Path, default=RUNS,
                         help="folder of corner folders that hold section_drive.csv and section_cells.csv")
     parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--made-by", default=MADE_BY,
+                        help="the run that wrote the tables, as the records name it")
     arguments = parser.parse_args()
 
     # Find the corners with both tables
@@ -250,7 +253,7 @@ def main():
     pictures = ("model_am.png", "model_spectra.png")
     plot_curves(records, doc.parent / pictures[0])
     plot_spectra(records, doc.parent / pictures[1])
-    replace_section(doc, HEADING, text(records, relative(arguments.runs), pictures))
+    replace_section(doc, HEADING, text(records, relative(arguments.runs), pictures, arguments.made_by))
     print(f"wrote {relative(doc)} and {', '.join(pictures)}")
 
 
