@@ -82,18 +82,18 @@ you can point either at other run folders (`--help`).
 
 ## Model records
 
-These records were written by tools/model_records.py at commit dbc0538 with uncommitted
-changes, from the section tables in build/signoff/duitap.sim.pa/spec/pa that `signoff
-sim signoff/duitap.toml pa` wrote at each corner. Every figure below comes from the
+These records were written by tools/model_records.py at commit 6c0afd1 with uncommitted
+changes, from the section tables in build/signoff/duitap/spec/pa that the sign-off run
+(`make test`) of commit 770f767 wrote at each corner. Every figure below comes from the
 model, except the column marked transistors, which comes from the same run's whole-chain
 steps. The core that each run simulated is named in the table.
 
 | Corner | Core | P1dB, transistors | P1dB, model | Difference | Gain, model | AM-PM at P1dB, model | Both tones out | IM3, model | IM5, model |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | extracted core | 17.37 dBm | 17.46 dBm | +0.08 dB | 20.06 dB | +9.0 deg | 7.46 dBm | -24.9 dBc | -53.9 dBc |
-| ss_hot | extracted core | 16.81 dBm | 16.89 dBm | +0.08 dB | 17.44 dB | +28.1 deg | 6.89 dBm | -22.4 dBc | -56.5 dBc |
-| ss_cold | extracted core | 17.48 dBm | 17.56 dBm | +0.08 dB | 21.51 dB | +21.1 deg | 7.56 dBm | -22.7 dBc | -48.7 dBc |
-| ff_cold | extracted core | 16.84 dBm | 16.99 dBm | +0.15 dB | 22.22 dB | -4.7 deg | 6.99 dBm | -28.8 dBc | -51.5 dBc |
+| tt | extracted core | 16.96 dBm | 16.99 dBm | +0.03 dB | 19.64 dB | +7.4 deg | 6.99 dBm | -25.8 dBc | -52.2 dBc |
+| ss_hot | extracted core | 16.62 dBm | 16.66 dBm | +0.04 dB | 16.98 dB | +26.3 deg | 6.66 dBm | -22.8 dBc | -55.4 dBc |
+| ss_cold | extracted core | 17.06 dBm | 17.12 dBm | +0.05 dB | 21.19 dB | +18.7 deg | 7.12 dBm | -23.7 dBc | -46.7 dBc |
+| ff_cold | extracted core | 15.99 dBm | 16.13 dBm | +0.14 dB | 21.87 dB | -4.2 deg | 6.13 dBm | -31.2 dBc | -50.6 dBc |
 
 P1dB is taken against the mean gain of the first three table points, as the pa bench
 takes it from its steps. The two tones are 1 MHz apart and carry together an output
@@ -101,7 +101,7 @@ power 10 dB below the model's P1dB, so each is 13 dB below it. IM3 and IM5 are t
 larger product of each order against the weaker tone.
 
 At the bench's own drive levels up to P1dB the model's output differs from the
-transistors' by at most 0.28 dB (ff_cold).
+transistors' by at most 0.23 dB (ff_cold).
 
 ![AM-AM and AM-PM of the model against the transistors' steps](model_am.png)
 
