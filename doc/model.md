@@ -113,47 +113,45 @@ shows the products that the tables predict. Lines below -120 dBc are drawn at -1
 
 ## Calibration spread
 
-These records were written by tools/cal_spread.py at commit 50b872d from the logs of
-`signoff sim signoff/duitap.toml cal` in build/signoff/duitap.sim.cal/spec/cal and of
-the trip bench in build/signoff/duitap.sim.trip/spec/trip. The figures marked model come
-from 1000 seeded draws (seed 1) at each corner through a model of the calibration loop,
-and those marked transistors from the cal bench's runs.
+These records were written by tools/cal_spread.py at commit b077617 with uncommitted
+changes from the logs of the sign-off run (`make test`) of commit 770f767 in
+build/signoff/duitap/spec/cal and of the trip bench in build/signoff/duitap/spec/trip.
+The figures marked model come from 1000 seeded draws (seed 1) at each corner through a
+model of the calibration loop, and those marked transistors from the cal bench's runs.
 
 Each draw takes a cell's current as base + code x step, with base and step drawn from
 the mean and covariance of the corner's mismatch samples (the nominal run, which carries
 no mismatch, is left out of every spread). The SAR keeps each trial bit while the
 replica's share stays below the trip, 9.8 mA x (1 + trip offset), with the trip offset
 from the trip bench. The cells run 0.4% above the replica's share (the core bench's
-systematic error) plus a random error of 2.32% sigma. That sigma is the samples' error
-about their corner's mean (2.42% sigma, pooled over the corners) with the quantisation
-of one LSB (0.70% sigma) taken out in quadrature. Cells A and B split about their mean
-by the samples' own A-to-B ratio (1.51% sigma), and each draw's error is the larger of
+systematic error) plus a random error of 1.85% sigma. That sigma is the samples' error
+about their corner's mean (1.97% sigma, pooled over the corners) with the quantisation
+of one LSB (0.68% sigma) taken out in quadrature. Cells A and B split about their mean
+by the samples' own A-to-B ratio (1.33% sigma), and each draw's error is the larger of
 the two, as iq_err_pct is.
 
 | Corner | Trip offset | Runs | Worst, transistors | Codes, transistors | Mean, model | Worst, model | Codes, model | Within 10%, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.56% | 21 | 5.64% | 10 to 18 | 2.67% | 10.02% | 7 to 21 | 99.90% |
-| ss_hot | 1.82% | 21 | 6.33% | 15 to 24 | 2.76% | 8.96% | 11 to 29 | 100.00% |
-| ss_cold | 1.80% | 21 | 6.17% | 18 to 27 | 2.70% | 11.48% | 13 to 30 | 99.80% |
-| ff_cold | 1.52% | 21 | 6.70% | 6 to 13 | 2.64% | 8.94% | 4 to 16 | 100.00% |
+| tt | 1.11% | 21 | 4.81% | 13 to 20 | 2.17% | 7.27% | 10 to 24 | 100.00% |
+| ss_hot | 1.34% | 21 | 4.68% | 13 to 20 | 2.17% | 7.76% | 10 to 26 | 100.00% |
+| ss_cold | 1.27% | 21 | 4.50% | 13 to 20 | 2.15% | 8.40% | 9 to 24 | 100.00% |
+| ff_cold | 1.09% | 21 | 4.90% | 13 to 20 | 2.20% | 7.20% | 10 to 24 | 100.00% |
 
-Over all 4000 draws, 99.92% lie within 10% and 0 end at code 0 or 31. The worst draw is
-11.48% at ss_cold (code 26, base 5.17 mA, step 0.219 mA, replica-to-cell error +9.53%).
-The transistors' worst of 84 runs is 6.70%.
+Over all 4000 draws, 100.00% lie within 10% and 0 end at code 0 or 31. The worst draw is
+8.40% at ss_cold (code 23, base 5.48 mA, step 0.220 mA, replica-to-cell error +6.57%).
+The transistors' worst of 84 runs is 4.90%.
 
 | Error | Model draws | Transistor runs |
 |---|---|---|
-| 0 to 1% | 536 | 19 |
-| 1 to 2% | 1057 | 23 |
-| 2 to 3% | 935 | 12 |
-| 3 to 4% | 686 | 9 |
-| 4 to 5% | 377 | 7 |
-| 5 to 6% | 232 | 10 |
-| 6 to 7% | 112 | 4 |
-| 7 to 8% | 51 | 0 |
-| 8 to 9% | 10 | 0 |
-| 9 to 10% | 1 | 0 |
-| 10 to 11% | 2 | 0 |
-| 11 to 12% | 1 | 0 |
+| 0 to 1% | 703 | 23 |
+| 1 to 2% | 1366 | 23 |
+| 2 to 3% | 989 | 26 |
+| 3 to 4% | 563 | 3 |
+| 4 to 5% | 264 | 9 |
+| 5 to 6% | 92 | 0 |
+| 6 to 7% | 16 | 0 |
+| 7 to 8% | 6 | 0 |
+| 8 to 9% | 1 | 0 |
+| 9 to 10% | 0 | 0 |
 
 ![Calibrated-current error of the model and of the transistors](cal_spread.png)
