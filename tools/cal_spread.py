@@ -191,6 +191,7 @@ def worst_draw(draws):
 
 
 def main():
+    commit()  # before this run writes its picture
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cal", nargs="?", type=Path, default=CAL_RUNS, help="the cal bench's run folders")
     parser.add_argument("--trip", type=Path, default=TRIP_RUNS, help="the trip bench's run folders")

@@ -1,6 +1,7 @@
 """Model records from the pa bench's tables"""
 
 import argparse
+import functools
 import subprocess
 import sys
 import textwrap
@@ -30,8 +31,9 @@ SPAN_HZ = 8e6
 
 # Record helpers, shared with cal_spread.py
 
+@functools.lru_cache(maxsize=None)
 def commit():
-    """Short hash of the checkout, and whether it differs from that commit."""
+    """Short hash of the checkout, and whether it differs from that commit, as it stood at the first call."""
     def git(*args):
         return subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True)
 
@@ -217,6 +219,7 @@ def text(records, runs, pictures, made_by=MADE_BY):
 
 
 def main():
+    commit()  # before this run writes its pictures
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", type=Path, default=RUNS,
                         help="folder of corner folders that hold section_drive.csv and section_cells.csv")
