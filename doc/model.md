@@ -82,11 +82,11 @@ you can point either at other run folders (`--help`).
 
 ## Model records
 
-These records were written by tools/model_records.py at commit 6c0afd1 with uncommitted
-changes, from the section tables in build/signoff/duitap/spec/pa that the sign-off run
-(`make test`) of commit 770f767 wrote at each corner. Every figure below comes from the
-model, except the column marked transistors, which comes from the same run's whole-chain
-steps. The core that each run simulated is named in the table.
+These records were written by tools/model_records.py at commit 04904c4, from the section
+tables in build/signoff/duitap/spec/pa that the sign-off run (`make test`) of commit
+770f767 wrote at each corner. Every figure below comes from the model, except the column
+marked transistors, which comes from the same run's whole-chain steps. The core that
+each run simulated is named in the table.
 
 | Corner | Core | P1dB, transistors | P1dB, model | Difference | Gain, model | AM-PM at P1dB, model | Both tones out | IM3, model | IM5, model |
 |---|---|---|---|---|---|---|---|---|---|
