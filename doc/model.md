@@ -113,11 +113,11 @@ shows the products that the tables predict. Lines below -120 dBc are drawn at -1
 
 ## Calibration spread
 
-These records were written by tools/cal_spread.py at commit b077617 with uncommitted
-changes from the logs of the sign-off run (`make test`) of commit 770f767 in
-build/signoff/duitap/spec/cal and of the trip bench in build/signoff/duitap/spec/trip.
-The figures marked model come from 1000 seeded draws (seed 1) at each corner through a
-model of the calibration loop, and those marked transistors from the cal bench's runs.
+These records were written by tools/cal_spread.py at commit ab2a308 from the logs of the
+sign-off run (`make test`) of commit 770f767 in build/signoff/duitap/spec/cal and of the
+trip bench in build/signoff/duitap/spec/trip. The figures marked model come from 1000
+seeded draws (seed 1) at each corner through a model of the calibration loop, and those
+marked transistors from the cal bench's runs.
 
 Each draw takes a cell's current as base + code x step, with base and step drawn from
 the mean and covariance of the corner's mismatch samples (the nominal run, which carries
