@@ -675,9 +675,10 @@ hold and loop benches find them at tt.
   CPU-minutes with eight jobs, and that of commit 9382f51 38.6 CPU-minutes with
   four, while other simulations shared the machine.
 - Through the model of the calibration loop (doc/model.md, 1000 draws at each
-  corner with the spread of base and step from the cal bench's runs), 3 of 4000
-  draws end beyond 10% (worst 11.48% at ss_cold), a tail of about 3.2 sigma of
-  the random replica-to-cell error. The 84 transistor runs reach 6.70%.
+  corner with the spread of base and step from the cal bench's runs of the sign-off
+  run of commit 770f767), all 4000 draws end within 10%, the worst at 8.40%
+  (ss_cold). Before the bias diode was cascoded, 3 of 4000 ended beyond it (worst
+  11.48%). The 84 transistor runs reach 4.90%.
 - IM3 at 10 dB back-off, a stretch row, is -22.8 dBc (ss_hot) to -25.8 dBc (tt)
   on the model against -30 dBc in the sign-off run of commit 770f767, and -31.2 dBc
   at ff_cold (doc/model.md). The class-AB cells' gain rises by about
