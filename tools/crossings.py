@@ -126,12 +126,18 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def write_report(benches, rows, run, status):
+def checkout():
+    """When the run starts, the commit it simulates and whether the tree differs from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return commit, dirty, when
+
+
+def write_report(benches, rows, run, status, started):
+    commit, dirty, when = started
     limits = {row["figure"]: row for row in rows}
 
     lines = ["# Crossings", "",
@@ -185,6 +191,7 @@ def main():
     if unknown:
         sys.exit(f"no crossing figures for {', '.join(sorted(unknown))}")
 
+    started = checkout()
     print(f"writing {CONFIG.relative_to(ROOT)} for {', '.join(args.benches)}", flush=True)
     rows = write_config(args.benches)
     run = OUT / "run"
@@ -193,7 +200,7 @@ def main():
     print(" ".join(command), flush=True)
     status = subprocess.run(command, cwd=ROOT).returncode
 
-    misses = write_report(args.benches, rows, run, status)
+    misses = write_report(args.benches, rows, run, status, started)
     print(f"wrote {REPORT.relative_to(ROOT)}: {len(misses)} misses")
 
 
