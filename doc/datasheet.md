@@ -285,6 +285,12 @@ and mismatch sample. The table gives each cell's error against 490 x IREF at the
 corner itself and its worst over the corner and the eight vertices, and the drift of
 every run from its own error at the corner.
 
+The bench moves the temperature with a DC sweep of it, not with the header's .temp. Two
+scratch runs of the uncal deck at tt with the code held at 16 and the header set to a
+vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.9 V and
+1.26 V, and -0.358% against -0.36% at -40 C, 1.7 V and 1.14 V (the netlists of commit
+770f767), so the swept temperature reaches the models.
+
 <!-- table hold -->
 | Corner | Code | At the corner, nominal | Worst over the box, nominal | Worst over the box, 20 samples | Drift from the corner, 21 runs |
 |---|---|---|---|---|---|
