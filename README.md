@@ -284,11 +284,14 @@ holds the long records.
 process at both temperature and supply ends, ff hot with low supplies, ss cold with
 high supplies, and slow and fast passives against the transistors) and writes
 doc/crossings.md. Each case that once failed there is a row of signoff/crossings.toml.
-In the run recorded there (commit b3a26b9) every crossing met every row. The closest
-figures were the replica headroom at fs_hot_low (0.296 V against 0.3 V), P1dB at
-ss_hot_bcs (15.94 dBm) and the loop's phase margin at fs_cold_low (69.7 degrees). The
-model came within 0.12 dB of the transistors at every crossing (largest at
-ff_cold_wcs) in that run's log, which doc/crossings.md does not tabulate.
+In the run recorded there (commit a335641, the circuits of 770f767) every crossing met
+every row, and the code was 16 at all twelve. The closest figures were the replica
+headroom at fs_hot_low (0.295 V against 0.3 V), the gate-bias loop's phase margin at
+ss_hot_bcs (49.5 degrees against 45, where the bcs capacitors shrink its Miller
+capacitor), P1dB at ff_hot_low (15.79 dBm), the driver's lv peak at sf_hot_high
+(1.529 V) and the cells' hv peak at ss_cold_high (3.430 V). em_ratio was at most 0.74
+(ss_cold_high). The model came within 0.13 dB of the transistors at every crossing
+(largest at ff_cold_wcs).
 
 Four faults are planted by patches in tests/faults/, and the faults checks must find
 each: the neutralization plates wired to their own side's drain (Rollett K falls to
