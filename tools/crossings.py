@@ -37,8 +37,9 @@ CROSSINGS = [
 FIGURES = {
     "cal": ["iq_err_pct", "code", "cycles", "rep_lv_drain_v", "cell_lv_drain_v", "sense_peak_v"],
     "trip": ["trip_offset_pct", "rep_headroom_v"],
-    "loop": ["pm_deg", "ugf_mhz"],
-    "pa": ["p1db_dbm", "pae_p1db_pct", "gain_bo10_db", "vpk_lv_cell_v", "vpk_lv_driver_v", "vpk_hv_v"],
+    "loop": ["pm_deg", "ugf_mhz", "bias_pm_deg", "startup_lv_peak_v", "startup_vg_err_mv"],
+    "pa": ["p1db_dbm", "pae_p1db_pct", "gain_bo10_db", "vpk_lv_cell_v", "vpk_lv_driver_v", "vpk_hv_v",
+           "em_ratio", "model_err_db"],
 }
 
 
