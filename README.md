@@ -284,7 +284,7 @@ holds the long records.
 process at both temperature and supply ends, ff hot with low supplies, ss cold with
 high supplies, and slow and fast passives against the transistors) and writes
 doc/crossings.md. Each case that once failed there is a row of signoff/crossings.toml.
-In the run recorded there (commit a335641, the circuits of 770f767) every crossing met
+In the run recorded there (commit 475e234, the circuits of 770f767) every crossing met
 every row, and the code was 16 at all twelve. The closest figures were the replica
 headroom at fs_hot_low (0.295 V against 0.3 V), the gate-bias loop's phase margin at
 ss_hot_bcs (49.5 degrees against 45, where the bcs capacitors shrink its Miller

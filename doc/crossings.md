@@ -5,7 +5,7 @@ ranges that the locked corners leave out. Each run is nominal (no mismatch sampl
 simulates the netlists that signoff/duitap.toml names, so the power core is extracted
 where it has a layout.
 
-Run by `make crossings` on 2026-12-21 16:08 UTC, commit a335641.
+Run by `make crossings` on 2026-12-21 16:17 UTC, commit 475e234.
 `signoff sim` exited with status 0; a figure outside its row's limit is marked MISS,
 and a run that printed nothing is marked FAILED.
 
@@ -60,37 +60,37 @@ and a run that printed nothing is marked FAILED.
 
 ## loop
 
-| Crossing | pm_deg | ugf_mhz |
-|---|---|---|
-| sf_cold_low | 142.8 | 3.583 |
-| sf_cold_high | 180 | none |
-| sf_hot_low | 180 | none |
-| sf_hot_high | 180 | none |
-| fs_cold_low | 68.94 | 57.02 |
-| fs_cold_high | 82.27 | 35.19 |
-| fs_hot_low | 97.18 | 14.74 |
-| fs_hot_high | 111.5 | 8.689 |
-| ff_hot_low | 126.1 | 5.176 |
-| ss_cold_high | 118.1 | 8.2 |
-| ss_hot_bcs | 124.2 | 5.102 |
-| ff_cold_wcs | 111.4 | 10.2 |
+| Crossing | pm_deg | ugf_mhz | bias_pm_deg | startup_lv_peak_v | startup_vg_err_mv |
+|---|---|---|---|---|---|
+| sf_cold_low | 142.8 | 3.583 | 69.91 | 1.223 | 0.0005 |
+| sf_cold_high | 180 | none | 70.24 | 1.426 | 0.0002 |
+| sf_hot_low | 180 | none | 57.31 | 1.255 | 0.0003 |
+| sf_hot_high | 180 | none | 57.55 | 1.458 | 0.0004 |
+| fs_cold_low | 68.94 | 57.02 | 70.15 | 1.247 | 0.0003 |
+| fs_cold_high | 82.27 | 35.19 | 70.22 | 1.449 | 0 |
+| fs_hot_low | 97.18 | 14.74 | 56.94 | 1.307 | 0.0004 |
+| fs_hot_high | 111.5 | 8.689 | 57.03 | 1.508 | 0.0001 |
+| ff_hot_low | 126.1 | 5.176 | 52.14 | 1.322 | 0.0002 |
+| ss_cold_high | 118.1 | 8.2 | 76.62 | 1.399 | 0.0001 |
+| ss_hot_bcs | 124.2 | 5.102 | 49.47 | 1.249 | 0.0002 |
+| ff_cold_wcs | 111.4 | 10.2 | 77.07 | 1.482 | 0.0001 |
 
 ## pa
 
-| Crossing | p1db_dbm | pae_p1db_pct | gain_bo10_db | vpk_lv_cell_v | vpk_lv_driver_v | vpk_hv_v |
-|---|---|---|---|---|---|---|
-| sf_cold_low | 16.59 | 24.49 | 21.38 | 1.107 | 1.357 | 3.05 |
-| sf_cold_high | 17.43 | 24.6 | 21.87 | 1.242 | 1.473 | 3.419 |
-| sf_hot_low | 16.31 | 22.43 | 17.42 | 1.173 | 1.406 | 2.951 |
-| sf_hot_high | 17.52 | 23.69 | 17.94 | 1.236 | 1.529 | 3.325 |
-| fs_cold_low | 16.17 | 22.96 | 21.59 | 1.087 | 1.324 | 3.018 |
-| fs_cold_high | 16.76 | 22.27 | 22.02 | 1.287 | 1.442 | 3.349 |
-| fs_hot_low | 16.29 | 22.14 | 17.78 | 1.082 | 1.378 | 2.944 |
-| fs_hot_high | 17.31 | 22.87 | 18.27 | 1.336 | 1.521 | 3.346 |
-| ff_hot_low | 15.79 | 21.19 | 17.66 | 1.132 | 1.359 | 2.968 |
-| ss_cold_high | 18 | 25.85 | 21.98 | 1.232 | 1.514 | 3.43 |
-| ss_hot_bcs | 15.8 | 21.91 | 16.69 | 1.128 | 1.375 | 2.941 |
-| ff_cold_wcs | 16.63 | 20.99 | 22.36 | 1.335 | 1.441 | 3.346 |
+| Crossing | p1db_dbm | pae_p1db_pct | gain_bo10_db | vpk_lv_cell_v | vpk_lv_driver_v | vpk_hv_v | em_ratio | model_err_db |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold_low | 16.59 | 24.49 | 21.38 | 1.107 | 1.357 | 3.05 | 0.5949 | 0.0604 |
+| sf_cold_high | 17.43 | 24.6 | 21.87 | 1.242 | 1.473 | 3.419 | 0.6499 | 0.0511 |
+| sf_hot_low | 16.31 | 22.43 | 17.42 | 1.173 | 1.406 | 2.951 | 0.5997 | 0.0399 |
+| sf_hot_high | 17.52 | 23.69 | 17.94 | 1.236 | 1.529 | 3.325 | 0.6673 | 0.0391 |
+| fs_cold_low | 16.17 | 22.96 | 21.59 | 1.087 | 1.324 | 3.018 | 0.5858 | 0.0796 |
+| fs_cold_high | 16.76 | 22.27 | 22.02 | 1.287 | 1.442 | 3.349 | 0.6287 | 0.0888 |
+| fs_hot_low | 16.29 | 22.14 | 17.78 | 1.082 | 1.378 | 2.944 | 0.585 | 0.0339 |
+| fs_hot_high | 17.31 | 22.87 | 18.27 | 1.336 | 1.521 | 3.346 | 0.6843 | 0.0241 |
+| ff_hot_low | 15.79 | 21.19 | 17.66 | 1.132 | 1.359 | 2.968 | 0.5428 | 0.0397 |
+| ss_cold_high | 18 | 25.85 | 21.98 | 1.232 | 1.514 | 3.43 | 0.7409 | 0.0458 |
+| ss_hot_bcs | 15.8 | 21.91 | 16.69 | 1.128 | 1.375 | 2.941 | 0.5286 | 0.0574 |
+| ff_cold_wcs | 16.63 | 20.99 | 22.36 | 1.335 | 1.441 | 3.346 | 0.666 | 0.129 |
 
 ## Misses
 
