@@ -20,7 +20,7 @@ venv: .venv/.installed
 
 .venv/.installed: requirements.txt
 	python3 -m venv .venv
-	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
+	.venv/bin/pip install --no-cache-dir --no-compile -q -r requirements.txt
 	touch $@
 
 # power core GDS from its script, always redrawn

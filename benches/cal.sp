@@ -34,6 +34,14 @@ Rload rfout 0 50
 * mismatch sample; one sample at ss_cold found none without it.
 .option rshunt=1e12
 
+* ngspice's own relative tolerance, 1e-3, where the RF benches keep 1e-4
+* The figures here are DC currents averaged over 50 ns and the comparator's
+* decisions. Against 1e-4 the run takes about 30% fewer iterations, and 83 of
+* the 84 runs gave the same code and currents to 0.0002%. In tt sample 2 the
+* trial of code 14 fell the other way (code 14 against 13, cells 1.19% against
+* 2.81% from target): the replica stood at the trip there.
+.option reltol=1e-3
+
 * keep trtol at 7
 * With any XSPICE device (the logic's bridges) ngspice cuts trtol from 7 to 1
 * for the whole circuit. Codes and currents come out the same to 0.0002% at

@@ -662,6 +662,28 @@ labelled nets keep their names. Both now have a label in the top cell, on the
 Metal2 of the replica's lv drain plate at the centre and of the diode's, and the
 hold and loop benches find them at tt.
 
+## CI over its CPU budget
+
+Two clean-clone runs of `bash .ci/run` at commit 89e7bec, with the hold, rugged and
+core-mismatch rows and the loop's power-up added, took 65.0 and 66.1 CPU-minutes
+(user and system; 1553 s and 1652 s of wall time) against a budget of 65. By the run
+folders' times the cal bench's 84 runs took 40% of the simulation, the pa bench with its
+crossings and its planted fault 29%, and the hold bench 7%. A profile of one cal run
+gave about 65% of its time to the evaluation of the PSP devices, so the cost follows
+the Newton iterations; the clock's edges, which restart the step twice a cycle, hold
+about 60% of the time points. The machine's speed moved as much as the budget's margin:
+the 21 cal runs at tt took 375 and 215 CPU-seconds in two runs with four jobs, and 322
+and 330 with two, so the number of jobs was kept.
+
+Fix: the cal deck runs at ngspice's own relative tolerance, 1e-3, where every other
+bench keeps 1e-4, which takes about 30% fewer iterations. Over the 84 runs (`signoff
+sim signoff/duitap.toml cal` against the sign-off run of commit 770f767), 83 gave the
+same code and currents to 0.0002%. In tt sample 2 the trial of code 14 fell the other
+way, and the code came out 14 instead of 13 (cells 1.19% instead of 2.81% from their
+target): the replica stood at the trip at that trial. The worst of the 84 runs is
+unchanged (4.90%, ff_cold sample 11). The build's pip install no longer byte-compiles
+the packages, which took about 1 CPU-minute.
+
 ## Open
 
 - The neutralization window on the extraction is 0.86 to 1.16 of the plates'
