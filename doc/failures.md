@@ -681,8 +681,8 @@ sim signoff/duitap.toml cal` against the sign-off run of commit 770f767), 83 gav
 same code and currents to 0.0002%. In tt sample 2 the trial of code 14 fell the other
 way, and the code came out 14 instead of 13 (cells 1.19% instead of 2.81% from their
 target): the replica stood at the trip at that trial. The worst of the 84 runs is
-unchanged (4.90%, ff_cold sample 11). The build's pip install no longer byte-compiles
-the packages, which took about 1 CPU-minute.
+unchanged (4.90%, ff_cold sample 11). The build's pip install, which took about 1
+CPU-minute in all, no longer byte-compiles the packages.
 
 ## Open
 
