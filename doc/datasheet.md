@@ -94,7 +94,7 @@ calibration only the devices' mismatch to correct.
 ## Electrical characteristics
 
 <!-- table source_spec -->
-Source: sign-off run of commit 770f767 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
+Source: sign-off run of commit a7d0aa6 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
 <!-- end source_spec -->
 
 Each corner column gives the nominal run, and for a row with mismatch samples the range
@@ -110,7 +110,7 @@ so their rows stand at tt.
 | Output P1dB | at least 15 dBm | 16.96 | 16.62 | 17.06 | 15.99 | 0.99 |
 | PAE at P1dB | at least 15% | 23.68 | 22.77 | 25.46 | 20.45 | 5.45 |
 | Transducer gain at 10 dB back-off | at least 15 dB | 19.87 | 17.43 | 21.43 | 21.92 | 2.43 |
-| Cell current error after calibration | at most 10% | 0.22 (0.12 to 4.81) | 0.45 (0.07 to 4.68) | 0.73 (0.25 to 4.50) | 0.09 (0.13 to 4.90) | 5.10 |
+| Cell current error after calibration | at most 10% | 0.22 (0.12 to 4.81) | 0.45 (0.07 to 4.68) | 0.74 (0.25 to 4.50) | 0.09 (0.13 to 4.90) | 5.10 |
 | Calibration time after reset release | at most 64 cycles | 42.9 | 42.9 | 42.9 | 42.9 | 21.1 |
 | Least Rollett K, 0.1 to 6 GHz | at least 1 | 48.43 | 174.9 | 74.32 | 11.38 | 10.38 |
 | Phase margin of the sensor's level-shifter loop | at least 45 deg | 121.7 | 124.2 | 98.9 | 111.4 | 53.9 |
@@ -201,7 +201,7 @@ mark P1dB and the PAE there, as the bench found them.
 ![Output power, gain and PAE against available input power](datasheet_pa.png)
 
 <!-- table source_pa -->
-Source: pa bench of the sign-off run of commit 770f767 at each corner, extracted core, read from pa_steps.csv.
+Source: pa bench of the sign-off run of commit a7d0aa6 at each corner, extracted core, read from pa_steps.csv.
 <!-- end source_pa -->
 
 ## Stability
@@ -215,7 +215,7 @@ S11 is below -10 dB from 1.52 to 1.95 GHz at every corner.
 ![Rollett K, mu and S11](datasheet_stability.png)
 
 <!-- table source_sp -->
-Source: sp bench of the sign-off run of commit 770f767 at each corner (duitap.s2p), extracted core, quiescent.
+Source: sp bench of the sign-off run of commit a7d0aa6 at each corner (duitap.s2p), extracted core, quiescent.
 <!-- end source_sp -->
 
 ## Model against transistors
@@ -252,9 +252,9 @@ larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 <!-- table uncal -->
 | Corner | Held at 16, nominal | Held, 20 samples | Held, sigma | Calibrated, nominal | Calibrated, 20 samples | Calibrated, sigma |
 |---|---|---|---|---|---|---|
-| tt | -0.13% | -9.35 to +10.23% | 4.58% | -0.22% | -2.81 to +4.81% | 2.07% |
+| tt | -0.13% | -9.35 to +10.23% | 4.58% | -0.22% | -2.69 to +4.81% | 2.01% |
 | ss_hot | -0.36% | -9.25 to +9.44% | 4.38% | -0.45% | -2.91 to +4.68% | 1.84% |
-| ss_cold | -0.70% | -10.55 to +10.51% | 4.94% | -0.73% | -3.04 to +4.50% | 2.10% |
+| ss_cold | -0.70% | -10.55 to +10.51% | 4.94% | -0.74% | -3.04 to +4.50% | 2.10% |
 | ff_cold | -0.02% | -9.71 to +11.18% | 4.88% | -0.09% | -3.09 to +4.90% | 2.25% |
 | every run | larger error 11.18% | | | larger error (iq_cal) 4.90% | | |
 <!-- end uncal -->
@@ -262,7 +262,7 @@ larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 ![Cell current error with the code held at 16 and after calibration](datasheet_uncal.png)
 
 <!-- table source_uncal -->
-Source: `make uncal` at commit 770f767 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 770f767.
+Source: `make uncal` at commit 770f767 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit a7d0aa6.
 <!-- end source_uncal -->
 
 Held at 16, the nominal cells idle within 0.7% of their target at every corner
@@ -302,7 +302,7 @@ vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.
 <!-- end hold -->
 
 <!-- table source_hold -->
-Source: hold bench of the sign-off run of commit 770f767, 84 runs, extracted core.
+Source: hold bench of the sign-off run of commit a7d0aa6, 84 runs, extracted core.
 <!-- end source_hold -->
 
 ## Ruggedness into a mismatched load
@@ -327,7 +327,7 @@ bias network's settling, so only a figure well above -35 dB points to an oscilla
 <!-- end rugged -->
 
 <!-- table source_rugged -->
-Source: rugged bench of the sign-off run of commit 770f767 at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
+Source: rugged bench of the sign-off run of commit a7d0aa6 at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
 <!-- end source_rugged -->
 
 ## PAE against the combiner's tap resistance
@@ -419,7 +419,7 @@ README records the CPU time of the project's CI runs.
 <!-- table runs -->
 | Run | Command | Commit | CPU time | Wall time |
 |---|---|---|---|---|
-| Sign-off run (characteristics, curves, stability) | `make test` | 770f767 | in the README | |
+| Sign-off run (characteristics, curves, stability) | `make test` | a7d0aa6 | in the README | |
 | uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 2 --out build/sheet/uncal_nominal` | 770f767 | 0.6 min | 0.7 min |
 | uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 2 --out build/sheet/uncal_samples` | 770f767 | 2.9 min | 1.9 min |
 | R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 1 --out build/sheet/ra/a1_0.5` | 770f767 | 5.6 min | 5.9 min |
