@@ -113,8 +113,8 @@ shows the products that the tables predict. Lines below -120 dBc are drawn at -1
 
 ## Calibration spread
 
-These records were written by tools/cal_spread.py at commit ab2a308 from the logs of the
-sign-off run (`make test`) of commit 770f767 in build/signoff/duitap/spec/cal and of the
+These records were written by tools/cal_spread.py at commit c42f768 from the logs of the
+CI run (`bash .ci/run`) of commit a7d0aa6 in build/signoff/duitap/spec/cal and of the
 trip bench in build/signoff/duitap/spec/trip. The figures marked model come from 1000
 seeded draws (seed 1) at each corner through a model of the calibration loop, and those
 marked transistors from the cal bench's runs.
@@ -124,33 +124,33 @@ the mean and covariance of the corner's mismatch samples (the nominal run, which
 no mismatch, is left out of every spread). The SAR keeps each trial bit while the
 replica's share stays below the trip, 9.8 mA x (1 + trip offset), with the trip offset
 from the trip bench. The cells run 0.4% above the replica's share (the core bench's
-systematic error) plus a random error of 1.85% sigma. That sigma is the samples' error
-about their corner's mean (1.97% sigma, pooled over the corners) with the quantisation
+systematic error) plus a random error of 1.83% sigma. That sigma is the samples' error
+about their corner's mean (1.95% sigma, pooled over the corners) with the quantisation
 of one LSB (0.68% sigma) taken out in quadrature. Cells A and B split about their mean
 by the samples' own A-to-B ratio (1.33% sigma), and each draw's error is the larger of
 the two, as iq_err_pct is.
 
 | Corner | Trip offset | Runs | Worst, transistors | Codes, transistors | Mean, model | Worst, model | Codes, model | Within 10%, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.11% | 21 | 4.81% | 13 to 20 | 2.17% | 7.27% | 10 to 24 | 100.00% |
-| ss_hot | 1.34% | 21 | 4.68% | 13 to 20 | 2.17% | 7.76% | 10 to 26 | 100.00% |
-| ss_cold | 1.27% | 21 | 4.50% | 13 to 20 | 2.15% | 8.40% | 9 to 24 | 100.00% |
-| ff_cold | 1.09% | 21 | 4.90% | 13 to 20 | 2.20% | 7.20% | 10 to 24 | 100.00% |
+| tt | 1.11% | 21 | 4.81% | 13 to 20 | 2.16% | 7.27% | 10 to 24 | 100.00% |
+| ss_hot | 1.34% | 21 | 4.68% | 13 to 20 | 2.16% | 7.76% | 10 to 26 | 100.00% |
+| ss_cold | 1.27% | 21 | 4.50% | 13 to 20 | 2.14% | 8.40% | 9 to 24 | 100.00% |
+| ff_cold | 1.09% | 21 | 4.90% | 13 to 20 | 2.18% | 7.20% | 10 to 24 | 100.00% |
 
 Over all 4000 draws, 100.00% lie within 10% and 0 end at code 0 or 31. The worst draw is
-8.40% at ss_cold (code 23, base 5.48 mA, step 0.220 mA, replica-to-cell error +6.57%).
+8.40% at ss_cold (code 23, base 5.48 mA, step 0.220 mA, replica-to-cell error +6.50%).
 The transistors' worst of 84 runs is 4.90%.
 
 | Error | Model draws | Transistor runs |
 |---|---|---|
-| 0 to 1% | 703 | 23 |
-| 1 to 2% | 1366 | 23 |
-| 2 to 3% | 989 | 26 |
-| 3 to 4% | 563 | 3 |
-| 4 to 5% | 264 | 9 |
-| 5 to 6% | 92 | 0 |
-| 6 to 7% | 16 | 0 |
-| 7 to 8% | 6 | 0 |
+| 0 to 1% | 708 | 23 |
+| 1 to 2% | 1376 | 24 |
+| 2 to 3% | 991 | 25 |
+| 3 to 4% | 559 | 3 |
+| 4 to 5% | 256 | 9 |
+| 5 to 6% | 90 | 0 |
+| 6 to 7% | 14 | 0 |
+| 7 to 8% | 5 | 0 |
 | 8 to 9% | 1 | 0 |
 | 9 to 10% | 0 | 0 |
 
