@@ -25,8 +25,11 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in signoff/, as
-`make test` ran it on commit 770f767 (all three end in SIGNOFF PASS). Every bench
+Every figure below comes from `signoff run` on each configuration in signoff/, as the
+CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit a7d0aa6;
+all three end in SIGNOFF PASS. The sign-off run of commit 770f767, whose cal deck still
+ran at the tolerance of the other benches, gave the same figures but in one calibration
+run (tt sample 2, code 13 instead of 14; see doc/failures.md). Every bench
 simulates the drawn power core as extracted (capacitance only, see Layout) together
 with the schematics of the other blocks and the passives. The corners are tt (1.8 V
 and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V, 85 C), ss_cold (1.7 V and 1.14 V, -40 C)
@@ -141,12 +144,14 @@ bench and reset test, `make flow` takes the logic through OpenROAD into build/fl
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
 benches at the crossings of the ranges (outside CI). CI runs signoff with four jobs
 (`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
-23% more CPU time each than one alone. The CI of commit bc2ef3b (`bash .ci/run` from a
-fresh clone with ../shared beside it) took 1043 s of wall time and 45.6 CPU-minutes,
-against a budget of 60, and gave the figures of the tables above. That of commit
-c4c6469, with the same netlists, took 1207 s and 50.2 CPU-minutes and gave the same
-figures. Before the model, the logic's benches and the flow were added, the CI of
-commit 9382f51 took 839 s and 38.6 CPU-minutes.
+23% more CPU time each than one alone. The CI of commit a7d0aa6 (`bash .ci/run` from a
+fresh clone with ../shared beside it) took 1558 s of wall time and 65.6 CPU-minutes
+(63.3 user and 2.3 system), against a budget of 65, and gave the figures of the tables
+above. Two runs of commit 89e7bec, before the cal deck took ngspice's own tolerance,
+took 1553 s and 65.0 CPU-minutes and 1652 s and 66.1. The machine's speed moves by
+more than the budget's margin: the same 21 cal runs took 215 to 375 CPU-seconds in
+four runs (doc/failures.md). Before the model, the logic's benches and the flow were
+added, the CI of commit 9382f51 took 839 s and 38.6 CPU-minutes.
 
 ## Pins
 
@@ -284,7 +289,8 @@ holds the long records.
 process at both temperature and supply ends, ff hot with low supplies, ss cold with
 high supplies, and slow and fast passives against the transistors) and writes
 doc/crossings.md. Each case that once failed there is a row of signoff/crossings.toml.
-In the run recorded there (commit 475e234, the circuits of 770f767) every crossing met
+In the run recorded there (commit 475e234, the circuits of 770f767 with the cal deck at
+the tolerance of the other benches) every crossing met
 every row, and the code was 16 at all twelve. The closest figures were the replica
 headroom at fs_hot_low (0.295 V against 0.3 V), the gate-bias loop's phase margin at
 ss_hot_bcs (49.5 degrees against 45, where the bcs capacitors shrink its Miller
