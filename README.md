@@ -144,10 +144,12 @@ bench and reset test, `make flow` takes the logic through OpenROAD into build/fl
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
 benches at the crossings of the ranges (outside CI). CI runs signoff with four jobs
 (`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
-23% more CPU time each than one alone. The CI of commit a7d0aa6 (`bash .ci/run` from a
-fresh clone with ../shared beside it) took 1558 s of wall time and 65.6 CPU-minutes
-(63.3 user and 2.3 system), against a budget of 65, and gave the figures of the tables
-above. Two runs of commit 89e7bec, before the cal deck took ngspice's own tolerance,
+23% more CPU time each than one alone. The CI of commit d48714f (`bash .ci/run` from a
+fresh clone with ../shared beside it) took 1371 s of wall time and 60.2 CPU-minutes
+(58.5 user and 1.7 system), against a budget of 65. That of commit a7d0aa6, whose
+circuits and benches it shares, took 1558 s and 65.6 CPU-minutes (63.3 user and 2.3
+system); both gave the figures of the tables above, equal in every value. Two runs of
+commit 89e7bec, before the cal deck took ngspice's own tolerance,
 took 1553 s and 65.0 CPU-minutes and 1652 s and 66.1. The machine's speed moves by
 more than the budget's margin: the same 21 cal runs took 215 to 375 CPU-seconds in
 four runs (doc/failures.md). Before the model, the logic's benches and the flow were

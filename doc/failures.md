@@ -688,9 +688,10 @@ CPU-minute in all, no longer byte-compiles the packages.
 
 - The neutralization window on the extraction is 0.86 to 1.16 of the plates'
   area, narrower than 15% either way (above).
-- The whole CI sits at its budget of 65 CPU-minutes: 65.0 and 66.1 CPU-minutes in two
-  clean-clone runs of commit 89e7bec and 65.6 in one of a7d0aa6, after the cal deck
-  took ngspice's own tolerance (CI over its CPU budget, above). On this machine the
+- The whole CI sits near its budget of 65 CPU-minutes: 65.0 and 66.1 CPU-minutes in
+  two clean-clone runs of commit 89e7bec, and 65.6 (a7d0aa6) and 60.2 (d48714f, the
+  same circuits and benches) after the cal deck took ngspice's own tolerance (CI over
+  its CPU budget, above). On this machine the
   same work takes up to 1.7 times as long from one hour to the next, so a run's CPU
   time shows the machine as much as the project.
 - Through the model of the calibration loop (doc/model.md, 1000 draws at each
