@@ -28,8 +28,9 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 Every figure below comes from `signoff run` on each configuration in signoff/, as the
 CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit a7d0aa6;
 all three end in SIGNOFF PASS. The sign-off run of commit 770f767, whose cal deck still
-ran at the tolerance of the other benches, gave the same figures but in one calibration
-run (tt sample 2, code 13 instead of 14; see doc/failures.md). Every bench
+ran at the tolerance of the other benches, gave the same figures to the digits shown,
+and one calibration run differed (tt sample 2, code 13 instead of 14; see
+doc/failures.md). Every bench
 simulates the drawn power core as extracted (capacitance only, see Layout) together
 with the schematics of the other blocks and the passives. The corners are tt (1.8 V
 and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V, 85 C), ss_cold (1.7 V and 1.14 V, -40 C)
@@ -295,8 +296,8 @@ In the run recorded there (commit 475e234, the circuits of 770f767 with the cal 
 the tolerance of the other benches) every crossing met
 every row, and the code was 16 at all twelve. The closest figures were the replica
 headroom at fs_hot_low (0.295 V against 0.3 V), the gate-bias loop's phase margin at
-ss_hot_bcs (49.5 degrees against 45, where the bcs capacitors shrink its Miller
-capacitor), P1dB at ff_hot_low (15.79 dBm), the driver's lv peak at sf_hot_high
+ss_hot_bcs (49.5 degrees against 45; ss_hot gives 61.9 degrees, and the best-case
+resistors and capacitors are the only difference), P1dB at ff_hot_low (15.79 dBm), the driver's lv peak at sf_hot_high
 (1.529 V) and the cells' hv peak at ss_cold_high (3.430 V). em_ratio was at most 0.74
 (ss_cold_high). The model came within 0.13 dB of the transistors at every crossing
 (largest at ff_cold_wcs).
