@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from model_records import commit
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 CONFIG = OUT / "crossings.toml"
@@ -128,17 +130,13 @@ def limit_text(row):
 
 
 def checkout():
-    """When the run starts, the commit it simulates and whether the tree differs from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    """When the run starts, and the commit that it simulates (model_records' record of the checkout)."""
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return commit, dirty, when
+    return commit(), when
 
 
 def write_report(benches, rows, run, status, started):
-    commit, dirty, when = started
+    checked_out, when = started
     limits = {row["figure"]: row for row in rows}
 
     lines = ["# Crossings", "",
@@ -146,7 +144,7 @@ def write_report(benches, rows, run, status, started):
              "ranges that the locked corners leave out. Each run is nominal (no mismatch sample) and",
              "simulates the netlists that signoff/duitap.toml names, so the power core is extracted",
              "where it has a layout.", "",
-             f"Run by `make crossings` on {when}, commit {commit}{' with uncommitted changes' if dirty else ''}.",
+             f"Run by `make crossings` on {when}, {checked_out}.",
              f"`signoff sim` exited with status {status}; a figure outside its row's limit is marked MISS,",
              "and a run that printed nothing is marked FAILED.", "",
              "| Crossing | Process | Temp (C) | VDD (V) | VDD_PA (V) | R and C |", "|---|---|---|---|---|---|"]
