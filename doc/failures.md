@@ -672,8 +672,8 @@ crossings and its planted fault 29%, and the hold bench 7%. A profile of one cal
 gave about 65% of its time to the evaluation of the PSP devices, so the cost follows
 the Newton iterations; the clock's edges, which restart the step twice a cycle, hold
 about 60% of the time points. The machine's speed moved as much as the budget's margin:
-the 21 cal runs at tt took 375 and 215 CPU-seconds in two runs with four jobs, and 322
-and 330 with two, so the number of jobs was kept.
+the 21 cal runs at tt took 375 and 215 CPU-seconds (user and system) in two runs with
+four jobs, and 329 and 335 with two, so the number of jobs was kept.
 
 Fix: the cal deck runs at ngspice's own relative tolerance, 1e-3, where every other
 bench keeps 1e-4, which takes about 30% fewer iterations. Over the 84 runs (`signoff
@@ -691,9 +691,9 @@ CPU-minute in all, no longer byte-compiles the packages.
 - The whole CI sits near its budget of 65 CPU-minutes: 65.0 and 66.1 CPU-minutes in
   two clean-clone runs of commit 89e7bec, and 65.6 (a7d0aa6) and 60.2 (d48714f, the
   same circuits and benches) after the cal deck took ngspice's own tolerance (CI over
-  its CPU budget, above). On this machine the
-  same work takes up to 1.7 times as long from one hour to the next, so a run's CPU
-  time shows the machine as much as the project.
+  its CPU budget, above). On this machine the same work takes up to 1.7 times as long
+  from one hour to the next, so a run's CPU time shows the machine as much as the
+  project.
 - Through the model of the calibration loop (doc/model.md, 1000 draws at each
   corner with the spread of base and step from the cal bench's runs in the CI run of
   commit a7d0aa6), all 4000 draws end within 10%, the worst at 8.40%
