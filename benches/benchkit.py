@@ -14,6 +14,14 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 VDD_PA = float(os.environ.get("SIGNOFF_VDD_PA", "1.8"))
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 
+# the power mode, MODE[1:0] as a number, 0 (nominal) unless the row gives one
+MODE = int(round(float(os.environ.get("SIGNOFF_MODE", "0"))))
+if MODE not in range(4):
+    sys.exit(f"mode {MODE} is not one of 0 to 3")
+
+# the mode's cell target against the nominal 490 x IREF: MODE[1] halves it, MODE[0] adds 0.15
+MODE_SCALE = 0.5 + 0.5 * (MODE < 2) + 0.15 * (MODE % 2)
+
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                    r"undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
 
@@ -28,12 +36,16 @@ def circuit(rf_off=True):
         # The header's parameters again, after the circuit's own: ngspice keeps the last definition, so a
         # parameter of signoff sim --at (comb_ra, say) would otherwise lose to the passives' default.
         *header_params(),
-        "Xdut rfin rfout vdd_pa vdd 0 iref code0 code1 code2 code3 code4 strobe cmp duitap_analog",
+        "Xdut rfin rfout vdd_pa vdd 0 iref code0 code1 code2 code3 code4 bias_full bias_plus strobe cmp "
+        "duitap_analog",
         f"Vpa vdd_pa 0 {VDD_PA}",
         f"Vdd vdd 0 {VDD}",
         "Iref 0 iref 20u",
         "Riref iref 0 5meg",
         "Vstrobe strobe 0 0",
+        # the mode as the logic sets it: bias_full is MODE[1] inverted, bias_plus is MODE[0]
+        f"Vbias_full bias_full 0 {VDD if MODE < 2 else 0}",
+        f"Vbias_plus bias_plus 0 {VDD if MODE % 2 else 0}",
         # The code's value, put on the pins at VDD's level. Its node must not be called code, which the control
         # language would take for the search's own variable.
         "Vcode code_value 0 0",

@@ -9,7 +9,7 @@ duitap calibration at reset
 .param tstop={tdone + 100n}
 
 * device under test
-Xdut rfin rfout vdd_pa vdd 0 iref clk rst_n done code0 code1 code2 code3 code4 duitap
+Xdut rfin rfout vdd_pa vdd 0 iref clk rst_n mode0 mode1 done code0 code1 code2 code3 code4 duitap
 
 * supplies
 Vpa vdd_pa 0 {vdd_pa}
@@ -18,6 +18,15 @@ Vdd vdd 0 {vdd}
 * reference current with a finite output resistance
 Iref 0 iref {iref_bench}
 Riref iref 0 5meg
+
+* power mode: MODE[1:0] as a number, 0 (nominal) unless the row gives one
+* Its cell target is 490 x IREF times 1.0, 1.15, 0.5 or 0.65.
+.param mode=0
+.param mode_scale={0.5 + 0.5*(1 - floor(mode/2)) + 0.15*(mode - 2*floor(mode/2))}
+Vmode0 mode0_src 0 {vdd*(mode - 2*floor(mode/2))}
+Rmode0 mode0_src mode0 50
+Vmode1 mode1_src 0 {vdd*floor(mode/2)}
+Rmode1 mode1_src mode1 50
 
 * clock and reset through 50 ohm with real edges
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
@@ -71,14 +80,14 @@ set xtrtol=7
 .meas tran bit4 find v(code4) at={tstop - 1n}
 .meas tran code param='(bit0 > vdd/2) + 2*(bit1 > vdd/2) + 4*(bit2 > vdd/2) + 8*(bit3 > vdd/2) + 16*(bit4 > vdd/2)'
 
-* cell currents against 490 x IREF
+* cell currents against the mode's target
 .meas tran ia_p avg i(l.xdut.xanalog.xroute_ap.lroute) from={tstop - 50n} to={tstop}
 .meas tran ia_n avg i(l.xdut.xanalog.xroute_an.lroute) from={tstop - 50n} to={tstop}
 .meas tran ib_p avg i(l.xdut.xanalog.xroute_bp.lroute) from={tstop - 50n} to={tstop}
 .meas tran ib_n avg i(l.xdut.xanalog.xroute_bn.lroute) from={tstop - 50n} to={tstop}
 .meas tran cell_a_ma param='-(ia_p + ia_n)*1000'
 .meas tran cell_b_ma param='-(ib_p + ib_n)*1000'
-.meas tran iq_err_pct param='100*max(abs(cell_a_ma/(490*iref_bench*1000) - 1), abs(cell_b_ma/(490*iref_bench*1000) - 1))'
+.meas tran iq_err_pct param='100*max(abs(cell_a_ma/(mode_scale*490*iref_bench*1000) - 1), abs(cell_b_ma/(mode_scale*490*iref_bench*1000) - 1))'
 
 * a cell's current at the first two trial codes, for the spread of the DAC's base and step
 * Trial one (code 16) starts at the rising clock edge at tclk/2 + 5*tclk, trial two

@@ -5,7 +5,7 @@ import sys
 import benchkit
 
 IREF = 20e-6
-TARGET_MA = 490 * IREF * 1e3
+TARGET_MA = benchkit.MODE_SCALE * 490 * IREF * 1e3
 TEMPS = (-40, 85)
 VDD_PA_RANGE = (1.7, 1.9)
 VDD_RANGE = (1.14, 1.26)
@@ -84,6 +84,7 @@ def main():
         print(f"drift_{cell}_low_pct = {min(found[1:]) - found[0]:.4f}")
         print(f"drift_{cell}_high_pct = {max(found[1:]) - found[0]:.4f}")
         print(f"hold_{cell}_pct = {max(found, key=abs):.4f}")
+    print(f"corner_err_pct = {max(abs(found[0]) for found in errors.values()):.4f}")
     print(f"hold_err_pct = {max(abs(error) for found in errors.values() for error in found):.4f}")
     for name, volts in headroom.items():
         print(f"{name}_v = {min(volts):.4f}")

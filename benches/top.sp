@@ -11,7 +11,7 @@ duitap whole circuit: calibration, then RF
 .param tstop={trf + 25n}
 
 * device under test
-Xdut rfin rfout vdd_pa vdd 0 iref clk rst_n done code0 code1 code2 code3 code4 duitap
+Xdut rfin rfout vdd_pa vdd 0 iref clk rst_n mode0 mode1 done code0 code1 code2 code3 code4 duitap
 
 * supplies
 Vpa vdd_pa 0 {vdd_pa}
@@ -20,6 +20,13 @@ Vdd vdd 0 {vdd}
 * reference current with a finite output resistance
 Iref 0 iref {iref_bench}
 Riref iref 0 5meg
+
+* power mode: MODE[1:0] as a number, 0 (nominal) unless the row gives one
+.param mode=0
+Vmode0 mode0_src 0 {vdd*(mode - 2*floor(mode/2))}
+Rmode0 mode0_src mode0 50
+Vmode1 mode1_src 0 {vdd*floor(mode/2)}
+Rmode1 mode1_src mode1 50
 
 * clock and reset through 50 ohm with real edges
 Vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})

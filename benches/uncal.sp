@@ -10,7 +10,7 @@ duitap cell current with the code held
 * Sources stand in for the SAR's outputs and reach the code pins through the
 * same buffers and route loads as in cal_logic, in the same order, so each
 * mismatch sample draws the same devices as the cal bench's sample of that seed.
-.subckt held_logic code0 code1 code2 code3 code4 strobe done vdd vss
+.subckt held_logic code0 code1 code2 code3 code4 bias_full bias_plus strobe done vdd vss
 Vcode0 code0_in vss {vdd*(code_held - 2*floor(code_held/2))}
 Vcode1 code1_in vss {vdd*(floor(code_held/2) - 2*floor(code_held/4))}
 Vcode2 code2_in vss {vdd*(floor(code_held/4) - 2*floor(code_held/8))}
@@ -18,6 +18,8 @@ Vcode3 code3_in vss {vdd*(floor(code_held/8) - 2*floor(code_held/16))}
 Vcode4 code4_in vss {vdd*(floor(code_held/16) - 2*floor(code_held/32))}
 Vstrobe strobe_in vss 0
 Vdone done_in vss {vdd}
+Vbias_full bias_full_in vss {vdd}
+Vbias_plus bias_plus_in vss 0
 Xbuffer_code0 code0 code0_in vdd vss sg13g2_buf_2
 Xbuffer_code1 code1 code1_in vdd vss sg13g2_buf_2
 Xbuffer_code2 code2 code2_in vdd vss sg13g2_buf_2
@@ -25,18 +27,22 @@ Xbuffer_code3 code3 code3_in vdd vss sg13g2_buf_2
 Xbuffer_code4 code4 code4_in vdd vss sg13g2_buf_2
 Xbuffer_strobe strobe strobe_in vdd vss sg13g2_buf_4
 Xbuffer_done done done_in vdd vss sg13g2_buf_1
+Xbuffer_bias_full bias_full bias_full_in vdd vss sg13g2_buf_1
+Xbuffer_bias_plus bias_plus bias_plus_in vdd vss sg13g2_buf_1
 Croute_code0 code0 vss 30f
 Croute_code1 code1 vss 30f
 Croute_code2 code2 vss 30f
 Croute_code3 code3 vss 30f
 Croute_code4 code4 vss 30f
 Croute_strobe strobe vss 30f
+Croute_bias_full bias_full vss 30f
+Croute_bias_plus bias_plus vss 30f
 .ends held_logic
 
 * the IP with its logic held
 .subckt duitap_held rfin rfout vdd_pa vdd vss iref done code0 code1 code2 code3 code4
-Xanalog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 strobe cmp duitap_analog
-Xlogic code0 code1 code2 code3 code4 strobe done vdd vss held_logic
+Xanalog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 bias_full bias_plus strobe cmp duitap_analog
+Xlogic code0 code1 code2 code3 code4 bias_full bias_plus strobe done vdd vss held_logic
 .ends duitap_held
 
 * device under test

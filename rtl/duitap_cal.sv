@@ -6,9 +6,12 @@ module duitap_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic [1:0] mode,
     output logic [4:0] code,
     output logic       strobe,
-    output logic       done
+    output logic       done,
+    output logic       bias_full,
+    output logic       bias_plus
 );
 
     logic       reset_meta;
@@ -24,6 +27,21 @@ module duitap_cal (
         end else begin
             reset_meta   <= 1'b1;
             reset_sync_n <= reset_meta;
+        end
+    end
+
+    // Take the mode while the synchroniser holds the search in reset
+    // MODE is a static strap. It is loaded at the two clock edges that follow
+    // the release of RST_N and then held until the next reset, so the search
+    // and the bias that it sets belong to one mode. Reset itself gives the
+    // nominal mode.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_full <= 1'b1;
+            bias_plus <= 1'b0;
+        end else if (!reset_sync_n) begin
+            bias_full <= !mode[1];
+            bias_plus <= mode[0];
         end
     end
 

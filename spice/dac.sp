@@ -1,22 +1,44 @@
 * duitap bias current DAC
 
-.subckt dac code0 code1 code2 code3 code4 iref nref ibias vg vdd_pa vdd vss
+.subckt dac code0 code1 code2 code3 code4 bias_full bias_plus iref nref mref ibias vg vdd_pa vdd vss
 * IREF diode pair
-* The lower diode (nref) is the gate of every IREF mirror, the sensor's and the
-* driver's too. The upper one gives the sinks' cascode its gate, so that the
-* sinks sit at the diode's own VDS whatever VDD does.
+* The lower diode (nref) is the gate of the mode copy, the driver's bias and the
+* VG driver's sink. The upper one gives the sinks' cascode its gate, so that the
+* sinks sit near the diode's own VDS whatever VDD does.
 XMNT iref iref nref vss sg13_lv_nmos w=4u l=0.5u ng=1              ; the cascode's density at code 16
 XMNI nref nref vss vss sg13_lv_nmos w=8u l=4u ng=4
 
-* base: 26 fingers at the diode's density, 130 uA
-XMNB sink nref vss vss sg13_lv_nmos w=52u l=4u ng=26
+* mode copy of IREF: 2 um unit fingers at the diode's density, 5 uA each
+* Ten fixed, ten on with bias_full and three with bias_plus give 0.5, 0.65, 1.0
+* and 1.15 of 100 uA. Every calibration current is taken from mref, so the DAC's
+* base and LSB and the sensor's reference and offset all scale with the mode.
+XMMA copy nref vss vss sg13_lv_nmos w=20u l=4u ng=10
+XMMB copy_full nref vss vss sg13_lv_nmos w=20u l=4u ng=10
+XMMC copy_plus nref vss vss sg13_lv_nmos w=6u l=4u ng=3
+XMSF copy bias_full copy_full vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMSP copy bias_plus copy_plus vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* binary sinks: 1, 2, 4, 8 and 16 fingers, 5 uA LSB
-XMN0 s0 nref vss vss sg13_lv_nmos w=2u l=4u ng=1
-XMN1 s1 nref vss vss sg13_lv_nmos w=4u l=4u ng=2
-XMN2 s2 nref vss vss sg13_lv_nmos w=8u l=4u ng=4
-XMN3 s3 nref vss vss sg13_lv_nmos w=16u l=4u ng=8
-XMN4 s4 nref vss vss sg13_lv_nmos w=32u l=4u ng=16
+* cascode at the IREF stack's density, so the sinks sit at the diode's VDS
+XMMK mirror_gate iref copy vss sg13_lv_nmos w=28u l=0.5u ng=7
+
+* back down through a cascoded PMOS pair on VDD into the copy's own diode
+* The cascodes' gates on mref hold both mirror devices at one VSD in every mode,
+* which a plain pair missed by up to 0.3 V, or 3% of copy in the low mode.
+XMMP mirror_top mirror_gate vdd vdd sg13_lv_pmos w=160u l=1u ng=20
+XMMPC mirror_gate mref mirror_top vdd sg13_lv_pmos w=80u l=0.5u ng=10
+XMMO copy_top mirror_gate vdd vdd sg13_lv_pmos w=160u l=1u ng=20
+XMMOC mref mref copy_top vdd sg13_lv_pmos w=80u l=0.5u ng=10
+XMMD mref mref vss vss sg13_lv_nmos w=40u l=4u ng=20
+
+* base: 26 fingers at the diode's density, 130 uA in the nominal mode
+XMNB sink mref vss vss sg13_lv_nmos w=52u l=4u ng=26
+
+* binary sinks: 1, 2, 4, 8 and 16 fingers, 5 uA LSB in the nominal mode
+XMN0 s0 mref vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMN1 s1 mref vss vss sg13_lv_nmos w=4u l=4u ng=2
+XMN2 s2 mref vss vss sg13_lv_nmos w=8u l=4u ng=4
+XMN3 s3 mref vss vss sg13_lv_nmos w=16u l=4u ng=8
+XMN4 s4 mref vss vss sg13_lv_nmos w=32u l=4u ng=16
 
 * switches, on with the code bit high
 * Each is scaled with its bit, so its drop stays near 10 mV at VDD = 1.14 V
@@ -65,4 +87,5 @@ XRZ miller compare vss rppd w=2u l=4u b=0
 * wire load estimates on the runs to the core
 Cwire_ibias ibias vss 30f
 Cwire_vg vg vss 30f
+Cwire_mref mref vss 30f
 .ends dac

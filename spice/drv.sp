@@ -1,6 +1,6 @@
 * duitap driver
 
-.subckt drv gin_p gin_n dout_p dout_n vg_drv iref vdd vss
+.subckt drv gin_p gin_n dout_p dout_n vg_drv bias_full iref vdd vss
 * common-source pair: 120 fingers of 2 um a side, 19 mA each at the mirrored bias
 XM1 dout_p gate_p vss vss sg13_lv_nmos w=240u l=0.13u ng=120
 XM2 dout_n gate_n vss vss sg13_lv_nmos w=240u l=0.13u ng=120
@@ -17,8 +17,10 @@ XRINN gin_n vg_drv vss rppd w=4u l=0.6u b=0
 * bias diode: one finger of the pair, 1/120 of a side
 XMD vg_drv vg_drv vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* 8 x IREF into the diode through a PMOS mirror
-XMNB pbias iref vss vss sg13_lv_nmos w=64u l=4u ng=32
+* 8 x IREF into the diode through a PMOS mirror, half of it off in the low modes
+XMNB pbias iref vss vss sg13_lv_nmos w=32u l=4u ng=16
+XMNH half iref vss vss sg13_lv_nmos w=32u l=4u ng=16
+XMSH pbias bias_full half vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMPB pbias pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=12
 XMPO vg_drv pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=12
 

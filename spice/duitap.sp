@@ -12,9 +12,9 @@
 .include cal_logic.sp
 
 * analog part: RF chain, bias, replica sensor and comparator
-.subckt duitap_analog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 strobe cmp
+.subckt duitap_analog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 bias_full bias_plus strobe cmp
 Xbalun rfin gin_p gin_n vg_drv vss balun
-Xdrv gin_p gin_n dout_p dout_n vg_drv nref vdd vss drv
+Xdrv gin_p gin_n dout_p dout_n vg_drv bias_full nref vdd vss drv
 Xinter dout_p dout_n vdd ga_p ga_n vg_a gb_p gb_n vg_b vss interstage
 Xcore ga_p ga_n gb_p gb_n vg_a vg_b da_p da_n db_p db_n vg ibias rep vdd_pa vss pa_core
 
@@ -39,13 +39,13 @@ CWRBP pb_p vss 18f
 CWRBN pb_n vss 18f
 Xcombiner pa_p pa_n pb_p pb_n vdd_pa rfout vss combiner
 
-Xdac code0 code1 code2 code3 code4 iref nref ibias vg vdd_pa vdd vss dac
-Xsensor rep nref sense sense_ref vdd_pa vdd vss sensor
+Xdac code0 code1 code2 code3 code4 bias_full bias_plus iref nref mref ibias vg vdd_pa vdd vss dac
+Xsensor rep mref sense sense_ref vdd_pa vdd vss sensor
 Xcomp sense sense_ref strobe cmp vdd vss comp
 .ends duitap_analog
 
 * the IP: analog part and calibration logic
-.subckt duitap rfin rfout vdd_pa vdd vss iref clk rst_n done code0 code1 code2 code3 code4
-Xanalog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 strobe cmp duitap_analog
-Xlogic clk rst_n cmp code0 code1 code2 code3 code4 strobe done vdd vss cal_logic
+.subckt duitap rfin rfout vdd_pa vdd vss iref clk rst_n mode0 mode1 done code0 code1 code2 code3 code4
+Xanalog rfin rfout vdd_pa vdd vss iref code0 code1 code2 code3 code4 bias_full bias_plus strobe cmp duitap_analog
+Xlogic clk rst_n mode0 mode1 cmp code0 code1 code2 code3 code4 bias_full bias_plus strobe done vdd vss cal_logic
 .ends duitap
