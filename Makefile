@@ -83,6 +83,11 @@ uncal: cosim venv netlist
 ra-sweep: venv netlist
 	$(PYTHON) tools/ra_sweep.py -j $(JOBS)
 
+# every power mode over every corner: the calibration with its samples, the rows' benches and the power sweep
+.PHONY: modes
+modes: cosim venv netlist
+	$(PYTHON) tools/datasheet.py modes -j $(JOBS)
+
 # the rugged bench 3 dB past the P1dB input at the four corners, outside CI; writes doc/datasheet_rugged.csv
 .PHONY: rugged-overdrive
 rugged-overdrive: venv netlist

@@ -18,19 +18,20 @@ SWEEP = (f"dc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[1] - TEMPS[0]} "
          f"vpa {VDD_PA_RANGE[0]} {VDD_PA_RANGE[1]} {VDD_PA_RANGE[1] - VDD_PA_RANGE[0]:.4g}")
 POINTS = len(TEMPS) * len(VDD_PA_RANGE)
 
-# each cell's current, and the voltage across each device whose headroom the bias needs: the DAC's MSB sink,
-# the sinks' cascode, the VG driver and the bias diode's cascode
+# each cell's current, and the voltage across each device whose headroom the bias needs: the DAC's switched-on
+# sinks, the sinks' cascode, the VG driver and the bias diode's cascode
+BITS = 5
 FIGURES = {
     "cell_a": "-1000 * (i(l.xroute_ap.lroute) + i(l.xroute_an.lroute))",
     "cell_b": "-1000 * (i(l.xroute_bp.lroute) + i(l.xroute_bn.lroute))",
-    "dac": "v(xdac.s4)",
+    **{f"sink{bit}": f"v(xdac.s{bit})" for bit in range(BITS)},
     "sink_cascode": "v(xdac.guard) - v(xdac.sink)",
     "driver": "v(vdd_pa) - v(xdac.drive)",
     "diode_cascode": "v(ibias) - v(xcore.dm)",
     "iref_pin": "v(iref)",
 }
 OUTSIDE_BIAS = ("xbalun", "xdrv", "xcomp")
-HEADROOM = [name for name in FIGURES if not name.startswith(("cell", "iref"))]
+HEADROOM = [name for name in FIGURES if not name.startswith(("cell", "iref", "sink"))] + ["sink_cascode"]
 
 
 def echo_points(first, where):
@@ -46,13 +47,17 @@ def echo_points(first, where):
 
 
 def main():
+    # --corner-only: the search and the corner's own point, without the box
+    corner_only = "--corner-only" in sys.argv[1:]
+    cases = CASES[:1] if corner_only else CASES
+
     # the code found at the corner, and the corner's own operating point at that code, which is the last
     # trial's where the search kept it
     control = [*benchkit.trim_control(prefix=""), "if abs(code - trial) > 0.5", "op", "end",
                *echo_points(0, [None])]
 
     # each VDD, with temperature and VDD_PA swept together, each point from its neighbour's solution
-    for index, vdd in enumerate(VDD_RANGE):
+    for index, vdd in enumerate([] if corner_only else VDD_RANGE):
         control += [f"alter vdd dc = {vdd}", SWEEP, *echo_points(1 + index * POINTS, range(POINTS))]
     # The driver, its balun and the comparator carry no DC into the bias path or the cells, and leaving them
     # out takes a third off every operating point.
@@ -62,17 +67,22 @@ def main():
 
     # every point must have converged
     code = benchkit.trim_code(text)
-    for index in range(len(VDD_RANGE)):
+    if code == 0:
+        sys.exit("the search ended at code 0, which leaves no DAC sink on")
+    for index in range(0 if corner_only else len(VDD_RANGE)):
         found = benchkit.value(text, f"points {1 + index * POINTS}")
         if found != POINTS:
             sys.exit(f"the sweep at VDD = {VDD_RANGE[index]} V gave {found:.0f} of {POINTS} points")
 
-    errors, headroom, iref_pin = {"a": [], "b": []}, {name: [] for name in HEADROOM}, []
-    for index, (temp, vdd_pa, vdd) in enumerate(CASES):
+    # a sink whose switch is off stands at ground, so only the code's own sinks count
+    errors, headroom, iref_pin = {"a": [], "b": []}, {name: [] for name in ["dac", *HEADROOM]}, []
+    for index, (temp, vdd_pa, vdd) in enumerate(cases):
         for cell in errors:
             errors[cell].append((benchkit.value(text, f"cell_{cell}_{index}") / TARGET_MA - 1) * 100)
         for name in HEADROOM:
             headroom[name].append(benchkit.value(text, f"{name}_{index}"))
+        headroom["dac"].append(min(benchkit.value(text, f"sink{bit}_{index}") for bit in range(BITS)
+                                   if code >> bit & 1))
         iref_pin.append(benchkit.value(text, f"iref_pin_{index}"))
         where = "corner" if temp is None else f"{temp:+d} C, {vdd_pa} V, {vdd} V"
         print(f"{where}: cell errors {errors['a'][-1]:+.2f}% and {errors['b'][-1]:+.2f}%", file=sys.stderr)
@@ -81,11 +91,13 @@ def main():
     print(f"code = {code}")
     for cell, found in errors.items():
         print(f"corner_{cell}_pct = {found[0]:.4f}")
-        print(f"drift_{cell}_low_pct = {min(found[1:]) - found[0]:.4f}")
-        print(f"drift_{cell}_high_pct = {max(found[1:]) - found[0]:.4f}")
-        print(f"hold_{cell}_pct = {max(found, key=abs):.4f}")
+        if not corner_only:
+            print(f"drift_{cell}_low_pct = {min(found[1:]) - found[0]:.4f}")
+            print(f"drift_{cell}_high_pct = {max(found[1:]) - found[0]:.4f}")
+            print(f"hold_{cell}_pct = {max(found, key=abs):.4f}")
     print(f"corner_err_pct = {max(abs(found[0]) for found in errors.values()):.4f}")
-    print(f"hold_err_pct = {max(abs(error) for found in errors.values() for error in found):.4f}")
+    if not corner_only:
+        print(f"hold_err_pct = {max(abs(error) for found in errors.values() for error in found):.4f}")
     for name, volts in headroom.items():
         print(f"{name}_v = {min(volts):.4f}")
     print(f"headroom_v = {min(min(volts) for volts in headroom.values()):.4f}")

@@ -133,6 +133,7 @@ def main():
     supply = -(record["i(vpa)"] * benchkit.VDD_PA + record["i(vdd)"] * benchkit.VDD)
     gates = [record[node("ga_p")] - record[node("ga_n")], record[node("gb_p")] - record[node("gb_n")]]
     pin, pout, pdc, source, output, gate_a, gate_b = [], [], [], [], [], [], []
+    currents = {"i_vdd_pa_ma": [], "i_vdd_ma": []}
     for index, level in enumerate(LEVELS_DBM):
         start, stop_step = step_window(index)
         if stop_step > time[-1]:
@@ -143,6 +144,8 @@ def main():
             phasors_so_far.append(phasor)
         inside = (time >= start) & (time <= stop_step)
         pdc.append(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        for name, vector in zip(currents, ("i(vpa)", "i(vdd)")):
+            currents[name].append(-1e3 * average(time, record[vector], inside))
         pin.append(level)
         pout.append(measure.power_dbm(output[-1], 50.0))
         print(f"step {level:+.0f} dBm: pout {pout[-1]:.2f} dBm, pdc {pdc[-1] * 1e3:.1f} mW, "
@@ -181,6 +184,9 @@ def main():
 
     steps_phase = np.degrees(np.unwrap(np.angle(output / source)))
     model.write_steps(benchkit.RUN_DIR / "pa_steps.csv", pin, pout, steps_phase, pdc, benchkit.CORNER)
+    # each supply's current at every step, for the datasheet's table of modes
+    np.savetxt(benchkit.RUN_DIR / "pa_supply.csv", np.column_stack((pin, pout, *currents.values())), fmt="%.6g",
+               delimiter=",", header=",".join(("pin_dbm", "pout_dbm", *currents)), comments="")
     if to_p1db:
         return
 

@@ -19,7 +19,7 @@ XMSF copy bias_full copy_full vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMSP copy bias_plus copy_plus vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * cascode at the IREF stack's density, so the sinks sit at the diode's VDS
-XMMK mirror_gate iref copy vss sg13_lv_nmos w=28u l=0.5u ng=7
+XMMK mirror_gate iref copy vss sg13_lv_nmos w=20u l=0.5u ng=5
 
 * back down through a cascoded PMOS pair on VDD into the copy's own diode
 * The cascodes' gates on mref hold both mirror devices at one VSD in every mode,

@@ -1,12 +1,13 @@
 * duitap replica current sensor
 
 .subckt sensor rep iref sense sense_ref vdd_pa vdd vss
-* mirror the replica current, 204 fingers in and 8 out
+* mirror the replica current, 255 fingers in and 10 out
 * The ratio of 25.5, less the 2.5 x IREF that the cascode reference draws from
 * rep, puts the trip about half an LSB above 490 x IREF / 4. L = 2 um halves the
-* kit's 3 nm length mismatch, which at 1 um moved the trip by 0.5% sigma.
-XMP1 rep pg vdd_pa vdd_pa sg13_hv_pmos w=2040u l=2u ng=204
-XMP2 mirror pg vdd_pa vdd_pa sg13_hv_pmos w=80u l=2u ng=8
+* kit's 3 nm length mismatch, which at 1 um moved the trip by 0.5% sigma. At 204
+* and 8 fingers the high mode's 1.15 x left the replica 0.3 V below VDD_PA.
+XMP1 rep pg vdd_pa vdd_pa sg13_hv_pmos w=2550u l=2u ng=255
+XMP2 mirror pg vdd_pa vdd_pa sg13_hv_pmos w=100u l=2u ng=10
 
 * hold the output at the input's VSD
 * The follower's VGS exceeds the PMOS threshold, so XMP1 runs near or in triode

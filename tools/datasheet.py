@@ -30,6 +30,7 @@ RUNS = DOC / "datasheet_runs.csv"
 UNCAL = DOC / "datasheet_uncal.csv"
 RA = DOC / "datasheet_ra.csv"
 RUGGED = DOC / "datasheet_rugged.csv"
+MODES_CSV = DOC / "datasheet_modes.csv"
 UNCAL_OUT = ROOT / "build" / "sheet"
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -623,6 +624,107 @@ def plot_ra(ra_rows, params, save):
     plt.close(figure)
 
 
+# Power modes
+
+MODES = {0: "nominal", 1: "high", 2: "low", 3: "mid"}
+MODE_SCALES = {0: 1.0, 1: 1.15, 2: 0.5, 3: 0.65}
+MODE_FIGURES = ["pq_mw", "iq_cal_pct", "code_low", "code_high", "trip_offset_pct", "rep_headroom_v", "k_min",
+                "bias_pm_deg", "p1db_dbm", "pae_p1db_pct", "gain_bo10_db", "pae_0dbm_pct", "i_vdd_pa_0dbm_ma",
+                "i_vdd_0dbm_ma", "pae_10dbm_pct", "i_vdd_pa_10dbm_ma", "i_vdd_10dbm_ma"]
+MODES_OUT = ROOT / "build" / "sheet" / "modes"
+
+
+def run_folders(spec, bench, corner, mode, samples=0):
+    """A bench's run folders at one corner and mode: the nominal run, then its samples."""
+    name = f"{corner}_mode_{mode:.1f}"
+    folders = [spec / bench / name] + [spec / bench / f"{name}_sample_{sample}" for sample in range(1, samples + 1)]
+    for folder in folders:
+        if not folder.is_dir():
+            raise SheetError(f"{folder} does not exist")
+    return folders
+
+
+def log_of(folder):
+    return folder / "run.log" if (folder / "run.log").is_file() else folder / "command.log"
+
+
+def at_output(folder, corner, pout_dbm):
+    """PAE and each supply's current of a pa run where its output passes pout_dbm, between steps."""
+    steps = model.read_steps(folder / "pa_steps.csv", corner)
+    supply = np.loadtxt(folder / "pa_supply.csv", delimiter=",", skiprows=1, ndmin=2)
+    if len(supply) != len(steps.pout_dbm) or np.any(np.diff(steps.pout_dbm) <= 0):
+        raise SheetError(f"{folder}: pa_supply.csv does not match its steps, or the output is not increasing")
+    if not steps.pout_dbm[0] <= pout_dbm <= steps.pout_dbm[-1]:
+        raise SheetError(f"{folder}: the sweep does not reach {pout_dbm:+.0f} dBm of output")
+    pae = measure.pae_pct(1e-3 * 10 ** (steps.pout_dbm / 10), 1e-3 * 10 ** (steps.pin_dbm / 10), steps.pdc_w)
+    return [float(np.interp(pout_dbm, steps.pout_dbm, values)) for values in (pae, supply[:, 2], supply[:, 3])]
+
+
+def modes(jobs):
+    """Run the calibration over every corner and sample, and the rows' benches and the power sweep, in every
+    mode; write the modes' table."""
+    every = ",".join(str(mode) for mode in MODES)
+    runs = {"modes, cal": (["cal"], str(SAMPLES), MODES_OUT / "cal"),
+            "modes, trip sp loop": (["trip", "sp", "loop"], "0", MODES_OUT / "rows"),
+            "modes, pa": (["pa"], "0", MODES_OUT / "pa")}
+    for what, (benches, samples, out) in runs.items():
+        command = ["signoff", "sim", "signoff/duitap.toml", *benches, "--at", f"mode={every}", "--samples", samples,
+                   "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+        run_signoff(what, command, allowed=(0, 1))
+
+    # Collect every mode and corner
+    rows = []
+    for mode, name in MODES.items():
+        for corner in CORNERS:
+            row = {"mode": name, "scale": MODE_SCALES[mode], "corner": corner}
+            cal = run_folders(runs["modes, cal"][2] / "spec", "cal", corner, mode, SAMPLES)
+            texts = [(read_log(log_of(folder)), log_of(folder)) for folder in cal]
+            codes = [printed(text, "code", where) for text, where in texts]
+            row.update(pq_mw=printed(texts[0][0], "pq_mw", texts[0][1]),
+                       iq_cal_pct=max(printed(text, "iq_err_pct", where) for text, where in texts),
+                       code_low=min(codes), code_high=max(codes))
+            for bench, figures in (("trip", ("trip_offset_pct", "rep_headroom_v")), ("sp", ("k_min",)),
+                                   ("loop", ("bias_pm_deg",))):
+                folder = run_folders(runs["modes, trip sp loop"][2] / "spec", bench, corner, mode)[0]
+                row.update({figure: printed(read_log(log_of(folder)), figure, log_of(folder)) for figure in figures})
+            folder = run_folders(runs["modes, pa"][2] / "spec", "pa", corner, mode)[0]
+            text = read_log(log_of(folder))
+            row.update({figure: printed(text, figure, log_of(folder))
+                        for figure in ("p1db_dbm", "pae_p1db_pct", "gain_bo10_db")})
+            for level in (0, 10):
+                pae, i_vdd_pa, i_vdd = at_output(folder, corner, level)
+                row.update({f"pae_{level}dbm_pct": pae, f"i_vdd_pa_{level}dbm_ma": i_vdd_pa,
+                            f"i_vdd_{level}dbm_ma": i_vdd})
+            rows.append({key: (f"{value:.4g}" if isinstance(value, float) else value) for key, value in row.items()})
+    write_csv(MODES_CSV, ["mode", "scale", "corner", *MODE_FIGURES], rows, "make modes")
+    print(f"wrote {MODES_CSV.relative_to(ROOT)}")
+
+
+def modes_table(mode_rows):
+    lines = ["| Mode | Corner | Pq (mW) | P1dB (dBm) | PAE at P1dB | PAE at 0 dBm | VDD_PA / VDD at 0 dBm (mA) | "
+             "PAE at 10 dBm | VDD_PA / VDD at 10 dBm (mA) | Calibrated error, 21 runs | Codes |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in mode_rows:
+        lines.append(
+            f"| {row['mode']} ({float(row['scale']):.2f} x) | {row['corner']} | {float(row['pq_mw']):.1f} | "
+            f"{float(row['p1db_dbm']):.2f} | {float(row['pae_p1db_pct']):.1f}% | {float(row['pae_0dbm_pct']):.1f}% | "
+            f"{float(row['i_vdd_pa_0dbm_ma']):.1f} / {float(row['i_vdd_0dbm_ma']):.1f} | "
+            f"{float(row['pae_10dbm_pct']):.1f}% | {float(row['i_vdd_pa_10dbm_ma']):.1f} / "
+            f"{float(row['i_vdd_10dbm_ma']):.1f} | {float(row['iq_cal_pct']):.2f}% | "
+            f"{float(row['code_low']):.0f} to {float(row['code_high']):.0f} |")
+    return "\n".join(lines)
+
+
+def modes_rows_table(mode_rows):
+    lines = ["| Mode | Corner | Trip over target | Replica headroom (V) | Least K | Bias loop phase margin |",
+             "|---|---|---|---|---|---|"]
+    for row in mode_rows:
+        lines.append(f"| {row['mode']} | {row['corner']} | {float(row['trip_offset_pct']):.2f}% | "
+                     f"{float(row['rep_headroom_v']):.3f} | {float(row['k_min']):.1f} | "
+                     f"{float(row['bias_pm_deg']):.1f} deg |")
+    return "\n".join(lines)
+
+
 # Document
 
 def fill(text, name, table):
@@ -720,10 +822,14 @@ def main():
     sheet.add_argument("--commit", help="commit of the sign-off run, where its folder is not in its checkout")
     spread_run = commands.add_parser("uncal", help="run the uncal deck 84 times and write its table")
     spread_run.add_argument("-j", "--jobs", type=int, default=2)
+    modes_run = commands.add_parser("modes", help="run every mode over every corner and write its table")
+    modes_run.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args()
     try:
         if args.mode == "uncal":
             uncal(args.jobs)
+        elif args.mode == "modes":
+            modes(args.jobs)
         else:
             if not args.folder.is_dir():
                 raise SheetError(f"{args.folder} is not a folder")
