@@ -49,31 +49,44 @@ module duitap_cal_tb;
     localparam int RANDOM_CASES = 200;
     localparam int SEED = 1732;
     localparam int PRINTED_FAILURES = 40;
+    localparam int LOAD_EDGES = 3;
+    localparam int MODES = 4;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       cmp;
+    logic [1:0] mode = 2'b00;
     logic [4:0] code;
     logic       strobe;
     logic       done;
+    logic       bias_full;
+    logic       bias_plus;
     int         base;
     int         step;
     int         threshold;
 
     int         seed = SEED;
+    int         move_seed = SEED + 1;
     int         failures = 0;
     int         checks = 0;
     int         cases = 0;
     int         aborted = 0;
     realtime    worst_cycles = 0.0;
+    logic [1:0] case_mode = 2'b00;
+    int         mode_cases[MODES];
+    int         mode_checks[MODES];
+    int         mode_failures[MODES];
 
     duitap_cal dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .cmp    (cmp),
-        .code   (code),
-        .strobe (strobe),
-        .done   (done)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .cmp       (cmp),
+        .mode      (mode),
+        .code      (code),
+        .strobe    (strobe),
+        .done      (done),
+        .bias_full (bias_full),
+        .bias_plus (bias_plus)
     );
 
     duitap_cal_loop loop (
@@ -125,11 +138,68 @@ module duitap_cal_tb;
         end
     end
 
-    // Count one check
+    // Watch the bias outputs from the release through the hold after DONE
+    // They must show the loaded mode from the third rising edge on, while
+    // MODE itself is moved at drawn times.
+    logic       bias_watching = 1'b0;
+    int         release_count = 0;
+    int         load_edges;
+    int         bias_off_search;
+    int         bias_off_hold;
+    int         mode_moves;
+
+    // Count the rising edges of the load
+    always @(posedge clk) begin
+        if (bias_watching && load_edges < LOAD_EDGES) load_edges++;
+    end
+
+    // Count the cycles with the bias off the loaded mode
+    always @(negedge clk) begin
+        if (bias_watching && load_edges >= LOAD_EDGES) begin
+            if (bias_full !== !case_mode[1] || bias_plus !== case_mode[0]) begin
+                if (done === 1'b1) bias_off_hold++;
+                else bias_off_search++;
+            end
+        end
+    end
+
+    // Draw for the MODE moves from their own seed
+    // The number of moves follows the search's timing, so a shared seed would
+    // give the gate-level run other cases than the RTL run.
+    function automatic int draw_move(input int low, input int high);
+        draw_move = low + int'($unsigned($random(move_seed)) % (high - low + 1));
+    endfunction
+
+    // Move MODE at drawn times once the logic has loaded it
+    // A move is dropped if reset came or a new search started while it waited.
+    always begin
+        int release_now;
+        wait (bias_watching && load_edges >= LOAD_EDGES);
+        release_now = release_count;
+        #(draw_move(5000, 200000) / 1000.0);
+        if (bias_watching && release_count == release_now) begin
+            mode = draw_move(0, MODES - 1);
+            mode_moves++;
+        end
+    end
+
+    // Name a mode
+    function automatic string mode_name(input logic [1:0] mode_now);
+        case (mode_now)
+            2'b00: return "nominal";
+            2'b01: return "high";
+            2'b10: return "low";
+            default: return "mid";
+        endcase
+    endfunction
+
+    // Count one check, also under the case's mode
     task automatic check(input logic passed, input int index, input string what);
         checks++;
+        mode_checks[case_mode]++;
         if (!passed) begin
             failures++;
+            mode_failures[case_mode]++;
             if (failures <= PRINTED_FAILURES) $display("FAIL case %0d: %s", index, what);
         end
     endtask
@@ -153,13 +223,18 @@ module duitap_cal_tb;
         #(draw(1000, 37000) / 1000.0);
         rst_n = 1'b0;
         watching = 1'b0;
+        bias_watching = 1'b0;
         #1;
         check(code === 5'd0 && strobe === 1'b0 && done === 1'b0, index,
               $sformatf("outputs not cleared by reset (code %b, strobe %b, done %b)", code, strobe, done));
+        check(bias_full === 1'b1 && bias_plus === 1'b0, index,
+              $sformatf("bias not nominal under reset (bias_full %b, bias_plus %b)", bias_full, bias_plus));
     endtask
 
-    // Release reset between clock edges and start watching
+    // Set MODE under reset, release reset between clock edges and start watching
     task automatic release_reset(output realtime release_time);
+        mode = draw(0, MODES - 1);
+        case_mode = mode;
         repeat (draw(1, 4)) @(posedge clk);
         #(draw(1000, 37000) / 1000.0);
         rst_n = 1'b1;
@@ -172,7 +247,13 @@ module duitap_cal_tb;
         short_settles = 0;
         long_strobes = 0;
         unknown_cycles = 0;
+        load_edges = 0;
+        bias_off_search = 0;
+        bias_off_hold = 0;
+        mode_moves = 0;
+        release_count++;
         watching = 1'b1;
+        bias_watching = 1'b1;
     endtask
 
     // Run one search to DONE and check it
@@ -182,6 +263,7 @@ module duitap_cal_tb;
         realtime    cycles;
         int         expected;
         int         waited;
+        int         search_moves;
         logic       held;
         logic [4:0] final_code;
         string      restart;
@@ -205,6 +287,7 @@ module duitap_cal_tb;
         assert_reset(index);
         release_reset(release_time);
         cases++;
+        mode_cases[case_mode]++;
 
         // Wait for DONE, at most the limit
         waited = 0;
@@ -214,6 +297,7 @@ module duitap_cal_tb;
         end
         watching = 1'b0;
         @(negedge clk);
+        search_moves = mode_moves;
         cycles = (done_time - release_time) / PERIOD;
         if (done_time < 0.0) begin
             check(1'b0, index, $sformatf("DONE missing %0d cycles after release", LIMIT_CYCLES));
@@ -239,11 +323,19 @@ module duitap_cal_tb;
         end
         check(held, index, $sformatf("code, DONE or strobe moved within %0d cycles after DONE", HOLD_CYCLES));
 
+        // Check that the bias followed the loaded mode and nothing else
+        check(bias_off_search == 0, index,
+              $sformatf("bias off the %s mode in %0d cycles of the search, MODE moved %0d times",
+                        mode_name(case_mode), bias_off_search, search_moves));
+        check(bias_off_hold == 0, index,
+              $sformatf("bias off the %s mode in %0d cycles after DONE, MODE moved %0d times",
+                        mode_name(case_mode), bias_off_hold, mode_moves - search_moves));
+
         restart = "";
         if (abort_cycles > 0) restart = $sformatf(", after a reset in cycle %0d of a search", abort_cycles);
-        $display("case %0d: base %0.1f uA, step %0.1f uA, threshold %0.3f uA, code %0d, best %0d, DONE after %0.2f cycles%s",
-                 index, base_now / 1000.0, step_now / 1000.0, threshold_now / 1000.0, code, expected, cycles,
-                 restart);
+        $display("case %0d: %s mode, base %0.1f uA, step %0.1f uA, threshold %0.3f uA, code %0d, best %0d, DONE after %0.2f cycles, MODE moved %0d times%s",
+                 index, mode_name(case_mode), base_now / 1000.0, step_now / 1000.0, threshold_now / 1000.0, code,
+                 expected, cycles, mode_moves, restart);
     endtask
 
     initial begin
@@ -285,6 +377,14 @@ module duitap_cal_tb;
             target = draw(base_now - 2 * step_now, base_now + 33 * step_now);
             offset = draw(-2000, 2000);
             run_case(++index, base_now, step_now, target + offset, trial % 4 == 3 ? draw(1, 44) : 0);
+        end
+
+        // Count the cases and checks of each mode
+        for (int mode_index = 0; mode_index < MODES; mode_index++) begin
+            case_mode = mode_index;
+            check(mode_cases[mode_index] > 0, 0, $sformatf("no case in the %s mode", mode_name(case_mode)));
+            $display("mode %b (%s): %0d cases, %0d checks, %0d failures", case_mode, mode_name(case_mode),
+                     mode_cases[mode_index], mode_checks[mode_index], mode_failures[mode_index]);
         end
 
         $display("cases = %0d", cases);
