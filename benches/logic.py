@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 LEAST_CASES = 200
-OUTPUTS = 7
+OUTPUTS = 9
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 

@@ -72,6 +72,7 @@ def test_simulate_reads_figures(tmp_path, monkeypatch, capsys):
     assert simulate_case(tmp_path, monkeypatch, "bench_pass.log") == PASS_FIGURES
     progress = capsys.readouterr().err
     assert "  random cases: 200 from seed 1732" in progress
+    assert "  mode 10 (low): 68 cases, 471 checks, 0 failures" in progress
     assert "failures = 0" not in progress
     assert (tmp_path / "bench.log").read_text() == (CASES / "bench_pass.log").read_text()
 
@@ -162,7 +163,7 @@ def test_reset_test_refuses_known_power_up(tmp_path, monkeypatch):
     fake_icarus(monkeypatch, {"reset_test.vvp": "reset_partly_known.log"})
     with pytest.raises(SystemExit) as stop:
         logic.reset_test(tmp_path, "reset_test", [tmp_path / "design.sv"])
-    assert str(stop.value) == "logic: only 6 of 7 outputs were unknown at power-up, so reset_test proves nothing"
+    assert str(stop.value) == "logic: only 8 of 9 outputs were unknown at power-up, so reset_test proves nothing"
 
 
 # Printed figures
