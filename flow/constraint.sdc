@@ -20,7 +20,7 @@ set_timing_derate -late 1.05
 # ahead of cmp, and the buffers to the DAC switches and the comparator behind
 # the outputs.
 set io_delay [expr {0.2 * $clk_period}]
-set inputs [get_ports {cmp rst_n}]
+set inputs [get_ports {cmp rst_n mode[*]}]
 set_input_delay -max $io_delay -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs
 set_output_delay -max $io_delay -clock clk [all_outputs]
