@@ -20,7 +20,7 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
                |     VDD 1.2 V          tap VDD  +--> [ cell B: lv CS + hv cascode ] --> P_B --+ in series --> RFOUT
                vg_drv                    vg_a, vg_b <-- R_iso <-- VG <-- bias loop <-- cascoded diode, I_DAC <-- CODE[4:0]
                                              replica (1:4) --> sensor --> comp --> CMP --> cal logic (SAR)
-                                                                               <-- STROBE <--+    CLK, RST_N, DONE
+                                                                               <-- STROBE <--+    CLK, RST_N, MODE, DONE
 ```
 
 ## Results
@@ -168,12 +168,17 @@ added, the CI of commit 9382f51 took 839 s and 38.6 CPU-minutes.
 | IREF | in | 20 uA | reference current, sunk by two stacked on-chip lv diodes; the pin sits at 0.78 to 1.01 V over process and temperature |
 | CLK | in | 1.2 V CMOS | 26 MHz reference clock |
 | RST_N | in | 1.2 V CMOS | active-low reset; calibration starts at its release |
+| MODE[1:0] | in | 1.2 V CMOS | power mode: 00 nominal, 01 high (1.15 x), 10 low (0.5 x), 11 mid (0.65 x) cell current |
 | DONE | out | 1.2 V CMOS | high once the code is set |
 | CODE[4:0] | out | 1.2 V CMOS | calibrated code, for test |
 
 Release RST_N only after both supplies and IREF have settled. The cascode gates settle
 through 5.2 kohm and 3 pF (about 16 ns), well inside the seven clock cycles that each
 trial bit waits.
+
+MODE[1:0] is a static strap and must be set before you release RST_N. The logic loads
+it at the clock edges that follow the release and holds it until the next reset, which
+returns the nominal mode.
 
 ## Blocks
 
@@ -184,7 +189,7 @@ trial bit waits.
 | dac | spice/dac.sp | stacked IREF diodes, NMOS sinks (130 uA base, 5 uA LSB) under a cascode and an hv guard, and the bias loop: the diode's PMOS mirror onto the compare node, the VG driver, its Miller compensation and a start-up clamp |
 | sensor | spice/sensor.sp | level-shifted hv PMOS mirror of the replica (204:8), fold into VDD, 5 x IREF reference |
 | comp | spice/comp.sp | PMOS-input StrongARM with input isolation, SR latch |
-| cal logic | rtl/duitap_cal.sv | SAR, DONE at cycle 43; spice/cal_logic.sp runs it under d_cosim |
+| cal logic | rtl/duitap_cal.sv | SAR, DONE at cycle 43, and the mode flops behind bias_full (not MODE[1]) and bias_plus (MODE[0]); spice/cal_logic.sp runs it under d_cosim |
 | top | spice/duitap.sp | duitap_analog (blocks, passives and wire-load estimates) and duitap (with the logic) |
 | passives | passives/*.sp | pi-network balun, interstage and combiner, drain-route estimate |
 
@@ -258,7 +263,7 @@ are recorded in doc/failures.md.
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
 | loop | command: trim search, then each loop's gain by double injection at a gate in a renamed copy of its block: the sensor's level shifter at its follower, the bias loop at the bias diode at the calibrated code and at codes 0 and 31; then a 1.5 us power-up from zero with the supplies and IREF ramped in 20 ns | pm_deg, ugf_mhz, dc_gain_db, bias_pm_deg (the least of the three codes), startup_lv_peak_v, startup_vg_err_mv, startup_settle_ns |
 | core | deck (signoff/pa_core.toml): the replica set to 490 x IREF / 4 by operating points, its drain held where the sensor holds it, nominal and over 20 mismatch samples | match_err_pct |
-| logic | command: Icarus self-checking bench of the SAR around a model of the analog loop (310 cases) and a reset test from an unknown power-up state | failures, x_outputs |
+| logic | command: Icarus self-checking bench of the SAR around a model of the analog loop (310 cases, each in a drawn mode, with MODE moved during the search and after DONE) and a reset test from an unknown power-up state, with MODE unknown and then at each value | failures, x_outputs |
 | flow | command: the kit's OpenROAD flow on the calibration logic (flow/), OpenSTA at the slow and fast corners, and the logic bench and reset test on the routed netlist | setup_slack_ns, hold_slack_ns, route_violations, gate_failures, gate_x_outputs |
 
 The command benches hold the code and strobe pins with DC sources, since the code does
