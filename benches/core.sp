@@ -26,8 +26,8 @@ Vmeter_an vdd_pa da_n 0
 Vmeter_bp vdd_pa db_p 0
 Vmeter_bn vdd_pa db_n 0
 
-* replica drain held where the sensor's level shifter holds it
-Vrep rep 0 {vdd_pa - 0.25}
+* replica drain held where the sensor's level shifter holds it (0.17 to 0.20 V below VDD_PA)
+Vrep rep 0 {vdd_pa - 0.19}
 
 * Find the bias that puts the replica on the SAR's target (490 x IREF / 4)
 * by a few operating points.
