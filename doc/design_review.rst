@@ -576,3 +576,118 @@ every block but the extracted core unless marked.
      - The loop bench reads the bias loop at the calibrated code and at codes
        0 and 31 and judges the least.
      - row bias_loop
+
+Review of the power modes and the IM3 attempts
+----------------------------------------------
+
+The plan for the power modes (MODE[1:0], one mode-scaled copy of IREF for
+every calibration current, the driver's bias halved in the low modes) and for
+the three attempts on IM3 was given, with the specification alone, to one
+independent reading before it was built. Its findings and what became of them
+follow. Figures are from schematic runs of the changed DAC and sensor with the
+extracted core (``signoff sim`` of the trip, hold, cal, sp and loop benches with
+``--at mode=...``) unless a row is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - In the high mode the replica carries 1.15 times its current, and the
+       sensor mirror's 204 input fingers would hold its drain 0.30 to 0.34 V
+       below VDD_PA at the worst corners against the 0.3 V limit (0.295 V in
+       the nominal mode at the fs_hot_low crossing).
+     - serious
+     - The mirror is 255:10 fingers at the same ratio. The replica's drain
+       is then at most 0.230 V below VDD_PA in the high mode (ss_hot) and
+       0.204 V in the nominal mode.
+     - rows replica_headroom and replica_headroom_modes
+   * - M2
+     - If the mode flops loaded MODE only while RST_N is low, an asserted
+       reset would win at every edge; if the mode changed at the release, the
+       copy and the VG loop would have to settle while the MSB trial starts.
+     - serious
+     - The flops are reset to nominal and load MODE at the two edges after
+       the release, while the synchroniser still holds the search. The MSB
+       trial is strobed about nine cycles (350 ns) after the mode settles,
+       against a copy time constant of tens of ns. The calibration by the
+       logic in every mode at tt agrees with the DC search's code (code 16,
+       15 and 16 against 16, 15 and 16).
+     - row iq_cal_modes_logic; logic bench checks the enables from the
+       third edge after the release
+   * - M3
+     - MODE is asynchronous to CLK; a change at the release edge can be
+       captured half old and half new.
+     - minor
+     - None in the circuit: MODE is a static strap, and the README says that
+       it must be set before RST_N is released. The reset test runs with MODE
+       unknown and at each value.
+     - logic bench and reset test
+   * - M4
+     - The DC search shows no dynamics, and the bias loop's margin moves
+       with the diode's transconductance in each mode.
+     - serious
+     - The logic's calibration runs in each mode at tt, and the bias loop is
+       judged in the high mode at ss_hot, its least margin of the other
+       modes (61.3 degrees; the low and mid modes 64 to 76 degrees in make
+       modes).
+     - rows iq_cal_modes_logic and bias_loop_high; make modes
+   * - M5
+     - The copy's sinks had no cascode and its PMOS pair no matched drain
+       voltages, 0.9 to 1.8% of copy error a stage, which moves the trip
+       towards 3%.
+     - serious
+     - The sinks sit under a cascode at the IREF stack's density and the
+       PMOS pair under cascodes whose gates are on the copy's diode, which
+       hold both at one VSD in every mode. A plain pair gave +3.8% in the low
+       mode (scratch runs); the trip offset is now 0.85 to 2.65% over the
+       four modes and corners.
+     - rows trip_offset and trip_offset_modes
+   * - M6
+     - Setting the driver's compression against the cells' expansion costs
+       P1dB at ff_cold (0.99 dB of margin) and gain at back-off.
+     - serious
+     - The attempt is bounded by every locked row, and each attempt prints
+       P1dB, PAE and gain beside IM3 at every corner (doc/failures.md).
+     - pa bench at the four corners for each attempt
+   * - M7
+     - Moving quiescent budget from the driver to the cells shares the pq
+       margin with the high mode (97.6 mW at tt).
+     - serious
+     - Each attempt is judged with pq at tt in every mode.
+     - rows pq and pq_modes
+   * - M8
+     - A change of the gate bias's time constant gives the two-tone
+       envelope memory that the model, built from settled steps, cannot see.
+     - minor
+     - The two-tone bench checks the model against the transistors at tt and
+       ss_hot.
+     - row model_im3_err
+   * - M9
+     - Two tones at 1.727 and 1.737 GHz do not fill a 200 ns window with
+       whole cycles, so a plain DFT might leak the tones into the IM3 bins.
+     - none
+     - Each product is read by a DFT at its own frequency over exactly two
+       envelope periods. Every tone and product is then a whole number of
+       envelope cycles from the others, so the tones fall on the kernel's
+       zeros; only the negative-frequency images, 3.4 GHz away, leak, at
+       about -66 dB.
+     - twotone bench; measure tests
+   * - M10
+     - The CI budget was not totalled for the new benches.
+     - minor
+     - Each added bench was timed, and the per-mode calibration over every
+       sample runs outside CI in make modes. The CI's time is in the README.
+     - CI time in the README
+   * - M11
+     - In the low and mid modes the halved driver and the cells' lower
+       transconductance lower the gain by several dB, which no row judges.
+     - minor
+     - The datasheet tabulates P1dB, PAE and the supply currents per mode and
+       corner from make modes; no limit applies outside the nominal mode.
+     - make modes (doc/datasheet_modes.csv)

@@ -222,10 +222,18 @@ def read_values(path, rows=()):
             continue
         bench, figure = row["figure"].split(".")
         for corner in row.get("corners", CORNERS):
-            folder = path.parent / bench / corner
-            log = folder / "run.log" if (folder / "run.log").is_file() else folder / "command.log"
-            values[row["name"]][corner] = printed(read_log(log), figure, log)
+            for where in at_places(row, corner):
+                folder = path.parent / bench / where.replace(" ", "_").replace("=", "_")
+                log = folder / "run.log" if (folder / "run.log").is_file() else folder / "command.log"
+                values[row["name"]][where] = printed(read_log(log), figure, log)
     return values
+
+
+def at_places(row, corner):
+    """The places of a row's nominal runs at one corner, as values.csv names them: the corner, or the corner and
+    each mode of its at."""
+    modes = row.get("at", {}).get("mode")
+    return [corner] if modes is None else [f"{corner} mode={float(mode):.1f}" for mode in modes]
 
 
 def read_rows(config):
@@ -354,12 +362,26 @@ def corner_cell(row, values, corner):
     return text
 
 
+def expand_modes(rows):
+    """Rows with one line per mode of their at."""
+    for row in rows:
+        modes = row.get("at", {}).get("mode")
+        if modes is None:
+            yield row
+        else:
+            yield from (dict(row, mode=int(mode)) for mode in modes)
+
+
 def spec_table(rows, values, pending, config):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Least margin |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for row in rows:
+    for row in expand_modes(rows):
         title = TITLES.get(row["name"], row["about"]) + (" (stretch)" if row.get("stretch") else "")
+        title += f", {MODES[row['mode']]} mode" if "mode" in row else ""
         found = values.get(row["name"])
+        if found and "mode" in row:
+            tag = f" mode={float(row['mode']):.1f}"
+            found = {where.replace(tag, ""): value for where, value in found.items() if tag in where}
         if not found:
             key = f"{config}:spec:{row['name']}"
             if key in pending:
@@ -765,12 +787,14 @@ def generate(folder, write, commit=None):
         "hold": hold_table(spec),
         "rugged": rugged_table(values, read_csv(RUGGED, "run make rugged-overdrive first")),
         "ra": ra_table(ra_rows, params),
+        "modes": modes_table(read_csv(MODES_CSV, "run make modes first")),
+        "modes_rows": modes_rows_table(read_csv(MODES_CSV, "run make modes first")),
     }
     commit = signoff_run["commit"]
     steps = "pa_steps.csv" if (spec / "pa" / "tt" / "pa_steps.csv").is_file() else "the steps printed in command.log"
     runs = {row["run"]: row for row in read_csv(RUNS, "run make uncal and make ra-sweep first")}
     for run in ("uncal, nominal", "uncal, samples", "R_A sweep at a1 = 0.5", "R_A sweep at a1 = 0.46",
-                "rugged, 3 dB past P1dB"):
+                "rugged, 3 dB past P1dB", "modes, cal", "modes, pa"):
         if run not in runs:
             raise SheetError(f"{RUNS} has no run '{run}'")
     tables.update({
@@ -786,6 +810,8 @@ def generate(folder, write, commit=None):
         "source_hold": f"Source: hold bench of the sign-off run of commit {commit}, 84 runs, extracted core.",
         "source_rugged": f"Source: rugged bench of the sign-off run of commit {commit} at ff_cold, and `make "
                          f"rugged-overdrive` at commit {runs['rugged, 3 dB past P1dB']['commit']}, extracted core.",
+        "source_modes": f"Source: `make modes` at commit {runs['modes, pa']['commit']} (the cal bench's 84 runs, "
+                        "and the trip, sp, loop and pa benches at each corner, in every mode; extracted core).",
         "source_ra": f"Source: `make ra-sweep` at commit {runs['R_A sweep at a1 = 0.5']['commit']} (pa bench at tt "
                      "through tools/ra_sweep.py, extracted core, 10 runs).",
     })

@@ -184,10 +184,10 @@ returns the nominal mode.
 
 | Block | File | Content |
 |---|---|---|
-| drv | spice/drv.sp | lv CS pair at about 21 mA a side, 100 ohm gate termination split to the bias, gate bias from 8 x IREF |
+| drv | spice/drv.sp | lv CS pair at about 21 mA a side, 100 ohm gate termination split to the bias, gate bias from 8 x IREF, half of it behind bias_full |
 | pa_core | spice/pa_core.sp | cells A and B (140 fingers a side, as four 35-finger units), driven and neutralized hv cascodes, 1:4 replica, 6-finger bias diode under an hv cascode of the cells' finger, R_iso, bypasses |
-| dac | spice/dac.sp | stacked IREF diodes, NMOS sinks (130 uA base, 5 uA LSB) under a cascode and an hv guard, and the bias loop: the diode's PMOS mirror onto the compare node, the VG driver, its Miller compensation and a start-up clamp |
-| sensor | spice/sensor.sp | level-shifted hv PMOS mirror of the replica (204:8), fold into VDD, 5 x IREF reference |
+| dac | spice/dac.sp | stacked IREF diodes, the mode-scaled copy of IREF and its diode mref, NMOS sinks on mref (130 uA base, 5 uA LSB in the nominal mode) under a cascode and an hv guard, and the bias loop: the diode's PMOS mirror onto the compare node, the VG driver, its Miller compensation and a start-up clamp |
+| sensor | spice/sensor.sp | level-shifted hv PMOS mirror of the replica (255:10), fold into VDD, 5 x mref reference |
 | comp | spice/comp.sp | PMOS-input StrongARM with input isolation, SR latch |
 | cal logic | rtl/duitap_cal.sv | SAR, DONE at cycle 43, and the mode flops behind bias_full (not MODE[1]) and bias_plus (MODE[0]); spice/cal_logic.sp runs it under d_cosim |
 | top | spice/duitap.sp | duitap_analog (blocks, passives and wire-load estimates) and duitap (with the logic) |
@@ -206,10 +206,41 @@ meets the DAC's sinks at a compare node. An lv PMOS at the mirror's density driv
 from that node through an hv cascode, against a 10 x IREF sink, which holds the compare
 node at the mirror input's voltage, so the copy is exact and the diode carries the DAC's
 current. The loop is compensated by 12.7 pF with a 520 ohm zero from VG to the compare
-node. The DAC's sinks sit at the IREF diode's own VDS, under a cascode whose gate is a
-second diode stacked on the IREF diode, so neither VDD nor VDD_PA moves their current.
+node. The DAC's sinks take their gate from mref, the mode-scaled copy of IREF (see Power
+modes), and sit near its VDS under a cascode whose gate is a second diode stacked on
+the IREF diode, so neither VDD nor VDD_PA moves their current.
 Two stacked diodes clamp VG near 1.2 V while the loop cannot close at power-up, and an
 hv guard keeps the compare node's swing to VDD_PA off the sinks' lv cascode.
+
+## Power modes
+
+MODE[1:0] chooses the cells' calibrated current:
+
+| MODE | Mode | Cell target | Driver bias |
+|---|---|---|---|
+| 00 | nominal | 490 x IREF (9.8 mA) | full |
+| 01 | high | 1.15 x nominal | full |
+| 10 | low | 0.5 x nominal | half |
+| 11 | mid | 0.65 x nominal | half |
+
+The logic turns the mode into two enables, bias_full (MODE[1] low) and bias_plus
+(MODE[0] high). In the DAC, 2 um sink fingers on the IREF diode (ten fixed, ten behind
+bias_full and three behind bias_plus) make one copy of IREF scaled by the mode, which a
+cascoded PMOS pair on VDD returns into the copy's own diode, mref. Every current of the
+calibration comes from mref: the DAC's base and LSB and the sensor's reference, its
+cascode reference and its follower's bias. The trip's half-LSB offset and the LSB then
+scale with the target, and the code stays near 16 in every mode. The driver's 8 x IREF
+sink is split in halves, one behind bias_full, so the driver draws half its current in
+the low and mid modes. It keeps its full bias in the high mode, which keeps the
+quiescent power within 100 mW at tt there.
+
+Every row of the specification is judged in the nominal mode. In each other mode the
+project judges the calibrated error and the code (DC search, 20 samples) at that mode's
+worst corner, the trip and the replica's headroom at every corner, the quiescent power
+and the logic's calibration at tt, Rollett K at ff_cold and the bias loop's phase margin
+in the high mode at ss_hot. `make modes` runs the logic's calibration with its samples,
+the trip, sp, loop and pa benches in every mode over every corner, and the datasheet
+tabulates it.
 
 ## Layout of the power core
 

@@ -305,6 +305,32 @@ vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.
 Source: hold bench of the sign-off run of commit a7d0aa6, 84 runs, extracted core.
 <!-- end source_hold -->
 
+## Power modes
+
+MODE[1:0] sets the cells' calibrated current as a multiple of the nominal 490 x IREF:
+00 nominal (1.0), 01 high (1.15), 10 low (0.5) and 11 mid (0.65). The logic loads MODE at
+the clock edges after the release of RST_N and calibrates in that mode. One copy of IREF,
+scaled by the mode, feeds the DAC's base and LSB and every reference current of the
+sensor, so the code stays near 16 and the compare trip stays about half an LSB above the
+mode's target in every mode. The driver runs at its full bias in the nominal and high
+modes and at half of it in the low and mid modes. Every row of the specification is
+judged in the nominal mode. The low mode is meant for output powers 6 dB or more below
+P1dB, and the high mode for more linearity and power within the 100 mW quiescent budget.
+
+The table gives each mode at each corner: the quiescent power and the calibrated current
+error of the logic's calibration (cal bench, the nominal run and 20 samples), P1dB and
+PAE from the pa bench, and PAE and the two supplies' currents where the output passes
+0 dBm and 10 dBm.
+
+<!-- table modes -->
+<!-- end modes -->
+
+<!-- table modes_rows -->
+<!-- end modes_rows -->
+
+<!-- table source_modes -->
+<!-- end source_modes -->
+
 ## Ruggedness into a mismatched load
 
 The rugged bench (benches/rugged.py) finds the corner's P1dB input into 50 ohm, then

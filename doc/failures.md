@@ -684,6 +684,37 @@ target): the replica stood at the trip at that trial. The worst of the 84 runs i
 unchanged (4.90%, ff_cold sample 11). The build's pip install, which took about 1
 CPU-minute in all, no longer byte-compiles the packages.
 
+## Mode copy of IREF off by up to 5%
+
+The first mode-scaled copy of IREF used 1 um sink fingers against the IREF diode's 2 um
+ones, fed a PMOS pair on VDD without cascodes, and drove a diode of 1 um fingers. The
+trip came out at +5.1% at tt in the nominal mode and +8.3% in the low mode (trip bench,
+schematic), against 0 to 3%. Two causes added: the kit's narrow-width effect gave the
+1 um fingers 3.9% less current than 2 um ones at one gate voltage, which the sensor's
+2 um sinks on the copy's diode did not undo, and the PMOS pair's output sat 0.16 to 0.31 V
+further from VDD than its diode, which with the sinks' higher VDS put the low mode's
+copy 3.8% high.
+
+Fix: every unit finger of the copy is 2 um, as in the IREF diode and the DAC's and the
+sensor's sinks. The sinks are under a cascode at the IREF stack's density, and the PMOS
+pair under cascodes whose gates sit on the copy's diode, so both PMOS devices see one
+VSD in every mode. The cascode's width (20 um) centres the trip: 0.85 to 2.65% over the
+four modes and corners, 0.89 to 1.36% in the nominal mode.
+
+## Replica headroom in the high mode
+
+With the high mode's 1.15 times the current, the sensor mirror's 204 input fingers
+would hold the replica's drain 0.29 V below VDD_PA at ss_hot and about 0.33 V at the
+fs_hot_low crossing, against 0.3 V, as the plan's independent reading worked out.
+Fix: the mirror is 255:10 fingers at the same ratio of 25.5. The headroom is now
+0.230 V in the high mode and 0.204 V in the nominal mode at ss_hot (trip bench).
+
+## DAC headroom read as zero below code 16
+
+The hold bench took the DAC's headroom from the MSB sink's drain, which stands at ground
+whenever bit 4 is off. In the low mode the search ends at code 15, and the bench printed
+0 V. Fix: the bench takes the least drain voltage of the sinks that the code switches on.
+
 ## Open
 
 - The neutralization window on the extraction is 0.86 to 1.16 of the plates'
