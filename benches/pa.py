@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import benchkit
-from duitap import measure, model
+from duitap import measure, model, radio
 
 F0 = 1.732e9
 # 3 ns settles the matching networks; the window holds four whole cycles
@@ -206,6 +206,14 @@ def main():
     model.write_table(benchkit.RUN_DIR / "section_cells.csv", cells)
     for name, value in model.figures(drive, cells, compression.pout_dbm).items():
         print(f"{name} = {value:.4f}")
+
+    # linear output power of the uplinks through the model
+    # An uplink whose envelope leaves the tables before a limit gets no figure, only its message.
+    uplinks = radio.figures(drive, cells)
+    for name, value in uplinks.figures.items():
+        print(f"{name} = {value:.4f}")
+    for name, message in uplinks.errors.items():
+        print(f"{name}: no figure, {message}", file=sys.stderr)
 
 
 def mean_gate(gate_a, gate_b):
