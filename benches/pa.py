@@ -15,7 +15,7 @@ F0 = 1.732e9
 SETTLE = 3e-9
 WINDOW = 2.31e-9
 STEP = SETTLE + WINDOW
-LEVELS_DBM = [-27, -24, -21, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5]
+LEVELS_DBM = [-27, -24, -21, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 8]
 SMALL_SIGNAL_POINTS = 3
 OVERDRIVE_DB = 3
 
@@ -27,7 +27,9 @@ AHEAD_OF_INTERSTAGE = ("xbalun", "xdrv")
 CELLS_BEYOND = [1.25]
 
 # the sweep stops this far above the first step whose peak-to-peak gain is 1 dB down
-STOP_MARGIN_DB = OVERDRIVE_DB + 1
+# The model's tables must reach the peaks of the uplinks' envelopes, some 8 dB above their average, at the
+# powers where their ACLR falls to 30 dB; 4 dB left them short at three of the four corners.
+STOP_MARGIN_DB = 7
 
 # a sweep that only has to bracket compression stops this far past the knee
 P1DB_MARGIN_DB = 2
@@ -220,6 +222,7 @@ def main():
         print(f"{name} = {value:.4f}")
     for name, message in uplinks.errors.items():
         print(f"{name}: no figure, {message}", file=sys.stderr)
+    print(f"uplink_figures = {len(uplinks.figures)}")
 
 
 def mean_gate(gate_a, gate_b):

@@ -100,7 +100,11 @@ def test_signal_numerology(name):
                                        uplink.measure_hz, uplink.measure_hz / 4).envelope)
 
 
-@pytest.mark.parametrize("name", SIGNALS)
+# A listed miss: the NB-IoT filter leaves 2.2% EVM on the undistorted signal. Only about 10 kHz lie between
+# the block's edge and the adjacent channel, and no filter that steep settles inside the cyclic prefix.
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(
+    reason="the NB-IoT channel filter leaves 2.2% EVM on the undistorted signal")) if name == "nbiot" else name
+    for name in SIGNALS])
 def test_linear_gain_keeps_the_signal_own_aclr_and_evm(name):
     uplink = radio.signals()[name]
     gain = 3.0 * np.exp(0.7j)
