@@ -97,6 +97,7 @@ rugged-overdrive: venv netlist
 SIGNOFF_RUN ?= build/signoff
 datasheet: venv
 	$(PYTHON) tools/datasheet.py sheet $(SIGNOFF_RUN) --write
+	$(PYTHON) tools/radio_curves.py $(SIGNOFF_RUN)/duitap/spec/pa doc/datasheet_radio.png
 
 # everything that CI runs
 test: pytest signoff

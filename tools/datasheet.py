@@ -722,6 +722,19 @@ def modes(jobs):
     print(f"wrote {MODES_CSV.relative_to(ROOT)}")
 
 
+def radio_table(spec):
+    """Each uplink's highest linear output power at each corner, from the pa bench's logs."""
+    lines = ["| Uplink | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, title in (("plin_ltem_dbm", "LTE-M, 6 resource blocks in 1.4 MHz"),
+                        ("plin_nbiot_dbm", "NB-IoT, 12 subcarriers of 15 kHz")):
+        cells = []
+        for corner in CORNERS:
+            log = spec / "pa" / corner / "command.log"
+            cells.append(f"{printed(read_log(log), name, log):.2f} dBm")
+        lines.append(f"| {title} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def modes_table(mode_rows):
     lines = ["| Mode | Corner | Pq (mW) | P1dB (dBm) | PAE at P1dB | PAE at 0 dBm | VDD_PA / VDD at 0 dBm (mA) | "
              "PAE at 10 dBm | VDD_PA / VDD at 10 dBm (mA) | Calibrated error, 21 runs | Codes |",
@@ -787,6 +800,7 @@ def generate(folder, write, commit=None):
         "hold": hold_table(spec),
         "rugged": rugged_table(values, read_csv(RUGGED, "run make rugged-overdrive first")),
         "ra": ra_table(ra_rows, params),
+        "radio": radio_table(spec),
         "modes": modes_table(read_csv(MODES_CSV, "run make modes first")),
         "modes_rows": modes_rows_table(read_csv(MODES_CSV, "run make modes first")),
     }
@@ -810,6 +824,9 @@ def generate(folder, write, commit=None):
         "source_hold": f"Source: hold bench of the sign-off run of commit {commit}, 84 runs, extracted core.",
         "source_rugged": f"Source: rugged bench of the sign-off run of commit {commit} at ff_cold, and `make "
                          f"rugged-overdrive` at commit {runs['rugged, 3 dB past P1dB']['commit']}, extracted core.",
+        "source_radio": f"Source: pa bench of the sign-off run of commit {commit} at each corner, its model "
+                        "tables (extracted core) through duitap/radio.py; the curves are drawn by "
+                        "tools/radio_curves.py from the same tables.",
         "source_modes": f"Source: `make modes` at commit {runs['modes, pa']['commit']} (the cal bench's 84 runs, "
                         "and the trip, sp, loop and pa benches at each corner, in every mode; extracted core).",
         "source_ra": f"Source: `make ra-sweep` at commit {runs['R_A sweep at a1 = 0.5']['commit']} (pa bench at tt "

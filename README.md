@@ -316,6 +316,25 @@ bench then prints the model's P1dB, its difference from the transistors' P1dB of
 same run, and two-tone IM3 at 10 dB back-off. doc/model.md describes the tables and
 holds the long records.
 
+duitap/radio.py gives the radio's view through the same tables. It builds two seeded
+uplinks, each filtered to its channel as a transmitter does: LTE-M (SC-FDMA, QPSK on 6
+resource blocks, 1.08 MHz in a 1.4 MHz channel) and NB-IoT (12 subcarriers of 15 kHz,
+180 kHz in a 200 kHz channel, QPSK). It steps their average output power up in 0.5 dB
+from 25 dB below P1dB and reads the E-UTRA adjacent-channel leakage ratio (the channel's
+measurement bandwidth against the larger adjacent one, one channel away) and the EVM of
+the de-spread QPSK symbols after a least-squares gain per subcarrier. The pa bench prints
+`plin_ltem_dbm` and `plin_nbiot_dbm`, the highest average output power up to which ACLR
+stays at least 30 dB and EVM at most 17.5% at every lower power too (the user
+equipment's limits; in a class-AB stage ACLR need not fall monotonically with power).
+The signals' own spectra leave ACLR at 102 dB (LTE-M) and 65 dB (NB-IoT), and their
+filters leave 0.17% and 2.2% EVM on the undistorted signals. The NB-IoT figure is a
+listed miss of tests/test_radio.py, which asks for under 0.5%: about 10 kHz lie between
+the block's edge and the adjacent channel, and no filter that steep settles within the
+cyclic prefix.
+
+The figures rest on a memoryless model. The two-tone bench (`twotone`) checks its IM3
+against the transistors at the model's own back-off drive.
+
 ## Configurations
 
 | Configuration | Kind | What it judges |

@@ -305,6 +305,23 @@ vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.
 Source: hold bench of the sign-off run of commit a7d0aa6, 84 runs, extracted core.
 <!-- end source_hold -->
 
+## Radio view, on the model
+
+The complex-baseband model drives two seeded uplinks, each filtered to its channel, through
+the pa bench's tables at each corner: LTE-M (SC-FDMA, QPSK on 6 resource blocks in a
+1.4 MHz channel) and NB-IoT (12 subcarriers of 15 kHz, QPSK). The table gives the highest
+average output power up to which the E-UTRA ACLR stays at least 30 dB and the EVM at most
+17.5% at every lower power too. These are model figures. The model has no memory, and the
+two-tone bench holds its IM3 against the transistors at tt and ss_hot.
+
+<!-- table radio -->
+<!-- end radio -->
+
+![ACLR and EVM of both uplinks against average output power at each corner](datasheet_radio.png)
+
+<!-- table source_radio -->
+<!-- end source_radio -->
+
 ## Power modes
 
 MODE[1:0] sets the cells' calibrated current as a multiple of the nominal 490 x IREF:
