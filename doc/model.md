@@ -68,6 +68,14 @@ corner.
 | `model.write_steps(path, pin_dbm, pout_dbm, phase_deg, pdc_w, corner)`, `model.read_steps(path, corner)` | the whole chain's steps |
 | `model.figures(drive, cells, transistor_p1db_dbm)` | model_p1db_dbm, model_err_db and model_im3_dbc |
 | `model.Chain(drive, cells)` | the cascade, with `p1db()`, `im3()`, `two_tone()`, `tones()` and `sweep()` |
+| `radio.signals()` | the seeded LTE-M and NB-IoT uplinks (`Uplink`), each filtered to its channel |
+| `radio.sweep(chain, uplink, start_dbm)` | ACLR and EVM against average output power, up to the tables' end |
+| `radio.linear_power(curves)` | the highest power up to which ACLR >= 30 dB and EVM <= 17.5% hold at every lower point |
+| `radio.figures(drive, cells)` | plin_ltem_dbm and plin_nbiot_dbm, the curves, and the message of an uplink that got no figure |
+
+The uplinks take the amplifier as memoryless, as its sections are: `radio.sweep` reads
+the chain once as a complex gain on a fine grid of source amplitudes and applies it to the
+record, after checking it against a stretch of the record sent through the chain itself.
 
 Every refusal raises duitap.measure.MeasureError with a message that names the file or
 the section.
