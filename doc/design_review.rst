@@ -672,11 +672,11 @@ extracted core (``signoff sim`` of the trip, hold, cal, sp and loop benches with
      - Two tones at 1.727 and 1.737 GHz do not fill a 200 ns window with
        whole cycles, so a plain DFT might leak the tones into the IM3 bins.
      - none
-     - Each product is read by a DFT at its own frequency over exactly two
-       envelope periods. Every tone and product is then a whole number of
-       envelope cycles from the others, so the tones fall on the kernel's
-       zeros; only the negative-frequency images, 3.4 GHz away, leak, at
-       about -66 dB.
+     - The bench fits the mean and the whole family of lines (the tones
+       and their products up to the seventh order, 10 MHz apart) together by
+       least squares over exactly two beat periods, so no listed line leaks
+       into another, nor its image at the negative frequency. The measure
+       tests fit a known two-tone record with products 30 dB down.
      - twotone bench; measure tests
    * - M10
      - The CI budget was not totalled for the new benches.
