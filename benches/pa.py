@@ -3,6 +3,7 @@
 import json
 import math
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,9 @@ P1DB_MARGIN_DB = 2
 EM_PATHS = benchkit.ROOT / "build" / "layout" / "pa_core_em.json"
 ROUTES = {side: f"i(l.xdut.xroute_{side}.lroute)" for side in ("ap", "an", "bp", "bn")}
 EM_LIMIT_KEYS = {"width_um": "limit_ma_per_um", "cuts": "limit_ma_per_cut"}
+
+GATES = ("ga_p", "ga_n", "gb_p", "gb_n")
+ChainSteps = namedtuple("ChainSteps", ["pin", "pout", "source", "output", "gate_a", "gate_b"])
 
 
 def side_pairs(gate, middle, drain, cascode_gate):
@@ -124,32 +128,23 @@ def main():
     to_p1db = "--to-p1db" in sys.argv[1:]
     code = benchkit.trim()
     nodes = sorted({name for pairs in PAIRS.values() for pair in pairs for name in pair} - {"0"})
-    vectors = ["v(rf_src)", "v(rfout)", "i(vpa)", "i(vdd)", *ROUTES.values(), *(node(name) for name in nodes)]
-    circuit, stop = stepped_circuit()
-    record = run_sweep("pa", circuit, code, vectors, sweep_control(stop, P1DB_MARGIN_DB if to_p1db else STOP_MARGIN_DB))
+    vectors = ["i(vpa)", "i(vdd)", *ROUTES.values(), *(node(name) for name in nodes)]
+    record = chain_sweep("pa", code, P1DB_MARGIN_DB if to_p1db else STOP_MARGIN_DB, vectors)
     time = record["time"]
 
     # measure each step over its last whole cycles
     supply = -(record["i(vpa)"] * benchkit.VDD_PA + record["i(vdd)"] * benchkit.VDD)
-    gates = [record[node("ga_p")] - record[node("ga_n")], record[node("gb_p")] - record[node("gb_n")]]
-    pin, pout, pdc, source, output, gate_a, gate_b = [], [], [], [], [], [], []
-    for index, level in enumerate(LEVELS_DBM):
+    steps = chain_steps(record)
+    pdc = []
+    for index, level in enumerate(steps.pin):
         start, stop_step = step_window(index)
-        if stop_step > time[-1]:
-            break
-        phasors = [measure.fundamental(time, wave, F0, start, stop_step)
-                   for wave in (record["v(rf_src)"], record["v(rfout)"], *gates)]
-        for phasors_so_far, phasor in zip((source, output, gate_a, gate_b), phasors):
-            phasors_so_far.append(phasor)
         inside = (time >= start) & (time <= stop_step)
         pdc.append(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-        pin.append(level)
-        pout.append(measure.power_dbm(output[-1], 50.0))
-        print(f"step {level:+.0f} dBm: pout {pout[-1]:.2f} dBm, pdc {pdc[-1] * 1e3:.1f} mW, "
-              f"cell gates {(abs(gate_a[-1]) + abs(gate_b[-1])) / 2:.3f} V", file=sys.stderr)
+        print(f"step {level:+.0f} dBm: pout {steps.pout[index]:.2f} dBm, pdc {pdc[-1] * 1e3:.1f} mW, "
+              f"cell gates {(abs(steps.gate_a[index]) + abs(steps.gate_b[index])) / 2:.3f} V", file=sys.stderr)
 
-    pin, pout, pdc = np.array(pin, float), np.array(pout), np.array(pdc)
-    source, output, gate_a, gate_b = (np.array(phasors) for phasors in (source, output, gate_a, gate_b))
+    pin, pout, pdc = steps.pin, steps.pout, np.array(pdc)
+    source, output, gate_a, gate_b = steps.source, steps.output, steps.gate_a, steps.gate_b
     gate_swing = abs(mean_gate(gate_a, gate_b))
     compression = measure.p1db(pin, pout, SMALL_SIGNAL_POINTS)
     pae = measure.pae_pct(1e-3 * 10 ** (pout / 10), 1e-3 * 10 ** (pin / 10), pdc)
@@ -193,19 +188,53 @@ def main():
     if "--no-model" in sys.argv[1:]:
         return
 
-    # section two alone, stepped through the chain's own gate amplitudes and on past them
-    # Its bias nodes then go through the same steps as in the chain, and their short-lived sag under each
-    # step matches; a sweep in even steps of gate amplitude read up to 0.2 dB apart from the chain.
-    targets = np.concatenate((abs(gate_a), abs(gate_a).max() * np.array(CELLS_BEYOND)))
-    cells_a, cells_b, cells_out = cells_sweep(code, targets)
-
-    # complex-baseband model of this corner
-    drive = model.Section.from_phasors(source, mean_gate(gate_a, gate_b), "drive", benchkit.CORNER)
-    cells = model.Section.from_phasors(mean_gate(cells_a, cells_b), cells_out, "cells", benchkit.CORNER)
+    drive, cells = sections(code, steps)
     model.write_table(benchkit.RUN_DIR / "section_drive.csv", drive)
     model.write_table(benchkit.RUN_DIR / "section_cells.csv", cells)
     for name, value in model.figures(drive, cells, compression.pout_dbm).items():
         print(f"{name} = {value:.4f}")
+
+
+def chain_sweep(name, code, margin_db, vectors=()):
+    """The whole chain's stepped sweep, ended margin_db past compression; returns its record.
+
+    The record always holds the source, the output and the cell gates, which chain_steps measures.
+    """
+    circuit, stop = stepped_circuit()
+    needed = ["v(rf_src)", "v(rfout)", *(node(gate) for gate in GATES)]
+    return run_sweep(name, circuit, code, [*needed, *(vector for vector in vectors if vector not in needed)],
+                     sweep_control(stop, margin_db))
+
+
+def chain_steps(record):
+    """Drive level, output power and the source, output and cell-gate phasors of every step that the sweep reached."""
+    time = record["time"]
+    gates = [record[node("ga_p")] - record[node("ga_n")], record[node("gb_p")] - record[node("gb_n")]]
+    pin, columns = [], ([], [], [], [])
+    for index, level in enumerate(LEVELS_DBM):
+        start, stop_step = step_window(index)
+        if stop_step > time[-1]:
+            break
+        pin.append(level)
+        for column, wave in zip(columns, (record["v(rf_src)"], record["v(rfout)"], *gates)):
+            column.append(measure.fundamental(time, wave, F0, start, stop_step))
+    source, output, gate_a, gate_b = (np.array(column) for column in columns)
+    return ChainSteps(np.array(pin, float), measure.power_dbm(output, 50.0), source, output, gate_a, gate_b)
+
+
+def sections(code, steps):
+    """The model's drive and cells sections of this corner, from the chain's steps and the cells' own sweep."""
+    # section two alone, stepped through the chain's own gate amplitudes and on past them
+    # Its bias nodes then go through the same steps as in the chain, and their short-lived sag under each
+    # step matches; a sweep in even steps of gate amplitude read up to 0.2 dB apart from the chain.
+    targets = np.concatenate((abs(steps.gate_a), abs(steps.gate_a).max() * np.array(CELLS_BEYOND)))
+    cells_a, cells_b, cells_out = cells_sweep(code, targets)
+
+    # complex-baseband model of this corner
+    drive = model.Section.from_phasors(steps.source, mean_gate(steps.gate_a, steps.gate_b), "drive",
+                                       benchkit.CORNER)
+    cells = model.Section.from_phasors(mean_gate(cells_a, cells_b), cells_out, "cells", benchkit.CORNER)
+    return drive, cells
 
 
 def mean_gate(gate_a, gate_b):

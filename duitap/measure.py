@@ -15,6 +15,7 @@ class MeasureError(ValueError):
 P1dB = namedtuple("P1dB", ["pout_dbm", "pin_dbm", "small_signal_gain_db"])
 
 RESAMPLE_POINTS = 256
+LINE_POINTS_PER_PERIOD = 32
 
 
 # Helpers
@@ -117,6 +118,58 @@ def fundamental(t, v, f0, t_start, t_stop):
     """
     grid, samples = _whole_periods(t, v, f0, t_start, t_stop)
     return 2.0 / len(grid) * np.sum(samples * np.exp(-2j * np.pi * f0 * grid))
+
+
+def lines(t, v, frequencies, t_start, t_stop):
+    """Peak phasors of v(t) at each of the frequencies over exactly [t_start, t_stop], cosine at t = 0 as reference.
+
+    The mean and a cosine and sine at every frequency are fitted together by least squares, so no line
+    of the list leaks into another, nor does its image at the negative frequency. A strong line left off
+    the list still leaks by about 1 / (2 pi df T) of its amplitude, so list the whole family (tones and
+    their products) and choose the window to hold a whole number of cycles of their spacing.
+    """
+    frequencies = _vector(np.atleast_1d(frequencies), "frequencies")
+    if not np.all(frequencies > 0):
+        raise MeasureError("frequencies must be positive")
+    t, v = _window_record(t, v, t_start, t_stop)
+
+    # Refuse a coarse record because the spline error grows as (step / period)^4
+    period = 1.0 / frequencies.max()
+    inside = t[(t >= t_start) & (t <= t_stop)]
+    steps = np.diff(np.concatenate(([t_start], inside, [t_stop])))
+    if steps.max() > period / 8:
+        raise MeasureError(
+            f"record step of {steps.max():.3g} s exceeds 1/8 of the period of {frequencies.max():.6g} Hz")
+
+    # Resample evenly over the window, its end left out, and fit
+    count = int(np.ceil((t_stop - t_start) / period)) * LINE_POINTS_PER_PERIOD
+    grid = t_start + np.arange(count) * ((t_stop - t_start) / count)
+    angles = 2 * np.pi * np.outer(grid, frequencies)
+    basis = np.column_stack((np.ones(count), np.cos(angles), np.sin(angles)))
+    fit = np.linalg.lstsq(basis, CubicSpline(t, v)(grid), rcond=None)[0]
+    return fit[1:len(frequencies) + 1] - 1j * fit[len(frequencies) + 1:]
+
+
+def _window_record(t, v, t_start, t_stop):
+    """The part of a record around [t_start, t_stop], with repeated time points dropped."""
+    t = _vector(t, "time")
+    v = _vector(v, "record")
+    if len(t) != len(v) or len(t) < 4:
+        raise MeasureError("time and record must have the same length of at least 4")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not increasing")
+    if not t_stop > t_start:
+        raise MeasureError(f"bad window {t_start} to {t_stop}")
+    slack = 1e-9 * (t[-1] - t[0])
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
+        raise MeasureError(
+            f"window {t_start:.6g} s to {t_stop:.6g} s is outside the record "
+            f"({t[0]:.6g} s to {t[-1]:.6g} s)")
+    first = max(np.searchsorted(t, t_start, side="right") - 4, 0)
+    last = min(np.searchsorted(t, t_stop, side="left") + 4, len(t))
+    t_near, v_near = t[first:last], v[first:last]
+    keep = np.append(np.diff(t_near) > 0, True)
+    return t_near[keep], v_near[keep]
 
 
 def harmonic_residual_db(t, v, f0, t_start, t_stop, harmonics):

@@ -170,6 +170,37 @@ def test_fundamental_rejects_bad_windows():
         measure.fundamental(coarse, np.cos(2 * np.pi * F0 * coarse), F0, 0, coarse[-1])
 
 
+def test_lines_of_two_tones_and_their_products():
+    spacing = 10e6
+    frequencies = F0 + spacing * np.array([-1.5, -0.5, 0.5, 1.5])
+    amplitudes = np.array([0.02, 1.0, 0.9, 0.03])
+    phases = np.array([0.3, -1.2, 2.1, -0.4])
+    rng = np.random.default_rng(7)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-11, 3e-11, size=16000))))
+    v = 0.2 + sum(a * np.cos(2 * np.pi * f * t + p) for a, f, p in zip(amplitudes, frequencies, phases))
+    v += 0.1 * np.cos(2 * np.pi * 2 * F0 * t)
+
+    # a whole beat period, then two, starting off the record's points
+    for start, stop in ((13.3e-9, 113.3e-9), (40.1e-9, 240.1e-9)):
+        phasors = measure.lines(t, v, frequencies, start, stop)
+        print(f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns: {np.abs(phasors)}")
+        assert np.all(np.abs(np.abs(phasors) - amplitudes) < 3e-4 * amplitudes.max())
+        assert np.all(np.abs(np.angle(phasors) - phases) < 0.02)
+
+
+def test_lines_reject_bad_windows():
+    t = sweep_record()
+    v = np.cos(2 * np.pi * F0 * t)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.lines(t, v, [F0], 0, 2 * t[-1])
+    with pytest.raises(MeasureError, match="bad window"):
+        measure.lines(t, v, [F0], t[-1] / 2, t[-1] / 4)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.lines(t, v, [F0, -F0], 0, t[-1])
+    with pytest.raises(MeasureError, match="exceeds 1/8 of the period"):
+        measure.lines(t, v, [4 * F0], 0, t[-1])
+
+
 def test_harmonic_residual_of_a_known_spur():
     period = 1 / F0
     t = sweep_record(periods=22, seed=5)

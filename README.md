@@ -252,6 +252,7 @@ are recorded in doc/failures.md.
 | cal | deck: whole circuit with the SAR under d_cosim, RF off, stopped 100 ns after DONE | iq_err_pct, cycles, pq_mw, code, lv drain voltages, compare-node peak, the bias path's headroom |
 | top | deck: reset, calibration, then RF at -15 dBm available | gain_db, idle output power and drain swing during calibration |
 | pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 4 dB past compression or at +5 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, em_ratio, model_p1db_dbm, model_err_db, model_im3_dbc |
+| twotone | command: trim search, the pa bench's stepped sweep to 2 dB past compression and its cells-alone sweep, from which the model finds the drive for two tones 10 MHz apart at 10 dB back-off; then those tones through the whole chain, starting from an envelope null, 25 ns to settle and two beat periods measured by a least-squares fit of the tones and their products | im3_dbc (worse product against the weaker tone), model_im3_dbc, model_im3_err_db, im3_period1_dbc and im3_period2_dbc, tone_in_dbm, tone_out_dbm, model_tone_out_dbm |
 | sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
 | rugged | command: trim search, the pa bench's stepped sweep into 50 ohm to just past compression, then a 30 ns transient at that P1dB input into each of eight phases of a 3:1 load (a resistor to ground, RFOUT's DC path, with an inductor or a capacitor across it), measured over its last 17 cycles; `RUGGED_OVERDRIVE_DB` raises the drive | rugged_lv_v, rugged_lv_cell_v, rugged_lv_driver_v, rugged_hv_v and the phase of each, rugged_residual_db (the output left after its mean and first seven harmonics, against the fundamental) |
 | hold | command: the analog part without the driver, its balun and the comparator, which carry no DC into the bias; trim search, then the code held while the temperature, VDD_PA and VDD move together to the eight vertices of their ranges, an operating point at each, in the same run and mismatch sample | hold_err_pct, each cell's error at the corner, its drift and its worst, the bias path's headroom |
@@ -263,9 +264,9 @@ are recorded in doc/failures.md.
 
 The command benches hold the code and strobe pins with DC sources, since the code does
 not change during their runs. duitap/measure.py turns the records into figures
-(fundamental over whole cycles, P1dB against the sweep's own small-signal gain, PAE
-with the available source power, Rollett K and mu with scikit-rf, mode margins). Its
-tests are in tests/.
+(fundamental over whole cycles, the lines of a two-tone record by least squares, P1dB
+against the sweep's own small-signal gain, PAE with the available source power, Rollett
+K and mu with scikit-rf, mode margins). Its tests are in tests/.
 
 ## Model
 
