@@ -13,7 +13,7 @@ F0 = pa.F0
 SPACING = 10e6
 TONES = (F0 - SPACING / 2, F0 + SPACING / 2)
 
-# the tones and their products up to the seventh order, fitted together; IM3 is at 2 and 5
+# tones and products up to the seventh order, fitted together (IM3 at indices 2 and 5)
 FAMILY = F0 + SPACING * (np.arange(-4, 4) + 0.5)
 BEAT = 1 / SPACING
 PERIODS = 2
