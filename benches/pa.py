@@ -151,6 +151,12 @@ def main():
     pin, pout, pdc = steps.pin, steps.pout, np.array(pdc)
     source, output, gate_a, gate_b = steps.source, steps.output, steps.gate_a, steps.gate_b
     gate_swing = abs(mean_gate(gate_a, gate_b))
+
+    # the steps and each supply's current, kept even where the gain never compresses by 1 dB
+    steps_phase = np.degrees(np.unwrap(np.angle(output / source)))
+    model.write_steps(benchkit.RUN_DIR / "pa_steps.csv", pin, pout, steps_phase, pdc, benchkit.CORNER)
+    np.savetxt(benchkit.RUN_DIR / "pa_supply.csv", np.column_stack((pin, pout, *currents.values())), fmt="%.6g",
+               delimiter=",", header=",".join(("pin_dbm", "pout_dbm", *currents)), comments="")
     compression = measure.p1db(pin, pout, SMALL_SIGNAL_POINTS)
     pae = measure.pae_pct(1e-3 * 10 ** (pout / 10), 1e-3 * 10 ** (pin / 10), pdc)
     print(f"p1db_dbm = {compression.pout_dbm:.4f}")
@@ -179,11 +185,6 @@ def main():
         swing = record[node("dout_p")][inside]
         print(f"driver_swing{suffix}_v = {np.max(np.abs(swing - np.mean(swing))):.4f}")
 
-    steps_phase = np.degrees(np.unwrap(np.angle(output / source)))
-    model.write_steps(benchkit.RUN_DIR / "pa_steps.csv", pin, pout, steps_phase, pdc, benchkit.CORNER)
-    # each supply's current at every step, for the datasheet's table of modes
-    np.savetxt(benchkit.RUN_DIR / "pa_supply.csv", np.column_stack((pin, pout, *currents.values())), fmt="%.6g",
-               delimiter=",", header=",".join(("pin_dbm", "pout_dbm", *currents)), comments="")
     if to_p1db:
         return
 

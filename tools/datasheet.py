@@ -651,7 +651,8 @@ def plot_ra(ra_rows, params, save):
 MODES = {0: "nominal", 1: "high", 2: "low", 3: "mid"}
 MODE_SCALES = {0: 1.0, 1: 1.15, 2: 0.5, 3: 0.65}
 MODE_FIGURES = ["pq_mw", "iq_cal_pct", "code_low", "code_high", "trip_offset_pct", "rep_headroom_v", "k_min",
-                "bias_pm_deg", "p1db_dbm", "pae_p1db_pct", "gain_bo10_db", "pae_0dbm_pct", "i_vdd_pa_0dbm_ma",
+                "bias_pm_deg", "p1db_dbm", "pae_p1db_pct", "gain_bo10_db", "pin_top_dbm", "pout_top_dbm",
+                "pae_0dbm_pct", "i_vdd_pa_0dbm_ma",
                 "i_vdd_0dbm_ma", "pae_10dbm_pct", "i_vdd_pa_10dbm_ma", "i_vdd_10dbm_ma"]
 MODES_OUT = ROOT / "build" / "sheet" / "modes"
 
@@ -682,9 +683,9 @@ def at_output(folder, corner, pout_dbm):
     return [float(np.interp(pout_dbm, steps.pout_dbm, values)) for values in (pae, supply[:, 2], supply[:, 3])]
 
 
-def modes(jobs):
+def modes(jobs, collect_only=False):
     """Run the calibration over every corner and sample, and the rows' benches and the power sweep, in every
-    mode; write the modes' table."""
+    mode; write the modes' table. With collect_only, read the runs already in build/sheet/modes."""
     every = ",".join(str(mode) for mode in MODES)
     runs = {"modes, cal": (["cal"], str(SAMPLES), MODES_OUT / "cal"),
             "modes, trip sp loop": (["trip", "sp", "loop"], "0", MODES_OUT / "rows"),
@@ -692,7 +693,8 @@ def modes(jobs):
     for what, (benches, samples, out) in runs.items():
         command = ["signoff", "sim", "signoff/duitap.toml", *benches, "--at", f"mode={every}", "--samples", samples,
                    "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
-        run_signoff(what, command, allowed=(0, 1))
+        if not collect_only:
+            run_signoff(what, command, allowed=(0, 1))
 
     # Collect every mode and corner
     rows = []
@@ -709,10 +711,19 @@ def modes(jobs):
                                    ("loop", ("bias_pm_deg",))):
                 folder = run_folders(runs["modes, trip sp loop"][2] / "spec", bench, corner, mode)[0]
                 row.update({figure: printed(read_log(log_of(folder)), figure, log_of(folder)) for figure in figures})
+            # In the low modes the gain can rise with drive up to the sweep's end, and the bench then
+            # finds no P1dB; its steps are written all the same.
             folder = run_folders(runs["modes, pa"][2] / "spec", "pa", corner, mode)[0]
             text = read_log(log_of(folder))
-            row.update({figure: printed(text, figure, log_of(folder))
-                        for figure in ("p1db_dbm", "pae_p1db_pct", "gain_bo10_db")})
+            for figure in ("p1db_dbm", "pae_p1db_pct", "gain_bo10_db"):
+                try:
+                    row[figure] = printed(text, figure, log_of(folder))
+                except SheetError:
+                    if "gain never compresses by 1 dB" not in text:
+                        raise
+                    row[figure] = ""
+            steps = model.read_steps(folder / "pa_steps.csv", corner)
+            row.update(pin_top_dbm=float(steps.pin_dbm[-1]), pout_top_dbm=float(steps.pout_dbm[-1]))
             for level in (0, 10):
                 pae, i_vdd_pa, i_vdd = at_output(folder, corner, level)
                 row.update({f"pae_{level}dbm_pct": pae, f"i_vdd_pa_{level}dbm_ma": i_vdd_pa,
@@ -740,9 +751,14 @@ def modes_table(mode_rows):
              "PAE at 10 dBm | VDD_PA / VDD at 10 dBm (mA) | Calibrated error, 21 runs | Codes |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in mode_rows:
+        if row["p1db_dbm"]:
+            p1db = f"{float(row['p1db_dbm']):.2f} | {float(row['pae_p1db_pct']):.1f}%"
+        else:
+            p1db = (f"none ({float(row['pout_top_dbm']):.2f} dBm at {float(row['pin_top_dbm']):+.0f} dBm of drive) | "
+                    "")
         lines.append(
             f"| {row['mode']} ({float(row['scale']):.2f} x) | {row['corner']} | {float(row['pq_mw']):.1f} | "
-            f"{float(row['p1db_dbm']):.2f} | {float(row['pae_p1db_pct']):.1f}% | {float(row['pae_0dbm_pct']):.1f}% | "
+            f"{p1db} | {float(row['pae_0dbm_pct']):.1f}% | "
             f"{float(row['i_vdd_pa_0dbm_ma']):.1f} / {float(row['i_vdd_0dbm_ma']):.1f} | "
             f"{float(row['pae_10dbm_pct']):.1f}% | {float(row['i_vdd_pa_10dbm_ma']):.1f} / "
             f"{float(row['i_vdd_10dbm_ma']):.1f} | {float(row['iq_cal_pct']):.2f}% | "
@@ -867,12 +883,13 @@ def main():
     spread_run.add_argument("-j", "--jobs", type=int, default=2)
     modes_run = commands.add_parser("modes", help="run every mode over every corner and write its table")
     modes_run.add_argument("-j", "--jobs", type=int, default=2)
+    modes_run.add_argument("--collect-only", action="store_true", help="read the runs already made")
     args = parser.parse_args()
     try:
         if args.mode == "uncal":
             uncal(args.jobs)
         elif args.mode == "modes":
-            modes(args.jobs)
+            modes(args.jobs, args.collect_only)
         else:
             if not args.folder.is_dir():
                 raise SheetError(f"{args.folder} is not a folder")
