@@ -715,6 +715,160 @@ The hold bench took the DAC's headroom from the MSB sink's drain, which stands a
 whenever bit 4 is off. In the low mode the search ends at code 15, and the bench printed
 0 V. Fix: the bench takes the least drain voltage of the sinks that the code switches on.
 
+## IM3 at 10 dB back-off: three attempts
+
+The stretch row im3 asks for the model's two-tone IM3 at 10 dB back-off to be at most
+-30 dBc at every corner. Each attempt below was one change to the design of commit
+107e36f (the nominal mode, before the power modes), run with the pa bench at tt,
+ss_hot, ss_cold and ff_cold on the extracted core (`signoff sim signoff/duitap.toml pa
+--corner C --samples 0`), and with the cal bench at tt for the quiescent power, then
+reverted. The sp, top, loop, hold and trip benches were not rerun for them.
+
+### What sets the IM3
+
+The model's own tables say where the IM3 comes from. At tt, with the drive section's
+AM-PM held at its small-signal value, the model gives -33.3 dBc instead of -25.8 dBc.
+With the AM-AM of either section held flat instead, it gives -26.1 dBc (drive) or
+-25.9 dBc (cells). Scaling the drive section's AM-AM deviation by 2 to 4 makes it worse
+(-25.6 to -24.9 dBc), because the phase term is in quadrature with the gain terms.
+
+The drive section's AM-PM is the phase of the load that the interstage presents to the
+driver. In the pa bench's own tt record the phase from the driver's gates to its drains
+turns by +8.4 degrees at the -9 dBm step, while the balun and the interstage's voltage
+ratio turn by less than 1 degree. The cells-alone sweep, fed by an ideal current at the
+primary, shows the same shape on the transimpedance to the gates (+9.9 degrees at
+0.58 V of differential gate swing, back to +3.5 degrees at 0.83 V). The source is
+therefore the cells' input capacitance under drive, seen through the tuned gate network,
+and the driver acts as a current source into it.
+
+| Corner | P1dB (dBm) | PAE at P1dB (%) | Gain at 10 dB back-off (dB) | IM3, model (dBc) |
+|---|---|---|---|---|
+| tt, committed | 16.96 | 23.68 | 19.87 | -25.84 |
+| ss_hot, committed | 16.62 | 22.77 | 17.43 | -22.78 |
+| ss_cold, committed | 17.06 | 25.46 | 21.43 | -23.70 |
+| ff_cold, committed | 15.99 | 20.45 | 21.92 | -31.16 |
+
+The committed quiescent power is 91.4 mW at tt.
+
+### Attempt A: driver bias mirror at 6 x IREF
+
+Change: spice/drv.sp, XMNB from 32 to 24 fingers (w=48u), so the driver's gate-bias
+diode gets 6 x IREF instead of 8 x IREF.
+
+| Corner | P1dB (dBm) | PAE at P1dB (%) | Gain at 10 dB back-off (dB) | IM3, model (dBc) |
+|---|---|---|---|---|
+| tt | 16.95 | 24.64 | 18.71 | -25.93 |
+| ss_hot | 16.59 | 23.33 | 16.47 | -22.83 |
+| ss_cold | 17.05 | 26.40 | 20.34 | -23.60 |
+| ff_cold | 15.99 | 21.61 | 20.71 | -32.52 |
+
+Quiescent power 80.5 mW at tt. Every locked row of the pa and cal benches is met. The
+IM3 moved by at most 0.1 dB at tt, ss_hot and ss_cold, and improved by 1.4 dB at
+ff_cold, where the phase term is smallest.
+
+Why: at back-off the driver carries far less signal current than its bias, so 25% less
+bias hardly changes its AM-AM and leaves the load's AM-PM where it was. Only the
+small-signal gain fell (1.1 dB at tt, with the driver's gm). The cells' current is set
+by the sensor and the DAC, so their expansion did not move either. The 11 mW saved
+would be the budget for more cell current, which needs the sensor's ratio and the
+calibration window to move with it.
+
+### Attempt B: gate network tuned above f0
+
+Change: passives/interstage.sp, inter_l2 from 4.0 nH to 3.2 nH. The gates then resonate
+above f0 instead of a little below it, so the drive section compresses at back-off as
+the cells expand. This is the driver-against-cells balance of the plan, made in the
+interstage, because the driver's own compression at back-off cannot be raised without
+the driver's gain (attempt A).
+
+| Corner | P1dB (dBm) | PAE at P1dB (%) | Gain at 10 dB back-off (dB) | IM3, model (dBc) |
+|---|---|---|---|---|
+| tt | 17.09 | 23.64 | 17.84 | -28.85 |
+| ss_hot | 15.03 | 18.07 | 15.76 | -27.13 |
+| ss_cold | 15.88 | 21.52 | 19.78 | -28.08 |
+| ff_cold | 17.78 | 25.72 | 19.88 | -33.17 |
+
+Quiescent power 91.4 mW at tt. Every locked row of the pa and cal benches is met, but
+P1dB at ss_hot has 0.03 dB of margin and the cells' hv peak at ff_cold is 3.56 V
+(limit 3.6 V). IM3 improved by 2.0 to 4.4 dB and is still missed at tt, ss_hot and
+ss_cold.
+
+Why: in the tt record the phase from the driver's gates to its drains now turns by at
+most +4.2 degrees (was +8.4), and the drive section compresses by 0.74 dB at the -7 dBm
+step (was 0.27 dB) against the cells' 0.85 dB of expansion. Both halve the products.
+The cost is the gate network's gain at f0 (small-signal gain -1.7 dB at tt, -1.1 dB at
+ss_hot) and an earlier compression of the drive section, which takes 1.6 dB off P1dB at
+ss_hot and 1.2 dB at ss_cold.
+
+### Attempt C: MOS capacitors at the cell gates
+
+Change: spice/duitap.sp, two cross-coupled sg13_lv_nmos capacitors per cell (gate on one
+cell gate, source and drain on the other, bulk at VSS, 30 fingers of 2 um by 0.5 um
+each), placed in duitap_analog beside the gate wire estimates, outside the drawn core.
+They see the differential gate swing (1.5 V peak at the tt step 3 dB above P1dB), and their
+capacitance rises as that swing crosses their threshold, against the cells' own input
+capacitance, which changes the other way under drive.
+
+The plan's own changes for this attempt were screened first with the cells-alone sweep
+on the schematic core (tt, and ss_hot for the varactors): XCC at 35 um and 55 um
+instead of 45 um, and R_iso three times longer, left the phase hump of the
+transimpedance between 0.2 V and 0.57 V of gate swing within 1 degree of the committed
+schematic (+14 degrees). An NMOS capacitor from each gate to VSS or to the tap did
+little. A PMOS capacitor from each gate to VDD promised about as much as the
+cross-coupled pair, but it is inverted at rest and adds its whole oxide capacitance to
+the tuned gates, so the cross-coupled pair, nearly off at rest, went to the pa bench.
+
+| Corner | P1dB (dBm) | PAE at P1dB (%) | Gain at 10 dB back-off (dB) | IM3, model (dBc) |
+|---|---|---|---|---|
+| tt | 15.58 | 19.49 | 19.03 | -32.39 |
+| ss_hot | 16.03 | 20.87 | 16.44 | -30.58 |
+| ss_cold | 16.66 | 24.02 | 20.20 | -24.76 |
+| ff_cold | 14.34 | 15.82 | 21.06 | -33.87 |
+
+Quiescent power 91.4 mW at tt. The locked row p1db is missed at ff_cold (14.34 dBm,
+limit 15 dBm), and IM3 is missed at ss_cold. The twotone bench confirmed the gain in
+IM3 on transistors: -32.78 dBc at tt and -30.04 dBc at ss_hot (model -32.38 and
+-30.58 dBc, within 0.54 dB).
+
+Why: at tt the phase from the driver's gates to its drains now peaks at +3.5 degrees at
+the -12 dBm step instead of +8.4 degrees at -9 dBm, which takes 6.5 dB off IM3. Past
+that the capacitors overcorrect (-9.6 degrees at 0 dBm), and the gate network detunes
+so far that the drive section compresses by 3.5 dB at 0 dBm instead of about 2 dB,
+which brings P1dB in by 1.4 dB at tt and 1.7 dB at ff_cold, where the cells' expansion
+(1.3 dB) no longer covers it. At ss_cold the capacitors' threshold is highest, so they
+take hold late: the phase hump is only cut from +17 to +9.5 degrees, and IM3 gains
+1.1 dB. A compensation whose threshold tracks the cells' own (for example a capacitor
+made of the cells' device biased from VG) would be the next step, possibly with a
+milder version of attempt B.
+
+### Outcome
+
+None of the three meets the row at every corner while every locked row holds, so the
+design keeps its committed interstage and gates, and im3 stays printed as unmet. Its
+figure in the sign-off run is that of the committed design (worst at ss_hot). The best
+of the attempts is B, -27.1 dBc at its worst corner (ss_hot), which leaves P1dB at
+ss_hot 0.03 dB above its limit and the hv peak at ff_cold 0.04 V below its rating; that
+margin is too small to sign. In the high mode (1.15 x) the committed design gives
+-30.0 dBc at tt and -26.4 dBc at ss_hot on the model (make modes).
+
+## Two-tone IM3 read 1.3 dB high at the RF benches' tolerance
+
+The first two-tone runs used the pa bench's settings, the trapezoidal rule at reltol
+1e-4 with steps of up to 30 ps. The truncation-error control then shortened the steps
+with the envelope, the rule's small gain error followed the envelope, and the
+transistors' IM3 read 1.3 dB above finer runs. Fix: the two-tone run takes reltol 1e-3
+with a fixed maximum step of 20 ps, where the steps stay at the maximum; IM3 then came
+within 0.09 dB of runs at 5 and 10 ps at tt and ss_hot.
+
+## pa bench found no P1dB in the low mode
+
+In the low mode (0.5 x) the cells run near class B and the driver at half its bias, so
+the gain rises with drive. At tt and ss_hot it never fell 1 dB below its small-signal
+value up to +8 dBm of drive, and the bench stopped before it wrote its steps, so `make
+modes` had no table for those runs. Fix: the bench writes its steps and each supply's
+current before it takes P1dB, and the datasheet gives such a mode its output at the
+last step instead. No row judges P1dB outside the nominal mode.
+
 ## Open
 
 - The neutralization window on the extraction is 0.86 to 1.16 of the plates'
@@ -730,11 +884,13 @@ whenever bit 4 is off. In the low mode the search ends at code 15, and the bench
   commit a7d0aa6), all 4000 draws end within 10%, the worst at 8.40%
   (ss_cold). Before the bias diode was cascoded, 3 of 4000 ended beyond it (worst
   11.48%). The 84 transistor runs reach 4.90%.
-- IM3 at 10 dB back-off, a stretch row, is -22.8 dBc (ss_hot) to -25.8 dBc (tt)
-  on the model against -30 dBc in the sign-off run of commit 770f767, and -31.2 dBc
-  at ff_cold (doc/model.md). The class-AB cells' gain rises by about
-  1 dB ahead of compression, and that expansion sets the third-order products
-  at back-off.
+- IM3 at 10 dB back-off, a stretch row, is missed: -22.7 dBc (ss_hot) to -25.8 dBc
+  (tt) on the model, -31.3 dBc at ff_cold (pa bench, schematic runs of the DAC and
+  sensor of this change with the extracted core). Three attempts are recorded above
+  (IM3 at 10 dB back-off: three attempts); the best, B, reaches -27.1 dBc at its worst
+  corner with too little P1dB margin to sign. The model's IM3 comes mostly from the
+  drive section's AM-PM, the cells' input capacitance changing under drive, and the
+  two-tone bench finds the transistors within 0.2 to 0.8 dB of it.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
