@@ -152,6 +152,12 @@ def lines(t, v, frequencies, t_start, t_stop):
 
 def _window_record(t, v, t_start, t_stop):
     """The part of a record around [t_start, t_stop], with repeated time points dropped."""
+    t, v = _checked_record(t, v, t_start, t_stop)
+    return _near(t, v, t_start, t_stop)
+
+
+def _checked_record(t, v, t_start, t_stop):
+    """A record as vectors, refused unless it is long enough, in time order and around the window."""
     t = _vector(t, "time")
     v = _vector(v, "record")
     if len(t) != len(v) or len(t) < 4:
@@ -165,6 +171,11 @@ def _window_record(t, v, t_start, t_stop):
         raise MeasureError(
             f"window {t_start:.6g} s to {t_stop:.6g} s is outside the record "
             f"({t[0]:.6g} s to {t[-1]:.6g} s)")
+    return t, v
+
+
+def _near(t, v, t_start, t_stop):
+    """The record's points in [t_start, t_stop] and four on each side, repeated time points dropped."""
     first = max(np.searchsorted(t, t_start, side="right") - 4, 0)
     last = min(np.searchsorted(t, t_stop, side="left") + 4, len(t))
     t_near, v_near = t[first:last], v[first:last]
@@ -195,21 +206,9 @@ def harmonic_residual_db(t, v, f0, t_start, t_stop, harmonics):
 
 def _whole_periods(t, v, f0, t_start, t_stop):
     """v(t) resampled evenly over the last whole periods of f0 inside [t_start, t_stop]."""
-    t = _vector(t, "time")
-    v = _vector(v, "record")
-    if len(t) != len(v) or len(t) < 4:
-        raise MeasureError("time and record must have the same length of at least 4")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time is not increasing")
-    if not f0 > 0 or not t_stop > t_start:
-        raise MeasureError(f"bad f0 {f0} or window {t_start} to {t_stop}")
-
-    # Check the window against the record
-    slack = 1e-9 * (t[-1] - t[0])
-    if t_start < t[0] - slack or t_stop > t[-1] + slack:
-        raise MeasureError(
-            f"window {t_start:.6g} s to {t_stop:.6g} s is outside the record "
-            f"({t[0]:.6g} s to {t[-1]:.6g} s)")
+    if not f0 > 0:
+        raise MeasureError(f"bad f0 {f0}")
+    t, v = _checked_record(t, v, t_start, t_stop)
     period = 1.0 / f0
     periods = int(np.floor((t_stop - t_start) / period + 1e-9))
     if periods < 1:
@@ -219,11 +218,7 @@ def _whole_periods(t, v, f0, t_start, t_stop):
     t_begin = t_end - periods * period
 
     # Keep the record around the window
-    first = max(np.searchsorted(t, t_begin, side="right") - 4, 0)
-    last = min(np.searchsorted(t, t_end, side="left") + 4, len(t))
-    t_near, v_near = t[first:last], v[first:last]
-    keep = np.append(np.diff(t_near) > 0, True)
-    t_near, v_near = t_near[keep], v_near[keep]
+    t_near, v_near = _near(t, v, t_begin, t_end)
 
     # Refuse a coarse record because the spline error grows as (step / period)^4
     inside = t_near[(t_near >= t_begin) & (t_near <= t_end)]
