@@ -131,7 +131,7 @@ def record_run(what, command, cpu_s, wall_s):
         rows = [row for row in read_csv(RUNS, "") if row["run"] != what]
     rows.append({"run": what, "command": command, "commit": commit_of(ROOT),
                  "cpu_min": f"{cpu_s / 60:.1f}", "wall_min": f"{wall_s / 60:.1f}"})
-    write_csv(RUNS, fields, rows, "make uncal, make ra-sweep and make rugged-overdrive")
+    write_csv(RUNS, fields, rows, "make uncal, make ra-sweep, make rugged-overdrive and make modes")
 
 
 def run_signoff(what, command, env=None, allowed=(0,)):
