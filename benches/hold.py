@@ -31,7 +31,7 @@ FIGURES = {
     "iref_pin": "v(iref)",
 }
 OUTSIDE_BIAS = ("xbalun", "xdrv", "xcomp")
-HEADROOM = [name for name in FIGURES if not name.startswith(("cell", "iref", "sink"))] + ["sink_cascode"]
+HEADROOM = ["sink_cascode", "driver", "diode_cascode"]
 
 
 def echo_points(first, where):

@@ -1,6 +1,8 @@
 * duitap replica current sensor
 
 .subckt sensor rep iref sense sense_ref vdd_pa vdd vss
+* iref is the DAC's mode-scaled copy of IREF (mref), so every current below
+* that is given as a multiple of IREF scales with the mode.
 * mirror the replica current, 255 fingers in and 10 out
 * The ratio of 25.5, less the 2.5 x IREF that the cascode reference draws from
 * rep, puts the trip about half an LSB above 490 x IREF / 4. L = 2 um halves the
