@@ -221,19 +221,14 @@ def read_values(path, rows=()):
         if "samples" not in row or row["name"] not in values:
             continue
         bench, figure = row["figure"].split(".")
+        # A row with samples in a mode has no nominal run of its own; iq_cal_modes_nominal judges those.
+        if "at" in row:
+            continue
         for corner in row.get("corners", CORNERS):
-            for where in at_places(row, corner):
-                folder = path.parent / bench / where.replace(" ", "_").replace("=", "_")
-                log = folder / "run.log" if (folder / "run.log").is_file() else folder / "command.log"
-                values[row["name"]][where] = printed(read_log(log), figure, log)
+            folder = path.parent / bench / corner
+            log = folder / "run.log" if (folder / "run.log").is_file() else folder / "command.log"
+            values[row["name"]][corner] = printed(read_log(log), figure, log)
     return values
-
-
-def at_places(row, corner):
-    """The places of a row's nominal runs at one corner, as values.csv names them: the corner, or the corner and
-    each mode of its at."""
-    modes = row.get("at", {}).get("mode")
-    return [corner] if modes is None else [f"{corner} mode={float(mode):.1f}" for mode in modes]
 
 
 def read_rows(config):
@@ -354,6 +349,8 @@ def corner_cell(row, values, corner):
     unit = row.get("unit", "")
     nominal = values.get(corner)
     samples = [value for where, value in values.items() if where.startswith(f"{corner} sample ")]
+    if nominal is None and samples and "mode" in row:
+        return f"{number(min(samples), unit)} to {number(max(samples), unit)} over {len(samples)} samples"
     if nominal is None:
         raise SheetError(f"values.csv has no {row['name']} at {corner}")
     text = number(nominal, unit)
@@ -380,7 +377,7 @@ def spec_table(rows, values, pending, config):
         title += f", {MODES[row['mode']]} mode" if "mode" in row else ""
         found = values.get(row["name"])
         if found and "mode" in row:
-            tag = f" mode={float(row['mode']):.1f}"
+            tag = f" mode={row['mode']}"
             found = {where.replace(tag, ""): value for where, value in found.items() if tag in where}
         if not found:
             key = f"{config}:spec:{row['name']}"
