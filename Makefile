@@ -5,8 +5,8 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 JOBS    ?= 2
 # Eight ngspice runs at once took 23% more CPU time each than one alone on an
-# 8-core virtual machine, four 7% more, so CI runs three at a time
-SIGNOFF_JOBS ?= 3
+# 8-core virtual machine, four 7% more; three gave the same CPU time as four
+SIGNOFF_JOBS ?= 4
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

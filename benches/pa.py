@@ -29,8 +29,9 @@ CELLS_BEYOND = [1.25]
 
 # the sweep stops this far above the first step whose peak-to-peak gain is 1 dB down
 # The model's tables must reach the peaks of the uplinks' envelopes, some 8 dB above their average, at the
-# powers where their ACLR falls to 30 dB; 4 dB left them short at three of the four corners.
-STOP_MARGIN_DB = 7
+# powers where their ACLR falls to 30 dB. 4 dB left them short at three of the four corners and 5 dB at
+# ff_cold, so 6 dB keeps one step in hand.
+STOP_MARGIN_DB = 6
 
 # a sweep that only has to bracket compression stops this far past the knee
 P1DB_MARGIN_DB = 2

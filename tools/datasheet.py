@@ -221,7 +221,7 @@ def read_values(path, rows=()):
         if "samples" not in row or row["name"] not in values:
             continue
         bench, figure = row["figure"].split(".")
-        # A row with samples in a mode has no nominal run of its own; iq_cal_modes_nominal judges those.
+        # A row with samples in a mode has no nominal run of its own; a row of its own judges that run.
         if "at" in row:
             continue
         for corner in row.get("corners", CORNERS):
