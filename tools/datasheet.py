@@ -82,6 +82,23 @@ TITLES = {
     "em_ratio": "Core metal's average current against its limit, 3 dB above P1dB",
     "rugged_lv": "lv peak into a 3:1 load at the P1dB input",
     "rugged_hv": "hv peak into a 3:1 load at the P1dB input",
+    "model_im3_err": "Model's two-tone IM3 at 10 dB back-off against the transistors'",
+    "uplink_figures": "Uplinks whose linear power the model finds inside its tables",
+    "iq_cal_high": "Cell current error, DC search, 20 samples",
+    "iq_cal_low": "Cell current error, DC search, 20 samples",
+    "iq_cal_mid": "Cell current error, DC search, 20 samples",
+    "cal_code_high": "Code of the DC search, 20 samples",
+    "cal_code_low": "Code of the DC search, 20 samples",
+    "cal_code_mid": "Code of the DC search, 20 samples",
+    "iq_cal_high_nominal": "Cell current error, DC search, nominal run",
+    "iq_cal_low_nominal": "Cell current error, DC search, nominal run",
+    "iq_cal_mid_nominal": "Cell current error, DC search, nominal run",
+    "trip_offset_modes": "Compare trip over target",
+    "replica_headroom_modes": "VDD_PA less the replica's hv drain at the trip",
+    "pq_modes": "Quiescent power",
+    "iq_cal_modes_logic": "Cell current error after calibration by the logic",
+    "kfactor_modes": "Least Rollett K, 0.1 to 6 GHz",
+    "bias_loop_high": "Phase margin of the gate-bias loop",
 }
 
 

@@ -26,11 +26,9 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in signoff/, as the
-CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit a7d0aa6;
-all three end in SIGNOFF PASS. The sign-off run of commit 770f767, whose cal deck still
-ran at the tolerance of the other benches, gave the same figures to the digits shown,
-and one calibration run differed (tt sample 2, code 13 instead of 14; see
-doc/failures.md). Every bench
+CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit 317e95e;
+all three end in SIGNOFF PASS. Every figure is in the nominal mode (MODE = 00) unless a
+row names another mode. Every bench
 simulates the drawn power core as extracted (capacitance only, see Layout) together
 with the schematics of the other blocks and the passives. The corners are tt (1.8 V
 and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V, 85 C), ss_cold (1.7 V and 1.14 V, -40 C)
@@ -39,22 +37,22 @@ locked row is met. The stretch row on IM3 is not, and is printed with its figure
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Output P1dB, extracted core | 16.96 dBm | 15.99 dBm (ff_cold) | at least 15 dBm | pa |
+| Output P1dB, extracted core | 16.96 dBm | 15.98 dBm (ff_cold) | at least 15 dBm | pa |
 | PAE at P1dB, extracted core | 23.7% | 20.4% (ff_cold) | at least 15% | pa |
-| Transducer gain, 10 dB back-off | 19.87 dB | 17.43 dB (ss_hot) | at least 15 dB | pa |
-| Cell current error after calibration, 84 runs | 0.22% | 4.90% (ff_cold sample 11) | within 10% | cal |
+| Transducer gain, 10 dB back-off | 19.85 dB | 17.41 dB (ss_hot) | at least 15 dB | pa |
+| Cell current error after calibration, 84 runs | 0.23% | 5.09% (ss_cold sample 2) | within 10% | cal |
 | Calibration time | 42.9 cycles | 42.9 cycles (every corner) | at most 64 | cal |
-| Least Rollett K, 0.1 to 6 GHz | 48.4 | 11.4 (ff_cold) | above 1 | sp |
-| Quiescent power | 91.4 mW | | at most 100 mW at tt | cal |
-| Gain at -15 dBm, whole circuit with its logic | 19.88 dB | 17.20 dB (ss_hot) | at least 15 dB | top |
-| Phase margin of the sensor's level-shifter loop | 121.7 deg | 98.9 deg (ss_cold) | at least 45 deg | loop |
-| S11 at 1.732 GHz (stretch) | -14.52 dB | -13.37 dB (ss_hot) | below -10 dB | sp |
-| IM3 at 10 dB back-off (stretch), model | -25.8 dBc | -22.8 dBc (ss_hot), not met | below -30 dBc | pa |
-| Model against transistors on P1dB | 0.03 dB | 0.14 dB (ff_cold) | within 0.5 dB | pa |
+| Least Rollett K, 0.1 to 6 GHz | 48.6 | 11.4 (ff_cold) | above 1 | sp |
+| Quiescent power | 91.5 mW | | at most 100 mW at tt | cal |
+| Gain at -15 dBm, whole circuit with its logic | 19.88 dB | 17.19 dB (ss_hot) | at least 15 dB | top |
+| Phase margin of the sensor's level-shifter loop | 151.1 deg | 114.3 deg (ss_cold) | at least 45 deg | loop |
+| S11 at 1.732 GHz (stretch) | -14.51 dB | -13.37 dB (ss_hot) | below -10 dB | sp |
+| IM3 at 10 dB back-off (stretch), model | -25.8 dBc | -22.7 dBc (ss_hot), not met | below -30 dBc | pa |
+| Model against transistors on P1dB | 0.04 dB | 0.14 dB (ff_cold) | within 0.5 dB | pa |
 | Logic bench failures (310 cases) | 0 | | 0 | logic |
 | Unknown outputs after reset | 0 | | 0 | logic |
-| Setup slack of the routed logic, slow and fast | 29.56 ns | | at least 0 | flow |
-| Hold slack of the routed logic, slow and fast | 0.126 ns | | at least 0 | flow |
+| Setup slack of the routed logic, slow and fast | 29.57 ns | | at least 0 | flow |
+| Hold slack of the routed logic, slow and fast | 0.127 ns | | at least 0 | flow |
 | Detailed-route violations | 0 | | 0 | flow |
 
 The project's own rows guard the fixes of its design review. Rows with samples give
@@ -62,32 +60,34 @@ the nominal run at tt and the worst of the nominal runs and 20 samples at each c
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| Calibrated code | 16 | 13 to 20 over the samples (16 at every corner) | 1 to 30 | cal |
+| Calibrated code | 16 | 13 to 18 over the samples (16 at every corner) | 1 to 30 | cal |
 | Odd mode (A against B) at the drains, least resistance at a resonance | 12.80 ohm | 12.54 ohm (ss_cold) | above 0 | sp |
-| A's common mode against B's at the drains | 18.54 ohm | 17.94 ohm (ss_cold) | above 0 | sp |
-| All four drains in phase | 9.69 ohm | 9.08 ohm (ss_cold) | above 0 | sp |
+| A's common mode against B's at the drains | 18.54 ohm | 17.95 ohm (ss_cold) | above 0 | sp |
+| All four drains in phase | 9.69 ohm | 9.09 ohm (ss_cold) | above 0 | sp |
 | A against B at the gates | 12.14 ohm | 11.73 ohm (ss_hot) | above 0 | sp |
-| A's gate common mode against B's | 5.17 ohm | 4.84 ohm (ss_cold) | above 0 | sp |
-| All four gates in phase | 4.02 ohm | 3.73 ohm (ff_cold) | above 0 | sp |
+| A's gate common mode against B's | 5.17 ohm | 4.85 ohm (ss_cold) | above 0 | sp |
+| All four gates in phase | 4.03 ohm | 3.73 ohm (ff_cold) | above 0 | sp |
 | Driver gates in phase | 3.10 ohm | 3.03 ohm (ss_hot) | above 0 | sp |
 | Driver drains in phase | 1.77 ohm | 1.61 ohm (ss_hot) | above 0 | sp |
 | Driver lv peak at the P1dB step | 1.440 V | 1.440 V (tt) | at most 1.6 V | pa |
-| Cell lv peak at the P1dB step | 1.178 V | 1.308 V (ff_cold) | at most 1.6 V | pa |
-| Cell hv peak at the P1dB step | 3.199 V | 3.325 V (ff_cold) | at most 3.6 V | pa |
+| Cell lv peak at the P1dB step | 1.177 V | 1.307 V (ff_cold) | at most 1.6 V | pa |
+| Cell hv peak at the P1dB step | 3.198 V | 3.323 V (ff_cold) | at most 3.6 V | pa |
 | lv peak into a 3:1 load at eight phases, P1dB input | | 1.486 V (ff_cold, judged there only) | at most 1.6 V | rugged |
-| hv peak into a 3:1 load at eight phases, P1dB input | | 3.349 V (ff_cold, judged there only) | at most 3.6 V | rugged |
-| Core metal's average current against its limit, 3 dB above P1dB (em_ratio) | 0.634 | 0.637 (ss_cold, lv drain track on Metal3) | at most 1 | pa |
-| Compare trip over target | 1.11% | 1.34% (ss_hot) | 0 to 3% | trip |
-| VDD_PA less the replica's hv drain at the trip | 0.224 V | 0.253 V (ss_hot) | at most 0.3 V | trip |
-| Cell error with the code held, corner and eight vertices of temperature and supplies (hold_iq) | 0.36% | 6.77% (ss_hot and ss_cold, sample 5) | at most 10% | hold |
-| Least headroom of the DAC, its cascode, the VG driver and the diode's cascode, code held | 0.360 V | 0.262 V (ss_hot) | at least 0.2 V | hold |
-| Phase margin of the gate-bias loop, worst of the calibrated code and codes 0 and 31 | 62.2 deg | 61.9 deg (ss_hot) | at least 45 deg | loop |
-| lv peak of the bias path at power-up | 1.369 V | 1.484 V (ff_cold) | at most 1.6 V | loop |
-| VG after power-up against its operating point | 0.0004 mV | 0.0006 mV (ss_hot) | at most 1 mV | loop |
-| Core's matching, replica against cells, nominal (pa_core.toml) | 0.34% | 0.37% (ss_hot) | at most 1% | core |
-| Core's matching over 20 samples (pa_core.toml) | | 5.47% (ff_cold sample 4) | at most 6% | core |
+| hv peak into a 3:1 load at eight phases, P1dB input | | 3.348 V (ff_cold, judged there only) | at most 3.6 V | rugged |
+| Core metal's average current against its limit, 3 dB above P1dB (em_ratio) | 0.633 | 0.636 (ss_cold, lv drain track on Metal3) | at most 1 | pa |
+| Compare trip over target | 1.16% | 0.89% (ss_cold; 1.36% at ff_cold) | 0 to 3% | trip |
+| VDD_PA less the replica's hv drain at the trip | 0.182 V | 0.204 V (ss_hot) | at most 0.3 V | trip |
+| Cell error with the code held, corner and eight vertices of temperature and supplies (hold_iq) | 0.62% | 5.97% (ff_cold sample 2) | at most 10% | hold |
+| Least headroom of the DAC's switched-on sinks, their cascode, the VG driver and the diode's cascode, code held | 0.359 V | 0.262 V (ss_hot) | at least 0.2 V | hold |
+| Phase margin of the gate-bias loop, worst of the calibrated code and codes 0 and 31 | 62.3 deg | 62.1 deg (ss_hot) | at least 45 deg | loop |
+| lv peak of the bias path at power-up | 1.359 V | 1.480 V (ff_cold) | at most 1.6 V | loop |
+| VG after power-up against its operating point | 0.0003 mV | 0.0003 mV (tt) | at most 1 mV | loop |
+| Core's matching, replica against cells, nominal (pa_core.toml) | 0.26% | 0.28% (ss_hot) | at most 1% | core |
+| Core's matching over 20 samples (pa_core.toml) | | 5.40% (ff_cold sample 4) | at most 6% | core |
 | Logic bench failures on the routed netlist | 0 | | 0 | flow |
 | Unknown outputs after reset, routed netlist | 0 | | 0 | flow |
+| Model's two-tone IM3 at 10 dB back-off against the transistors' (model_im3_err) | 0.22 dB | 0.78 dB (ss_hot) | at most 2 dB | twotone |
+| Uplinks whose linear power the model finds inside its tables | 2 | 2 (every corner) | at least 2 | pa |
 
 The pa bench also prints the largest voltage across any two terminals of each kind of
 device at the drive step at or above P1dB, and at the step 3 dB above it. The second
@@ -95,10 +95,10 @@ set is not judged; it shows the margin when the IP is overdriven.
 
 | Corner | Driver lv, P1dB | Cell lv, P1dB | Cell hv, P1dB | Driver lv, +3 dB | Cell lv, +3 dB | Cell hv, +3 dB |
 |---|---|---|---|---|---|---|
-| tt | 1.440 V | 1.178 V | 3.199 V | 1.525 V | 1.312 V | 3.306 V |
-| ss_hot | 1.425 V | 1.253 V | 2.915 V | 1.517 V | 1.484 V | 3.012 V |
-| ss_cold | 1.374 V | 1.175 V | 3.019 V | 1.456 V | 1.368 V | 3.108 V |
-| ff_cold | 1.430 V | 1.308 V | 3.325 V | 1.490 V | 1.414 V | 3.514 V |
+| tt | 1.440 V | 1.177 V | 3.198 V | 1.524 V | 1.311 V | 3.306 V |
+| ss_hot | 1.425 V | 1.251 V | 2.915 V | 1.517 V | 1.482 V | 3.011 V |
+| ss_cold | 1.373 V | 1.174 V | 3.019 V | 1.455 V | 1.367 V | 3.108 V |
+| ff_cold | 1.430 V | 1.307 V | 3.323 V | 1.490 V | 1.413 V | 3.513 V |
 
 Into a 3:1 load, 3 dB above each corner's P1dB input, `make rugged-overdrive` at commit
 770f767 (outside CI, doc/datasheet_rugged.csv) gives at most 1.614 V on a cell's lv
@@ -107,15 +107,15 @@ drain to ground (ff_cold, 315 deg); no row applies there.
 
 With the code held (hold bench of the same run), each cell's worst error over the
 corner and the eight vertices of -40 and 85 C, 1.7 and 1.9 V of VDD_PA and 1.14 and
-1.26 V of VDD is 0.36% at tt, 0.70% at ss_hot and ss_cold and 0.14% at ff_cold in the
-nominal runs, and over the 20 samples 4.84% (tt), 6.77% (ss_hot and ss_cold) and 4.74%
-(ff_cold). A run's error moves from its value at the corner by at most 2.2% over the
-box; the rest is the mismatch that the calibration left.
+1.26 V of VDD is 0.62% at tt, 1.15% at ss_hot and ss_cold and 0.84% at ff_cold in the
+nominal runs, and over the 20 samples 5.20% (tt), 5.47% (ss_hot), 4.60% (ss_cold) and
+5.97% (ff_cold). A run's error moves from its value at the corner by at most 2.5% over
+the box; the rest is the mismatch that the calibration left.
 
 The cal bench also prints the lv drain voltages of the bias diode, the replica and a
-cell (0.823 V, 0.832 V and 0.836 V at tt), the DAC's MSB sink VDS (0.444 V at tt) and
-the peak of the compare node (1.06 V at tt, below VDD). Over the 84 calibration runs
-the cells' current error has a sigma of 1.8 to 2.3% at each corner.
+cell (0.823 V, 0.833 V and 0.836 V at tt), the DAC's MSB sink VDS (0.444 V at tt) and
+the peak of the compare node (1.07 V at tt, below VDD). Over the 84 calibration runs
+the cells' current error has a sigma of 2.1 to 2.3% at each corner.
 
 ## Setting up
 
@@ -145,16 +145,18 @@ bench and reset test, `make flow` takes the logic through OpenROAD into build/fl
 core, `make netlist` extracts it for the benches and `make crossings` runs the shortest
 benches at the crossings of the ranges (outside CI). CI runs signoff with four jobs
 (`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
-23% more CPU time each than one alone. The CI of commit d48714f (`bash .ci/run` from a
-fresh clone with ../shared beside it) took 1371 s of wall time and 60.2 CPU-minutes
-(58.5 user and 1.7 system), against a budget of 65. That of commit a7d0aa6, whose
-circuits and benches it shares, took 1558 s and 65.6 CPU-minutes (63.3 user and 2.3
-system); both gave the figures of the tables above, equal in every value. Two runs of
-commit 89e7bec, before the cal deck took ngspice's own tolerance,
-took 1553 s and 65.0 CPU-minutes and 1652 s and 66.1. The machine's speed moves by
-more than the budget's margin: the same 21 cal runs took 215 to 375 CPU-seconds in
-four runs (doc/failures.md). Before the model, the logic's benches and the flow were
-added, the CI of commit 9382f51 took 839 s and 38.6 CPU-minutes.
+23% more CPU time each than one alone.
+
+The CI misses its budget of 72 CPU-minutes. Three clean-clone runs (`bash .ci/run` with
+../shared beside it) took 74.1 CPU-minutes (commit 8e22369, 1513 s of wall time), 74.4
+(56b31ba, three jobs, 1802 s) and 76.5 (317e95e, 1565 s), user and system time
+together; the last two differ only in the pa sweep's end and three cheap rows. The power
+modes' rows, the two-tone bench and the model's longer tables added about 11
+CPU-minutes to the 60 to 66 of the CI before them, and the machine's speed moves by
+several minutes from one run to the next (doc/failures.md, CI over its new budget of 72
+CPU-minutes). The row ci:cpu_minutes in signoff/pending holds the miss. Before the
+model, the logic's benches and the flow were added, the CI of commit 9382f51 took 839 s
+and 38.6 CPU-minutes.
 
 ## Pins
 
@@ -241,6 +243,29 @@ and the logic's calibration at tt, Rollett K at ff_cold and the bias loop's phas
 in the high mode at ss_hot. `make modes` runs the logic's calibration with its samples,
 the trip, sp, loop and pa benches in every mode over every corner, and the datasheet
 tabulates it.
+
+In the CI run named under Results, the other modes gave:
+
+| Row | High (01) | Low (10) | Mid (11) | Limit |
+|---|---|---|---|---|
+| Calibrated error, DC search, 20 samples at the mode's corner | 4.44% (tt) | 6.27% (ff_cold) | 6.31% (ss_cold) | at most 10% |
+| Calibrated error, DC search, nominal run at that corner | 0.86% | 1.57% | 0.63% | at most 10% |
+| Code over those samples | 14 to 21 | 11 to 20 | 12 to 21 | 1 to 30 |
+| Calibrated error after the logic's calibration, tt | 0.81% | 0.71% | 1.81% | at most 10% |
+| Quiescent power, tt | 97.4 mW | 48.9 mW | 55.4 mW | at most 100 mW |
+| Compare trip over target, four corners | 0.85 to 1.30% | 1.74 to 2.65% | 1.35 to 2.14% | 0 to 3% |
+| VDD_PA less the replica's hv drain, four corners | at most 0.230 V | at most 0.116 V | at most 0.143 V | at most 0.3 V |
+| Least Rollett K, ff_cold | 8.0 | 48.0 | 34.6 | above 1 |
+| Phase margin of the gate-bias loop, ss_hot | 61.3 deg | | | at least 45 deg |
+
+`make modes` (doc/datasheet_modes.csv, commit 78cd11c) calibrates by the logic in every
+mode, corner and sample: the largest errors are 4.95% (high), 6.83% (low) and 5.74%
+(mid), against 5.09% in the nominal mode. The high mode's P1dB is 0.5 to 1.0 dB lower
+than the nominal mode's, because its small-signal gain is higher, and its IM3 at 10 dB
+back-off is -30.0 dBc at tt (model). In the low mode the cells run near class B and the
+gain rises with drive, so at tt and ss_hot it never falls 1 dB below its small-signal
+value up to +8 dBm of drive. The datasheet gives PAE and the supply currents at 0 and
+10 dBm of output in every mode and corner.
 
 ## Layout of the power core
 
@@ -333,6 +358,18 @@ listed miss of tests/test_radio.py, which asks for under 0.5%: about 10 kHz lie 
 the block's edge and the adjacent channel, and no filter that steep settles within the
 cyclic prefix.
 
+In the CI run named under Results the model gives:
+
+| Uplink | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| LTE-M, plin_ltem_dbm | 15.03 dBm | 9.10 dBm | 14.95 dBm | 13.52 dBm |
+| NB-IoT, plin_nbiot_dbm | 13.80 dBm | 4.76 dBm | 5.92 dBm | 12.42 dBm |
+
+At ss_hot the LTE-M ACLR stays within 0.1 dB of 30 dB from about 8 to 13 dBm, so that
+figure moves with the signal's seed between those powers (8.5 to 13.6 dBm over nine
+seeds); the ACLR and EVM themselves settle within 0.2 dB. doc/datasheet_radio.png
+draws the curves.
+
 The figures rest on a memoryless model. The two-tone bench (`twotone`) checks its IM3
 against the transistors at the model's own back-off drive.
 
@@ -356,7 +393,9 @@ ss_hot_bcs (49.5 degrees against 45; ss_hot gives 61.9 degrees, and the best-cas
 resistors and capacitors are the only difference), P1dB at ff_hot_low (15.79 dBm), the driver's lv peak at sf_hot_high
 (1.529 V) and the cells' hv peak at ss_cold_high (3.430 V). em_ratio was at most 0.74
 (ss_cold_high). The model came within 0.13 dB of the transistors at every crossing
-(largest at ff_cold_wcs).
+(largest at ff_cold_wcs). That record predates the power modes, which widened the
+sensor's mirror and so lowered the replica's headroom figure (0.204 V at ss_hot in the
+nominal mode); signoff/crossings.toml, which CI runs, still meets each of its rows.
 
 Four faults are planted by patches in tests/faults/, and the faults checks must find
 each: the neutralization plates wired to their own side's drain (Rollett K falls to
@@ -378,7 +417,8 @@ of the layout typed as B+ (LVS fails).
   sign-off run; `make uncal`, `make ra-sweep` and `make rugged-overdrive` make its
   three runs outside CI.
 - signoff/pending: every row not met and every part not yet built, with its reason. It
-  is empty, because every part is built and every locked row is met.
+  holds one row of the project's own, ci:cpu_minutes, for the CI's time; every part is
+  built and every locked row is met. CI prints it at the end.
 
 References are cited by title and section: the MEng thesis on a one-watt CMOS RF power
 amplifier for 4G LTE with a series-combining transformer (sections 2.3.3 and 4.2), and

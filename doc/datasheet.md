@@ -74,7 +74,7 @@ synchronised in two stages, so the search starts at the third rising clock edge
 after its release. Each trial bit is set, waits seven cycles for the bias and the
 replica to settle, and the comparator is strobed in the eighth cycle. At the edge that
 ends the strobe cycle the bit is kept if the replica still draws less than its target,
-and the next bit is tried. The comparator trips 0.9 to 1.3% above the target, which
+and the next bit is tried. The comparator trips 0.9 to 1.4% above the target, which
 centres the quantisation, so the cells end within half an LSB of 490 x IREF.
 
 | Rising CLK edge after RST_N release | Event |
@@ -87,14 +87,14 @@ centres the quantisation, so the cells end within half an LSB of 490 x IREF.
 | 43 | bit 0 decided, DONE rises |
 
 The cal bench measures DONE 42.9 cycles after the release at every corner, against the
-specification's 64. The code is 16 at every corner, and it ran from 13 to 20 over the
+specification's 64. The code is 16 at every corner, and it ran from 13 to 18 over the
 84 runs of the sign-off (the DAC has 32 codes): the cascoded bias diode leaves the
 calibration only the devices' mismatch to correct.
 
 ## Electrical characteristics
 
 <!-- table source_spec -->
-Source: sign-off run of commit a7d0aa6 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
+Source: sign-off run of commit 317e95e (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
 <!-- end source_spec -->
 
 Each corner column gives the nominal run, and for a row with mismatch samples the range
@@ -107,24 +107,24 @@ so their rows stand at tt.
 <!-- table spec -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Least margin |
 |---|---|---|---|---|---|---|
-| Output P1dB | at least 15 dBm | 16.96 | 16.62 | 17.06 | 15.99 | 0.99 |
-| PAE at P1dB | at least 15% | 23.68 | 22.77 | 25.46 | 20.45 | 5.45 |
-| Transducer gain at 10 dB back-off | at least 15 dB | 19.87 | 17.43 | 21.43 | 21.92 | 2.43 |
-| Cell current error after calibration | at most 10% | 0.22 (0.12 to 4.81) | 0.45 (0.07 to 4.68) | 0.74 (0.25 to 4.50) | 0.09 (0.13 to 4.90) | 5.10 |
+| Output P1dB | at least 15 dBm | 16.96 | 16.63 | 17.08 | 15.98 | 0.98 |
+| PAE at P1dB | at least 15% | 23.69 | 22.77 | 25.50 | 20.45 | 5.45 |
+| Transducer gain at 10 dB back-off | at least 15 dB | 19.85 | 17.41 | 21.39 | 21.90 | 2.41 |
+| Cell current error after calibration | at most 10% | 0.23 (1.24 to 4.26) | 0.48 (1.23 to 4.53) | 1.07 (0.85 to 5.09) | 0.14 (1.01 to 4.18) | 4.91 |
 | Calibration time after reset release | at most 64 cycles | 42.9 | 42.9 | 42.9 | 42.9 | 21.1 |
-| Least Rollett K, 0.1 to 6 GHz | at least 1 | 48.43 | 174.9 | 74.32 | 11.38 | 10.38 |
-| Phase margin of the sensor's level-shifter loop | at least 45 deg | 121.7 | 124.2 | 98.9 | 111.4 | 53.9 |
-| Quiescent power | at most 100 mW | 91.4 |  |  |  | 8.6 |
+| Least Rollett K, 0.1 to 6 GHz | at least 1 | 48.59 | 175.5 | 74.81 | 11.37 | 10.37 |
+| Phase margin of the sensor's level-shifter loop | at least 45 deg | 151.1 | 159.8 | 114.3 | 131.1 | 69.3 |
+| Quiescent power | at most 100 mW | 91.5 |  |  |  | 8.5 |
 | Gain of the whole circuit after calibration, tt | at least 15 dB | 19.88 |  |  |  | 4.88 |
-| Gain of the whole circuit after calibration | at least 15 dB | 19.88 | 17.20 | 21.52 | 22.05 | 2.20 |
-| Model against transistors on P1dB | at most 0.5 dB | 0.03 | 0.04 | 0.05 | 0.14 | 0.36 |
+| Gain of the whole circuit after calibration | at least 15 dB | 19.88 | 17.19 | 21.49 | 22.05 | 2.19 |
+| Model against transistors on P1dB | at most 0.5 dB | 0.04 | 0.04 | 0.05 | 0.14 | 0.36 |
 | Failures of the logic's self-checking bench | at most 0 | 0 |  |  |  | 0 |
 | Unknown outputs in the reset test | at most 0 | 0 |  |  |  | 0 |
-| Setup slack of the routed logic | at least 0 ns | 29.56 |  |  |  | 29.56 |
-| Hold slack of the routed logic | at least 0 ns | 0.126 |  |  |  | 0.126 |
+| Setup slack of the routed logic | at least 0 ns | 29.57 |  |  |  | 29.57 |
+| Hold slack of the routed logic | at least 0 ns | 0.1272 |  |  |  | 0.1272 |
 | Route violations of the logic | at most 0 | 0 |  |  |  | 0 |
-| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -25.84 | -22.78 | -23.70 | -31.16 | -7.22 (missed) |
-| S11 at 1.732 GHz (stretch) | at most -10 dB | -14.52 | -13.37 | -13.46 | -14.22 | 3.37 |
+| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -25.81 | -22.74 | -23.62 | -31.27 | -7.26 (missed) |
+| S11 at 1.732 GHz (stretch) | at most -10 dB | -14.51 | -13.37 | -13.45 | -14.21 | 3.37 |
 <!-- end spec -->
 
 The project holds itself to these rows as well. They guard the fixes of its design
@@ -137,28 +137,55 @@ logic's own benches on its routed netlist.
 <!-- table project -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Least margin |
 |---|---|---|---|---|---|---|
-| Calibrated code | at least 1 and at most 30 | 16 (13 to 20) | 16 (13 to 20) | 16 (13 to 20) | 16 (13 to 20) | 10 |
+| Calibrated code | at least 1 and at most 30 | 16 (14 to 18) | 16 (14 to 18) | 16 (14 to 18) | 16 (13 to 18) | 12 |
+| Model's two-tone IM3 at 10 dB back-off against the transistors' | at most 2 dB | 0.22 | 0.78 |  |  | 1.22 |
 | Cells A and B in antiphase at the drains | at least 0 ohm | 12.80 | 12.82 | 12.54 | 12.71 | 12.54 |
-| A's drain common mode against B's | at least 0 ohm | 18.54 | 18.55 | 17.94 | 18.45 | 17.94 |
-| All four drains in phase | at least 0 ohm | 9.69 | 9.60 | 9.08 | 9.72 | 9.08 |
-| Cells A and B in antiphase at the gates | at least 0 ohm | 12.14 | 11.73 | 12.92 | 12.34 | 11.73 |
-| A's gate common mode against B's | at least 0 ohm | 5.17 | 5.33 | 4.84 | 4.95 | 4.84 |
-| All four gates in phase | at least 0 ohm | 4.02 | 4.27 | 3.82 | 3.73 | 3.73 |
-| Driver gates in phase | at least 0 ohm | 3.10 | 3.03 | 3.09 | 3.19 | 3.03 |
+| A's drain common mode against B's | at least 0 ohm | 18.54 | 18.55 | 17.95 | 18.45 | 17.95 |
+| All four drains in phase | at least 0 ohm | 9.69 | 9.61 | 9.09 | 9.71 | 9.09 |
+| Cells A and B in antiphase at the gates | at least 0 ohm | 12.14 | 11.73 | 12.91 | 12.34 | 11.73 |
+| A's gate common mode against B's | at least 0 ohm | 5.17 | 5.33 | 4.85 | 4.95 | 4.85 |
+| All four gates in phase | at least 0 ohm | 4.03 | 4.28 | 3.83 | 3.73 | 3.73 |
+| Driver gates in phase | at least 0 ohm | 3.10 | 3.03 | 3.08 | 3.19 | 3.03 |
 | Driver drains in phase | at least 0 ohm | 1.77 | 1.61 | 1.91 | 1.95 | 1.61 |
-| Driver lv peak at the P1dB step | at most 1.6 V | 1.440 | 1.425 | 1.374 | 1.430 | 0.160 |
-| Cell lv peak at the P1dB step | at most 1.6 V | 1.178 | 1.253 | 1.175 | 1.308 | 0.292 |
-| Cell hv peak at the P1dB step | at most 3.6 V | 3.199 | 2.915 | 3.019 | 3.325 | 0.276 |
-| lv peak into a 3:1 load at the P1dB input | at most 1.6 V |  |  |  | 1.486 | 0.114 |
-| hv peak into a 3:1 load at the P1dB input | at most 3.6 V |  |  |  | 3.349 | 0.251 |
-| Core metal's average current against its limit, 3 dB above P1dB | at most 1 | 0.6339 | 0.6357 | 0.6368 | 0.5555 | 0.3632 |
-| Compare trip over target | at least 0 and at most 3% | 1.11 | 1.34 | 1.27 | 1.09 | 1.09 |
-| VDD_PA less the replica's hv drain at the trip | at most 0.3 V | 0.224 | 0.253 | 0.232 | 0.204 | 0.047 |
-| Cell current error with the code held over temperature and supplies | at most 10% | 0.36 (0.72 to 4.84) | 0.70 (0.96 to 6.77) | 0.70 (0.96 to 6.77) | 0.14 (0.57 to 4.74) | 3.23 |
-| least of the DAC's MSB sink VDS, its cascode's VDS, the VG driver's VSD and the bias diode cascode's VDS, over the corner and the eight vertices, with the code found at the corner held | at least 0.2 V | 0.359 | 0.262 | 0.262 | 0.397 | 0.062 |
-| Phase margin of the gate-bias loop | at least 45 deg | 62.2 | 61.9 | 76.3 | 63.5 | 16.9 |
-| lv peak of the bias path at power-up | at most 1.6 V | 1.369 | 1.238 | 1.197 | 1.484 | 0.116 |
-| VG after power-up against its operating point | at most 1 mV | 0.0004 | 0.0006 | 0.0005 | 0.0001 | 0.9994 |
+| Driver lv peak at the P1dB step | at most 1.6 V | 1.440 | 1.425 | 1.373 | 1.430 | 0.160 |
+| Cell lv peak at the P1dB step | at most 1.6 V | 1.177 | 1.251 | 1.174 | 1.307 | 0.293 |
+| Cell hv peak at the P1dB step | at most 3.6 V | 3.198 | 2.915 | 3.019 | 3.323 | 0.277 |
+| lv peak into a 3:1 load at the P1dB input | at most 1.6 V |  |  |  | 1.486 | 0.115 |
+| hv peak into a 3:1 load at the P1dB input | at most 3.6 V |  |  |  | 3.348 | 0.252 |
+| Uplinks whose linear power the model finds inside its tables | at least 2 | 2 | 2 | 2 | 2 | 0 |
+| Core metal's average current against its limit, 3 dB above P1dB | at most 1 | 0.6333 | 0.6352 | 0.6358 | 0.5751 | 0.3642 |
+| Compare trip over target | at least 0 and at most 3% | 1.16 | 1.27 | 0.89 | 1.36 | 0.89 |
+| VDD_PA less the replica's hv drain at the trip | at most 0.3 V | 0.182 | 0.204 | 0.188 | 0.166 | 0.096 |
+| Cell current error with the code held over temperature and supplies | at most 10% | 0.62 (1.02 to 5.20) | 1.15 (0.50 to 5.47) | 1.15 (0.50 to 4.60) | 0.84 (0.84 to 5.97) | 4.03 |
+| least of the VDS of the DAC's switched-on sinks and of their cascode, the VG driver's VSD and the bias diode cascode's VDS, over the corner and the eight vertices, with the code found at the corner held | at least 0.2 V | 0.359 | 0.262 | 0.262 | 0.397 | 0.062 |
+| Phase margin of the gate-bias loop | at least 45 deg | 62.3 | 62.1 | 76.3 | 63.7 | 17.1 |
+| lv peak of the bias path at power-up | at most 1.6 V | 1.359 | 1.225 | 1.193 | 1.480 | 0.120 |
+| VG after power-up against its operating point | at most 1 mV | 0.0003 | 0.0002 | 0.0002 | 0.0003 | 0.9997 |
+| Cell current error, DC search, 20 samples, high mode | at most 10% | 0.36 to 4.44 over 20 samples |  |  |  | 5.56 |
+| Code of the DC search, 20 samples, high mode | at least 1 and at most 30 | 14 to 21 over 20 samples |  |  |  | 9 |
+| Cell current error, DC search, 20 samples, low mode | at most 10% |  |  |  | 0.55 to 6.27 over 20 samples | 3.73 |
+| Code of the DC search, 20 samples, low mode | at least 1 and at most 30 |  |  |  | 11 to 20 over 20 samples | 10 |
+| Cell current error, DC search, 20 samples, mid mode | at most 10% |  |  | 0.50 to 6.31 over 20 samples |  | 3.69 |
+| Code of the DC search, 20 samples, mid mode | at least 1 and at most 30 |  |  | 12 to 21 over 20 samples |  | 9 |
+| Cell current error, DC search, nominal run, high mode | at most 10% | 0.86 |  |  |  | 9.14 |
+| Cell current error, DC search, nominal run, low mode | at most 10% |  |  |  | 1.57 | 8.43 |
+| Cell current error, DC search, nominal run, mid mode | at most 10% |  |  | 0.63 |  | 9.37 |
+| Compare trip over target, high mode | at least 0 and at most 3% | 1.01 | 1.30 | 0.85 | 1.16 | 0.85 |
+| Compare trip over target, low mode | at least 0 and at most 3% | 1.88 | 1.81 | 1.74 | 2.65 | 0.35 |
+| Compare trip over target, mid mode | at least 0 and at most 3% | 1.65 | 1.58 | 1.35 | 2.14 | 0.86 |
+| VDD_PA less the replica's hv drain at the trip, high mode | at most 0.3 V | 0.201 | 0.230 | 0.209 | 0.183 | 0.070 |
+| VDD_PA less the replica's hv drain at the trip, low mode | at most 0.3 V | 0.109 | 0.116 | 0.116 | 0.103 | 0.184 |
+| VDD_PA less the replica's hv drain at the trip, mid mode | at most 0.3 V | 0.133 | 0.143 | 0.139 | 0.124 | 0.157 |
+| Quiescent power, high mode | at most 100 mW | 97.4 |  |  |  | 2.6 |
+| Quiescent power, low mode | at most 100 mW | 48.9 |  |  |  | 51.1 |
+| Quiescent power, mid mode | at most 100 mW | 55.4 |  |  |  | 44.6 |
+| Cell current error after calibration by the logic, high mode | at most 10% | 0.81 |  |  |  | 9.19 |
+| Cell current error after calibration by the logic, low mode | at most 10% | 0.71 |  |  |  | 9.29 |
+| Cell current error after calibration by the logic, mid mode | at most 10% | 1.81 |  |  |  | 8.19 |
+| Least Rollett K, 0.1 to 6 GHz, high mode | at least 1 |  |  |  | 8.023 | 7.023 |
+| Least Rollett K, 0.1 to 6 GHz, low mode | at least 1 |  |  |  | 48.04 | 47.04 |
+| Least Rollett K, 0.1 to 6 GHz, mid mode | at least 1 |  |  |  | 34.59 | 33.59 |
+| Phase margin of the gate-bias loop, high mode | at least 45 deg |  | 61.3 |  |  | 16.3 |
 | Failures of the logic's bench on the routed netlist | at most 0 | 0 |  |  |  | 0 |
 | Unknown outputs in the routed netlist's reset test | at most 0 | 0 |  |  |  | 0 |
 <!-- end project -->
@@ -170,24 +197,24 @@ signoff/crossings.toml, and these are its figures from the same sign-off run.
 <!-- table crossings -->
 | Row | Crossing | Value | Limit | Margin |
 |---|---|---|---|---|
-| Compare trip over target | sf_cold_low | 1.11 | at least 0 and at most 3% | 1.11 |
-| Compare trip over target | sf_cold_high | 0.92 | at least 0 and at most 3% | 0.92 |
-| Compare trip over target | sf_hot_low | 1.10 | at least 0 and at most 3% | 1.10 |
-| Compare trip over target | sf_hot_high | 0.86 | at least 0 and at most 3% | 0.86 |
-| Compare trip over target | fs_cold_low | 1.20 | at least 0 and at most 3% | 1.20 |
-| Compare trip over target | fs_cold_high | 1.14 | at least 0 and at most 3% | 1.14 |
-| Compare trip over target | fs_hot_low | 1.26 | at least 0 and at most 3% | 1.26 |
-| Compare trip over target | fs_hot_high | 1.13 | at least 0 and at most 3% | 1.13 |
-| Cell current error after calibration | sf_cold_high | 0.41 | at most 10% | 9.59 |
-| Cell current error after calibration | sf_hot_low | 0.44 | at most 10% | 9.56 |
-| Cell current error after calibration | sf_hot_high | 0.30 | at most 10% | 9.70 |
-| Output P1dB | sf_hot_low | 16.31 | at least 15 dBm | 1.31 |
-| Output P1dB | ss_hot_bcs | 15.80 | at least 15 dBm | 0.80 |
+| Compare trip over target | sf_cold_low | 0.93 | at least 0 and at most 3% | 0.93 |
+| Compare trip over target | sf_cold_high | 0.99 | at least 0 and at most 3% | 0.99 |
+| Compare trip over target | sf_hot_low | 1.20 | at least 0 and at most 3% | 1.20 |
+| Compare trip over target | sf_hot_high | 1.20 | at least 0 and at most 3% | 1.20 |
+| Compare trip over target | fs_cold_low | 0.94 | at least 0 and at most 3% | 0.94 |
+| Compare trip over target | fs_cold_high | 1.12 | at least 0 and at most 3% | 1.12 |
+| Compare trip over target | fs_hot_low | 1.28 | at least 0 and at most 3% | 1.28 |
+| Compare trip over target | fs_hot_high | 1.35 | at least 0 and at most 3% | 1.35 |
+| Cell current error after calibration | sf_cold_high | 0.45 | at most 10% | 9.55 |
+| Cell current error after calibration | sf_hot_low | 0.46 | at most 10% | 9.54 |
+| Cell current error after calibration | sf_hot_high | 0.05 | at most 10% | 9.95 |
+| Output P1dB | sf_hot_low | 16.32 | at least 15 dBm | 1.32 |
+| Output P1dB | ss_hot_bcs | 15.81 | at least 15 dBm | 0.81 |
 | PAE at P1dB | ss_hot_bcs | 21.91 | at least 15% | 6.91 |
 | Driver lv peak at the P1dB step | ff_cold_wcs | 1.441 | at most 1.6 V | 0.159 |
-| Driver lv peak at the P1dB step | sf_hot_high | 1.529 | at most 1.6 V | 0.071 |
-| Driver lv peak at the P1dB step | fs_hot_high | 1.521 | at most 1.6 V | 0.079 |
-| Driver lv peak at the P1dB step | ss_cold_high | 1.514 | at most 1.6 V | 0.086 |
+| Driver lv peak at the P1dB step | sf_hot_high | 1.528 | at most 1.6 V | 0.072 |
+| Driver lv peak at the P1dB step | fs_hot_high | 1.522 | at most 1.6 V | 0.079 |
+| Driver lv peak at the P1dB step | ss_cold_high | 1.513 | at most 1.6 V | 0.087 |
 <!-- end crossings -->
 
 ## Power sweep
@@ -201,7 +228,7 @@ mark P1dB and the PAE there, as the bench found them.
 ![Output power, gain and PAE against available input power](datasheet_pa.png)
 
 <!-- table source_pa -->
-Source: pa bench of the sign-off run of commit a7d0aa6 at each corner, extracted core, read from pa_steps.csv.
+Source: pa bench of the sign-off run of commit 317e95e at each corner, extracted core, read from pa_steps.csv.
 <!-- end source_pa -->
 
 ## Stability
@@ -215,7 +242,7 @@ S11 is below -10 dB from 1.52 to 1.95 GHz at every corner.
 ![Rollett K, mu and S11](datasheet_stability.png)
 
 <!-- table source_sp -->
-Source: sp bench of the sign-off run of commit a7d0aa6 at each corner (duitap.s2p), extracted core, quiescent.
+Source: sp bench of the sign-off run of commit 317e95e at each corner (duitap.s2p), extracted core, quiescent.
 <!-- end source_sp -->
 
 ## Model against transistors
@@ -252,25 +279,27 @@ larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 <!-- table uncal -->
 | Corner | Held at 16, nominal | Held, 20 samples | Held, sigma | Calibrated, nominal | Calibrated, 20 samples | Calibrated, sigma |
 |---|---|---|---|---|---|---|
-| tt | -0.13% | -9.35 to +10.23% | 4.58% | -0.22% | -2.69 to +4.81% | 2.01% |
-| ss_hot | -0.36% | -9.25 to +9.44% | 4.38% | -0.45% | -2.91 to +4.68% | 1.84% |
-| ss_cold | -0.70% | -10.55 to +10.51% | 4.94% | -0.74% | -3.04 to +4.50% | 2.10% |
-| ff_cold | -0.02% | -9.71 to +11.18% | 4.88% | -0.09% | -3.09 to +4.90% | 2.25% |
-| every run | larger error 11.18% | | | larger error (iq_cal) 4.90% | | |
+| tt | -0.28% | -4.24 to +5.08% | 2.68% | -0.23% | -4.26 to +4.19% | 2.15% |
+| ss_hot | -0.56% | -4.15 to +4.34% | 2.53% | -0.48% | -4.53 to +3.63% | 1.95% |
+| ss_cold | -1.15% | -5.63 to +4.40% | 2.82% | -1.07% | -5.09 to +3.33% | 2.25% |
+| ff_cold | +0.11% | -4.21 to +5.96% | 2.86% | +0.14% | -4.18 to +4.13% | 2.18% |
+| every run | larger error 5.96% | | | larger error (iq_cal) 5.09% | | |
 <!-- end uncal -->
 
 ![Cell current error with the code held at 16 and after calibration](datasheet_uncal.png)
 
 <!-- table source_uncal -->
-Source: `make uncal` at commit 770f767 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit a7d0aa6.
+Source: `make uncal` at commit 6c0dde9 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 317e95e.
 <!-- end source_uncal -->
 
-Held at 16, the nominal cells idle within 0.7% of their target at every corner
-(-0.02% at ff_cold to -0.70% at ss_cold): the bias diode is cascoded like the cells, so
+Held at 16, the nominal cells idle within 1.2% of their target at every corner
+(+0.11% at ff_cold to -1.15% at ss_cold): the bias diode is cascoded like the cells, so
 the ratio holds over process and the code is left to correct mismatch. Mismatch spreads
-the cells by a sigma of 4.4 to 4.9% at each corner, from 10.6% low (ss_cold) to 11.2%
-high (ff_cold), a ratio of 1.24 between the highest and the lowest cell. After
-calibration the sigma is 1.8 to 2.3% and every cell is within 4.9% of its target.
+the cells by a sigma of 2.5 to 2.9% at each corner, from 5.6% low (ss_cold) to 6.0%
+high (ff_cold), a ratio of 1.12 between the highest and the lowest cell. Before the
+DAC's sinks took their gate from the mode copy's diode, which has five times the IREF
+diode's gate area, that sigma was 4.4 to 4.9% (`make uncal` at commit 770f767). After
+calibration the sigma is 2.0 to 2.3% and every cell is within 5.1% of its target.
 
 ## Bias with the code held
 
@@ -294,15 +323,15 @@ vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.
 <!-- table hold -->
 | Corner | Code | At the corner, nominal | Worst over the box, nominal | Worst over the box, 20 samples | Drift from the corner, 21 runs |
 |---|---|---|---|---|---|
-| tt | 16 | A -0.13%, B -0.13% | A -0.36%, B -0.36% | -4.36 to +4.84% | -1.14 to +0.93% |
-| ss_hot | 16 | A -0.36%, B -0.36% | A -0.70%, B -0.70% | -4.65 to +6.77% | -1.93 to +1.26% |
-| ss_cold | 16 | A -0.70%, B -0.70% | A -0.70%, B -0.70% | -3.41 to +6.77% | -1.03 to +2.16% |
-| ff_cold | 16 | A -0.01%, B -0.01% | A -0.14%, B -0.14% | -4.08 to +4.74% | -1.39 to +1.71% |
-| every run | | | larger error (hold_iq) 6.77% | | |
+| tt | 16 | A -0.28%, B -0.28% | A -0.62%, B -0.62% | -4.78 to +5.20% | -1.35 to +1.21% |
+| ss_hot | 16 | A -0.56%, B -0.56% | A -1.15%, B -1.15% | -5.47 to +4.60% | -2.25 to +0.90% |
+| ss_cold | 16 | A -1.15%, B -1.15% | A -1.15%, B -1.15% | -4.58 to +4.60% | -0.61 to +2.35% |
+| ff_cold | 16 | A +0.12%, B +0.12% | A +0.84%, B +0.84% | -5.97 to +5.66% | -1.27 to +2.49% |
+| every run | | | larger error (hold_iq) 5.97% | | |
 <!-- end hold -->
 
 <!-- table source_hold -->
-Source: hold bench of the sign-off run of commit a7d0aa6, 84 runs, extracted core.
+Source: hold bench of the sign-off run of commit 317e95e, 84 runs, extracted core.
 <!-- end source_hold -->
 
 ## Radio view, on the model
@@ -315,11 +344,16 @@ average output power up to which the E-UTRA ACLR stays at least 30 dB and the EV
 two-tone bench holds its IM3 against the transistors at tt and ss_hot.
 
 <!-- table radio -->
+| Uplink | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| LTE-M, 6 resource blocks in 1.4 MHz | 15.03 dBm | 9.10 dBm | 14.95 dBm | 13.52 dBm |
+| NB-IoT, 12 subcarriers of 15 kHz | 13.80 dBm | 4.76 dBm | 5.92 dBm | 12.42 dBm |
 <!-- end radio -->
 
 ![ACLR and EVM of both uplinks against average output power at each corner](datasheet_radio.png)
 
 <!-- table source_radio -->
+Source: pa bench of the sign-off run of commit 317e95e at each corner, its model tables (extracted core) through duitap/radio.py; the curves are drawn by tools/radio_curves.py from the same tables.
 <!-- end source_radio -->
 
 ## Power modes
@@ -340,12 +374,49 @@ PAE from the pa bench, and PAE and the two supplies' currents where the output p
 0 dBm and 10 dBm.
 
 <!-- table modes -->
+| Mode | Corner | Pq (mW) | P1dB (dBm) | PAE at P1dB | PAE at 0 dBm | VDD_PA / VDD at 0 dBm (mA) | PAE at 10 dBm | VDD_PA / VDD at 10 dBm (mA) | Calibrated error, 21 runs | Codes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nominal (1.00 x) | tt | 91.5 | 16.96 | 23.7% | 1.2% | 25.4 / 42.1 | 8.3% | 41.6 / 42.6 | 4.26% | 14 to 18 |
+| nominal (1.00 x) | ss_hot | 82.6 | 16.63 | 22.8% | 1.2% | 25.5 / 38.6 | 8.5% | 43.3 / 39.3 | 4.53% | 14 to 18 |
+| nominal (1.00 x) | ss_cold | 81.9 | 17.08 | 25.5% | 1.2% | 25.1 / 38.2 | 8.7% | 42.7 / 38.6 | 5.09% | 14 to 18 |
+| nominal (1.00 x) | ff_cold | 99.9 | 15.98 | 20.4% | 1.0% | 24.9 / 44.8 | 7.6% | 39.1 / 45.2 | 4.18% | 13 to 18 |
+| high (1.15 x) | tt | 97.4 | 16.31 | 21.7% | 1.0% | 28.1 / 42.1 | 8.1% | 43.2 / 42.6 | 4.95% | 14 to 18 |
+| high (1.15 x) | ss_hot | 89.2 | 16.12 | 21.3% | 1.2% | 29.0 / 38.7 | 8.3% | 45.0 / 39.3 | 3.09% | 14 to 18 |
+| high (1.15 x) | ss_cold | 88.5 | 16.53 | 23.7% | 1.1% | 28.6 / 38.2 | 8.5% | 44.3 / 38.6 | 3.98% | 14 to 18 |
+| high (1.15 x) | ff_cold | 106.1 | 15.03 | 17.6% | 1.0% | 27.9 / 44.8 | 7.6% | 41.1 / 45.2 | 4.68% | 14 to 18 |
+| low (0.50 x) | tt | 48.9 | none (19.16 dBm at +8 dBm of drive) |  | 1.7% | 16.1 / 23.8 | 10.1% | 36.4 / 25.6 | 5.60% | 12 to 17 |
+| low (0.50 x) | ss_hot | 44.6 | none (18.00 dBm at +8 dBm of drive) |  | 1.8% | 16.9 / 22.5 | 10.3% | 38.6 / 24.4 | 5.01% | 12 to 17 |
+| low (0.50 x) | ss_cold | 44.0 | 19.12 | 29.4% | 2.0% | 16.8 / 21.4 | 10.9% | 37.8 / 22.8 | 4.77% | 12 to 17 |
+| low (0.50 x) | ff_cold | 53.3 | 19.73 | 29.8% | 1.7% | 15.8 / 25.0 | 10.0% | 34.3 / 26.6 | 6.83% | 12 to 17 |
+| mid (0.65 x) | tt | 55.4 | 18.71 | 28.3% | 1.7% | 18.9 / 23.7 | 9.9% | 37.8 / 25.2 | 4.75% | 13 to 17 |
+| mid (0.65 x) | ss_hot | 50.8 | 17.96 | 24.9% | 1.6% | 19.2 / 22.3 | 10.2% | 40.0 / 24.1 | 5.09% | 13 to 17 |
+| mid (0.65 x) | ss_cold | 49.7 | 18.42 | 29.9% | 1.8% | 18.9 / 21.4 | 10.9% | 39.6 / 22.5 | 5.74% | 13 to 18 |
+| mid (0.65 x) | ff_cold | 59.5 | 18.79 | 30.0% | 1.5% | 18.0 / 24.9 | 9.8% | 35.7 / 26.3 | 5.21% | 12 to 17 |
 <!-- end modes -->
 
 <!-- table modes_rows -->
+| Mode | Corner | Trip over target | Replica headroom (V) | Least K | Bias loop phase margin |
+|---|---|---|---|---|---|
+| nominal | tt | 1.16% | 0.182 | 48.6 | 62.3 deg |
+| nominal | ss_hot | 1.27% | 0.204 | 175.5 | 62.1 deg |
+| nominal | ss_cold | 0.89% | 0.188 | 74.8 | 76.3 deg |
+| nominal | ff_cold | 1.36% | 0.166 | 11.4 | 63.7 deg |
+| high | tt | 1.01% | 0.201 | 43.3 | 61.5 deg |
+| high | ss_hot | 1.30% | 0.230 | 156.6 | 61.3 deg |
+| high | ss_cold | 0.85% | 0.209 | 65.3 | 76.5 deg |
+| high | ff_cold | 1.16% | 0.183 | 8.0 | 62.9 deg |
+| low | tt | 1.88% | 0.109 | 117.8 | 65.2 deg |
+| low | ss_hot | 1.81% | 0.116 | 389.9 | 65.0 deg |
+| low | ss_cold | 1.74% | 0.116 | 186.3 | 75.2 deg |
+| low | ff_cold | 2.65% | 0.103 | 48.0 | 66.2 deg |
+| mid | tt | 1.65% | 0.133 | 94.5 | 64.4 deg |
+| mid | ss_hot | 1.58% | 0.143 | 323.5 | 64.1 deg |
+| mid | ss_cold | 1.35% | 0.139 | 149.0 | 75.6 deg |
+| mid | ff_cold | 2.14% | 0.124 | 34.6 | 65.5 deg |
 <!-- end modes_rows -->
 
 <!-- table source_modes -->
+Source: `make modes` at commit 78cd11c (the cal bench's 84 runs, and the trip, sp, loop and pa benches at each corner, in every mode; extracted core).
 <!-- end source_modes -->
 
 ## Ruggedness into a mismatched load
@@ -362,7 +433,7 @@ bias network's settling, so only a figure well above -35 dB points to an oscilla
 <!-- table rugged -->
 | Corner | Drive | lv, cells | lv, driver | hv | Residual after the harmonics |
 |---|---|---|---|---|---|
-| ff_cold | P1dB input (sign-off) | 1.486 V (largest lv) | | 3.349 V | |
+| ff_cold | P1dB input (sign-off) | 1.486 V (largest lv) | | 3.348 V | |
 | ff_cold | 3 dB above its P1dB input (-2.0 dBm) | 1.614 V at 45 deg | 1.582 V at 90 deg | 3.554 V at 315 deg | -36.5 dB |
 | tt | 3 dB above its P1dB input (+1.3 dBm) | 1.512 V at 45 deg | 1.602 V at 90 deg | 3.545 V at 270 deg | -38.4 dB |
 | ss_hot | 3 dB above its P1dB input (+3.6 dBm) | 1.582 V at 90 deg | 1.569 V at 90 deg | 3.347 V at 315 deg | -41.2 dB |
@@ -370,7 +441,7 @@ bias network's settling, so only a figure well above -35 dB points to an oscilla
 <!-- end rugged -->
 
 <!-- table source_rugged -->
-Source: rugged bench of the sign-off run of commit a7d0aa6 at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
+Source: rugged bench of the sign-off run of commit 317e95e at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
 <!-- end source_rugged -->
 
 ## PAE against the combiner's tap resistance
@@ -462,10 +533,13 @@ README records the CPU time of the project's CI runs.
 <!-- table runs -->
 | Run | Command | Commit | CPU time | Wall time |
 |---|---|---|---|---|
-| Sign-off run (characteristics, curves, stability) | `make test` | a7d0aa6 | in the README | |
-| uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 2 --out build/sheet/uncal_nominal` | 770f767 | 0.6 min | 0.7 min |
-| uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 2 --out build/sheet/uncal_samples` | 770f767 | 2.9 min | 1.9 min |
+| Sign-off run (characteristics, curves, stability) | `make test` | 317e95e | in the README | |
 | R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 1 --out build/sheet/ra/a1_0.5` | 770f767 | 5.6 min | 5.9 min |
 | R_A sweep at a1 = 0.46 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.46 -j 1 --out build/sheet/ra/a1_0.46` | 770f767 | 5.6 min | 5.8 min |
 | rugged, 3 dB past P1dB | `RUGGED_OVERDRIVE_DB=3 signoff sim signoff/duitap.toml rugged --corner ff_cold,tt,ss_hot,ss_cold -j 1 --out build/sheet/rugged` | 770f767 | 18.5 min | 18.9 min |
+| modes, cal | `signoff sim signoff/duitap.toml cal --at mode=0,1,2,3 --samples 20 -j 5 --out build/sheet/modes/cal` | 78cd11c | 59.5 min | 12.5 min |
+| modes, trip sp loop | `signoff sim signoff/duitap.toml trip sp loop --at mode=0,1,2,3 --samples 0 -j 5 --out build/sheet/modes/rows` | 78cd11c | 10.1 min | 2.5 min |
+| modes, pa | `signoff sim signoff/duitap.toml pa --at mode=0,1,2,3 --samples 0 -j 5 --out build/sheet/modes/pa` | 78cd11c | 33.6 min | 8.2 min |
+| uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 6 --out build/sheet/uncal_nominal` | 6c0dde9 | 0.6 min | 0.4 min |
+| uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 6 --out build/sheet/uncal_samples` | 6c0dde9 | 3.4 min | 1.0 min |
 <!-- end runs -->

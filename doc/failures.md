@@ -869,16 +869,40 @@ modes` had no table for those runs. Fix: the bench writes its steps and each sup
 current before it takes P1dB, and the datasheet gives such a mode its output at the
 last step instead. No row judges P1dB outside the nominal mode.
 
+## CI over its new budget of 72 CPU-minutes
+
+With the power modes' rows, the two-tone bench and the uplinks (whose tables made the pa
+bench sweep 7 dB past compression), two clean-clone CI runs took 74.1 CPU-minutes (commit
+8e22369, four jobs, 1513 s) and 74.4 (commit 56b31ba, three jobs, 1802 s) against 72.
+By the run folders' times the pa bench with its planted fault, its crossings and the
+two-tone bench's tables took about 40% of the simulation, the cal bench 18% and the
+hold bench 8%. Three jobs instead of four left the CPU time where it was.
+
+Tried and kept out: the cal deck at a charge tolerance of 1e-13 took 11% fewer
+iterations, but 9 of the 21 runs at ff_cold then ended one code away (the nominal run
+at code 17, 2.48% from target, instead of 16 and 0.14%), so the compare node's small
+charges need ngspice's own 1e-14. The pa bench at reltol 2e-4 took 24% less time and
+moved P1dB by 0.08 dB and the small-signal gain by 0.09 dB. Gmin stepping in the hold
+bench's search took longer with any other step count.
+
+Partial fix: the pa bench stops 6 dB past compression, where the uplinks' figures at
+every corner came out the same as at 7 dB (and 5 dB left LTE-M at ff_cold without one),
+and each mode's nominal DC search runs at its own corner only. The next clean-clone run
+(commit 317e95e, four jobs) took 76.5 CPU-minutes and 1565 s, so the machine's own
+spread hides a saving of this size. The budget stays missed, and the row
+ci:cpu_minutes in signoff/pending says so. The cheapest large saving left would be the
+pa bench's planted fault (four full pa runs, about 13% of the CI) aimed at a shorter
+bench, which needs a row that a shorter bench judges and the fault fails.
+
 ## Open
 
 - The neutralization window on the extraction is 0.86 to 1.16 of the plates'
   area, narrower than 15% either way (above).
-- The whole CI sits near its budget of 65 CPU-minutes: 65.0 and 66.1 CPU-minutes in
-  two clean-clone runs of commit 89e7bec, and 65.6 (a7d0aa6) and 60.2 (d48714f, the
-  same circuits and benches) after the cal deck took ngspice's own tolerance (CI over
-  its CPU budget, above). On this machine the same work takes up to 1.7 times as long
-  from one hour to the next, so a run's CPU time shows the machine as much as the
-  project.
+- The whole CI misses its budget of 72 CPU-minutes: 74.1, 74.4 and 76.5 CPU-minutes
+  in three clean-clone runs (CI over its new budget of 72 CPU-minutes, above). Before
+  the power modes it took 60.2 to 66.1 against 65. On this machine the same work takes
+  up to 1.7 times as long from one hour to the next, so a run's CPU time shows the
+  machine as much as the project.
 - Through the model of the calibration loop (doc/model.md, 1000 draws at each
   corner with the spread of base and step from the cal bench's runs in the CI run of
   commit a7d0aa6), all 4000 draws end within 10%, the worst at 8.40%
