@@ -1,5 +1,7 @@
 """Small-signal stability at the quiescent point: Rollett K and mu, S11, and the cells' own modes."""
 
+import cmath
+import math
 import sys
 
 import benchkit
@@ -38,6 +40,20 @@ def probe_control(mode, signs):
 
 PROBED = sorted({net for signs in MODES.values() for net in signs})
 
+# the load at each cell's drains at f0: both cells driven differentially and in phase, as the RF drives them
+LOAD = {"da_p": 1, "da_n": -1, "db_p": 1, "db_n": -1}
+F0 = 1.732e9
+
+
+def load_control():
+    """One ac point at f0 with the load's currents on; each cell's differential drain impedance, averaged."""
+    lines = [f"alter Iprobe_{net} acmag = {LOAD.get(net, 0)}" for net in PROBED]
+    lines += [f"ac lin 1 {F0:g} {F0:g}",
+              "let z_load = (v(da_p) - v(da_n) + v(db_p) - v(db_n)) / 2",
+              "let load_r = real(z_load)", "let load_x = imag(z_load)",
+              'echo "load_r = $&load_r"', 'echo "load_x = $&load_x"']
+    return lines
+
 
 def main():
     code = benchkit.trim()
@@ -55,8 +71,8 @@ def main():
             "set wr_singlescale", "set wr_vecnames"]
     for mode, signs in MODES.items():
         body += probe_control(mode, signs)
-    body.append(".endc")
-    benchkit.run("sp", body)
+    body += [*load_control(), ".endc"]
+    text = benchkit.run("sp", body)
 
     network = measure.read_touchstone(benchkit.RUN_DIR / "duitap.s2p", points=POINTS)
     k_min, mu_min, f_worst = measure.stability_minimum(network, F_LO, F_HI)
@@ -70,6 +86,9 @@ def main():
         margin, f_worst = measure.resonance_margin(record["frequency"], record[f"r_{mode}"], record[f"x_{mode}"])
         print(f"{mode}_margin_ohm = {margin:.4f}")
         print(f"{mode}: least resistance at a parallel resonance {margin:.3f} ohm at {f_worst / 1e9:.3f} GHz", file=sys.stderr)
+    load = complex(benchkit.value(text, "load_r"), benchkit.value(text, "load_x"))
+    print(f"drain_load_ohm = {abs(load):.4f}")
+    print(f"drain_load_deg = {math.degrees(cmath.phase(load)):.4f}")
     print(f"code = {code}", file=sys.stderr)
 
 

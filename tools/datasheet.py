@@ -82,6 +82,7 @@ TITLES = {
     "em_ratio": "Core metal's average current against its limit, 3 dB above P1dB",
     "rugged_lv": "lv peak into a 3:1 load at the P1dB input",
     "rugged_hv": "hv peak into a 3:1 load at the P1dB input",
+    "drain_load": "Load at each cell's drains at 1.732 GHz, quiescent",
     "model_im3_err": "Model's two-tone IM3 at 10 dB back-off against the transistors'",
     "uplink_figures": "Uplinks whose linear power the model finds inside its tables",
     "iq_cal_high": "Cell current error, DC search, 20 samples",

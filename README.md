@@ -69,6 +69,7 @@ the nominal run at tt and the worst of the nominal runs and 20 samples at each c
 | All four gates in phase | 4.03 ohm | 3.73 ohm (ff_cold) | above 0 | sp |
 | Driver gates in phase | 3.10 ohm | 3.03 ohm (ss_hot) | above 0 | sp |
 | Driver drains in phase | 1.77 ohm | 1.61 ohm (ss_hot) | above 0 | sp |
+| Load at each cell's drains at 1.732 GHz, both cells in phase, quiescent | 84.7 ohm | 80.6 ohm (ss_hot; 92.3 ohm at ff_cold) | 70 to 105 ohm | sp |
 | Driver lv peak at the P1dB step | 1.440 V | 1.440 V (tt) | at most 1.6 V | pa |
 | Cell lv peak at the P1dB step | 1.177 V | 1.307 V (ff_cold) | at most 1.6 V | pa |
 | Cell hv peak at the P1dB step | 3.198 V | 3.323 V (ff_cold) | at most 3.6 V | pa |
@@ -314,7 +315,7 @@ are recorded in doc/failures.md.
 | top | deck: reset, calibration, then RF at -15 dBm available | gain_db, idle output power and drain swing during calibration |
 | pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 7 dB past compression or at +8 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections, through which the two uplinks run | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, em_ratio, model_p1db_dbm, model_err_db, model_im3_dbc, plin_ltem_dbm, plin_nbiot_dbm, uplink_figures; each supply's current at every step in pa_supply.csv |
 | twotone | command: trim search, the pa bench's stepped sweep to 2 dB past compression and its cells-alone sweep, from which the model finds the drive for two tones 10 MHz apart at 10 dB back-off; then those tones through the whole chain, starting from an envelope null, 25 ns to settle and two beat periods measured by a least-squares fit of the tones and their products | im3_dbc (worse product against the weaker tone), model_im3_dbc, model_im3_err_db, im3_period1_dbc and im3_period2_dbc, tone_in_dbm, tone_out_dbm, model_tone_out_dbm |
-| sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins |
+| sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz, and the load at each cell's drains at 1.732 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins, drain_load_ohm and drain_load_deg |
 | rugged | command: trim search, the pa bench's stepped sweep into 50 ohm to just past compression, then a 30 ns transient at that P1dB input into each of eight phases of a 3:1 load (a resistor to ground, RFOUT's DC path, with an inductor or a capacitor across it), measured over its last 17 cycles; `RUGGED_OVERDRIVE_DB` raises the drive | rugged_lv_v, rugged_lv_cell_v, rugged_lv_driver_v, rugged_hv_v and the phase of each, rugged_residual_db (the output left after its mean and first seven harmonics, against the fundamental) |
 | hold | command: the analog part without the driver, its balun and the comparator, which carry no DC into the bias; trim search, then the code held while the temperature, VDD_PA and VDD move together to the eight vertices of their ranges, an operating point at each, in the same run and mismatch sample | hold_err_pct, each cell's error at the corner, its drift and its worst, the bias path's headroom |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
@@ -399,9 +400,10 @@ nominal mode); signoff/crossings.toml, which CI runs, still meets each of its ro
 
 Four faults are planted by patches in tests/faults/, and the faults checks must find
 each: the neutralization plates wired to their own side's drain (Rollett K falls to
-about -45), the combiner's series capacitor sized for twice the loop inductance (P1dB
-falls to 12.0 dBm on the transistors and 12.2 dBm on the model at ss_hot, in a
-`signoff sim` run of the pa bench), the SAR's settle count one short, so that each
+about -45), the combiner's series capacitor sized for twice the loop inductance (the load at each
+cell's drains rises from 81 to 92 ohm to 143 to 186 ohm, which the sp bench's row
+drain_load catches; P1dB falls to 12.0 dBm on the transistors and 12.2 dBm on the model
+at ss_hot, in a `signoff sim` run of the pa bench), the SAR's settle count one short, so that each
 trial is strobed a cycle early (the logic bench fails all 310 cases), and one A+ unit
 of the layout typed as B+ (LVS fails).
 

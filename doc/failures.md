@@ -889,10 +889,15 @@ Partial fix: the pa bench stops 6 dB past compression, where the uplinks' figure
 every corner came out the same as at 7 dB (and 5 dB left LTE-M at ff_cold without one),
 and each mode's nominal DC search runs at its own corner only. The next clean-clone run
 (commit 317e95e, four jobs) took 76.5 CPU-minutes and 1565 s, so the machine's own
-spread hides a saving of this size. The budget stays missed, and the row
-ci:cpu_minutes in signoff/pending says so. The cheapest large saving left would be the
-pa bench's planted fault (four full pa runs, about 13% of the CI) aimed at a shorter
-bench, which needs a row that a shorter bench judges and the fault fails.
+spread hides a saving of this size.
+
+Fix: the planted fault on the combiner's series capacitor had been caught by P1dB, so
+signoff reran the whole pa bench, model and uplinks included, at the four corners
+(about 13% of the CI). The sp bench now prints the load at each cell's drains at
+1.732 GHz with both cells driven in phase, and the project's row drain_load holds it
+within 70 to 105 ohm (80.6 to 92.3 ohm over the corners). The fault raises it to 143 to
+186 ohm, so four sp runs of a few seconds now catch it. Its effect on P1dB, on the
+transistors and on the model, is unchanged and recorded in the README.
 
 ## Open
 
