@@ -26,7 +26,7 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in signoff/, as the
-CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit 317e95e;
+CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit 0563c7f;
 all three end in SIGNOFF PASS. Every figure is in the nominal mode (MODE = 00) unless a
 row names another mode. Every bench
 simulates the drawn power core as extracted (capacitance only, see Layout) together
@@ -148,14 +148,15 @@ benches at the crossings of the ranges (outside CI). CI runs signoff with four j
 (`SIGNOFF_JOBS`), because on an 8-core virtual machine eight ngspice runs at once took
 23% more CPU time each than one alone.
 
-The CI misses its budget of 72 CPU-minutes. Three clean-clone runs (`bash .ci/run` with
+The CI misses its budget of 72 CPU-minutes. Clean-clone runs (`bash .ci/run` with
 ../shared beside it) took 74.1 CPU-minutes (commit 8e22369, 1513 s of wall time), 74.4
 (56b31ba, three jobs, 1802 s) and 76.5 (317e95e, 1565 s), user and system time
-together; the last two differ only in the pa sweep's end and three cheap rows. The power
-modes' rows, the two-tone bench and the model's longer tables added about 11
-CPU-minutes to the 60 to 66 of the CI before them, and the machine's speed moves by
-several minutes from one run to the next (doc/failures.md, CI over its new budget of 72
-CPU-minutes). The row ci:cpu_minutes in signoff/pending holds the miss. Before the
+together, and, once the combiner's planted fault was caught by the sp bench instead of
+four pa runs, 73.1 (0563c7f, 1365 s). The power modes' rows, the two-tone bench and the
+model's longer tables added about 11 CPU-minutes to the 60 to 66 of the CI before them,
+and the machine's speed moves by several minutes from one run to the next
+(doc/failures.md, CI over its new budget of 72 CPU-minutes). The row ci:cpu_minutes in
+signoff/pending holds the miss. Before the
 model, the logic's benches and the flow were added, the CI of commit 9382f51 took 839 s
 and 38.6 CPU-minutes.
 

@@ -94,7 +94,7 @@ calibration only the devices' mismatch to correct.
 ## Electrical characteristics
 
 <!-- table source_spec -->
-Source: sign-off run of commit 317e95e (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
+Source: sign-off run of commit 0563c7f (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
 <!-- end source_spec -->
 
 Each corner column gives the nominal run, and for a row with mismatch samples the range
@@ -147,6 +147,7 @@ logic's own benches on its routed netlist.
 | All four gates in phase | at least 0 ohm | 4.03 | 4.28 | 3.83 | 3.73 | 3.73 |
 | Driver gates in phase | at least 0 ohm | 3.10 | 3.03 | 3.08 | 3.19 | 3.03 |
 | Driver drains in phase | at least 0 ohm | 1.77 | 1.61 | 1.91 | 1.95 | 1.61 |
+| Load at each cell's drains at 1.732 GHz, quiescent | at least 70 and at most 105 ohm | 84.66 | 80.57 | 81.69 | 92.28 | 10.57 |
 | Driver lv peak at the P1dB step | at most 1.6 V | 1.440 | 1.425 | 1.373 | 1.430 | 0.160 |
 | Cell lv peak at the P1dB step | at most 1.6 V | 1.177 | 1.251 | 1.174 | 1.307 | 0.293 |
 | Cell hv peak at the P1dB step | at most 3.6 V | 3.198 | 2.915 | 3.019 | 3.323 | 0.277 |
@@ -228,7 +229,7 @@ mark P1dB and the PAE there, as the bench found them.
 ![Output power, gain and PAE against available input power](datasheet_pa.png)
 
 <!-- table source_pa -->
-Source: pa bench of the sign-off run of commit 317e95e at each corner, extracted core, read from pa_steps.csv.
+Source: pa bench of the sign-off run of commit 0563c7f at each corner, extracted core, read from pa_steps.csv.
 <!-- end source_pa -->
 
 ## Stability
@@ -242,7 +243,7 @@ S11 is below -10 dB from 1.52 to 1.95 GHz at every corner.
 ![Rollett K, mu and S11](datasheet_stability.png)
 
 <!-- table source_sp -->
-Source: sp bench of the sign-off run of commit 317e95e at each corner (duitap.s2p), extracted core, quiescent.
+Source: sp bench of the sign-off run of commit 0563c7f at each corner (duitap.s2p), extracted core, quiescent.
 <!-- end source_sp -->
 
 ## Model against transistors
@@ -289,7 +290,7 @@ larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 ![Cell current error with the code held at 16 and after calibration](datasheet_uncal.png)
 
 <!-- table source_uncal -->
-Source: `make uncal` at commit 6c0dde9 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 317e95e.
+Source: `make uncal` at commit 6c0dde9 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 0563c7f.
 <!-- end source_uncal -->
 
 Held at 16, the nominal cells idle within 1.2% of their target at every corner
@@ -331,7 +332,7 @@ vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.
 <!-- end hold -->
 
 <!-- table source_hold -->
-Source: hold bench of the sign-off run of commit 317e95e, 84 runs, extracted core.
+Source: hold bench of the sign-off run of commit 0563c7f, 84 runs, extracted core.
 <!-- end source_hold -->
 
 ## Radio view, on the model
@@ -353,7 +354,7 @@ two-tone bench holds its IM3 against the transistors at tt and ss_hot.
 ![ACLR and EVM of both uplinks against average output power at each corner](datasheet_radio.png)
 
 <!-- table source_radio -->
-Source: pa bench of the sign-off run of commit 317e95e at each corner, its model tables (extracted core) through duitap/radio.py; the curves are drawn by tools/radio_curves.py from the same tables.
+Source: pa bench of the sign-off run of commit 0563c7f at each corner, its model tables (extracted core) through duitap/radio.py; the curves are drawn by tools/radio_curves.py from the same tables.
 <!-- end source_radio -->
 
 ## Power modes
@@ -441,7 +442,7 @@ bias network's settling, so only a figure well above -35 dB points to an oscilla
 <!-- end rugged -->
 
 <!-- table source_rugged -->
-Source: rugged bench of the sign-off run of commit 317e95e at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
+Source: rugged bench of the sign-off run of commit 0563c7f at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
 <!-- end source_rugged -->
 
 ## PAE against the combiner's tap resistance
@@ -533,7 +534,7 @@ README records the CPU time of the project's CI runs.
 <!-- table runs -->
 | Run | Command | Commit | CPU time | Wall time |
 |---|---|---|---|---|
-| Sign-off run (characteristics, curves, stability) | `make test` | 317e95e | in the README | |
+| Sign-off run (characteristics, curves, stability) | `make test` | 0563c7f | in the README | |
 | R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 1 --out build/sheet/ra/a1_0.5` | 770f767 | 5.6 min | 5.9 min |
 | R_A sweep at a1 = 0.46 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.46 -j 1 --out build/sheet/ra/a1_0.46` | 770f767 | 5.6 min | 5.8 min |
 | rugged, 3 dB past P1dB | `RUGGED_OVERDRIVE_DB=3 signoff sim signoff/duitap.toml rugged --corner ff_cold,tt,ss_hot,ss_cold -j 1 --out build/sheet/rugged` | 770f767 | 18.5 min | 18.9 min |

@@ -897,14 +897,18 @@ signoff reran the whole pa bench, model and uplinks included, at the four corner
 1.732 GHz with both cells driven in phase, and the project's row drain_load holds it
 within 70 to 105 ohm (80.6 to 92.3 ohm over the corners). The fault raises it to 143 to
 186 ohm, so four sp runs of a few seconds now catch it. Its effect on P1dB, on the
-transistors and on the model, is unchanged and recorded in the README.
+transistors and on the model, is unchanged and recorded in the README. The clean-clone
+run of that change (commit 0563c7f) took 73.1 CPU-minutes and 1365 s, 1.1 over the
+budget, which stays missed after these three attempts (three jobs, the shorter sweep
+with fewer rows, the fault on a short bench); 73.1 is its best figure.
 
 ## Open
 
 - The neutralization window on the extraction is 0.86 to 1.16 of the plates'
   area, narrower than 15% either way (above).
-- The whole CI misses its budget of 72 CPU-minutes: 74.1, 74.4 and 76.5 CPU-minutes
-  in three clean-clone runs (CI over its new budget of 72 CPU-minutes, above). Before
+- The whole CI misses its budget of 72 CPU-minutes: 74.1, 74.4, 76.5 and, at best,
+  73.1 CPU-minutes in four clean-clone runs (CI over its new budget of 72
+  CPU-minutes, above). Before
   the power modes it took 60.2 to 66.1 against 65. On this machine the same work takes
   up to 1.7 times as long from one hour to the next, so a run's CPU time shows the
   machine as much as the project.
