@@ -27,10 +27,12 @@ venv: .venv/.installed
 layout:
 	$(KLAYOUT) -zz -r layout/pa_core.py
 
-# extracted core for the benches: Magic's netlist with its fingers folded into multi-finger devices
+# extracted core for the benches: Magic's netlist with its fingers folded into one device per drawn PCell, and
+# Magic's own devices, one a finger, for the stability row that judges that netlist
 netlist: layout
 	$(SIGNOFF) extract signoff/pa_core.toml -D folded= --to build/layout/magic
-	python3 layout/pa_core_netlist.py build/layout/magic/pa_core.spice build/layout/pa_core.spice
+	python3 layout/pa_core_netlist.py build/layout/magic/pa_core.spice build/layout/pa_core.spice \
+		build/layout/pa_core_fingers.spice
 
 # picture of the core for the documents
 layout-picture: layout

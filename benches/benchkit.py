@@ -22,6 +22,10 @@ if MODE not in range(4):
 # the mode's cell target against the nominal 490 x IREF: MODE[1] halves it, MODE[0] adds 0.15
 MODE_SCALE = 0.5 + 0.5 * (MODE < 2) + 0.15 * (MODE % 2)
 
+# another netlist of the core, relative to the project, that a bench swaps in for the configuration's (sp.py
+# --core); None keeps the configuration's
+CORE = None
+
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                    r"undefined parameter|unable to open|too (few|many) parameters", re.I | re.M)
 
@@ -30,7 +34,7 @@ def circuit(rf_off=True):
     """The top without its logic, fed as the benches feed it; the code and strobe are held by DC sources."""
     lines = [
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{netlist()}"',
         f'.include "{ROOT}/spice/duitap.sp"',
         f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
         # The header's parameters again, after the circuit's own: ngspice keeps the last definition, so a
@@ -55,6 +59,20 @@ def circuit(rf_off=True):
     if rf_off:
         lines += ["Vrf rf_src 0 0", "Rsrc rf_src rfin 50", "Rload rfout 0 50"]
     return lines
+
+
+def netlist():
+    """The run's netlist of the cells, with the core's subcircuit swapped for CORE's where a bench gives one."""
+    path = os.environ["SIGNOFF_NETLIST"]
+    if CORE is None:
+        return path
+    block = re.compile(r"(?ims)^\.subckt\s+pa_core\b.*?^\.ends\b[^\n]*")
+    cells, core = Path(path).read_text(), (ROOT / CORE).read_text()
+    if len(block.findall(cells)) != 1 or len(block.findall(core)) != 1:
+        sys.exit(f"no single pa_core subcircuit in {path} and in {CORE}")
+    swapped = RUN_DIR / "cells_core.spice"
+    swapped.write_text(block.sub(lambda _: block.search(core)[0], cells))
+    return swapped
 
 
 def header_params():

@@ -1,5 +1,6 @@
 """Small-signal stability at the quiescent point: Rollett K and mu, S11, and the cells' own modes."""
 
+import argparse
 import cmath
 import math
 import sys
@@ -56,6 +57,10 @@ def load_control():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--core", help="another netlist of the core, whose K, mu, S11 and S21 alone are measured")
+    args = parser.parse_args()
+    benchkit.CORE = args.core
     code = benchkit.trim()
     circuit = [line for line in benchkit.circuit(rf_off=False) if not line.startswith("Xdut ")]
     body = [*circuit, *benchkit.analog_body(),
@@ -69,9 +74,10 @@ def main():
             "wrs2p duitap.s2p",
             "alter Vport1 acmag = 0",
             "set wr_singlescale", "set wr_vecnames"]
-    for mode, signs in MODES.items():
+    modes = {} if args.core else MODES
+    for mode, signs in modes.items():
         body += probe_control(mode, signs)
-    body += [*load_control(), ".endc"]
+    body += [*([] if args.core else load_control()), ".endc"]
     text = benchkit.run("sp", body)
 
     network = measure.read_touchstone(benchkit.RUN_DIR / "duitap.s2p", points=POINTS)
@@ -81,6 +87,9 @@ def main():
     print(f"k_min_ghz = {f_worst / 1e9:.4f}")
     print(f"s11_db = {measure.s_db_at(network, 1, 1, 1.732e9):.4f}")
     print(f"s21_db = {measure.s_db_at(network, 2, 1, 1.732e9):.4f}")
+    print(f"code = {code}", file=sys.stderr)
+    if args.core:
+        return
     for mode in MODES:
         record = measure.read_wrdata(benchkit.RUN_DIR / f"mode_{mode}.txt", [f"r_{mode}", f"x_{mode}"])
         margin, f_worst = measure.resonance_margin(record["frequency"], record[f"r_{mode}"], record[f"x_{mode}"])
@@ -89,7 +98,6 @@ def main():
     load = complex(benchkit.value(text, "load_r"), benchkit.value(text, "load_x"))
     print(f"drain_load_ohm = {abs(load):.4f}")
     print(f"drain_load_deg = {math.degrees(cmath.phase(load)):.4f}")
-    print(f"code = {code}", file=sys.stderr)
 
 
 if __name__ == "__main__":

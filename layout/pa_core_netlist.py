@@ -8,6 +8,8 @@ from pa_core_fingers import REPLICA_FINGERS, UNIT_FINGERS
 
 SOURCE = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/pa_core.spice"
 TARGET = sys.argv[2] if len(sys.argv) > 2 else "build/layout/pa_core.spice"
+# a third argument writes the extractor's own devices, one a finger, with only the nets renamed
+FINGERS = sys.argv[3] if len(sys.argv) > 3 else None
 
 # schematic instances whose inner nets the benches probe, as x1.n rather than x1_n
 INSTANCES = ("xa", "xb")
@@ -25,13 +27,14 @@ def number(text):
     return float(found[1]) * scale.get(found[2], 1.0)
 
 
-# The kit draws one length offset per lv device, so each drawn lv PCell must stay a device of its own. Magic
-# writes one device per finger and the PCells' bounds are lost, so the fingers are split by the drawn counts.
+# Each drawn PCell stays a device of its own: the kit draws one length offset per device, and its model adds a
+# gate and a bulk resistance per device whatever its finger count. Magic writes one device per finger and the
+# PCells' bounds are lost, so the fingers are split by the drawn counts.
 def drawn_split(model, gate, nets, fingers):
     """Finger counts of the drawn devices in one group of like fingers."""
-    if model != "sg13_lv_nmos" or gate == "vss":
+    if gate == "vss":
         return [fingers]
-    if REPLICA_DRAIN in nets:
+    if model == "sg13_lv_nmos" and REPLICA_DRAIN in nets:
         counts = list(REPLICA_FINGERS)
     elif fingers % UNIT_FINGERS == 0:
         counts = [UNIT_FINGERS] * (fingers // UNIT_FINGERS)
@@ -61,6 +64,7 @@ if header is None:
 
 # fold the fingers of each device into one multi-finger device
 devices = OrderedDict()
+fingers_out = []
 others = []
 capacitance = {}
 for line in lines:
@@ -69,6 +73,7 @@ for line in lines:
         continue
     if fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in MOS:
         drain, gate, source, bulk = (net(name) for name in fields[1:5])
+        fingers_out.append(" ".join([fields[0], drain, gate, source, bulk] + fields[5:]))
         params = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
         key = (fields[5], gate, bulk, params["l"], tuple(sorted((drain, source))))
         device = devices.setdefault(key, {"w": 0.0, "ng": 0, "area": {}, "perimeter": {}, "order": (drain, source)})
@@ -102,11 +107,15 @@ for (model, gate, bulk, length, nets), device in devices.items():
                    f"ps={device['perimeter'][source] / share:.6g} pre_layout=0")
         written += 1
 out += others
-for index, ((first, second), value) in enumerate(capacitance.items()):
-    out.append(f"Cw{index} {first} {second} {value:.6g}")
+wiring = [f"Cw{index} {first} {second} {value:.6g}" for index, ((first, second), value) in enumerate(capacitance.items())]
+out += wiring
 out.append(".ends pa_core")
 with open(TARGET, "w") as handle:
     handle.write("\n".join(out) + "\n")
+if FINGERS:
+    with open(FINGERS, "w") as handle:
+        handle.write("\n".join(["* pa_core, extracted by Magic, one device per finger", header, *fingers_out,
+                                *others, *wiring, ".ends pa_core"]) + "\n")
 fingers = sum(device["ng"] for device in devices.values())
 print(f"pa_core netlist: {fingers} fingers in {written} devices, {len(capacitance)} capacitors, "
-      f"{sum(capacitance.values()) * 1e15:.0f} fF, written to {TARGET}")
+      f"{sum(capacitance.values()) * 1e15:.0f} fF, written to {TARGET}" + (f", one a finger to {FINGERS}" if FINGERS else ""))

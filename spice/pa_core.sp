@@ -15,9 +15,16 @@ XMCS_N2 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMCS_N3 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMCS_N4 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 
-* hv fingers twice as wide, each gate on its own node
-XMCG_P d_p cg_p m_p vss sg13_hv_nmos w=840u l=0.45u ng=140
-XMCG_N d_n cg_n m_n vss sg13_hv_nmos w=840u l=0.45u ng=140
+* hv fingers twice as wide, each gate on its own node, one device for each drawn
+* 35-finger unit as the layout has them
+XMCG_P1 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_P2 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_P3 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_P4 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N1 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N2 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N3 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N4 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
 
 * driven cascode gates
 * Each hv gate follows its own side's lv gate at about 0.6 of its swing, so it

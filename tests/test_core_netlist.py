@@ -74,12 +74,37 @@ def test_cell_side_splits_into_units(tmp_path):
     assert [device[2] for device in side] == [UNIT_FINGERS] * 4
 
 
+def test_cascodes_split_into_units(tmp_path):
+    """The kit's model adds a gate and a bulk resistance per device, so each drawn hv PCell is a device too."""
+    run, target = fold(tmp_path, magic_netlist())
+    assert run.returncode == 0, run.stderr
+    cascodes = [device for device in devices(target) if device[1] == "xa.cg_p"]
+    assert [device[2] for device in cascodes] == [UNIT_FINGERS] * 4
+    replica = [device for device in devices(target) if device[1] == "vcas"]
+    assert [device[2] for device in replica] == [UNIT_FINGERS] * 2
+
+
 def test_others_stay_whole(tmp_path):
-    """The hv cascodes, the diode and the shorted dummies are one device each."""
+    """The diode and the shorted dummies are one device each."""
     run, target = fold(tmp_path, magic_netlist())
     assert run.returncode == 0, run.stderr
     counts = {(device[1], device[2]) for device in devices(target)}
-    assert {("vcas", 70), ("xa.cg_p", 140), ("vg", 6), ("vss", 70)} <= counts
+    assert {("vg", 6), ("vss", 70)} <= counts
+
+
+def test_fingers_keep_the_extractors_devices(tmp_path):
+    """The third output holds Magic's devices one a finger, with the inner nets renamed as in the folded one."""
+    source, target, fingers = tmp_path / "magic.spice", tmp_path / "folded.spice", tmp_path / "fingers.spice"
+    source.write_text(magic_netlist())
+    run = subprocess.run([sys.executable, str(FOLDER), str(source), str(target), str(fingers)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    lines = fingers.read_text().splitlines()
+    hv = [line for line in lines if "sg13_hv_nmos" in line]
+    assert len(hv) == 140 + 70
+    assert sum(" xa.cg_p " in line and "xa.m_p" in line and " w=6u " in line for line in hv) == 140
+    assert any(re.fullmatch(r"Cw0 da_p xa\.m_p 2e-15", line) for line in lines)
+    assert lines[-1] == ".ends pa_core"
 
 
 def test_junction_area_is_kept(tmp_path):
@@ -108,6 +133,12 @@ def test_replica_count_mismatch_stops(tmp_path):
 
 
 # Shared counts against the schematic
+
+def test_schematic_cascodes_match_drawn_split():
+    text = (ROOT / "spice" / "pa_core.sp").read_text()
+    counts = re.findall(r"^XMCG_P\d+ d_p cg_p m_p vss sg13_hv_nmos w=\S+ l=\S+ ng=(\d+)", text, re.M)
+    assert [int(found) for found in counts] == [UNIT_FINGERS] * 4
+
 
 def test_schematic_replica_matches_drawn_split():
     text = (ROOT / "spice" / "pa_core.sp").read_text()
