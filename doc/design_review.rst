@@ -496,6 +496,11 @@ script for what its rows could not see, with runs outside CI for each case.
        0.41 dB of P1dB and 1.5 points of PAE, and at ff_cold 0.86 ohm
        against 0.1 ohm cost 0.44 dB of P1dB.
      - passives/droute.sp; rows p1db and pae
+   * - S6
+     - One device per cascode side gave each gate the model's 35 ohm; as drawn, K fell to -8.5.
+     - serious
+     - 25 ohm of drawn rppd per side, plates re-centred.
+     - rows kfactor and kfactor_fingers
 
 Review of the cascoded bias
 ---------------------------

@@ -20,9 +20,11 @@ RISO_W, RISO_L = 1.0, 8.0
 RCAS_W, RCAS_L = 1.0, 8.0
 CVG_W, CVG_L = 40.0, 40.0
 CCAS_W, CCAS_L, CCAS_COUNT = 65.0, 65.0, 4
-CC_W = 45.0
-CN_W = 13.15
+CC_W = 42.0
+CN_W = 12.1
 RC_W, RC_L = 1.0, 20.0
+# series gate resistor on each hv gate stub, from the gate bus to the unit's gate plate, above the ring
+RG_W, RG_L = 1.0, 0.5
 
 # unit order along the row, centre at 0: A+ and A- mirror B+ and B-, and every group centres on the replica pair
 ORDER = ["dummy", "B-", "B+", "A+", "A-", "A-", "A+", "B+", "B-", "replica",
@@ -72,6 +74,7 @@ LV_GATE = (-0.80, -0.18, -0.78, -0.22)
 HV_GATE = (HV_TOP + 0.18, HV_TOP + 0.80, HV_TOP + 0.22, HV_TOP + 0.78)
 RING_TOP = (HV_TOP + 3.5, HV_TOP + 5.3)
 RING_BOTTOM = (-28.1, -26.3)
+RG_Y = RING_TOP[1] + 2.0
 UNIT_HALF = 14.9
 UNIT_CENTRES = [(index - (len(ORDER) - 1) / 2) * PITCH for index in range(len(ORDER))]
 ROW_HALF = UNIT_CENTRES[-1] + UNIT_HALF
@@ -344,6 +347,11 @@ def unit(kind, xc):
 
     gate, lv_drain, drain, cascode_gate = UNIT_NETS[kind]
 
+    # the unit's own hv gate plate, between its two series resistors and its fingers, named as in the schematic
+    # Unnamed, it would take the substrate's name in the netlist folder, which gives floating metal to vss.
+    cell, sign = kind[0].lower(), "p" if kind[1] == "+" else "n"
+    label("Metal2", xc - 1.0, CG_PLATE[0], xc + 1.0, CG_PLATE[1], f"x{cell}_cgu_{sign}{len(centres[kind])}")
+
     # lv gate down to its bus
     track = GATE_TRACKS[gate]
     for stub in (xc - 5.0, xc + 5.0):
@@ -356,11 +364,15 @@ def unit(kind, xc):
     y = M_TRACKS[lv_drain]
     track_cuts = cuts("Via2", xc - 1.5, y - M_TRACK_W + 0.105, xc + 1.5, y - 0.105, 0.19, 0.29)
 
-    # hv gate up beside the drain riser to its bus
+    # hv gate up beside the drain riser to its bus, through the stub's series resistor
     y = CG_TRACKS[cascode_gate]
     for stub in (xc - STUB_U, xc + STUB_U):
-        box("Metal3", stub - 0.5, CG_PLATE[0], stub + 0.5, y)
+        low, high = rppd(stub, RG_Y, RG_W, RG_L)
+        box("Metal3", stub - 0.5, CG_PLATE[0], stub + 0.5, low.top)
         cuts("Via2", stub - 0.4, CG_PLATE[0] + 0.1, stub + 0.4, CG_PLATE[1] - 0.1, 0.19, 0.29)
+        stack("Metal1", "Metal3", low.left, low.bottom, low.right, low.top)
+        stack("Metal1", "Metal3", high.left, high.bottom, high.right, high.top)
+        box("Metal3", stub - 0.5, high.bottom, stub + 0.5, y)
         cuts("Via3", stub - 0.4, y - CG_TRACK_W + 0.1, stub + 0.4, y - 0.1, 0.19, 0.29)
         connections[cascode_gate].append(stub)
 

@@ -4,8 +4,7 @@
 .subckt pcell g_p g_n d_p d_n vcas vss
 * 140 fingers of 3 um a side: 4.9 mA at the class-AB bias
 * One device for each drawn 35-finger unit, because the kit draws one length
-* offset (2 nm sigma) per device and 2 nm moves a unit's current 2.4%. The hv
-* cascodes stay one device a side; 2 nm of theirs moves the cell 0.05%.
+* offset (2 nm sigma) per device and 2 nm moves a unit's current 2.4%.
 XMCS_P1 m_p g_p vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMCS_P2 m_p g_p vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMCS_P3 m_p g_p vss vss sg13_lv_nmos w=105u l=0.13u ng=35
@@ -15,34 +14,52 @@ XMCS_N2 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMCS_N3 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 XMCS_N4 m_n g_n vss vss sg13_lv_nmos w=105u l=0.13u ng=35
 
-* hv fingers twice as wide, each gate on its own node, one device for each drawn
-* 35-finger unit as the layout has them
-XMCG_P1 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
-XMCG_P2 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
-XMCG_P3 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
-XMCG_P4 d_p cg_p m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
-XMCG_N1 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
-XMCG_N2 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
-XMCG_N3 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
-XMCG_N4 d_n cg_n m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+* hv fingers twice as wide, one device for each drawn 35-finger unit, each unit's
+* gate plate fed from its side's gate bus through its own series resistor
+XMCG_P1 d_p cgu_p1 m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_P2 d_p cgu_p2 m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_P3 d_p cgu_p3 m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_P4 d_p cgu_p4 m_p vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N1 d_n cgu_n1 m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N2 d_n cgu_n2 m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N3 d_n cgu_n3 m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+XMCG_N4 d_n cgu_n4 m_n vss sg13_hv_nmos w=210u l=0.45u ng=35
+
+* cascode gate resistors: 200 ohm on each of a unit's two stubs, 25 ohm a side
+* A common-gate device whose gate sees the coupling and neutralization MIMs turns
+* the drain's resistance negative near the carrier; the resistors damp that gate
+* network, so that K holds on the extractor's netlist of one device a finger, where
+* the kit's per-device gate resistance all but vanishes. More resistance takes
+* drive from the cascodes and costs P1dB at ss_hot.
+XRG_P1 cg_p cgu_p1 vss rppd w=1u l=0.5u b=0 m=2
+XRG_P2 cg_p cgu_p2 vss rppd w=1u l=0.5u b=0 m=2
+XRG_P3 cg_p cgu_p3 vss rppd w=1u l=0.5u b=0 m=2
+XRG_P4 cg_p cgu_p4 vss rppd w=1u l=0.5u b=0 m=2
+XRG_N1 cg_n cgu_n1 vss rppd w=1u l=0.5u b=0 m=2
+XRG_N2 cg_n cgu_n2 vss rppd w=1u l=0.5u b=0 m=2
+XRG_N3 cg_n cgu_n3 vss rppd w=1u l=0.5u b=0 m=2
+XRG_N4 cg_n cgu_n4 vss rppd w=1u l=0.5u b=0 m=2
 
 * driven cascode gates
-* Each hv gate follows its own side's lv gate at about 0.6 of its swing, so it
+* Each hv gate follows its own side's lv gate through the coupling MIM, so it
 * rises at the current peak, where the drain is lowest, and falls while the lv
-* device is off, which keeps the lv drain low at ff_cold.
-XCC_P g_p cg_p cap_cmim w=45u l=45u
-XCC_N g_n cg_n cap_cmim w=45u l=45u
+* device is off, which keeps the lv drain low at ff_cold. The plate trades P1dB
+* at ff_cold against ss_hot: 16.04 and 16.61 dBm at 45 um, 16.56 and 16.53 at
+* 42 um, 16.93 and 16.43 at 40 um (pa bench, scratch copies of the extraction
+* with 12.5 um neutralization plates).
+XCC_P g_p cg_p cap_cmim w=42u l=42u
+XCC_N g_n cg_n cap_cmim w=42u l=42u
 XRC_P vcas cg_p vss rppd w=1u l=20u b=0
 XRC_N vcas cg_n vss rppd w=1u l=20u b=0
 
 * neutralization from the other side's drain
-* Centred on a log scale in the window of the extracted core at 490 x IREF, whose
-* drains each have about 38 fF of wiring to their own hv gate and 124 fF to their
-* own lv drain. K stays above 1 from 0.86 to 1.16 of this area (sp bench, scratch
-* copies). With 15% less area K is 0.58 at ff_cold, with 15% more 3.4 at ss_cold.
-* Without it the drains show negative resistance near 1.55 GHz (K = -14).
-XCN_P d_n cg_p cap_cmim w=13.15u l=13.15u
-XCN_N d_p cg_n cap_cmim w=13.15u l=13.15u
+* Centred on a log scale in the window of the extracted core at 490 x IREF with
+* the gate resistors above. The high mode has the least K, and it stays above 1
+* from 0.80 to 1.25 of this area: with 20% less K is 1.2 at ff_cold, with 28% more
+* -2.5 at ss_cold (sp bench, scratch copies of the extraction). Without it the
+* drains show negative resistance near 1.55 GHz.
+XCN_P d_n cg_p cap_cmim w=12.1u l=12.1u
+XCN_N d_p cg_n cap_cmim w=12.1u l=12.1u
 .ends pcell
 
 * cells A and B, replica, bias diode and bias distribution

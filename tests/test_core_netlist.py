@@ -135,9 +135,12 @@ def test_replica_count_mismatch_stops(tmp_path):
 # Shared counts against the schematic
 
 def test_schematic_cascodes_match_drawn_split():
+    """Each drawn hv unit is a device with its own gate plate, fed from the side's bus through its resistors."""
     text = (ROOT / "spice" / "pa_core.sp").read_text()
-    counts = re.findall(r"^XMCG_P\d+ d_p cg_p m_p vss sg13_hv_nmos w=\S+ l=\S+ ng=(\d+)", text, re.M)
-    assert [int(found) for found in counts] == [UNIT_FINGERS] * 4
+    units = re.findall(r"^XMCG_P\d+ d_p (cgu_p\d) m_p vss sg13_hv_nmos w=\S+ l=\S+ ng=(\d+)", text, re.M)
+    assert [int(fingers) for _, fingers in units] == [UNIT_FINGERS] * 4
+    fed = re.findall(r"^XRG_P\d+ cg_p (cgu_p\d) vss rppd ", text, re.M)
+    assert sorted(fed) == sorted(plate for plate, _ in units)
 
 
 def test_schematic_replica_matches_drawn_split():

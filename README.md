@@ -5,8 +5,8 @@ duitap is a differential class-AB CMOS power amplifier IP for the transmitter of
 into an inductively loaded sg13_lv driver. A lumped interstage transformer feeds two
 cascode power cells, and a lumped series-combining transformer adds their outputs into
 the 50 ohm load. Each cell side is an sg13_lv common-source device under an sg13_hv
-cascode whose gate follows the lv gate through a coupling capacitor and is neutralized
-from the other side's drain. At reset, with the RF off, a 5-bit SAR sets one gate-bias
+cascode whose gate follows the lv gate through a coupling capacitor and a series
+resistor, and is neutralized from the other side's drain. At reset, with the RF off, a 5-bit SAR sets one gate-bias
 code for both cells so that a 1:4 cascode replica of a cell draws its share of
 490 x IREF. Because the replica is a slice of the cell stack, the calibrated code
 tracks process, supply, temperature and the cascode's drain-voltage effects. The cells'
@@ -29,7 +29,8 @@ Every figure below comes from `signoff run` on each configuration in signoff/, a
 CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit 0563c7f;
 all three end in SIGNOFF PASS. Every figure is in the nominal mode (MODE = 00) unless a
 row names another mode. Every bench
-simulates the drawn power core as extracted (capacitance only, see Layout) together
+simulates the drawn power core as extracted (capacitance only, each drawn PCell one
+device, see Layout) together
 with the schematics of the other blocks and the passives. The corners are tt (1.8 V
 and 1.2 V, 27 C), ss_hot (1.7 V and 1.14 V, 85 C), ss_cold (1.7 V and 1.14 V, -40 C)
 and ff_cold (1.9 V and 1.26 V, -40 C). The limits are the specification's. Every
@@ -189,7 +190,7 @@ returns the nominal mode.
 | Block | File | Content |
 |---|---|---|
 | drv | spice/drv.sp | lv CS pair at about 21 mA a side, 100 ohm gate termination split to the bias, gate bias from 8 x IREF, half of it behind bias_full |
-| pa_core | spice/pa_core.sp | cells A and B (140 fingers a side, as four 35-finger units), driven and neutralized hv cascodes, 1:4 replica, 6-finger bias diode under an hv cascode of the cells' finger, R_iso, bypasses |
+| pa_core | spice/pa_core.sp | cells A and B (140 fingers a side, as four 35-finger units), driven and neutralized hv cascodes with 25 ohm of drawn gate resistance a side, 1:4 replica, 6-finger bias diode under an hv cascode of the cells' finger, R_iso, bypasses |
 | dac | spice/dac.sp | stacked IREF diodes, the mode-scaled copy of IREF and its diode mref, NMOS sinks on mref (130 uA base, 5 uA LSB in the nominal mode) under a cascode and an hv guard, and the bias loop: the diode's PMOS mirror onto the compare node, the VG driver, its Miller compensation and a start-up clamp |
 | sensor | spice/sensor.sp | level-shifted hv PMOS mirror of the replica (255:10), fold into VDD, 5 x mref reference |
 | comp | spice/comp.sp | PMOS-input StrongARM with input isolation, SR latch |
@@ -279,7 +280,10 @@ B+ and B- each have their centroid on the replica pair (R) at the centre. Each r
 unit's lv fingers are two PCells (18 and 17 fingers, mirrored about the centre), so the
 replica is four devices as a cell side is. The bias diode and its hv cascode sit under
 the replica pair. The lv gate buses run on Metal3 below the diode, the drains leave on
-TopMetal2 above the row, and each cascode gate has its own Metal4 bus. The coupling and
+TopMetal2 above the row, and each cascode gate has its own Metal4 bus. Each unit's hv
+gate plate reaches that bus through two stubs, each through a 200 ohm rppd (w = 1 um,
+l = 0.5 um) above the substrate ring, so that every side has 25 ohm in series with
+its cascode gates, drawn rather than left to the kit's model. The coupling and
 neutralization plates of cell A sit at the left end and those of cell B at the right
 end, mirrored, and the four cascode-gate bypass plates sit above the centre.
 
@@ -301,9 +305,13 @@ most 1%) and over 20 mismatch samples at each corner (at most 6%, the replica's 
 of the calibration's window). Magic writes every finger as a device of its own, so
 `make netlist` (layout/pa_core_netlist.py) folds the lv fingers of each drawn unit into
 one multi-finger device, the replica's by the counts in layout/pa_core_fingers.py, and
-the hv fingers of each side into one, keeps every wiring capacitance and names the inner
-nets as the schematic does. The kit draws one length offset per device, so the lv units
-keep their own mismatch; a cascode's offset moves its cell by only 0.05% for 2 nm. Note
+the hv fingers of each drawn unit into one as well, keeps every wiring capacitance and
+names the inner nets as the schematic does. Each drawn PCell is thus one device, as in
+the schematic: the kit draws one length offset per device, so the lv units keep their
+own mismatch, and its model adds a gate and a bulk resistance per device, which a
+multi-unit device would not show as drawn. The same command also writes Magic's own
+netlist, one device a finger (build/layout/pa_core_fingers.spice), on which the
+sp_fingers bench judges K again (row kfactor_fingers). Note
 that the extraction holds no wire resistance. The drain routes' resistance is in the
 benches' drain-route estimate (passives/droute.sp), and one-off resistance extractions
 are recorded in doc/failures.md.

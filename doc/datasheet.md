@@ -10,7 +10,7 @@ IREF at 20 uA, within the calibration's error at every corner.
 
 Every figure in this datasheet comes from ngspice runs of the transistors. The power
 core (pa_core) is simulated as extracted from its layout, with wiring capacitance and
-no wire resistance, and every bench adds an estimated 0.15 nH and 0.86 ohm in series
+no wire resistance and each drawn PCell one device, and every bench adds an estimated 0.15 nH and 0.86 ohm in series
 with each cell drain for the inductance and the resistance of the drawn drain route,
 its straps and cuts and 150 um of 10 um TopMetal2 to the combiner, which the
 extraction omits. The driver, DAC,

@@ -902,10 +902,67 @@ run of that change (commit 0563c7f) took 73.1 CPU-minutes and 1365 s, 1.1 over t
 budget, which stays missed after these three attempts (three jobs, the shorter sweep
 with fewer rows, the fault on a short bench); 73.1 is its best figure.
 
+## Rollett K below 1 once each drawn cascode PCell was simulated as a device
+
+The kit's sg13_hv_nmos adds a gate resistance (RGO, 35 ohm) and a bulk
+resistance (about 333 ohm for 6 um fingers) once per device instance, whatever
+its finger count. layout/pa_core_netlist.py folded all 140 hv fingers of a cell
+side into one device, and spice/pa_core.sp wrote each cascode side as one, so
+every bench put about 35 ohm in series with the cascode gates that the drawn
+circuit (four 35-finger PCells a side on one strapped bus) does not have. The
+neutralization had been centred on that netlist, so the cells' stability rested
+on the model's resistance. With one hv device per drawn PCell (the netlist the
+benches now simulate) the sp bench gave K = -4.56 at ss_hot and -8.45 at ss_cold
+in the nominal mode, -8.13 and -10.40 in the high mode, with the output's
+negative resistance near 1.725 GHz; on Magic's own netlist, one device a finger
+(new bench sp_fingers), K was 13.3 at tt and -7.90 at ss_cold (commit e170846,
+schematic blocks, extracted core).
+
+Fix: the circuit now damps the cascode gate network with drawn resistance. Each
+unit's hv gate plate reaches its side's gate bus through two stubs, each through
+a 200 ohm rppd (w = 1 um, l = 0.5 um), 25 ohm a side. Tried in scratch copies of
+the extraction with the resistors added (sp bench at ss_cold and ff_cold in every
+mode, where K is least; pa bench at ss_hot and ff_cold):
+
+| Gate resistance a side | Neutralization plate | Coupling plate | Least K (corner, mode) | P1dB ss_hot / ff_cold |
+|---|---|---|---|---|
+| 35 ohm | 13.15 um | 45 um | 6.46 (ss_cold, high) | 15.72 / 15.57 dBm |
+| 35 ohm | 13.15 um | 40 um | not run | 15.51 / 16.43 dBm |
+| 21 ohm | 13.15 um | 45 um | -2.25 (ss_cold, high) | not run |
+| 25 ohm | 13.15 um | 45 um | 0.10 (ss_cold, high) | not run |
+| 25 ohm | 12.5 um | 45 um | 9.56 (ff_cold, high) | 16.61 / 16.04 dBm |
+| 25 ohm | 12.5 um | 42 um | 9.00 (ff_cold, high) | 16.53 / 16.56 dBm |
+| 25 ohm | 12.5 um | 40 um | 8.68 (ff_cold, high) | 16.43 / 16.93 dBm |
+
+The resistance takes drive from the cascodes and costs P1dB at ss_hot; a smaller
+coupling plate moves P1dB from ss_hot to ff_cold, and 42 um balances the two.
+Drawn, the resistors, their plates and stubs gave more K than the scratch copies
+(least 23.1 at ff_cold in the high mode with the 12.5 um plate). The
+neutralization's window was then measured again on the drawn extraction by
+scaling the plate alone, and the plate re-centred on it at 12.1 um:
+
+| Plate area against the 12.1 um plate | K at ff_cold, high mode | K at ss_cold, high mode |
+|---|---|---|
+| 0.80 | 1.24 | 25.4 |
+| 0.85 | 4.58 | 35.1 |
+| 0.91 | 8.22 | 50.9 |
+| 0.96 | 12.4 | 87.6 |
+| 1.00 | 15.8 | 176 |
+| 1.07 | 23.1 | 97.3 |
+| 1.23 | 62.0 | 4.55 |
+| 1.28 | 121 | -2.48 |
+
+K stays above 1 from about 0.80 to 1.25 of the plate's area. With the drawn
+resistors and plates, K on the folded netlist is at least 15.8 (ff_cold, high
+mode) and on Magic's per-finger netlist at least 33.5 (ff_cold), and P1dB is
+at least 16.52 dBm (ss_hot), against 15.98 dBm on the old netlist (pa and sp
+benches of the drawn core, schematic blocks). The planted fault
+core_neutralization_own_drain still gives K = -49 to -60 at the four corners.
+
 ## Open
 
-- The neutralization window on the extraction is 0.86 to 1.16 of the plates'
-  area, narrower than 15% either way (above).
+- The neutralization window on the extraction is 0.80 to 1.25 of the plates'
+  area in the high mode, the mode with the least K (above).
 - The whole CI misses its budget of 72 CPU-minutes: 74.1, 74.4, 76.5 and, at best,
   73.1 CPU-minutes in four clean-clone runs (CI over its new budget of 72
   CPU-minutes, above). Before
