@@ -227,8 +227,9 @@ netlists and runs, and findings L7 to L10 were met while the repairs were built.
      - The plates were 12.8 um, where 15% less area left K at 1.82 (ff_cold)
        and 15% more 17.0 (ss_cold) on that extracted core. The strapped core
        of the later review doubled each drain's wiring to its own lv drain,
-       and the plates are now 13.15 um, the centre of the new window, which
-       runs from 0.86 to 1.16 of their area (doc/failures.md).
+       and with the drawn cascode gate resistors (S6) the plates are now
+       12.1 um, the centre of a window that runs from 0.80 to 1.25 of their
+       area in the high mode (doc/failures.md).
      - row kfactor; fault core_neutralization_own_drain
 
 Review of the driven, neutralized cells

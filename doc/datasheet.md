@@ -87,14 +87,14 @@ centres the quantisation, so the cells end within half an LSB of 490 x IREF.
 | 43 | bit 0 decided, DONE rises |
 
 The cal bench measures DONE 42.9 cycles after the release at every corner, against the
-specification's 64. The code is 16 at every corner, and it ran from 13 to 18 over the
+specification's 64. The code is 16 at every corner, and it ran from 12 to 21 over the
 84 runs of the sign-off (the DAC has 32 codes): the cascoded bias diode leaves the
 calibration only the devices' mismatch to correct.
 
 ## Electrical characteristics
 
 <!-- table source_spec -->
-Source: sign-off run of commit 0563c7f (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
+Source: sign-off run of commit 214a549 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
 <!-- end source_spec -->
 
 Each corner column gives the nominal run, and for a row with mismatch samples the range
@@ -107,24 +107,24 @@ so their rows stand at tt.
 <!-- table spec -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Least margin |
 |---|---|---|---|---|---|---|
-| Output P1dB | at least 15 dBm | 16.96 | 16.63 | 17.08 | 15.98 | 0.98 |
-| PAE at P1dB | at least 15% | 23.69 | 22.77 | 25.50 | 20.45 | 5.45 |
-| Transducer gain at 10 dB back-off | at least 15 dB | 19.85 | 17.41 | 21.39 | 21.90 | 2.41 |
-| Cell current error after calibration | at most 10% | 0.23 (1.24 to 4.26) | 0.48 (1.23 to 4.53) | 1.07 (0.85 to 5.09) | 0.14 (1.01 to 4.18) | 4.91 |
+| Output P1dB | at least 15 dBm | 17.31 | 16.52 | 17.09 | 16.83 | 1.52 |
+| PAE at P1dB | at least 15% | 24.86 | 22.55 | 25.67 | 23.07 | 7.55 |
+| Transducer gain at 10 dB back-off | at least 15 dB | 19.23 | 16.81 | 20.55 | 21.35 | 1.81 |
+| Cell current error after calibration | at most 10% | 0.24 (0.69 to 5.76) | 0.50 (0.76 to 5.84) | 1.08 (0.36 to 5.38) | 0.14 (0.29 to 5.76) | 4.16 |
 | Calibration time after reset release | at most 64 cycles | 42.9 | 42.9 | 42.9 | 42.9 | 21.1 |
-| Least Rollett K, 0.1 to 6 GHz | at least 1 | 48.59 | 175.5 | 74.81 | 11.37 | 10.37 |
+| Least Rollett K, 0.1 to 6 GHz | at least 1 | 57.68 | 272 | 168 | 19.06 | 18.06 |
 | Phase margin of the sensor's level-shifter loop | at least 45 deg | 151.1 | 159.8 | 114.3 | 131.1 | 69.3 |
 | Quiescent power | at most 100 mW | 91.5 |  |  |  | 8.5 |
-| Gain of the whole circuit after calibration, tt | at least 15 dB | 19.88 |  |  |  | 4.88 |
-| Gain of the whole circuit after calibration | at least 15 dB | 19.88 | 17.19 | 21.49 | 22.05 | 2.19 |
-| Model against transistors on P1dB | at most 0.5 dB | 0.04 | 0.04 | 0.05 | 0.14 | 0.36 |
+| Gain of the whole circuit after calibration, tt | at least 15 dB | 19.25 |  |  |  | 4.25 |
+| Gain of the whole circuit after calibration | at least 15 dB | 19.25 | 16.70 | 20.64 | 21.47 | 1.70 |
+| Model against transistors on P1dB | at most 0.5 dB | 0.03 | 0.03 | 0.05 | 0.05 | 0.45 |
 | Failures of the logic's self-checking bench | at most 0 | 0 |  |  |  | 0 |
 | Unknown outputs in the reset test | at most 0 | 0 |  |  |  | 0 |
 | Setup slack of the routed logic | at least 0 ns | 29.57 |  |  |  | 29.57 |
 | Hold slack of the routed logic | at least 0 ns | 0.1272 |  |  |  | 0.1272 |
 | Route violations of the logic | at most 0 | 0 |  |  |  | 0 |
-| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -25.81 | -22.74 | -23.62 | -31.27 | -7.26 (missed) |
-| S11 at 1.732 GHz (stretch) | at most -10 dB | -14.51 | -13.37 | -13.45 | -14.21 | 3.37 |
+| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -26.90 | -24.44 | -25.24 | -31.85 | -5.56 (missed) |
+| S11 at 1.732 GHz (stretch) | at most -10 dB | -14.31 | -13.21 | -13.19 | -14.03 | 3.19 |
 <!-- end spec -->
 
 The project holds itself to these rows as well. They guard the fixes of its design
@@ -137,37 +137,38 @@ logic's own benches on its routed netlist.
 <!-- table project -->
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Least margin |
 |---|---|---|---|---|---|---|
-| Calibrated code | at least 1 and at most 30 | 16 (14 to 18) | 16 (14 to 18) | 16 (14 to 18) | 16 (13 to 18) | 12 |
-| Model's two-tone IM3 at 10 dB back-off against the transistors' | at most 2 dB | 0.22 | 0.78 |  |  | 1.22 |
-| Cells A and B in antiphase at the drains | at least 0 ohm | 12.80 | 12.82 | 12.54 | 12.71 | 12.54 |
-| A's drain common mode against B's | at least 0 ohm | 18.54 | 18.55 | 17.95 | 18.45 | 17.95 |
-| All four drains in phase | at least 0 ohm | 9.69 | 9.61 | 9.09 | 9.71 | 9.09 |
-| Cells A and B in antiphase at the gates | at least 0 ohm | 12.14 | 11.73 | 12.91 | 12.34 | 11.73 |
-| A's gate common mode against B's | at least 0 ohm | 5.17 | 5.33 | 4.85 | 4.95 | 4.85 |
-| All four gates in phase | at least 0 ohm | 4.03 | 4.28 | 3.83 | 3.73 | 3.73 |
-| Driver gates in phase | at least 0 ohm | 3.10 | 3.03 | 3.08 | 3.19 | 3.03 |
-| Driver drains in phase | at least 0 ohm | 1.77 | 1.61 | 1.91 | 1.95 | 1.61 |
-| Load at each cell's drains at 1.732 GHz, quiescent | at least 70 and at most 105 ohm | 84.66 | 80.57 | 81.69 | 92.28 | 10.57 |
-| Driver lv peak at the P1dB step | at most 1.6 V | 1.440 | 1.425 | 1.373 | 1.430 | 0.160 |
-| Cell lv peak at the P1dB step | at most 1.6 V | 1.177 | 1.251 | 1.174 | 1.307 | 0.293 |
-| Cell hv peak at the P1dB step | at most 3.6 V | 3.198 | 2.915 | 3.019 | 3.323 | 0.277 |
-| lv peak into a 3:1 load at the P1dB input | at most 1.6 V |  |  |  | 1.486 | 0.115 |
-| hv peak into a 3:1 load at the P1dB input | at most 3.6 V |  |  |  | 3.348 | 0.252 |
+| Calibrated code | at least 1 and at most 30 | 16 (12 to 21) | 16 (13 to 21) | 16 (12 to 21) | 16 (12 to 21) | 9 |
+| Model's two-tone IM3 at 10 dB back-off against the transistors' | at most 2 dB | 0.41 | 0.46 |  |  | 1.54 |
+| Cells A and B in antiphase at the drains | at least 0 ohm | 10.67 | 10.73 | 10.57 | 10.60 | 10.57 |
+| A's drain common mode against B's | at least 0 ohm | 17.69 | 17.31 | 16.88 | 18.09 | 16.88 |
+| All four drains in phase | at least 0 ohm | 9.55 | 9.45 | 8.89 | 9.58 | 8.89 |
+| Cells A and B in antiphase at the gates | at least 0 ohm | 11.58 | 11.10 | 11.88 | 11.91 | 11.10 |
+| A's gate common mode against B's | at least 0 ohm | 5.33 | 5.52 | 5.09 | 5.08 | 5.08 |
+| All four gates in phase | at least 0 ohm | 4.20 | 4.25 | 3.98 | 3.92 | 3.92 |
+| Driver gates in phase | at least 0 ohm | 3.10 | 3.03 | 3.09 | 3.19 | 3.03 |
+| Driver drains in phase | at least 0 ohm | 1.57 | 0.38 | 1.66 | 1.84 | 0.38 |
+| Load at each cell's drains at 1.732 GHz, quiescent | at least 70 and at most 105 ohm | 85.27 | 79.79 | 79.86 | 94.93 | 9.79 |
+| least Rollett K from 0.1 to 6 GHz, quiescent, with the core as Magic extracts it, one device a finger | at least 1 | 92.18 | 369.1 | 197.7 | 33.49 | 32.49 |
+| Driver lv peak at the P1dB step | at most 1.6 V | 1.449 | 1.396 | 1.370 | 1.444 | 0.151 |
+| Cell lv peak at the P1dB step | at most 1.6 V | 1.151 | 1.187 | 1.173 | 1.276 | 0.324 |
+| Cell hv peak at the P1dB step | at most 3.6 V | 3.252 | 2.904 | 3.047 | 3.417 | 0.183 |
+| lv peak into a 3:1 load at the P1dB input | at most 1.6 V |  |  |  | 1.505 | 0.095 |
+| hv peak into a 3:1 load at the P1dB input | at most 3.6 V |  |  |  | 3.468 | 0.132 |
 | Uplinks whose linear power the model finds inside its tables | at least 2 | 2 | 2 | 2 | 2 | 0 |
-| Core metal's average current against its limit, 3 dB above P1dB | at most 1 | 0.6333 | 0.6352 | 0.6358 | 0.5751 | 0.3642 |
+| Core metal's average current against its limit, 3 dB above P1dB | at most 1 | 0.6576 | 0.6084 | 0.6475 | 0.5927 | 0.3424 |
 | Compare trip over target | at least 0 and at most 3% | 1.16 | 1.27 | 0.89 | 1.36 | 0.89 |
 | VDD_PA less the replica's hv drain at the trip | at most 0.3 V | 0.182 | 0.204 | 0.188 | 0.166 | 0.096 |
-| Cell current error with the code held over temperature and supplies | at most 10% | 0.62 (1.02 to 5.20) | 1.15 (0.50 to 5.47) | 1.15 (0.50 to 4.60) | 0.84 (0.84 to 5.97) | 4.03 |
+| Cell current error with the code held over temperature and supplies | at most 10% | 0.62 (0.62 to 5.95) | 1.15 (0.58 to 5.26) | 1.15 (0.58 to 7.53) | 0.84 (1.00 to 6.87) | 2.47 |
 | least of the VDS of the DAC's switched-on sinks and of their cascode, the VG driver's VSD and the bias diode cascode's VDS, over the corner and the eight vertices, with the code found at the corner held | at least 0.2 V | 0.359 | 0.262 | 0.262 | 0.397 | 0.062 |
-| Phase margin of the gate-bias loop | at least 45 deg | 62.3 | 62.1 | 76.3 | 63.7 | 17.1 |
-| lv peak of the bias path at power-up | at most 1.6 V | 1.359 | 1.225 | 1.193 | 1.480 | 0.120 |
-| VG after power-up against its operating point | at most 1 mV | 0.0003 | 0.0002 | 0.0002 | 0.0003 | 0.9997 |
-| Cell current error, DC search, 20 samples, high mode | at most 10% | 0.36 to 4.44 over 20 samples |  |  |  | 5.56 |
-| Code of the DC search, 20 samples, high mode | at least 1 and at most 30 | 14 to 21 over 20 samples |  |  |  | 9 |
-| Cell current error, DC search, 20 samples, low mode | at most 10% |  |  |  | 0.55 to 6.27 over 20 samples | 3.73 |
-| Code of the DC search, 20 samples, low mode | at least 1 and at most 30 |  |  |  | 11 to 20 over 20 samples | 10 |
-| Cell current error, DC search, 20 samples, mid mode | at most 10% |  |  | 0.50 to 6.31 over 20 samples |  | 3.69 |
-| Code of the DC search, 20 samples, mid mode | at least 1 and at most 30 |  |  | 12 to 21 over 20 samples |  | 9 |
+| Phase margin of the gate-bias loop | at least 45 deg | 62.2 | 62.0 | 76.1 | 63.6 | 17.0 |
+| lv peak of the bias path at power-up | at most 1.6 V | 1.359 | 1.226 | 1.192 | 1.479 | 0.121 |
+| VG after power-up against its operating point | at most 1 mV | 0.0002 | 0 | 0.0001 | 0.0003 | 0.9997 |
+| Cell current error, DC search, 20 samples, high mode | at most 10% | 0.31 to 4.91 over 20 samples |  |  |  | 5.09 |
+| Code of the DC search, 20 samples, high mode | at least 1 and at most 30 | 14 to 20 over 20 samples |  |  |  | 10 |
+| Cell current error, DC search, 20 samples, low mode | at most 10% |  |  |  | 0.48 to 8.87 over 20 samples | 1.13 |
+| Code of the DC search, 20 samples, low mode | at least 1 and at most 30 |  |  |  | 12 to 20 over 20 samples | 10 |
+| Cell current error, DC search, 20 samples, mid mode | at most 10% |  |  | 0.57 to 7.63 over 20 samples |  | 2.37 |
+| Code of the DC search, 20 samples, mid mode | at least 1 and at most 30 |  |  | 13 to 21 over 20 samples |  | 9 |
 | Cell current error, DC search, nominal run, high mode | at most 10% | 0.86 |  |  |  | 9.14 |
 | Cell current error, DC search, nominal run, low mode | at most 10% |  |  |  | 1.57 | 8.43 |
 | Cell current error, DC search, nominal run, mid mode | at most 10% |  |  | 0.63 |  | 9.37 |
@@ -180,13 +181,13 @@ logic's own benches on its routed netlist.
 | Quiescent power, high mode | at most 100 mW | 97.4 |  |  |  | 2.6 |
 | Quiescent power, low mode | at most 100 mW | 48.9 |  |  |  | 51.1 |
 | Quiescent power, mid mode | at most 100 mW | 55.4 |  |  |  | 44.6 |
-| Cell current error after calibration by the logic, high mode | at most 10% | 0.81 |  |  |  | 9.19 |
+| Cell current error after calibration by the logic, high mode | at most 10% | 0.83 |  |  |  | 9.17 |
 | Cell current error after calibration by the logic, low mode | at most 10% | 0.71 |  |  |  | 9.29 |
-| Cell current error after calibration by the logic, mid mode | at most 10% | 1.81 |  |  |  | 8.19 |
-| Least Rollett K, 0.1 to 6 GHz, high mode | at least 1 |  |  |  | 8.023 | 7.023 |
-| Least Rollett K, 0.1 to 6 GHz, low mode | at least 1 |  |  |  | 48.04 | 47.04 |
-| Least Rollett K, 0.1 to 6 GHz, mid mode | at least 1 |  |  |  | 34.59 | 33.59 |
-| Phase margin of the gate-bias loop, high mode | at least 45 deg |  | 61.3 |  |  | 16.3 |
+| Cell current error after calibration by the logic, mid mode | at most 10% | 1.80 |  |  |  | 8.20 |
+| Least Rollett K, 0.1 to 6 GHz, high mode | at least 1 |  |  |  | 15.81 | 14.81 |
+| Least Rollett K, 0.1 to 6 GHz, low mode | at least 1 |  |  |  | 57.85 | 56.85 |
+| Least Rollett K, 0.1 to 6 GHz, mid mode | at least 1 |  |  |  | 45.28 | 44.28 |
+| Phase margin of the gate-bias loop, high mode | at least 45 deg |  | 61.2 |  |  | 16.2 |
 | Failures of the logic's bench on the routed netlist | at most 0 | 0 |  |  |  | 0 |
 | Unknown outputs in the routed netlist's reset test | at most 0 | 0 |  |  |  | 0 |
 <!-- end project -->
@@ -206,16 +207,16 @@ signoff/crossings.toml, and these are its figures from the same sign-off run.
 | Compare trip over target | fs_cold_high | 1.12 | at least 0 and at most 3% | 1.12 |
 | Compare trip over target | fs_hot_low | 1.28 | at least 0 and at most 3% | 1.28 |
 | Compare trip over target | fs_hot_high | 1.35 | at least 0 and at most 3% | 1.35 |
-| Cell current error after calibration | sf_cold_high | 0.45 | at most 10% | 9.55 |
-| Cell current error after calibration | sf_hot_low | 0.46 | at most 10% | 9.54 |
-| Cell current error after calibration | sf_hot_high | 0.05 | at most 10% | 9.95 |
-| Output P1dB | sf_hot_low | 16.32 | at least 15 dBm | 1.32 |
-| Output P1dB | ss_hot_bcs | 15.81 | at least 15 dBm | 0.81 |
-| PAE at P1dB | ss_hot_bcs | 21.91 | at least 15% | 6.91 |
-| Driver lv peak at the P1dB step | ff_cold_wcs | 1.441 | at most 1.6 V | 0.159 |
-| Driver lv peak at the P1dB step | sf_hot_high | 1.528 | at most 1.6 V | 0.072 |
-| Driver lv peak at the P1dB step | fs_hot_high | 1.522 | at most 1.6 V | 0.079 |
-| Driver lv peak at the P1dB step | ss_cold_high | 1.513 | at most 1.6 V | 0.087 |
+| Cell current error after calibration | sf_cold_high | 0.46 | at most 10% | 9.54 |
+| Cell current error after calibration | sf_hot_low | 0.47 | at most 10% | 9.53 |
+| Cell current error after calibration | sf_hot_high | 0.07 | at most 10% | 9.93 |
+| Output P1dB | sf_hot_low | 16.43 | at least 15 dBm | 1.43 |
+| Output P1dB | ss_hot_bcs | 15.99 | at least 15 dBm | 0.99 |
+| PAE at P1dB | ss_hot_bcs | 22.62 | at least 15% | 7.62 |
+| Driver lv peak at the P1dB step | ff_cold_wcs | 1.467 | at most 1.6 V | 0.133 |
+| Driver lv peak at the P1dB step | sf_hot_high | 1.538 | at most 1.6 V | 0.062 |
+| Driver lv peak at the P1dB step | fs_hot_high | 1.537 | at most 1.6 V | 0.063 |
+| Driver lv peak at the P1dB step | ss_cold_high | 1.514 | at most 1.6 V | 0.086 |
 <!-- end crossings -->
 
 ## Power sweep
@@ -229,21 +230,27 @@ mark P1dB and the PAE there, as the bench found them.
 ![Output power, gain and PAE against available input power](datasheet_pa.png)
 
 <!-- table source_pa -->
-Source: pa bench of the sign-off run of commit 0563c7f at each corner, extracted core, read from pa_steps.csv.
+Source: pa bench of the sign-off run of commit 214a549 at each corner, extracted core, read from pa_steps.csv.
 <!-- end source_pa -->
 
 ## Stability
 
 Rollett K and mu come from the S-parameters of the whole circuit at its quiescent
-point, from 0.1 to 6 GHz. K is lowest near 1.7 GHz and stays above 11 at every corner.
+point, from 0.1 to 6 GHz. K is lowest between 1.675 and 1.75 GHz and is at least 19.1
+(ff_cold; 15.8 there in the high mode). With the core as Magic extracts it, one device a
+finger (sp_fingers bench), it is at least 33.5 (ff_cold). At the crossings ss_hot_bcs and
+ff_cold_wcs, where the MIMs' corner runs against the transistors', and at ss_cold_high
+and ff_hot_low, K is at least 36.7 in every mode and 65.3 on the per-finger netlist
+(`signoff sim` of the sp and sp_fingers benches with those corners added to a scratch
+copy of signoff/duitap.toml, commit 214a549).
 mu is above 1 at every frequency and comes closest at 0.1 GHz (1.0006 to 1.0009),
 where S21 is below -90 dB and the output reflects almost everything (|S22| is 0.999).
-S11 is below -10 dB from 1.52 to 1.95 GHz at every corner.
+S11 is below -10 dB from 1.525 to 1.95 GHz at every corner.
 
 ![Rollett K, mu and S11](datasheet_stability.png)
 
 <!-- table source_sp -->
-Source: sp bench of the sign-off run of commit 0563c7f at each corner (duitap.s2p), extracted core, quiescent.
+Source: sp bench of the sign-off run of commit 214a549 at each corner (duitap.s2p), extracted core, quiescent.
 <!-- end source_sp -->
 
 ## Model against transistors
@@ -280,27 +287,31 @@ larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 <!-- table uncal -->
 | Corner | Held at 16, nominal | Held, 20 samples | Held, sigma | Calibrated, nominal | Calibrated, 20 samples | Calibrated, sigma |
 |---|---|---|---|---|---|---|
-| tt | -0.28% | -4.24 to +5.08% | 2.68% | -0.23% | -4.26 to +4.19% | 2.15% |
-| ss_hot | -0.56% | -4.15 to +4.34% | 2.53% | -0.48% | -4.53 to +3.63% | 1.95% |
-| ss_cold | -1.15% | -5.63 to +4.40% | 2.82% | -1.07% | -5.09 to +3.33% | 2.25% |
-| ff_cold | +0.11% | -4.21 to +5.96% | 2.86% | +0.14% | -4.18 to +4.13% | 2.18% |
-| every run | larger error 5.96% | | | larger error (iq_cal) 5.09% | | |
+| tt | -0.28% | -9.64 to +7.81% | 4.84% | -0.24% | -4.72 to +5.76% | 2.41% |
+| ss_hot | -0.56% | -9.56 to +7.15% | 4.58% | -0.50% | -4.99 to +5.84% | 2.41% |
+| ss_cold | -1.15% | -11.38 to +7.20% | 5.21% | -1.08% | -5.38 to +4.36% | 2.27% |
+| ff_cold | +0.11% | -9.87 to +8.48% | 5.18% | +0.14% | -4.82 to +5.76% | 2.69% |
+| every run | larger error 11.38% | | | larger error (iq_cal) 5.84% | | |
 <!-- end uncal -->
 
 ![Cell current error with the code held at 16 and after calibration](datasheet_uncal.png)
 
 <!-- table source_uncal -->
-Source: `make uncal` at commit 6c0dde9 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 0563c7f.
+Source: `make uncal` at commit 214a549 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 214a549.
 <!-- end source_uncal -->
 
 Held at 16, the nominal cells idle within 1.2% of their target at every corner
 (+0.11% at ff_cold to -1.15% at ss_cold): the bias diode is cascoded like the cells, so
 the ratio holds over process and the code is left to correct mismatch. Mismatch spreads
-the cells by a sigma of 2.5 to 2.9% at each corner, from 5.6% low (ss_cold) to 6.0%
-high (ff_cold), a ratio of 1.12 between the highest and the lowest cell. Before the
-DAC's sinks took their gate from the mode copy's diode, which has five times the IREF
-diode's gate area, that sigma was 4.4 to 4.9% (`make uncal` at commit 770f767). After
-calibration the sigma is 2.0 to 2.3% and every cell is within 5.1% of its target.
+the cells by a sigma of 4.6 to 5.2% at each corner, from 11.4% low (ss_cold) to 8.5%
+high (ff_cold). After calibration the sigma is 2.3 to 2.7% and every cell is within
+5.9% of its target. Twenty fixed-seed samples give an uncertain sigma: the kit draws
+each device's offsets in turn, and one extra hv device placed ahead of the cells, with
+no other change, moved the held sigma at tt from 2.53% to 4.45% (scratch runs of the
+uncal deck on the netlists of commit f5f8056), so the 2.5 to 2.9% that the runs of
+commit 6c0dde9 gave, and the comparison with the 4.4 to 4.9% of commit 770f767 before
+the DAC's sinks took their gate from the mode copy's diode, show those draws as much as
+the circuits.
 
 ## Bias with the code held
 
@@ -324,15 +335,15 @@ vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.
 <!-- table hold -->
 | Corner | Code | At the corner, nominal | Worst over the box, nominal | Worst over the box, 20 samples | Drift from the corner, 21 runs |
 |---|---|---|---|---|---|
-| tt | 16 | A -0.28%, B -0.28% | A -0.62%, B -0.62% | -4.78 to +5.20% | -1.35 to +1.21% |
-| ss_hot | 16 | A -0.56%, B -0.56% | A -1.15%, B -1.15% | -5.47 to +4.60% | -2.25 to +0.90% |
-| ss_cold | 16 | A -1.15%, B -1.15% | A -1.15%, B -1.15% | -4.58 to +4.60% | -0.61 to +2.35% |
-| ff_cold | 16 | A +0.12%, B +0.12% | A +0.84%, B +0.84% | -5.97 to +5.66% | -1.27 to +2.49% |
-| every run | | | larger error (hold_iq) 5.97% | | |
+| tt | 16 | A -0.28%, B -0.28% | A -0.62%, B -0.62% | -4.64 to +5.95% | -1.09 to +0.93% |
+| ss_hot | 16 | A -0.56%, B -0.56% | A -1.15%, B -1.15% | -3.05 to +5.26% | -1.75 to +0.90% |
+| ss_cold | 16 | A -1.15%, B -1.15% | A -1.15%, B -1.15% | -3.05 to +7.53% | -0.60 to +1.82% |
+| ff_cold | 16 | A +0.12%, B +0.12% | A +0.84%, B +0.84% | -4.24 to +6.87% | -1.07 to +2.03% |
+| every run | | | larger error (hold_iq) 7.53% | | |
 <!-- end hold -->
 
 <!-- table source_hold -->
-Source: hold bench of the sign-off run of commit 0563c7f, 84 runs, extracted core.
+Source: hold bench of the sign-off run of commit 214a549, 84 runs, extracted core.
 <!-- end source_hold -->
 
 ## Radio view, on the model
@@ -347,14 +358,14 @@ two-tone bench holds its IM3 against the transistors at tt and ss_hot.
 <!-- table radio -->
 | Uplink | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| LTE-M, 6 resource blocks in 1.4 MHz | 15.03 dBm | 9.10 dBm | 14.95 dBm | 13.52 dBm |
-| NB-IoT, 12 subcarriers of 15 kHz | 13.80 dBm | 4.76 dBm | 5.92 dBm | 12.42 dBm |
+| LTE-M, 6 resource blocks in 1.4 MHz | 15.33 dBm | 14.32 dBm | 15.31 dBm | 13.52 dBm |
+| NB-IoT, 12 subcarriers of 15 kHz | 14.13 dBm | 6.44 dBm | 7.69 dBm | 12.30 dBm |
 <!-- end radio -->
 
 ![ACLR and EVM of both uplinks against average output power at each corner](datasheet_radio.png)
 
 <!-- table source_radio -->
-Source: pa bench of the sign-off run of commit 0563c7f at each corner, its model tables (extracted core) through duitap/radio.py; the curves are drawn by tools/radio_curves.py from the same tables.
+Source: pa bench of the sign-off run of commit 214a549 at each corner, its model tables (extracted core) through duitap/radio.py; the curves are drawn by tools/radio_curves.py from the same tables.
 <!-- end source_radio -->
 
 ## Power modes
@@ -377,47 +388,47 @@ PAE from the pa bench, and PAE and the two supplies' currents where the output p
 <!-- table modes -->
 | Mode | Corner | Pq (mW) | P1dB (dBm) | PAE at P1dB | PAE at 0 dBm | VDD_PA / VDD at 0 dBm (mA) | PAE at 10 dBm | VDD_PA / VDD at 10 dBm (mA) | Calibrated error, 21 runs | Codes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nominal (1.00 x) | tt | 91.5 | 16.96 | 23.7% | 1.2% | 25.4 / 42.1 | 8.3% | 41.6 / 42.6 | 4.26% | 14 to 18 |
-| nominal (1.00 x) | ss_hot | 82.6 | 16.63 | 22.8% | 1.2% | 25.5 / 38.6 | 8.5% | 43.3 / 39.3 | 4.53% | 14 to 18 |
-| nominal (1.00 x) | ss_cold | 81.9 | 17.08 | 25.5% | 1.2% | 25.1 / 38.2 | 8.7% | 42.7 / 38.6 | 5.09% | 14 to 18 |
-| nominal (1.00 x) | ff_cold | 99.9 | 15.98 | 20.4% | 1.0% | 24.9 / 44.8 | 7.6% | 39.1 / 45.2 | 4.18% | 13 to 18 |
-| high (1.15 x) | tt | 97.4 | 16.31 | 21.7% | 1.0% | 28.1 / 42.1 | 8.1% | 43.2 / 42.6 | 4.95% | 14 to 18 |
-| high (1.15 x) | ss_hot | 89.2 | 16.12 | 21.3% | 1.2% | 29.0 / 38.7 | 8.3% | 45.0 / 39.3 | 3.09% | 14 to 18 |
-| high (1.15 x) | ss_cold | 88.5 | 16.53 | 23.7% | 1.1% | 28.6 / 38.2 | 8.5% | 44.3 / 38.6 | 3.98% | 14 to 18 |
-| high (1.15 x) | ff_cold | 106.1 | 15.03 | 17.6% | 1.0% | 27.9 / 44.8 | 7.6% | 41.1 / 45.2 | 4.68% | 14 to 18 |
-| low (0.50 x) | tt | 48.9 | none (19.16 dBm at +8 dBm of drive) |  | 1.7% | 16.1 / 23.8 | 10.1% | 36.4 / 25.6 | 5.60% | 12 to 17 |
-| low (0.50 x) | ss_hot | 44.6 | none (18.00 dBm at +8 dBm of drive) |  | 1.8% | 16.9 / 22.5 | 10.3% | 38.6 / 24.4 | 5.01% | 12 to 17 |
-| low (0.50 x) | ss_cold | 44.0 | 19.12 | 29.4% | 2.0% | 16.8 / 21.4 | 10.9% | 37.8 / 22.8 | 4.77% | 12 to 17 |
-| low (0.50 x) | ff_cold | 53.3 | 19.73 | 29.8% | 1.7% | 15.8 / 25.0 | 10.0% | 34.3 / 26.6 | 6.83% | 12 to 17 |
-| mid (0.65 x) | tt | 55.4 | 18.71 | 28.3% | 1.7% | 18.9 / 23.7 | 9.9% | 37.8 / 25.2 | 4.75% | 13 to 17 |
-| mid (0.65 x) | ss_hot | 50.8 | 17.96 | 24.9% | 1.6% | 19.2 / 22.3 | 10.2% | 40.0 / 24.1 | 5.09% | 13 to 17 |
-| mid (0.65 x) | ss_cold | 49.7 | 18.42 | 29.9% | 1.8% | 18.9 / 21.4 | 10.9% | 39.6 / 22.5 | 5.74% | 13 to 18 |
-| mid (0.65 x) | ff_cold | 59.5 | 18.79 | 30.0% | 1.5% | 18.0 / 24.9 | 9.8% | 35.7 / 26.3 | 5.21% | 12 to 17 |
+| nominal (1.00 x) | tt | 91.5 | 17.31 | 24.9% | 1.2% | 25.4 / 42.1 | 8.1% | 41.0 / 42.7 | 5.76% | 12 to 21 |
+| nominal (1.00 x) | ss_hot | 82.6 | 16.52 | 22.6% | 1.2% | 25.4 / 38.7 | 8.4% | 42.8 / 39.4 | 5.84% | 13 to 21 |
+| nominal (1.00 x) | ss_cold | 81.9 | 17.09 | 25.7% | 1.2% | 25.2 / 38.2 | 8.9% | 42.7 / 38.7 | 5.38% | 12 to 21 |
+| nominal (1.00 x) | ff_cold | 99.9 | 16.83 | 23.1% | 1.0% | 24.9 / 44.8 | 7.8% | 39.1 / 45.3 | 5.76% | 12 to 21 |
+| high (1.15 x) | tt | 97.4 | 16.68 | 22.9% | 1.1% | 28.2 / 42.1 | 8.0% | 42.9 / 42.7 | 5.57% | 13 to 21 |
+| high (1.15 x) | ss_hot | 89.2 | 15.90 | 20.8% | 1.2% | 28.9 / 38.7 | 8.3% | 44.7 / 39.4 | 5.86% | 13 to 21 |
+| high (1.15 x) | ss_cold | 88.5 | 16.50 | 23.6% | 1.1% | 28.5 / 38.2 | 8.6% | 44.2 / 38.7 | 4.48% | 13 to 21 |
+| high (1.15 x) | ff_cold | 106.1 | 15.84 | 19.9% | 1.0% | 27.9 / 44.8 | 7.5% | 40.6 / 45.3 | 5.53% | 12 to 21 |
+| low (0.50 x) | tt | 48.9 | none (19.14 dBm at +8 dBm of drive) |  | 1.7% | 16.2 / 23.9 | 10.0% | 36.2 / 26.2 | 7.74% | 10 to 21 |
+| low (0.50 x) | ss_hot | 44.6 | none (17.82 dBm at +8 dBm of drive) |  | 1.7% | 16.7 / 22.6 | 10.2% | 38.3 / 25.1 | 7.34% | 10 to 21 |
+| low (0.50 x) | ss_cold | 44.0 | 19.18 | 28.9% | 1.9% | 16.5 / 21.5 | 10.8% | 37.6 / 23.3 | 6.26% | 10 to 22 |
+| low (0.50 x) | ff_cold | 53.3 | none (19.94 dBm at +8 dBm of drive) |  | 1.6% | 15.6 / 25.1 | 9.9% | 34.2 / 27.0 | 8.44% | 10 to 21 |
+| mid (0.65 x) | tt | 55.4 | 18.97 | 28.5% | 1.6% | 18.8 / 23.8 | 9.8% | 37.6 / 25.6 | 7.22% | 11 to 21 |
+| mid (0.65 x) | ss_hot | 50.8 | none (17.93 dBm at +8 dBm of drive) |  | 1.7% | 19.2 / 22.4 | 10.1% | 39.7 / 24.6 | 6.84% | 11 to 21 |
+| mid (0.65 x) | ss_cold | 49.7 | 18.54 | 29.9% | 1.9% | 19.0 / 21.4 | 10.7% | 39.0 / 22.9 | 5.83% | 11 to 22 |
+| mid (0.65 x) | ff_cold | 59.5 | 19.39 | 31.1% | 1.6% | 18.1 / 25.0 | 9.8% | 35.4 / 26.6 | 7.67% | 11 to 21 |
 <!-- end modes -->
 
 <!-- table modes_rows -->
 | Mode | Corner | Trip over target | Replica headroom (V) | Least K | Bias loop phase margin |
 |---|---|---|---|---|---|
-| nominal | tt | 1.16% | 0.182 | 48.6 | 62.3 deg |
-| nominal | ss_hot | 1.27% | 0.204 | 175.5 | 62.1 deg |
-| nominal | ss_cold | 0.89% | 0.188 | 74.8 | 76.3 deg |
-| nominal | ff_cold | 1.36% | 0.166 | 11.4 | 63.7 deg |
-| high | tt | 1.01% | 0.201 | 43.3 | 61.5 deg |
-| high | ss_hot | 1.30% | 0.230 | 156.6 | 61.3 deg |
-| high | ss_cold | 0.85% | 0.209 | 65.3 | 76.5 deg |
-| high | ff_cold | 1.16% | 0.183 | 8.0 | 62.9 deg |
-| low | tt | 1.88% | 0.109 | 117.8 | 65.2 deg |
-| low | ss_hot | 1.81% | 0.116 | 389.9 | 65.0 deg |
-| low | ss_cold | 1.74% | 0.116 | 186.3 | 75.2 deg |
-| low | ff_cold | 2.65% | 0.103 | 48.0 | 66.2 deg |
-| mid | tt | 1.65% | 0.133 | 94.5 | 64.4 deg |
-| mid | ss_hot | 1.58% | 0.143 | 323.5 | 64.1 deg |
-| mid | ss_cold | 1.35% | 0.139 | 149.0 | 75.6 deg |
-| mid | ff_cold | 2.14% | 0.124 | 34.6 | 65.5 deg |
+| nominal | tt | 1.16% | 0.182 | 57.7 | 62.2 deg |
+| nominal | ss_hot | 1.27% | 0.204 | 272.0 | 62.0 deg |
+| nominal | ss_cold | 0.89% | 0.188 | 168.0 | 76.1 deg |
+| nominal | ff_cold | 1.36% | 0.166 | 19.1 | 63.6 deg |
+| high | tt | 1.01% | 0.201 | 52.8 | 61.4 deg |
+| high | ss_hot | 1.30% | 0.230 | 279.8 | 61.2 deg |
+| high | ss_cold | 0.85% | 0.209 | 175.7 | 76.4 deg |
+| high | ff_cold | 1.16% | 0.183 | 15.8 | 62.8 deg |
+| low | tt | 1.88% | 0.109 | 126.7 | 65.0 deg |
+| low | ss_hot | 1.81% | 0.116 | 388.3 | 64.8 deg |
+| low | ss_cold | 1.74% | 0.116 | 237.2 | 75.0 deg |
+| low | ff_cold | 2.65% | 0.103 | 57.9 | 66.0 deg |
+| mid | tt | 1.65% | 0.133 | 105.7 | 64.3 deg |
+| mid | ss_hot | 1.58% | 0.143 | 366.9 | 63.9 deg |
+| mid | ss_cold | 1.35% | 0.139 | 227.2 | 75.4 deg |
+| mid | ff_cold | 2.14% | 0.124 | 45.3 | 65.4 deg |
 <!-- end modes_rows -->
 
 <!-- table source_modes -->
-Source: `make modes` at commit 78cd11c (the cal bench's 84 runs, and the trip, sp, loop and pa benches at each corner, in every mode; extracted core).
+Source: `make modes` at commit 214a549 (the cal bench's 84 runs, and the trip, sp, loop and pa benches at each corner, in every mode; extracted core).
 <!-- end source_modes -->
 
 ## Ruggedness into a mismatched load
@@ -434,15 +445,15 @@ bias network's settling, so only a figure well above -35 dB points to an oscilla
 <!-- table rugged -->
 | Corner | Drive | lv, cells | lv, driver | hv | Residual after the harmonics |
 |---|---|---|---|---|---|
-| ff_cold | P1dB input (sign-off) | 1.486 V (largest lv) | | 3.348 V | |
-| ff_cold | 3 dB above its P1dB input (-2.0 dBm) | 1.614 V at 45 deg | 1.582 V at 90 deg | 3.554 V at 315 deg | -36.5 dB |
-| tt | 3 dB above its P1dB input (+1.3 dBm) | 1.512 V at 45 deg | 1.602 V at 90 deg | 3.545 V at 270 deg | -38.4 dB |
-| ss_hot | 3 dB above its P1dB input (+3.6 dBm) | 1.582 V at 90 deg | 1.569 V at 90 deg | 3.347 V at 315 deg | -41.2 dB |
-| ss_cold | 3 dB above its P1dB input (-0.2 dBm) | 1.515 V at 90 deg | 1.527 V at 90 deg | 3.402 V at 315 deg | -39.2 dB |
+| ff_cold | P1dB input (sign-off) | 1.505 V (largest lv) | | 3.468 V | |
+| ff_cold | 3 dB above its P1dB input (-0.4 dBm) | 1.575 V at 45 deg | 1.606 V at 90 deg | 3.741 V at 270 deg | -36.3 dB |
+| tt | 3 dB above its P1dB input (+2.3 dBm) | 1.459 V at 90 deg | 1.600 V at 90 deg | 3.626 V at 270 deg | -39.0 dB |
+| ss_hot | 3 dB above its P1dB input (+4.0 dBm) | 1.500 V at 45 deg | 1.532 V at 90 deg | 3.362 V at 315 deg | -42.1 dB |
+| ss_cold | 3 dB above its P1dB input (+0.6 dBm) | 1.470 V at 90 deg | 1.502 V at 90 deg | 3.442 V at 315 deg | -40.2 dB |
 <!-- end rugged -->
 
 <!-- table source_rugged -->
-Source: rugged bench of the sign-off run of commit 0563c7f at ff_cold, and `make rugged-overdrive` at commit 770f767, extracted core.
+Source: rugged bench of the sign-off run of commit 214a549 at ff_cold, and `make rugged-overdrive` at commit 214a549, extracted core.
 <!-- end source_rugged -->
 
 ## PAE against the combiner's tap resistance
@@ -473,27 +484,27 @@ linear network the signal current of a symmetric primary does not reach the tap.
 <!-- table ra -->
 | a1 | R_A | Tap read back | P1dB | PAE at P1dB | PAE loss | Closed form |
 |---|---|---|---|---|---|---|
-| 0.50 | 0.0 ohm | 1 uohm, a1 0.500 | 17.07 dBm | 24.08% | 0.00 points | 0.000 points |
-| 0.50 | 0.5 ohm | 0.5 ohm, a1 0.500 | 16.84 dBm | 23.29% | 0.79 points | 0.000 points |
-| 0.50 | 1.0 ohm | 1 ohm, a1 0.500 | 16.61 dBm | 22.52% | 1.57 points | 0.000 points |
-| 0.50 | 1.5 ohm | 1.5 ohm, a1 0.500 | 16.37 dBm | 21.73% | 2.35 points | 0.000 points |
-| 0.50 | 2.0 ohm | 2 ohm, a1 0.500 | 16.14 dBm | 21.00% | 3.09 points | 0.000 points |
-| 0.46 | 0.0 ohm | 1 uohm, a1 0.460 | 17.05 dBm | 23.96% | 0.00 points | 0.000 points |
-| 0.46 | 0.5 ohm | 0.5 ohm, a1 0.460 | 16.82 dBm | 23.17% | 0.79 points | 0.002 points |
-| 0.46 | 1.0 ohm | 1 ohm, a1 0.460 | 16.59 dBm | 22.41% | 1.55 points | 0.004 points |
-| 0.46 | 1.5 ohm | 1.5 ohm, a1 0.460 | 16.35 dBm | 21.63% | 2.33 points | 0.006 points |
-| 0.46 | 2.0 ohm | 2 ohm, a1 0.460 | 16.12 dBm | 20.90% | 3.06 points | 0.007 points |
+| 0.50 | 0.0 ohm | 1 uohm, a1 0.500 | 17.42 dBm | 25.27% | 0.00 points | 0.000 points |
+| 0.50 | 0.5 ohm | 0.5 ohm, a1 0.500 | 17.20 dBm | 24.46% | 0.81 points | 0.000 points |
+| 0.50 | 1.0 ohm | 1 ohm, a1 0.500 | 16.98 dBm | 23.70% | 1.57 points | 0.000 points |
+| 0.50 | 1.5 ohm | 1.5 ohm, a1 0.500 | 16.76 dBm | 22.92% | 2.35 points | 0.000 points |
+| 0.50 | 2.0 ohm | 2 ohm, a1 0.500 | 16.53 dBm | 22.18% | 3.09 points | 0.000 points |
+| 0.46 | 0.0 ohm | 1 uohm, a1 0.460 | 17.40 dBm | 25.14% | 0.00 points | 0.000 points |
+| 0.46 | 0.5 ohm | 0.5 ohm, a1 0.460 | 17.18 dBm | 24.35% | 0.79 points | 0.002 points |
+| 0.46 | 1.0 ohm | 1 ohm, a1 0.460 | 16.96 dBm | 23.58% | 1.56 points | 0.004 points |
+| 0.46 | 1.5 ohm | 1.5 ohm, a1 0.460 | 16.74 dBm | 22.82% | 2.32 points | 0.006 points |
+| 0.46 | 2.0 ohm | 2 ohm, a1 0.460 | 16.51 dBm | 22.08% | 3.06 points | 0.008 points |
 <!-- end ra -->
 
 ![PAE loss at P1dB against R_A](datasheet_ra.png)
 
 <!-- table source_ra -->
-Source: `make ra-sweep` at commit 770f767 (pa bench at tt through tools/ra_sweep.py, extracted core, 10 runs).
+Source: `make ra-sweep` at commit 214a549 (pa bench at tt through tools/ra_sweep.py, extracted core, 10 runs).
 <!-- end source_ra -->
 
-The transistors lose PAE in proportion to R_A, about 1.6 points and 0.46 dB of P1dB
+The transistors lose PAE in proportion to R_A, about 1.55 points and 0.45 dB of P1dB
 per ohm, at either a1. Between the runs at 0 and 0.5 ohm lies the nominal 0.25 ohm,
-where the sweep interpolates to 16.96 dBm and 23.69%, against 16.96 dBm and 23.68% in
+where the sweep interpolates to 17.31 dBm and 24.87%, against 17.31 dBm and 24.86% in
 the sign-off run at tt, so the nominal tap costs about 0.4 points against an ideal one. The closed form predicts
 no loss at a1 = 0.5 and 0.007 points at a1 = 0.46 and 2 ohm, which is below what the
 sweep resolves. Eqn. 4.19 counts only the fundamental current that an asymmetric tap
@@ -510,9 +521,11 @@ the replica, drawn as four PCells (18 and 17 fingers each side, mirrored), with 
 at both ends, so a linear gradient moves both cells and the replica alike. The bias
 diode and its hv cascode sit beside the replica. Every source and drain strip has Via1
 cuts along its whole finger and a Metal2 strap; the drains leave on TopMetal2 above
-the row. The script writes the drawn widths and cut counts of those paths to
-build/layout/pa_core_em.json, from which the pa bench takes em_ratio (0.64 at most, at
-ss_cold, in the sign-off run of commit 770f767). The picture is made by `make
+the row. Each unit's hv gate plate reaches its side's cascode gate bus through two
+200 ohm rppd resistors, 25 ohm a side, which damp the cascode gate network. The script
+writes the drawn widths and cut counts of those paths to
+build/layout/pa_core_em.json, from which the pa bench takes em_ratio (0.66 at most, at
+tt, in the sign-off run of commit 214a549). The picture is made by `make
 layout-picture`.
 
 ![pa_core layout](pa_core_layout.png)
@@ -534,13 +547,13 @@ README records the CPU time of the project's CI runs.
 <!-- table runs -->
 | Run | Command | Commit | CPU time | Wall time |
 |---|---|---|---|---|
-| Sign-off run (characteristics, curves, stability) | `make test` | 0563c7f | in the README | |
-| R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 1 --out build/sheet/ra/a1_0.5` | 770f767 | 5.6 min | 5.9 min |
-| R_A sweep at a1 = 0.46 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.46 -j 1 --out build/sheet/ra/a1_0.46` | 770f767 | 5.6 min | 5.8 min |
-| rugged, 3 dB past P1dB | `RUGGED_OVERDRIVE_DB=3 signoff sim signoff/duitap.toml rugged --corner ff_cold,tt,ss_hot,ss_cold -j 1 --out build/sheet/rugged` | 770f767 | 18.5 min | 18.9 min |
-| modes, cal | `signoff sim signoff/duitap.toml cal --at mode=0,1,2,3 --samples 20 -j 5 --out build/sheet/modes/cal` | 78cd11c | 59.5 min | 12.5 min |
-| modes, trip sp loop | `signoff sim signoff/duitap.toml trip sp loop --at mode=0,1,2,3 --samples 0 -j 5 --out build/sheet/modes/rows` | 78cd11c | 10.1 min | 2.5 min |
-| modes, pa | `signoff sim signoff/duitap.toml pa --at mode=0,1,2,3 --samples 0 -j 5 --out build/sheet/modes/pa` | 78cd11c | 33.6 min | 8.2 min |
-| uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 6 --out build/sheet/uncal_nominal` | 6c0dde9 | 0.6 min | 0.4 min |
-| uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 6 --out build/sheet/uncal_samples` | 6c0dde9 | 3.4 min | 1.0 min |
+| Sign-off run (characteristics, curves, stability) | `make test` | 214a549 | in the README | |
+| modes, cal | `signoff sim signoff/duitap.toml cal --at mode=0,1,2,3 --samples 20 -j 3 --out build/sheet/modes/cal` | 214a549 | 30.8 min | 11.8 min |
+| modes, trip sp loop | `signoff sim signoff/duitap.toml trip sp loop --at mode=0,1,2,3 --samples 0 -j 3 --out build/sheet/modes/rows` | 214a549 | 7.1 min | 2.5 min |
+| modes, pa | `signoff sim signoff/duitap.toml pa --at mode=0,1,2,3 --samples 0 -j 3 --out build/sheet/modes/pa` | 214a549 | 16.9 min | 6.0 min |
+| rugged, 3 dB past P1dB | `RUGGED_OVERDRIVE_DB=3 signoff sim signoff/duitap.toml rugged --corner ff_cold,tt,ss_hot,ss_cold -j 3 --out build/sheet/rugged` | 214a549 | 11.2 min | 5.5 min |
+| R_A sweep at a1 = 0.5 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.5 -j 2 --out build/sheet/ra/a1_0.5` | 214a549 | 3.7 min | 2.2 min |
+| R_A sweep at a1 = 0.46 | `signoff sim tools/datasheet.toml pa_tap --corner tt --at comb_ra=0,0.5,1,1.5,2 --at comb_a1=0.46 -j 2 --out build/sheet/ra/a1_0.46` | 214a549 | 3.5 min | 2.2 min |
+| uncal, nominal | `signoff sim tools/datasheet.toml uncal --samples 0 -j 6 --out build/sheet/uncal_nominal` | 214a549 | 0.3 min | 0.2 min |
+| uncal, samples | `signoff sim tools/datasheet.toml uncal --samples 20 -j 6 --out build/sheet/uncal_samples` | 214a549 | 2.1 min | 0.5 min |
 <!-- end runs -->

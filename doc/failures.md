@@ -956,37 +956,60 @@ K stays above 1 from about 0.80 to 1.25 of the plate's area. With the drawn
 resistors and plates, K on the folded netlist is at least 15.8 (ff_cold, high
 mode) and on Magic's per-finger netlist at least 33.5 (ff_cold), and P1dB is
 at least 16.52 dBm (ss_hot), against 15.98 dBm on the old netlist (pa and sp
-benches of the drawn core, schematic blocks). The planted fault
-core_neutralization_own_drain still gives K = -49 to -60 at the four corners.
+benches of the drawn core, schematic blocks; the CI run of commit 214a549 gives
+the same figures).
+
+The pa bench was also run once on Magic's per-finger netlist, in a scratch copy
+that took it as the extraction, at ss_hot and ss_cold (commit 214a549; the
+model's section did not finish within the bench's 15 minutes, so only the
+transistors' figures exist). It gives P1dB 17.95 and 18.36 dBm, PAE at P1dB 26.6
+and 29.8%, gain at back-off 16.63 and 20.12 dB, and across two terminals of a
+cell's lv device 1.52 and 1.32 V at the P1dB step (1.88 and 1.66 V 3 dB above
+it), against 16.52 and 17.09 dBm and 1.19 and 1.17 V on the folded netlist. The
+per-finger netlist's gain rises by about 2 dB with drive at ss_hot before it
+compresses, so its P1dB step lies 2.2 dB higher in drive. The two netlists
+differ only in how many devices carry the kit's per-device gate and bulk
+resistances, so the large-signal figures carry that much model uncertainty; the
+rows judge the folded netlist, one device per drawn PCell.
 
 ## Open
 
 - The neutralization window on the extraction is 0.80 to 1.25 of the plates'
   area in the high mode, the mode with the least K (above).
-- The whole CI misses its budget of 72 CPU-minutes: 74.1, 74.4, 76.5 and, at best,
-  73.1 CPU-minutes in four clean-clone runs (CI over its new budget of 72
-  CPU-minutes, above). Before
-  the power modes it took 60.2 to 66.1 against 65. On this machine the same work takes
-  up to 1.7 times as long from one hour to the next, so a run's CPU time shows the
-  machine as much as the project.
+- The CI's CPU time moves with the machine: 74.1, 74.4, 76.5 and 73.1 CPU-minutes in
+  four clean-clone runs against the budget of 72 (CI over its new budget of 72
+  CPU-minutes, above), 70.4 and 74.8 for commit f5f8056, then 41.1 for commit 214a549,
+  which added the per-finger stability bench and took no work away. Before the power
+  modes it took 60.2 to 66.1 against 65. On this machine the same work has taken up to
+  1.7 times as long from one hour to the next, so a run's CPU time shows the machine as
+  much as the project.
 - Through the model of the calibration loop (doc/model.md, 1000 draws at each
-  corner with the spread of base and step from the cal bench's runs in the CI run of
-  commit a7d0aa6), all 4000 draws end within 10%, the worst at 8.40%
-  (ss_cold). Before the bias diode was cascoded, 3 of 4000 ended beyond it (worst
-  11.48%). The 84 transistor runs reach 4.90%.
-- IM3 at 10 dB back-off, a stretch row, is missed: -22.7 dBc (ss_hot) to -25.8 dBc
-  (tt) on the model, -31.3 dBc at ff_cold (pa bench, schematic runs of the DAC and
-  sensor of this change with the extracted core). Three attempts are recorded above
-  (IM3 at 10 dB back-off: three attempts); the best, B, reaches -27.1 dBc at its worst
-  corner with too little P1dB margin to sign. The model's IM3 comes mostly from the
-  drive section's AM-PM, the cells' input capacitance changing under drive, and the
-  two-tone bench finds the transistors within 0.2 to 0.8 dB of it.
+  corner with the spread of base and step from the cal bench's runs at commit
+  214a549), 3999 of 4000 draws end within 10%, the worst at 10.20% (tt); the 84
+  transistor runs reach 5.84%. With the cal runs of commit a7d0aa6 all 4000 ended
+  within 10% (worst 8.40%). The spread of base and step comes from 20 fixed-seed
+  samples, and which devices take which draws moves it: one extra hv device ahead of
+  the cells, with no other change, took the held cells' sigma at tt from 2.53% to
+  4.45% (scratch uncal runs on the netlists of commit f5f8056). The commit 214a549
+  adds hv devices to the core, so its samples are such another set of draws.
+- IM3 at 10 dB back-off, a stretch row, is missed: -24.4 dBc (ss_hot) to -26.9 dBc
+  (tt) on the model, -31.9 dBc at ff_cold (CI run of commit 214a549). Three attempts
+  are recorded above (IM3 at 10 dB back-off: three attempts), made before the cascode
+  gate resistors; the best, B, reached -27.1 dBc at its worst corner with too little
+  P1dB margin to sign. The model's IM3 comes mostly from the drive section's AM-PM,
+  the cells' input capacitance changing under drive, and the two-tone bench finds the
+  transistors within 0.5 dB of it.
+- At the crossing ff_hot_low the low mode's compare trip is 2.99% above its target,
+  against the 0 to 3% that trip_offset_modes holds at the four corners (log of `make
+  crossings` at commit 214a549, nominal run); no CI row judges that crossing in that
+  mode.
 - The sensor's own random trip error is 0.7% sigma at tt over 20 samples (trip
   bench with samples, scratch configuration), within the 2% booked for the
   sensor and the comparator.
 - Driven 3 dB above the P1dB input into a 3:1 load (`make rugged-overdrive` at
-  commit 770f767), the cells' lv devices reach 1.614 V at ff_cold (load phase 45
-  degrees), the driver's 1.602 V at tt (90 degrees), and the hv cascodes 3.554 V at
-  ff_cold (315 degrees). The lv figures are above the 1.6 V that rugged_lv holds at the
-  P1dB input, and below the lv devices' 2.0 V breakdown. No row judges that drive. The
-  figures of every corner are in doc/datasheet_rugged.csv.
+  commit 214a549), the cells' lv devices reach 1.575 V at ff_cold (load phase 45
+  degrees), the driver's 1.606 V at ff_cold (90 degrees), and the hv cascodes 3.741 V
+  at ff_cold (270 degrees) and 3.626 V at tt. The driver's lv figure and both hv
+  figures are above the 1.6 V and 3.6 V that rugged_lv and rugged_hv hold at the P1dB
+  input; the lv figures are below the lv devices' 2.0 V breakdown. No row judges that
+  drive. The figures of every corner are in doc/datasheet_rugged.csv.

@@ -90,18 +90,18 @@ you can point either at other run folders (`--help`).
 
 ## Model records
 
-These records were written by tools/model_records.py at commit 04904c4, from the section
-tables in build/signoff/duitap/spec/pa that the sign-off run (`make test`) of commit
-770f767 wrote at each corner. Every figure below comes from the model, except the column
-marked transistors, which comes from the same run's whole-chain steps. The core that
-each run simulated is named in the table.
+These records were written by tools/model_records.py at commit 214a549 with uncommitted
+changes, from the section tables in build/signoff/duitap.sim.pa/spec/pa that `signoff
+sim signoff/duitap.toml pa` wrote at each corner. Every figure below comes from the
+model, except the column marked transistors, which comes from the same run's whole-chain
+steps. The core that each run simulated is named in the table.
 
 | Corner | Core | P1dB, transistors | P1dB, model | Difference | Gain, model | AM-PM at P1dB, model | Both tones out | IM3, model | IM5, model |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | extracted core | 16.96 dBm | 16.99 dBm | +0.03 dB | 19.64 dB | +7.4 deg | 6.99 dBm | -25.8 dBc | -52.2 dBc |
-| ss_hot | extracted core | 16.62 dBm | 16.66 dBm | +0.04 dB | 16.98 dB | +26.3 deg | 6.66 dBm | -22.8 dBc | -55.4 dBc |
-| ss_cold | extracted core | 17.06 dBm | 17.12 dBm | +0.05 dB | 21.19 dB | +18.7 deg | 7.12 dBm | -23.7 dBc | -46.7 dBc |
-| ff_cold | extracted core | 15.99 dBm | 16.13 dBm | +0.14 dB | 21.87 dB | -4.2 deg | 6.13 dBm | -31.2 dBc | -50.6 dBc |
+| tt | extracted core | 17.31 dBm | 17.34 dBm | +0.03 dB | 19.01 dB | +4.2 deg | 7.34 dBm | -26.9 dBc | -50.9 dBc |
+| ss_hot | extracted core | 16.52 dBm | 16.54 dBm | +0.03 dB | 16.51 dB | +20.5 deg | 6.54 dBm | -24.4 dBc | -51.1 dBc |
+| ss_cold | extracted core | 17.09 dBm | 17.14 dBm | +0.05 dB | 20.41 dB | +13.9 deg | 7.14 dBm | -25.2 dBc | -48.8 dBc |
+| ff_cold | extracted core | 16.83 dBm | 16.88 dBm | +0.05 dB | 21.22 dB | -8.7 deg | 6.88 dBm | -31.9 dBc | -51.3 dBc |
 
 P1dB is taken against the mean gain of the first three table points, as the pa bench
 takes it from its steps. The two tones are 1 MHz apart and carry together an output
@@ -109,7 +109,7 @@ power 10 dB below the model's P1dB, so each is 13 dB below it. IM3 and IM5 are t
 larger product of each order against the weaker tone.
 
 At the bench's own drive levels up to P1dB the model's output differs from the
-transistors' by at most 0.23 dB (ff_cold).
+transistors' by at most 0.17 dB (ff_cold).
 
 ![AM-AM and AM-PM of the model against the transistors' steps](model_am.png)
 
@@ -121,45 +121,47 @@ shows the products that the tables predict. Lines below -120 dBc are drawn at -1
 
 ## Calibration spread
 
-These records were written by tools/cal_spread.py at commit c42f768 from the logs of the
-CI run (`bash .ci/run`) of commit a7d0aa6 in build/signoff/duitap/spec/cal and of the
-trip bench in build/signoff/duitap/spec/trip. The figures marked model come from 1000
-seeded draws (seed 1) at each corner through a model of the calibration loop, and those
-marked transistors from the cal bench's runs.
+These records were written by tools/cal_spread.py at commit 214a549 with uncommitted
+changes from the logs of `signoff sim signoff/duitap.toml cal` in
+build/signoff/duitap.sim.cal/spec/cal and of the trip bench in
+build/signoff/duitap.sim.trip/spec/trip. The figures marked model come from 1000 seeded
+draws (seed 1) at each corner through a model of the calibration loop, and those marked
+transistors from the cal bench's runs.
 
 Each draw takes a cell's current as base + code x step, with base and step drawn from
 the mean and covariance of the corner's mismatch samples (the nominal run, which carries
 no mismatch, is left out of every spread). The SAR keeps each trial bit while the
 replica's share stays below the trip, 9.8 mA x (1 + trip offset), with the trip offset
 from the trip bench. The cells run 0.4% above the replica's share (the core bench's
-systematic error) plus a random error of 1.83% sigma. That sigma is the samples' error
-about their corner's mean (1.95% sigma, pooled over the corners) with the quantisation
+systematic error) plus a random error of 2.21% sigma. That sigma is the samples' error
+about their corner's mean (2.31% sigma, pooled over the corners) with the quantisation
 of one LSB (0.68% sigma) taken out in quadrature. Cells A and B split about their mean
-by the samples' own A-to-B ratio (1.33% sigma), and each draw's error is the larger of
+by the samples' own A-to-B ratio (1.78% sigma), and each draw's error is the larger of
 the two, as iq_err_pct is.
 
 | Corner | Trip offset | Runs | Worst, transistors | Codes, transistors | Mean, model | Worst, model | Codes, model | Within 10%, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.11% | 21 | 4.81% | 13 to 20 | 2.16% | 7.27% | 10 to 24 | 100.00% |
-| ss_hot | 1.34% | 21 | 4.68% | 13 to 20 | 2.16% | 7.76% | 10 to 26 | 100.00% |
-| ss_cold | 1.27% | 21 | 4.50% | 13 to 20 | 2.14% | 8.40% | 9 to 24 | 100.00% |
-| ff_cold | 1.09% | 21 | 4.90% | 13 to 20 | 2.18% | 7.20% | 10 to 24 | 100.00% |
+| tt | 1.16% | 21 | 5.76% | 12 to 21 | 2.59% | 10.20% | 10 to 26 | 99.90% |
+| ss_hot | 1.27% | 21 | 5.84% | 13 to 21 | 2.64% | 9.21% | 9 to 28 | 100.00% |
+| ss_cold | 0.89% | 21 | 5.38% | 12 to 21 | 2.52% | 8.17% | 8 to 26 | 100.00% |
+| ff_cold | 1.36% | 21 | 5.76% | 12 to 21 | 2.66% | 8.97% | 10 to 26 | 100.00% |
 
-Over all 4000 draws, 100.00% lie within 10% and 0 end at code 0 or 31. The worst draw is
-8.40% at ss_cold (code 23, base 5.48 mA, step 0.220 mA, replica-to-cell error +6.50%).
-The transistors' worst of 84 runs is 4.90%.
+Over all 4000 draws, 99.98% lie within 10% and 0 end at code 0 or 31. The worst draw is
+10.20% at tt (code 21, base 5.86 mA, step 0.228 mA, replica-to-cell error +7.41%). The
+transistors' worst of 84 runs is 5.84%.
 
 | Error | Model draws | Transistor runs |
 |---|---|---|
-| 0 to 1% | 708 | 23 |
-| 1 to 2% | 1376 | 24 |
-| 2 to 3% | 991 | 25 |
-| 3 to 4% | 559 | 3 |
-| 4 to 5% | 256 | 9 |
-| 5 to 6% | 90 | 0 |
-| 6 to 7% | 14 | 0 |
-| 7 to 8% | 5 | 0 |
-| 8 to 9% | 1 | 0 |
-| 9 to 10% | 0 | 0 |
+| 0 to 1% | 516 | 13 |
+| 1 to 2% | 1095 | 20 |
+| 2 to 3% | 1042 | 24 |
+| 3 to 4% | 642 | 11 |
+| 4 to 5% | 376 | 12 |
+| 5 to 6% | 210 | 4 |
+| 6 to 7% | 86 | 0 |
+| 7 to 8% | 25 | 0 |
+| 8 to 9% | 6 | 0 |
+| 9 to 10% | 1 | 0 |
+| 10 to 11% | 1 | 0 |
 
 ![Calibrated-current error of the model and of the transistors](cal_spread.png)
