@@ -309,8 +309,8 @@ one multi-finger device, the replica's by the counts in layout/pa_core_fingers.p
 the hv fingers of each drawn unit into one as well, keeps every wiring capacitance and
 names the inner nets as the schematic does. Each drawn PCell is thus one device, as in
 the schematic: the kit draws one length offset per device, so the lv units keep their
-own mismatch, and its model adds a gate and a bulk resistance per device, which a
-multi-unit device would not show as drawn. The same command also writes Magic's own
+own mismatch, and its model adds a gate and a bulk resistance once per device, so a
+device that merged several PCells would carry more of both than the drawn ones have. The same command also writes Magic's own
 netlist, one device a finger (build/layout/pa_core_fingers.spice), on which the
 sp_fingers bench judges K again (row kfactor_fingers). Note
 that the extraction holds no wire resistance. The drain routes' resistance is in the
@@ -326,6 +326,7 @@ are recorded in doc/failures.md.
 | pa | command: DC trim search as the SAR decides, then one transient with stepped drive from -27 dBm, paused after each step and ended 7 dB past compression or at +8 dBm; then the cells alone, fed through the interstage, stepped through the same gate amplitudes, and the model of both sections, through which the two uplinks run | p1db_dbm, pae_p1db_pct, gain_bo10_db, each stage's compression at P1dB, peak device voltages at P1dB and 3 dB above, em_ratio, model_p1db_dbm, model_err_db, model_im3_dbc, plin_ltem_dbm, plin_nbiot_dbm, uplink_figures; each supply's current at every step in pa_supply.csv |
 | twotone | command: trim search, the pa bench's stepped sweep to 2 dB past compression and its cells-alone sweep, from which the model finds the drive for two tones 10 MHz apart at 10 dB back-off; then those tones through the whole chain, starting from an envelope null, 25 ns to settle and two beat periods measured by a least-squares fit of the tones and their products | im3_dbc (worse product against the weaker tone), model_im3_dbc, model_im3_err_db, im3_period1_dbc and im3_period2_dbc, tone_in_dbm, tone_out_dbm, model_tone_out_dbm |
 | sp | command: trim search, S-parameters from 0.1 to 6 GHz, mode probes to 20 GHz, and the load at each cell's drains at 1.732 GHz | k_min, mu_min, s11_db, odd, common and in-phase mode margins, drain_load_ohm and drain_load_deg |
+| sp_fingers | command: benches/sp.py --core with Magic's per-finger netlist of the core swapped in; trim search and S-parameters from 0.1 to 6 GHz | k_min, mu_min, s11_db, s21_db |
 | rugged | command: trim search, the pa bench's stepped sweep into 50 ohm to just past compression, then a 30 ns transient at that P1dB input into each of eight phases of a 3:1 load (a resistor to ground, RFOUT's DC path, with an inductor or a capacitor across it), measured over its last 17 cycles; `RUGGED_OVERDRIVE_DB` raises the drive | rugged_lv_v, rugged_lv_cell_v, rugged_lv_driver_v, rugged_hv_v and the phase of each, rugged_residual_db (the output left after its mean and first seven harmonics, against the fundamental) |
 | hold | command: the analog part without the driver, its balun and the comparator, which carry no DC into the bias; trim search, then the code held while the temperature, VDD_PA and VDD move together to the eight vertices of their ranges, an operating point at each, in the same run and mismatch sample | hold_err_pct, each cell's error at the corner, its drift and its worst, the bias path's headroom |
 | trip | deck: DC sweep of the replica current into the sensor | trip_offset_pct, rep_headroom_v |
