@@ -67,11 +67,11 @@ def netlist():
     if CORE is None:
         return path
     block = re.compile(r"(?ims)^\.subckt\s+pa_core\b.*?^\.ends\b[^\n]*")
-    cells, core = Path(path).read_text(), (ROOT / CORE).read_text()
-    if len(block.findall(cells)) != 1 or len(block.findall(core)) != 1:
+    cells, core = Path(path).read_text(), block.findall((ROOT / CORE).read_text())
+    if len(block.findall(cells)) != 1 or len(core) != 1:
         sys.exit(f"no single pa_core subcircuit in {path} and in {CORE}")
     swapped = RUN_DIR / "cells_core.spice"
-    swapped.write_text(block.sub(lambda _: block.search(core)[0], cells))
+    swapped.write_text(block.sub(lambda _: core[0], cells))
     return swapped
 
 

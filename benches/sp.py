@@ -74,10 +74,11 @@ def main():
             "wrs2p duitap.s2p",
             "alter Vport1 acmag = 0",
             "set wr_singlescale", "set wr_vecnames"]
-    modes = {} if args.core else MODES
-    for mode, signs in modes.items():
-        body += probe_control(mode, signs)
-    body += [*([] if args.core else load_control()), ".endc"]
+    if not args.core:
+        for mode, signs in MODES.items():
+            body += probe_control(mode, signs)
+        body += load_control()
+    body.append(".endc")
     text = benchkit.run("sp", body)
 
     network = measure.read_touchstone(benchkit.RUN_DIR / "duitap.s2p", points=POINTS)
@@ -85,8 +86,8 @@ def main():
     print(f"k_min = {k_min:.4f}")
     print(f"mu_min = {mu_min:.4f}")
     print(f"k_min_ghz = {f_worst / 1e9:.4f}")
-    print(f"s11_db = {measure.s_db_at(network, 1, 1, 1.732e9):.4f}")
-    print(f"s21_db = {measure.s_db_at(network, 2, 1, 1.732e9):.4f}")
+    print(f"s11_db = {measure.s_db_at(network, 1, 1, F0):.4f}")
+    print(f"s21_db = {measure.s_db_at(network, 2, 1, F0):.4f}")
     print(f"code = {code}", file=sys.stderr)
     if args.core:
         return

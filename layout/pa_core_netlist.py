@@ -107,7 +107,8 @@ for (model, gate, bulk, length, nets), device in devices.items():
                    f"ps={device['perimeter'][source] / share:.6g} pre_layout=0")
         written += 1
 out += others
-wiring = [f"Cw{index} {first} {second} {value:.6g}" for index, ((first, second), value) in enumerate(capacitance.items())]
+wiring = [f"Cw{index} {first} {second} {value:.6g}"
+          for index, ((first, second), value) in enumerate(capacitance.items())]
 out += wiring
 out.append(".ends pa_core")
 with open(TARGET, "w") as handle:
@@ -118,4 +119,5 @@ if FINGERS:
                                 *others, *wiring, ".ends pa_core"]) + "\n")
 fingers = sum(device["ng"] for device in devices.values())
 print(f"pa_core netlist: {fingers} fingers in {written} devices, {len(capacitance)} capacitors, "
-      f"{sum(capacitance.values()) * 1e15:.0f} fF, written to {TARGET}" + (f", one a finger to {FINGERS}" if FINGERS else ""))
+      f"{sum(capacitance.values()) * 1e15:.0f} fF, written to {TARGET}"
+      + (f", one a finger to {FINGERS}" if FINGERS else ""))

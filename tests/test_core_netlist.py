@@ -36,10 +36,12 @@ def magic_netlist(replica=70, cell=140, diode=6):
     return "\n".join(lines)
 
 
-def fold(tmp_path, text):
+def fold(tmp_path, text, *outputs):
+    """Run the folder on text; further outputs (the per-finger netlist) follow the folded one."""
     source, target = tmp_path / "magic.spice", tmp_path / "folded.spice"
     source.write_text(text)
-    run = subprocess.run([sys.executable, str(FOLDER), str(source), str(target)], capture_output=True, text=True)
+    run = subprocess.run([sys.executable, str(FOLDER), str(source), str(target), *map(str, outputs)],
+                         capture_output=True, text=True)
     return run, target
 
 
@@ -94,10 +96,8 @@ def test_others_stay_whole(tmp_path):
 
 def test_fingers_keep_the_extractors_devices(tmp_path):
     """The third output holds Magic's devices one a finger, with the inner nets renamed as in the folded one."""
-    source, target, fingers = tmp_path / "magic.spice", tmp_path / "folded.spice", tmp_path / "fingers.spice"
-    source.write_text(magic_netlist())
-    run = subprocess.run([sys.executable, str(FOLDER), str(source), str(target), str(fingers)],
-                         capture_output=True, text=True)
+    fingers = tmp_path / "fingers.spice"
+    run, _ = fold(tmp_path, magic_netlist(), fingers)
     assert run.returncode == 0, run.stderr
     lines = fingers.read_text().splitlines()
     hv = [line for line in lines if "sg13_hv_nmos" in line]
