@@ -23,9 +23,10 @@ venv: .venv/.installed
 	.venv/bin/pip install --no-cache-dir --no-compile -q -r requirements.txt
 	touch $@
 
-# power core GDS from its script, always redrawn
+# power core GDS from its script, always redrawn, and the TopMetal2 space beside its wide lines (TM2.bR)
 layout:
 	$(KLAYOUT) -zz -r layout/pa_core.py
+	$(KLAYOUT) -zz -r layout/tm2_space.py
 
 # extracted core for the benches: Magic's netlist with its fingers folded into one device per drawn PCell, and
 # Magic's own devices, one a finger, for the stability row that judges that netlist

@@ -502,6 +502,16 @@ script for what its rows could not see, with runs outside CI for each case.
      - serious
      - 25 ohm of drawn rppd per side, plates re-centred.
      - rows kfactor and kfactor_fingers
+   * - S7
+     - The vss return ran on TopMetal2 4.2 um below the ground plane over
+       600 um, both lines wider than 5 um; the kit's rule TM2.bR asks 5 um.
+       The sign-off's DRC passed it: the kit's deck does not report two wide
+       lines that face each other.
+     - minor
+     - The return keeps 5.2 um. layout/tm2_space.py measures the rule
+       without the deck's shielding after every ``make layout`` and stops on
+       a marker; signoff/pending keeps the 'tool:' row kit_deck:TM2.bR.
+     - make layout; tests/test_tm2_space.py
 
 Review of the cascoded bias
 ---------------------------

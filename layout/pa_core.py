@@ -586,7 +586,11 @@ for left, right in ISLANDS:
 # vss return on TopMetal2 below the ring, joined to the plane at its two ends only
 # A port on the plane itself feeds the row from one point, and the drop along the row then sets the cells
 # against the replica at its centre. Fed from both ends alike, A and B stay mirror images.
-RETURN = (RING_BOTTOM[0] - 20.0, RING_BOTTOM[0] - 4.0)
+# The return and the plane are both wider than 5 um and run side by side over the whole row, so the kit's
+# TM2.bR asks 5 um between them; the return keeps 5.2 um.
+TM2_WIDE_SPACE = 5.0
+RETURN_W = 16.0
+RETURN = (round(PLANE[0] - TM2_WIDE_SPACE - 0.2 - RETURN_W, 3), round(PLANE[0] - TM2_WIDE_SPACE - 0.2, 3))
 RETURN_RISER_W = 12.0
 box("TopMetal2", -RING_SIDE, RETURN[0], RING_SIDE, RETURN[1])
 for x in (-RING_SIDE, RING_SIDE - RETURN_RISER_W):

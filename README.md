@@ -293,7 +293,13 @@ Metal2 strap over it, because the kit's 0.16 um Metal1 strip alone carries only 
 an inner strip's current at P1dB. The lv drains and hv sources meet in a Metal2 plate
 between the two devices, the lv sources go down through a cut stack on each strap to a
 Metal5 island under the unit, and the islands are joined only by TopMetal1 and TopMetal2,
-which return the ground current to the row's two ends. The layout script writes the
+which return the ground current to the row's two ends, where two 12 um risers join the
+plane to a 16 um TopMetal2 return that runs 5.2 um below it and holds the vss port. The
+kit's rule TM2.bR asks 5 um there, beside a TopMetal2 line wider than 5 um over a run of
+more than 50 um, and its deck, as the sign-off runs it, does not report two wide lines
+that face each other; `make layout` therefore measures the rule on the drawn core with
+layout/tm2_space.py and stops on a marker (tests/test_tm2_space.py holds its known
+answers). The layout script writes the
 width or cut count of every such path to build/layout/pa_core_em.json, and the pa bench
 judges them against the kit's average current limits (row em_ratio).
 
@@ -430,8 +436,10 @@ of the layout typed as B+ (LVS fails).
   sign-off run; `make uncal`, `make ra-sweep` and `make rugged-overdrive` make its
   three runs outside CI.
 - signoff/pending: every row not met and every part not yet built, with its reason. It
-  holds one row of the project's own, ci:cpu_minutes, for the CI's time; every part is
-  built and every locked row is met. CI prints it at the end.
+  holds one row of the project's own, kit_deck:TM2.bR, a 'tool:' row for the kit's rule
+  on TopMetal2 space beside wide lines, which the sign-off's DRC does not report between
+  two wide lines; layout/tm2_space.py stands in for it. Every part is built and every
+  locked row is met. CI prints the list at the end.
 
 References are cited by title and section: the MEng thesis on a one-watt CMOS RF power
 amplifier for 4G LTE with a series-combining transformer (sections 2.3.3 and 4.2), and

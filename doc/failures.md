@@ -972,6 +972,24 @@ differ only in how many devices carry the kit's per-device gate and bulk
 resistances, so the large-signal figures carry that much model uncertainty; the
 rows judge the folded netlist, one device per drawn PCell.
 
+## TopMetal2 return 4.2 um below the ground plane
+
+The core's vss return (16 um of TopMetal2 below the ring, joined to the 29 um
+plane by a 12 um riser at each end) ran 4.2 um below the plane over 600 um. The
+kit's rule TM2.bR asks 5 um between TopMetal2 lines where one is wider than 5 um
+and they run side by side for more than 50 um. The kit's KLayout deck, as the
+sign-off runs it, measures the separation between TopMetal2 and its wide parts
+with KLayout's default shielding, so a wide line's own edge hides the line it
+faces, and the sign-off's DRC passed the core (clean-clone CI of commit
+3aec899). Measured without shielding, the slot gave one pair of edges 4.2 um
+apart at (0, -30) over 599.8 um.
+
+Fix: the return moved down to keep 5.2 um (layout/pa_core.py), and
+layout/tm2_space.py measures the rule without shielding after every `make
+layout` and stops on a marker. On the redrawn core it finds none, and the kit's
+deck run in full with its recommended rules (run_drc.py, no density) finds no
+violation. Only the extraction's capacitances to vss moved, by at most 0.5%.
+
 ## Open
 
 - The neutralization window on the extraction is 0.80 to 1.25 of the plates'
