@@ -23,7 +23,7 @@ def check(tmp_path, boxes):
 
 # (boxes, whether the rule is broken): lines along x, 600 um long unless said
 CASES = {
-    # the core's plane and return as they were: both wide, 4.2 um apart, joined by risers at both ends
+    # the core's plane and a return 4.2 um below it, both wide, joined by risers at both ends
     "plane and return 4.2 um apart, joined": ([(-311.9, -27.9, 311.9, 1.12), (-311.9, -48.1, 311.9, -32.1),
                                               (-311.9, -48.1, -299.9, 1.12), (299.9, -48.1, 311.9, 1.12)], True),
     "plane and return 5.2 um apart, joined": ([(-311.9, -27.9, 311.9, 1.12), (-311.9, -49.1, 311.9, -33.1),

@@ -26,7 +26,7 @@ RFIN --> 1:n --+--> [ drv CS pair ] --> 1:m:m --+--> [ cell A: lv CS + hv cascod
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in signoff/, as the
-CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit 214a549;
+CI (`bash .ci/run` from a fresh clone, which runs `make test`) ran it on commit 5ef93fa;
 all three end in SIGNOFF PASS. Every figure is in the nominal mode (MODE = 00) unless a
 row names another mode. Every bench
 simulates the drawn power core as extracted (capacitance only, each drawn PCell one
@@ -83,13 +83,13 @@ the nominal run at tt and the worst of the nominal runs and 20 samples at each c
 | Cell error with the code held, corner and eight vertices of temperature and supplies (hold_iq) | 0.62% | 7.53% (ss_cold sample 4) | at most 10% | hold |
 | Least headroom of the DAC's switched-on sinks, their cascode, the VG driver and the diode's cascode, code held | 0.359 V | 0.262 V (ss_hot) | at least 0.2 V | hold |
 | Phase margin of the gate-bias loop, worst of the calibrated code and codes 0 and 31 | 62.2 deg | 62.0 deg (ss_hot) | at least 45 deg | loop |
-| lv peak of the bias path at power-up | 1.359 V | 1.479 V (ff_cold) | at most 1.6 V | loop |
+| lv peak of the bias path at power-up | 1.359 V | 1.480 V (ff_cold) | at most 1.6 V | loop |
 | VG after power-up against its operating point | 0.0002 mV | 0.0003 mV (ff_cold) | at most 1 mV | loop |
 | Core's matching, replica against cells, nominal (pa_core.toml) | 0.26% | 0.28% (ss_hot) | at most 1% | core |
 | Core's matching over 20 samples (pa_core.toml) | | 5.33% (ss_cold sample 16) | at most 6% | core |
 | Logic bench failures on the routed netlist | 0 | | 0 | flow |
 | Unknown outputs after reset, routed netlist | 0 | | 0 | flow |
-| Model's two-tone IM3 at 10 dB back-off against the transistors' (model_im3_err) | 0.41 dB | 0.46 dB (ss_hot) | at most 2 dB | twotone |
+| Model's two-tone IM3 at 10 dB back-off against the transistors' (model_im3_err) | 0.40 dB | 0.46 dB (ss_hot) | at most 2 dB | twotone |
 | Uplinks whose linear power the model finds inside its tables | 2 | 2 (every corner) | at least 2 | pa |
 
 The pa bench also prints the largest voltage across any two terminals of each kind of
@@ -99,7 +99,7 @@ set is not judged; it shows the margin when the IP is overdriven.
 | Corner | Driver lv, P1dB | Cell lv, P1dB | Cell hv, P1dB | Driver lv, +3 dB | Cell lv, +3 dB | Cell hv, +3 dB |
 |---|---|---|---|---|---|---|
 | tt | 1.449 V | 1.151 V | 3.252 V | 1.538 V | 1.348 V | 3.361 V |
-| ss_hot | 1.396 V | 1.187 V | 2.904 V | 1.480 V | 1.394 V | 3.001 V |
+| ss_hot | 1.396 V | 1.187 V | 2.905 V | 1.480 V | 1.394 V | 3.001 V |
 | ss_cold | 1.370 V | 1.173 V | 3.047 V | 1.449 V | 1.362 V | 3.138 V |
 | ff_cold | 1.444 V | 1.276 V | 3.417 V | 1.512 V | 1.378 V | 3.598 V |
 
@@ -152,13 +152,13 @@ benches at the crossings of the ranges (outside CI). CI runs signoff with four j
 23% more CPU time each than one alone.
 
 The CI's budget is 72 CPU-minutes. The clean-clone run (`bash .ci/run` with ../shared
-beside it) of commit 214a549 took 41.1 CPU-minutes, user and system time together, and
-799 s of wall time, with the per-finger stability bench (sp_fingers, four runs of about a
-minute each) added. Earlier sessions' runs of nearly the same benches took 70.4 to 76.5
-CPU-minutes (commits 8e22369 to f5f8056, doc/failures.md, CI over its new budget of 72
-CPU-minutes). This change added benches and devices and took none away, so the
-machine's speed, which is not fixed (a run's CPU time has moved by up to 1.7 times from
-one hour to the next), made that difference. Before the
+beside it) of commit 5ef93fa took 54.4 CPU-minutes, user and system time together, and
+1015 s of wall time. It runs the same benches as the run of commit 214a549, which took
+41.1 CPU-minutes and 799 s, and eight more pytest cases, which start KLayout 16 times
+in about 34 s. The machine's speed is not fixed (a run's CPU time has moved by up to 1.7
+times from one hour to the next); earlier sessions' runs of nearly the same benches took
+70.4 to 76.5 CPU-minutes (commits 8e22369 to f5f8056, doc/failures.md, CI over its new
+budget of 72 CPU-minutes). Before the
 model, the logic's benches and the flow were added, the CI of commit 9382f51 took 839 s
 and 38.6 CPU-minutes.
 

@@ -94,7 +94,7 @@ calibration only the devices' mismatch to correct.
 ## Electrical characteristics
 
 <!-- table source_spec -->
-Source: sign-off run of commit 214a549 (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
+Source: sign-off run of commit 5ef93fa (`make test`), transistors with pa_core as extracted and the other blocks as schematics.
 <!-- end source_spec -->
 
 Each corner column gives the nominal run, and for a row with mismatch samples the range
@@ -123,7 +123,7 @@ so their rows stand at tt.
 | Setup slack of the routed logic | at least 0 ns | 29.57 |  |  |  | 29.57 |
 | Hold slack of the routed logic | at least 0 ns | 0.1272 |  |  |  | 0.1272 |
 | Route violations of the logic | at most 0 | 0 |  |  |  | 0 |
-| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -26.90 | -24.44 | -25.24 | -31.85 | -5.56 (missed) |
+| IM3 at 10 dB back-off (stretch) | at most -30 dBc | -26.89 | -24.44 | -25.23 | -31.86 | -5.56 (missed) |
 | S11 at 1.732 GHz (stretch) | at most -10 dB | -14.31 | -13.21 | -13.19 | -14.03 | 3.19 |
 <!-- end spec -->
 
@@ -138,7 +138,7 @@ logic's own benches on its routed netlist.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Least margin |
 |---|---|---|---|---|---|---|
 | Calibrated code | at least 1 and at most 30 | 16 (12 to 21) | 16 (13 to 21) | 16 (12 to 21) | 16 (12 to 21) | 9 |
-| Model's two-tone IM3 at 10 dB back-off against the transistors' | at most 2 dB | 0.41 | 0.46 |  |  | 1.54 |
+| Model's two-tone IM3 at 10 dB back-off against the transistors' | at most 2 dB | 0.40 | 0.46 |  |  | 1.54 |
 | Cells A and B in antiphase at the drains | at least 0 ohm | 10.67 | 10.73 | 10.57 | 10.60 | 10.57 |
 | A's drain common mode against B's | at least 0 ohm | 17.69 | 17.31 | 16.88 | 18.09 | 16.88 |
 | All four drains in phase | at least 0 ohm | 9.55 | 9.45 | 8.89 | 9.58 | 8.89 |
@@ -151,7 +151,7 @@ logic's own benches on its routed netlist.
 | least Rollett K from 0.1 to 6 GHz, quiescent, with the core as Magic extracts it, one device a finger | at least 1 | 92.18 | 369.1 | 197.7 | 33.49 | 32.49 |
 | Driver lv peak at the P1dB step | at most 1.6 V | 1.449 | 1.396 | 1.370 | 1.444 | 0.151 |
 | Cell lv peak at the P1dB step | at most 1.6 V | 1.151 | 1.187 | 1.173 | 1.276 | 0.324 |
-| Cell hv peak at the P1dB step | at most 3.6 V | 3.252 | 2.904 | 3.047 | 3.417 | 0.183 |
+| Cell hv peak at the P1dB step | at most 3.6 V | 3.252 | 2.905 | 3.047 | 3.417 | 0.183 |
 | lv peak into a 3:1 load at the P1dB input | at most 1.6 V |  |  |  | 1.505 | 0.095 |
 | hv peak into a 3:1 load at the P1dB input | at most 3.6 V |  |  |  | 3.468 | 0.132 |
 | Uplinks whose linear power the model finds inside its tables | at least 2 | 2 | 2 | 2 | 2 | 0 |
@@ -161,7 +161,7 @@ logic's own benches on its routed netlist.
 | Cell current error with the code held over temperature and supplies | at most 10% | 0.62 (0.62 to 5.95) | 1.15 (0.58 to 5.26) | 1.15 (0.58 to 7.53) | 0.84 (1.00 to 6.87) | 2.47 |
 | least of the VDS of the DAC's switched-on sinks and of their cascode, the VG driver's VSD and the bias diode cascode's VDS, over the corner and the eight vertices, with the code found at the corner held | at least 0.2 V | 0.359 | 0.262 | 0.262 | 0.397 | 0.062 |
 | Phase margin of the gate-bias loop | at least 45 deg | 62.2 | 62.0 | 76.1 | 63.6 | 17.0 |
-| lv peak of the bias path at power-up | at most 1.6 V | 1.359 | 1.226 | 1.192 | 1.479 | 0.121 |
+| lv peak of the bias path at power-up | at most 1.6 V | 1.359 | 1.227 | 1.192 | 1.480 | 0.120 |
 | VG after power-up against its operating point | at most 1 mV | 0.0002 | 0 | 0.0001 | 0.0003 | 0.9997 |
 | Cell current error, DC search, 20 samples, high mode | at most 10% | 0.31 to 4.91 over 20 samples |  |  |  | 5.09 |
 | Code of the DC search, 20 samples, high mode | at least 1 and at most 30 | 14 to 20 over 20 samples |  |  |  | 10 |
@@ -212,7 +212,7 @@ signoff/crossings.toml, and these are its figures from the same sign-off run.
 | Cell current error after calibration | sf_hot_high | 0.07 | at most 10% | 9.93 |
 | Output P1dB | sf_hot_low | 16.43 | at least 15 dBm | 1.43 |
 | Output P1dB | ss_hot_bcs | 15.99 | at least 15 dBm | 0.99 |
-| PAE at P1dB | ss_hot_bcs | 22.62 | at least 15% | 7.62 |
+| PAE at P1dB | ss_hot_bcs | 22.63 | at least 15% | 7.63 |
 | Driver lv peak at the P1dB step | ff_cold_wcs | 1.467 | at most 1.6 V | 0.133 |
 | Driver lv peak at the P1dB step | sf_hot_high | 1.538 | at most 1.6 V | 0.062 |
 | Driver lv peak at the P1dB step | fs_hot_high | 1.537 | at most 1.6 V | 0.063 |
@@ -230,7 +230,7 @@ mark P1dB and the PAE there, as the bench found them.
 ![Output power, gain and PAE against available input power](datasheet_pa.png)
 
 <!-- table source_pa -->
-Source: pa bench of the sign-off run of commit 214a549 at each corner, extracted core, read from pa_steps.csv.
+Source: pa bench of the sign-off run of commit 5ef93fa at each corner, extracted core, read from pa_steps.csv.
 <!-- end source_pa -->
 
 ## Stability
@@ -250,7 +250,7 @@ S11 is below -10 dB from 1.525 to 1.95 GHz at every corner.
 ![Rollett K, mu and S11](datasheet_stability.png)
 
 <!-- table source_sp -->
-Source: sp bench of the sign-off run of commit 214a549 at each corner (duitap.s2p), extracted core, quiescent.
+Source: sp bench of the sign-off run of commit 5ef93fa at each corner (duitap.s2p), extracted core, quiescent.
 <!-- end source_sp -->
 
 ## Model against transistors
@@ -297,7 +297,7 @@ larger of the two cells' errors, the figure of the row iq_cal, over all 84 runs.
 ![Cell current error with the code held at 16 and after calibration](datasheet_uncal.png)
 
 <!-- table source_uncal -->
-Source: `make uncal` at commit 214a549 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 214a549.
+Source: `make uncal` at commit 214a549 (uncal deck, 84 runs, extracted core) and the cal bench of the sign-off run of commit 5ef93fa.
 <!-- end source_uncal -->
 
 Held at 16, the nominal cells idle within 1.2% of their target at every corner
@@ -343,7 +343,7 @@ vertex give the hold bench's nominal figures: -0.021% against -0.02% at 85 C, 1.
 <!-- end hold -->
 
 <!-- table source_hold -->
-Source: hold bench of the sign-off run of commit 214a549, 84 runs, extracted core.
+Source: hold bench of the sign-off run of commit 5ef93fa, 84 runs, extracted core.
 <!-- end source_hold -->
 
 ## Radio view, on the model
@@ -359,13 +359,13 @@ two-tone bench holds its IM3 against the transistors at tt and ss_hot.
 | Uplink | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | LTE-M, 6 resource blocks in 1.4 MHz | 15.33 dBm | 14.32 dBm | 15.31 dBm | 13.52 dBm |
-| NB-IoT, 12 subcarriers of 15 kHz | 14.13 dBm | 6.44 dBm | 7.69 dBm | 12.30 dBm |
+| NB-IoT, 12 subcarriers of 15 kHz | 14.13 dBm | 6.44 dBm | 7.70 dBm | 12.30 dBm |
 <!-- end radio -->
 
 ![ACLR and EVM of both uplinks against average output power at each corner](datasheet_radio.png)
 
 <!-- table source_radio -->
-Source: pa bench of the sign-off run of commit 214a549 at each corner, its model tables (extracted core) through duitap/radio.py; the curves are drawn by tools/radio_curves.py from the same tables.
+Source: pa bench of the sign-off run of commit 5ef93fa at each corner, its model tables (extracted core) through duitap/radio.py; the curves are drawn by tools/radio_curves.py from the same tables.
 <!-- end source_radio -->
 
 ## Power modes
@@ -453,7 +453,7 @@ bias network's settling, so only a figure well above -35 dB points to an oscilla
 <!-- end rugged -->
 
 <!-- table source_rugged -->
-Source: rugged bench of the sign-off run of commit 214a549 at ff_cold, and `make rugged-overdrive` at commit 214a549, extracted core.
+Source: rugged bench of the sign-off run of commit 5ef93fa at ff_cold, and `make rugged-overdrive` at commit 214a549, extracted core.
 <!-- end source_rugged -->
 
 ## PAE against the combiner's tap resistance
@@ -525,7 +525,7 @@ the row. Each unit's hv gate plate reaches its side's cascode gate bus through t
 200 ohm rppd resistors, 25 ohm a side, which damp the cascode gate network. The script
 writes the drawn widths and cut counts of those paths to
 build/layout/pa_core_em.json, from which the pa bench takes em_ratio (0.66 at most, at
-tt, in the sign-off run of commit 214a549). The picture is made by `make
+tt, in the sign-off run of commit 5ef93fa). The picture is made by `make
 layout-picture`.
 
 ![pa_core layout](pa_core_layout.png)
@@ -542,12 +542,15 @@ rugged-overdrive` runs the rugged bench through tools/rugged_overdrive.py and wr
 doc/datasheet_rugged.csv. All three also write their commands, commits and CPU times to
 doc/datasheet_runs.csv. The sign-off run is
 `make test`, which runs `signoff run -j 4` on each configuration in signoff/. The
-README records the CPU time of the project's CI runs.
+README records the CPU time of the project's CI runs. The runs outside CI were made at
+commit 214a549; the core's extraction at the sign-off run's commit differs from that
+commit's only in its wiring capacitances to vss, by at most 0.5%, and they were not
+made again.
 
 <!-- table runs -->
 | Run | Command | Commit | CPU time | Wall time |
 |---|---|---|---|---|
-| Sign-off run (characteristics, curves, stability) | `make test` | 214a549 | in the README | |
+| Sign-off run (characteristics, curves, stability) | `make test` | 5ef93fa | in the README | |
 | modes, cal | `signoff sim signoff/duitap.toml cal --at mode=0,1,2,3 --samples 20 -j 3 --out build/sheet/modes/cal` | 214a549 | 30.8 min | 11.8 min |
 | modes, trip sp loop | `signoff sim signoff/duitap.toml trip sp loop --at mode=0,1,2,3 --samples 0 -j 3 --out build/sheet/modes/rows` | 214a549 | 7.1 min | 2.5 min |
 | modes, pa | `signoff sim signoff/duitap.toml pa --at mode=0,1,2,3 --samples 0 -j 3 --out build/sheet/modes/pa` | 214a549 | 16.9 min | 6.0 min |
