@@ -2,10 +2,11 @@
 #
 # TM2.bR asks 5 um between two TopMetal2 lines where at least one is wider than 5 um and they run side by side
 # for more than 50 um. The kit's KLayout deck measures the separation between TopMetal2 and its parts wider than
-# 5 um with KLayout's default shielding, and there a line that is itself wide has an edge on each wide edge, which
-# shields the other line: two wide lines facing each other give no marker. This script measures the same
-# separation without shielding and stops the build on any marker. It stands in for the rule until the sign-off's
-# DRC reports it (signoff/pending, row kit_deck:TM2.bR).
+# 5 um with KLayout's default shielding. A wide line is then in both layers of the check, and the edge of its
+# wide part, lying on its own edge, shields the pair: a wide line facing a narrow one gives a marker, two wide
+# lines give none. This script measures the same separation without shielding and stops the build on any
+# marker. It stands in for the rule while the sign-off's DRC does not report it (signoff/pending, row
+# kit_deck:TM2.bR).
 #
 # klayout -zz -r layout/tm2_space.py, on $PA_CORE_GDS (default build/layout/pa_core.gds)
 
@@ -33,9 +34,9 @@ def region(layer):
     return pya.Region() if index is None else pya.Region(top.begin_shapes_rec(index))
 
 
-# as in the kit's deck: TopMetal2 outside inductors, and its parts wider than 5 um
-metal = region(TOP_METAL2).merged() - region(INDUCTOR)
-wide = metal.sized(-um(WIDE / 2)).sized(um(WIDE / 2))
+# as in the kit's deck: all TopMetal2 against its parts outside inductors that are wider than 5 um
+metal = region(TOP_METAL2).merged()
+wide = (metal - region(INDUCTOR)).sized(-um(WIDE / 2)).sized(um(WIDE / 2))
 markers = metal.separation_check(wide, um(SPACE), False, pya.Region.Euclidian, None, um(RUN) + 1, None, False)
 
 print(f"{top.name}: TM2.bR without shielding: {markers.count()} markers on {gds}")

@@ -979,8 +979,8 @@ plane by a 12 um riser at each end) ran 4.2 um below the plane over 600 um. The
 kit's rule TM2.bR asks 5 um between TopMetal2 lines where one is wider than 5 um
 and they run side by side for more than 50 um. The kit's KLayout deck, as the
 sign-off runs it, measures the separation between TopMetal2 and its wide parts
-with KLayout's default shielding, so a wide line's own edge hides the line it
-faces, and the sign-off's DRC passed the core (clean-clone CI of commit
+with KLayout's default shielding, under which two lines that are both wide give
+no marker, and the sign-off's DRC passed the core (clean-clone CI of commit
 3aec899). Measured without shielding, the slot gave one pair of edges 4.2 um
 apart at (0, -30) over 599.8 um.
 
